@@ -1,0 +1,55 @@
+# holdsense build and checks
+
+PYTHON ?= python3
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+XSCHEM_FLAGS := -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist rtl stimulus rw check test signoff clean
+.NOTPARALLEL:
+
+all: netlist rtl rw
+
+netlist: $(NETLISTS)
+
+# xschem finds the kit's symbols only through its rc file, so it runs from xschem/
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/xschem $*.sch
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol in $*"; rm -f $@; exit 1; }
+
+LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+rtl: build/rtl/hs_wake_seq.vvp build/rtl/hs_wake_seq.stat.json
+
+build/rtl/hs_wake_seq.vvp: rtl/hs_wake_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# kit cells of the sequencer, for its Liberty leakage estimate in the leak testbench
+build/rtl/hs_wake_seq.stat.json: rtl/hs_wake_seq.sv
+	@mkdir -p build/rtl
+	yosys -q -p "read_slang $<; synth -top hs_wake_seq; dfflibmap -liberty $(LIBERTY_TT); \
+	  abc -liberty $(LIBERTY_TT); opt_clean; tee -q -o $@ stat -json"
+
+stimulus:
+	$(PYTHON) meas/rw_pattern.py
+	$(PYTHON) meas/wake_pattern.py
+
+rw: netlist rtl
+	signoff sim signoff/holdsense.toml rw --corner tt_025C_1v80
+
+test:
+	$(PYTHON) -m pytest -q meas/tests
+
+signoff: netlist rtl
+	@echo "== open items (signoff/pending)"; cat signoff/pending
+	@for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+check: test signoff
+
+clean:
+	rm -rf build

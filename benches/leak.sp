@@ -1,0 +1,51 @@
+leak: whole macro in the settled power-down state, CLK running, supply current
+* The array, VDDP at 0 V and the power-down state are set by .ic. VDDP at 0 V puts the full
+* supply across the header, which is its largest off current.
+
+.param tclk_ns=5.0
+
+.include $ROOT/netlist/hs_column.spice
+.include $ROOT/netlist/hs_slice.spice
+.include $ROOT/netlist/hs_bit.spice
+.include $ROOT/netlist/hs_wake_seq.spice
+.include $ROOT/netlist/holdsense.spice
+.include $ROOT/benches/bench_io.spice
+
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+
+vs_clk s_clk 0 pulse(0 {vdd} {tclk_ns*1n} 100p 100p {0.5*tclk_ns*1n-100p} {tclk_ns*1n})
+vs_pd s_pd 0 {vdd}
+vs_rst_n s_rst_n 0 {vdd}
+vs_low s_low 0 0
+
+xin_clk s_clk clk vddb 0 bench_driver
+xin_pd s_pd pd vddb 0 bench_driver
+xin_rst_n s_rst_n rst_n vddb 0 bench_driver
+xin_low s_low low vddb 0 bench_driver
+
+xdut clk low low low low low low low low low low low low q3 q2 q1 q0 pd low low rst_n ready vdd 0 holdsense
+
+xload_q3 q3 clk vddb 0 bench_load
+xload_q2 q2 clk vddb 0 bench_load
+xload_q1 q1 clk vddb 0 bench_load
+xload_q0 q0 clk vddb 0 bench_load
+xload_ready ready clk vddb 0 bench_load
+
+.include $ROOT/benches/pd_state.inc
+
+.tran 20p {8*tclk_ns*1n} 0 500p
+.meas tran i_supply avg i(vdd) from={4*tclk_ns*1n} to={8*tclk_ns*1n}
+
+* Device bypass and a looser truncation-error factor take about 40 % off the run time of the
+* whole macro; most of its 2,800 devices sit idle at any time point.
+.option bypass=1 trtol=20
+
+.control
+set num_threads=1
+save i(vdd) v(xdut.vddp) v(clk)
+run
+let i_macro_ua = -1e6 * i_supply
+echo "i_macro_ua = $&i_macro_ua"
+.endc
+.end

@@ -1,0 +1,82 @@
+rw: whole macro, column-major, write a then read a-4, 131 cycles
+* Every read follows a write of opposite data to the same column, so the first read after a
+* write on that column is timed and precharge must recover the written bitline in one low phase.
+
+.param clk_duty=0.3
+.param tclk_ns=5.0
+
+.include $ROOT/netlist/hs_column.spice
+.include $ROOT/netlist/hs_slice.spice
+.include $ROOT/netlist/hs_bit.spice
+.include $ROOT/netlist/hs_wake_seq.spice
+.include $ROOT/netlist/holdsense.spice
+.include $ROOT/benches/bench_io.spice
+
+* supplies: the macro alone on vdd, bench drivers and loads on vddb
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* clock and inputs, 100 ps edges
+vs_clk s_clk 0 pulse(0 {vdd} {tclk_ns*1n} 100p 100p {clk_duty*tclk_ns*1n-100p} {tclk_ns*1n})
+.include $ROOT/benches/rw_stimulus.inc
+vs_pd s_pd 0 0
+vs_rst_n s_rst_n 0 {vdd}
+vs_wk1 s_wk1 0 0
+vs_wk0 s_wk0 0 0
+
+xin_clk s_clk clk vddb 0 bench_driver
+xin_en s_en en vddb 0 bench_driver
+xin_we s_we we vddb 0 bench_driver
+xin_a5 s_a5 a5 vddb 0 bench_driver
+xin_a4 s_a4 a4 vddb 0 bench_driver
+xin_a3 s_a3 a3 vddb 0 bench_driver
+xin_a2 s_a2 a2 vddb 0 bench_driver
+xin_a1 s_a1 a1 vddb 0 bench_driver
+xin_a0 s_a0 a0 vddb 0 bench_driver
+xin_d3 s_d3 d3 vddb 0 bench_driver
+xin_d2 s_d2 d2 vddb 0 bench_driver
+xin_d1 s_d1 d1 vddb 0 bench_driver
+xin_d0 s_d0 d0 vddb 0 bench_driver
+xin_pd s_pd pd vddb 0 bench_driver
+xin_rst_n s_rst_n rst_n vddb 0 bench_driver
+xin_wk1 s_wk1 wk1 vddb 0 bench_driver
+xin_wk0 s_wk0 wk0 vddb 0 bench_driver
+
+xdut clk en we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 q3 q2 q1 q0 pd wk1 wk0 rst_n ready vdd 0 holdsense
+
+xload_q3 q3 clk vddb 0 bench_load
+xload_q2 q2 clk vddb 0 bench_load
+xload_q1 q1 clk vddb 0 bench_load
+xload_q0 q0 clk vddb 0 bench_load
+xload_ready ready clk vddb 0 bench_load
+
+.tran 20p {132*tclk_ns*1n} 0 200p
+
+* Device bypass and a looser truncation-error factor take about 40 % off the run time of the
+* whole macro; most of its 2,800 devices sit idle at any time point.
+.option bypass=1 trtol=20
+
+.control
+set num_threads=1
+save v(clk) v(vdd) i(vdd) v(q0) v(q1) v(q2) v(q3)
+save v(xdut.vddp) v(xdut.sae) v(xdut.pre_n)
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(xdut.wl$row)
+end
+foreach bit 0 1 2 3
+  save v(xdut.xbit{$bit}.xslice.rdl) v(xdut.xbit{$bit}.xslice.rdlb)
+  save v(xdut.xbit{$bit}.xslice.bl0) v(xdut.xbit{$bit}.xslice.blb0)
+  foreach column 1 2 3
+    save v(xdut.xbit{$bit}.bl$column) v(xdut.xbit{$bit}.blb$column)
+  end
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save v(xdut.xbit{$bit}.xslice.xcol0.xc{$row}.q)
+    foreach column 1 2 3
+      save v(xdut.xbit{$bit}.xcol{$column}.xc{$row}.q)
+    end
+  end
+end
+run
+write rw.raw
+.endc
+.end

@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan of holdsense was reviewed before design work by three passes that saw only the
+specification and the plan. Each finding below came with a worked failing case. The plan was
+fixed for every one of them, and the last column names the testbench, row or run that covers it
+in this project. A second reading of the plan added the four cases at the end (R-1 to R-4).
+
+Rows named in the last column are in ``signoff/holdsense.toml``. Where a case is not covered
+yet, the column says so, and the part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - test or run
+   * - DR-1
+     - high
+     - Precharge clocked on at CLK low fought a wordline and read pair that were still open at
+       the slow corner.
+     - The cycle is self-timed in ``hs_ctrl``. BUSY sets at the rising edge and is cleared by
+       DONE_N from the delay chain. Precharge (``PRE_N``) stays off until two buffers after BUSY
+       falls, so it comes on after the wordline is low.
+     - rw prints ``wl_pre_gap_min_ns``, held at 0 or more by the row
+       ``precharge_after_wordline`` at every corner. The run at 45 % CLK duty is not run yet.
+   * - DR-2
+     - high
+     - Corner runs have no mismatch, so a chain cut until 20 mV reaches the latch still reads
+       right.
+     - rw prints the least signed data-line difference at SAE over every read and bit.
+     - Row ``sense_margin`` (at least 75 mV at every corner). The planted fault that removes two
+       chain stages is not built yet.
+   * - DR-3
+     - high
+     - Writing all words and then reading them times no read that follows a write on the same
+       column.
+     - rw runs column-major, write a then read a-4, 131 cycles, with every cell preset to the
+       complement of its final data.
+     - rw itself. The sequence is the title line of ``benches/rw.sp``.
+   * - DR-4
+     - medium
+     - An active-low NOR output through one inverter would drive the selected wordline low and
+       the other fifteen high.
+     - ``hs_wldrv`` is NOR3 followed by two inverters.
+     - Rows ``one_wordline`` (``wl_high_max`` at most 1) and ``no_wordline_between``
+       (``wl_high_idle`` equal to 0).
+   * - DR-5
+     - medium
+     - One select for both pass pairs joins BL and BLB through the latch during writes, and a
+       WDL left low drags a bitline when its pass pair opens.
+     - Separate read (``RSEL_N``) and write (``WSEL``) selects. WDEN ends with BUSY, WDL and
+       WDLB are restored by PMOS, and WSEL stays open until precharge comes on.
+     - Row ``unwritten_bitline_droop`` (``bl_droop_mv`` at most 100 mV) at every corner.
+   * - DR-6
+     - high
+     - Always-on flops clocked through power-down draw 17 to 29 uA at ff and 100 C.
+     - The sequencer clock is CLK OR PD. The power-down flop in ``hs_pdctl`` is clocked by
+       CLK OR PDS, so it too stops once set.
+     - leak at ff_100C_1v98 with CLK at 200 MHz. The sequencer's share is an estimate from the
+       kit's Liberty, because d_cosim draws no current.
+   * - DR-7
+     - high
+     - Cold wake runs keep VDDP near VDD through 1 us and never precharge from floated
+       bitlines.
+     - The wake testbench starts with VDDP, bitlines, data lines and wordlines at 0 V by .ic.
+     - wake at every corner, rows ``wake_time`` and ``retention_100c``.
+   * - DR-8
+     - medium
+     - The wake count was read two ways, giving 23.5 ns or 18.5 ns for WK=1.
+     - READY rises at the (WK+1)-th rising edge of CLK OR PD that samples PD low.
+     - wake at WK=0 at every corner, rows ``wake_time_wk1`` and ``wake_errors_wk1`` at WK=1.
+       The logic testbench for WK = 0 to 3 at 5 ns and 4 ns is not built yet.
+   * - DR-9
+     - medium
+     - PD raised just after the last access clamped its wordline early, so a read returned 0000
+       and a write was left half done.
+     - PD is sampled by the power-down flop at the next rising edge, so the access in flight
+       ends first. Q is held by ``hs_out`` through power-down.
+     - wake launches a write and then a read at the edges that two short power-downs follow,
+       and reads both back after wake-up.
+   * - DR-10
+     - medium
+     - ``hs_ctrl`` comes up in any state, and a pending write could fire on bitlines at 0 V once
+       the clamps release.
+     - The clamp clears the cycle latch and gates the start pulse, so precharge is on while
+       the clamps hold.
+     - The wake run at a 10 ns period with a pending write set by .ic is not built yet.
+   * - DR-11
+     - high
+     - Flops on the address path, a kit latch on Q and a chain sized for the weak cell gave
+       4.44 ns at the slow corner.
+     - Address latches are transparent while CLK is low, the output latch is ``hs_out`` with no
+       kit latch in series, and the chain is set for the slow corner.
+     - Row ``access_time`` at every corner. The read-path run with 20 seeds at fs_000C_1v62 is
+       not built yet.
+   * - DR-12
+     - high
+     - The kit's sf and fs sections shift the devices opposite to their names, so the plan's
+       read and write corners were the easy ones.
+     - Corners sf_100C_1v62 (read stability) and fs_000C_1v62 (write, weak cell).
+     - snm at every corner with hold SNM and write margin beside the read SNM. The crossings
+       sf cold and fs hot are not run yet.
+   * - DR-13
+     - high
+     - The first run plan took 430 to 570 CPU-minutes.
+     - The wake and leak testbenches start from .ic states and rw is 131 cycles.
+     - The README records the wall time of the CI run and of each testbench at typical.
+   * - R-1
+     - high
+     - The address latches reopened when CLK fell while the self-timed cycle still had a
+       wordline high, so a late address change moved the wordline of an access in flight.
+     - The latches close on LCK = CLK OR BUSY, so they reopen only with CLK low and the cycle
+       finished. hs_predec and the column latches in hs_ctrl share LCK.
+     - rw changes its inputs 0.25 ns after each edge and runs with a 30 % CLK high phase.
+   * - R-2
+     - high
+     - Each word read once just after the next write, from an unknown start, passes a decoder
+       with an address bit stuck and writes that disturb another column.
+     - Every cell is preset by .ic to the complement of its final data, the data alternate by
+       row, column and bit, and all 256 cell nodes are compared at the end.
+     - rw ``errors`` counts wrong Q bits and wrong cells.
+   * - R-3
+     - high
+     - No row held the 75 mV sensing margin, so an early SAE passed.
+     - Row ``sense_margin``.
+     - The row runs on nominal cells. The case with the read cell weakened to its 4-sigma
+       current is not built yet and stays listed.
+   * - R-4
+     - medium
+     - The output latch was protected only in the power-down state, so Q could be lost while
+       VDDP and hs_ctrl came up.
+     - The enable of ``hs_out`` is a NAND of OLE and CLAMP_N on the always-on supply, so it is
+       held off until the clamps release, which is after VDDP and the bitlines are up.
+     - wake counts ``hold_errors``: Q must keep its old word until the first read after
+       wake-up, and the word of a read in flight through a short power-down.

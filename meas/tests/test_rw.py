@@ -1,0 +1,442 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import rw
+from meas import rw_pattern as pattern
+from meas.rw_pattern import BITS, COLUMNS, ROWS, Cycle
+from meas.tests.test_spice_raw import write_raw
+
+ROOT = Path(__file__).resolve().parents[2]
+VDD = 1.8
+PERIOD = 5.0
+CLOCK_DELAY = 0.15
+RAMP = 0.1
+
+
+class Trace:
+    """Piecewise-linear signal built from level changes."""
+
+    def __init__(self, value):
+        self.points = [(0.0, value)]
+        self.value = value
+
+    def go(self, when, value, fraction=0.5):
+        """Ramp to value so that the given fraction of the swing is passed at time when."""
+        if value == self.value:
+            return
+        start = when - fraction * RAMP
+        assert start >= self.points[-1][0], "trace events out of order"
+        self.points += [(start, self.value), (start + RAMP, value)]
+        self.value = value
+
+    def times(self):
+        return [time for time, _ in self.points]
+
+    def sample(self, grid):
+        times, values = zip(*self.points)
+        return np.interp(grid, times, values)
+
+
+class Bench:
+    """Ideal waveforms of a macro that follows the sequence, with faults to order."""
+
+    def __init__(self, sequence, period=PERIOD, vdd=VDD, cycles_after=1.0):
+        self.sequence = sequence
+        self.period = period
+        self.vdd = vdd
+        self.end = (len(sequence) + cycles_after) * period
+        self.delay = {}
+        self.wrong = set()
+        self.difference = {}
+        self.gap = {}
+        self.droop = {}
+        self.no_sae = set()
+        self.unwritten = set()
+        self.extra_high = []
+        self.q_start = (0,) * BITS
+        self.spike = None
+        self.step = 0.05
+
+    def edge(self, k):
+        return (k + 1) * self.period + CLOCK_DELAY
+
+    def traces(self):
+        vdd, period = self.vdd, self.period
+        clock = Trace(0.0)
+        k = 0
+        while self.edge(k) + 0.3 * period < self.end - RAMP:
+            clock.go(self.edge(k), vdd)
+            clock.go(self.edge(k) + 0.3 * period, 0.0)
+            k += 1
+
+        outputs = [Trace(vdd * value) for value in self.q_start]
+        sense = Trace(0.0)
+        precharge = Trace(0.0)
+        data_lines = [(Trace(vdd), Trace(vdd)) for _ in range(BITS)]
+        wordlines = [Trace(0.0) for _ in range(ROWS)]
+        bitlines = {(b, c): (Trace(vdd), Trace(vdd)) for b in range(BITS) for c in range(COLUMNS)}
+        memory = {(r, c): pattern.preset_word(r, c) for r in range(ROWS) for c in range(COLUMNS)}
+        cells = {(b, r, c): Trace(vdd * memory[(r, c)][b])
+                 for b in range(BITS) for r in range(ROWS) for c in range(COLUMNS)}
+
+        for k, cycle in enumerate(self.sequence):
+            if not cycle.is_access:
+                continue
+            edge = self.edge(k)
+            wordline_off = edge + 2.5
+            wordlines[cycle.row].go(edge + 0.5, vdd)
+            wordlines[cycle.row].go(wordline_off, 0.0, fraction=0.9)
+            precharge.go(edge + 0.3, vdd)
+            precharge.go(wordline_off + self.gap.get(k, 0.2), 0.0, fraction=0.3)
+
+            if cycle.kind == "read":
+                word = memory[(cycle.row, cycle.column)]
+                for b in range(BITS):
+                    difference = self.difference.get((k, b), 0.2 if word[b] else -0.2)
+                    rdl, rdlb = data_lines[b]
+                    rdl.go(edge + 1.0, vdd - 0.3 + difference / 2)
+                    rdlb.go(edge + 1.0, vdd - 0.3 - difference / 2)
+                    rdl.go(edge + 3.0, vdd)
+                    rdlb.go(edge + 3.0, vdd)
+                    shown = word[b] ^ ((k, b) in self.wrong)
+                    outputs[b].go(edge + self.delay.get((k, b), 1.2), vdd * shown)
+                if k not in self.no_sae:
+                    sense.go(edge + 1.5, vdd)
+                    sense.go(edge + 2.6, 0.0)
+            else:
+                memory[(cycle.row, cycle.column)] = cycle.data
+                for b in range(BITS):
+                    bl, blb = bitlines[(b, cycle.column)]
+                    pulled, kept = (blb, bl) if cycle.data[b] else (bl, blb)
+                    pulled.go(edge + 0.8, 0.0)
+                    kept.go(edge + 1.0, vdd - self.droop.get((k, b), 0.05))
+                    kept.go(edge + 2.0, vdd)
+                    pulled.go(edge + 2.8, vdd)
+                    if (b, cycle.row, cycle.column) not in self.unwritten:
+                        cells[(b, cycle.row, cycle.column)].go(edge + 1.5, vdd * cycle.data[b])
+
+        current = Trace(-5e-3)
+        current.go(2 * period - 0.1, -1e-3)
+        if self.spike:
+            current.go(self.spike, -11e-3)
+            current.go(self.spike + RAMP, -1e-3)
+        current.go(len(self.sequence) * period + 0.1, -5e-3)
+        return clock, outputs, sense, precharge, data_lines, wordlines, bitlines, cells, current
+
+    def waveforms(self):
+        clock, outputs, sense, precharge, data_lines, wordlines, bitlines, cells, current = self.traces()
+        every = [clock, *outputs, sense, precharge, *wordlines, current,
+                 *[t for pair in data_lines for t in pair], *[t for pair in bitlines.values() for t in pair],
+                 *cells.values()]
+        grid = np.unique(np.round(np.concatenate([np.arange(0.0, self.end, self.step), [self.end],
+                                                  *[trace.times() for trace in every]]), 9))
+        grid = grid[grid <= self.end]
+        lines = [trace.sample(grid) for trace in wordlines]
+        for row, start, end in self.extra_high:
+            lines[row] = lines[row] + self.vdd * ((grid >= start) & (grid <= end))
+        flat = np.full_like(grid, self.vdd)
+        return rw.Waveforms(
+            time=grid,
+            clock=clock.sample(grid),
+            supply=flat,
+            supply_current=current.sample(grid),
+            periphery_supply=flat,
+            sense_enable=sense.sample(grid),
+            precharge_n=precharge.sample(grid),
+            outputs=[trace.sample(grid) for trace in outputs],
+            data_lines=[(a.sample(grid), b.sample(grid)) for a, b in data_lines],
+            wordlines=lines,
+            bitlines={key: (a.sample(grid), b.sample(grid)) for key, (a, b) in bitlines.items()},
+            cells={key: trace.sample(grid) for key, trace in cells.items()},
+        )
+
+    def measure(self, **keywords):
+        return rw.measure(self.waveforms(), self.sequence, **keywords)
+
+
+def vectors(wave: rw.Waveforms) -> dict:
+    out = {"time": wave.time * 1e-9, f"v({pattern.CLOCK})": wave.clock, f"v({pattern.SUPPLY})": wave.supply,
+           f"i({pattern.SUPPLY_SOURCE})": wave.supply_current,
+           f"v({pattern.PERIPHERY_SUPPLY})": wave.periphery_supply,
+           f"v({pattern.SENSE_ENABLE})": wave.sense_enable, f"v({pattern.PRECHARGE_N})": wave.precharge_n}
+    for b in range(BITS):
+        out[f"v({pattern.output_node(b)})"] = wave.outputs[b]
+        for name, values in zip(pattern.data_line_nodes(b), wave.data_lines[b]):
+            out[f"v({name})"] = values
+    for r in range(ROWS):
+        out[f"v({pattern.wordline_node(r)})"] = wave.wordlines[r]
+    for (b, c), pair in wave.bitlines.items():
+        for name, values in zip(pattern.bitline_nodes(b, c), pair):
+            out[f"v({name})"] = values
+    for (b, r, c), values in wave.cells.items():
+        out[f"v({pattern.cell_nodes(b, r, c)[0]})"] = values
+    return out
+
+
+def tiny():
+    """Six cycles: two words written and read back, every Q bit changes at least once."""
+    return [Cycle("idle"), Cycle("write", 0, 0, (0, 1, 0, 1)), Cycle("read", 0, 0),
+            Cycle("write", 1, 0, (1, 0, 1, 0)), Cycle("read", 1, 0), Cycle("idle")]
+
+
+# known answers
+
+def test_clean_run():
+    figures = Bench(tiny()).measure(tclk_ns=5.0, vdd=1.8)
+    assert figures["errors"] == 0
+    assert figures["t_access_ns"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["p_active_mw"] == pytest.approx(1.8, abs=1e-6)
+    assert figures["dl_diff_min_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert figures["wl_pre_gap_min_ns"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["wl_high_max"] == 1
+    assert figures["wl_high_idle"] == 0
+    assert figures["bl_droop_mv"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_parameters_from_waveforms():
+    figures = Bench(tiny()).measure()
+    assert figures["t_access_ns"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["p_active_mw"] == pytest.approx(1.8, abs=1e-6)
+
+
+def test_other_period_and_supply():
+    bench = Bench(tiny(), period=4.0, vdd=1.62)
+    bench.delay = {(4, b): 0.9 for b in range(BITS)}
+    figures = bench.measure(tclk_ns=4.0, vdd=1.62)
+    assert figures["t_access_ns"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["p_active_mw"] == pytest.approx(1.62, abs=1e-6)
+
+
+def test_power_counts_a_spike_once():
+    bench = Bench(tiny())
+    bench.spike = 12.0
+    window = (len(tiny()) - 2) * PERIOD
+    figures = bench.measure()
+    # a triangle of 10 mA peak and 0.2 ns base adds 1 pC, or 1 mA ns over the window
+    assert figures["p_active_mw"] == pytest.approx(1.8 * (1 + 1.0 / window), abs=1e-6)
+
+
+# worst of unequal values, both orders
+
+@pytest.mark.parametrize("first, second", [(1.2, 1.7), (1.7, 1.2)])
+def test_access_time_worst(first, second):
+    bench = Bench(tiny())
+    bench.delay = {(2, 1): first, (4, 0): second}
+    assert bench.measure()["t_access_ns"] == pytest.approx(1.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.12), (0.12, 0.3)])
+def test_data_line_least(first, second):
+    bench = Bench(tiny())
+    bench.difference = {(2, 1): first, (4, 0): second}
+    assert bench.measure()["dl_diff_min_mv"] == pytest.approx(120.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.05), (0.05, 0.3)])
+def test_gap_least(first, second):
+    bench = Bench(tiny())
+    bench.gap = {1: 0.3, 2: first, 3: 0.3, 4: second}
+    assert bench.measure()["wl_pre_gap_min_ns"] == pytest.approx(0.05, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.09), (0.09, 0.02)])
+def test_droop_largest(first, second):
+    bench = Bench(tiny())
+    bench.droop = {(1, 2): first, (3, 3): second}
+    assert bench.measure()["bl_droop_mv"] == pytest.approx(90.0, abs=1e-6)
+
+
+# signs
+
+@pytest.mark.parametrize("bit, expected", [(0, 0), (1, 1)])
+def test_data_line_wrong_polarity_is_negative(bit, expected):
+    bench = Bench(tiny())
+    assert (0, 1, 0, 1)[bit] == expected
+    bench.difference = {(2, bit): 0.15 if expected == 0 else -0.15}
+    assert bench.measure()["dl_diff_min_mv"] == pytest.approx(-150.0, abs=1e-6)
+
+
+def test_precharge_before_wordline_fall_is_negative():
+    bench = Bench(tiny())
+    bench.gap = {3: -0.4}
+    assert bench.measure()["wl_pre_gap_min_ns"] == pytest.approx(-0.4, abs=1e-6)
+
+
+# errors
+
+def test_wrong_bit_that_should_change():
+    bench = Bench(tiny())
+    bench.wrong = {(2, 1)}
+    figures = bench.measure()
+    assert figures["errors"] == 1
+    assert figures["t_access_ns"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_wrong_bit_that_should_hold():
+    bench = Bench(tiny())
+    bench.wrong = {(2, 0)}
+    assert bench.measure()["errors"] == 1
+
+
+def test_late_bit_is_an_error():
+    bench = Bench(tiny())
+    bench.delay = {(2, 3): 5.5}
+    figures = bench.measure()
+    assert figures["errors"] == 1
+    assert figures["t_access_ns"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_early_bit_is_an_error():
+    bench = Bench(tiny())
+    bench.delay = {(4, 2): -1.0}
+    figures = bench.measure()
+    assert figures["errors"] == 1
+    assert figures["t_access_ns"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_stuck_bit_counts_once_a_wrong_read():
+    sequence = tiny()[:5] + [Cycle("read", 0, 0), Cycle("idle")]
+    bench = Bench(sequence)
+    bench.wrong = {(2, 1), (5, 1)}
+    assert bench.measure()["errors"] == 2
+
+
+def test_cell_left_at_preset():
+    bench = Bench(tiny())
+    bench.unwritten = {(2, 1, 0)}
+    assert bench.measure()["errors"] == 1
+
+
+def test_wordlines_high_together_and_before_an_edge():
+    bench = Bench(tiny())
+    bench.extra_high = [(7, 16.0, 17.0)]
+    figures = bench.measure()
+    assert figures["wl_high_max"] == 2
+    assert figures["wl_high_idle"] == 0
+    bench.extra_high = [(7, 19.0, bench.edge(3) - 0.05)]
+    figures = bench.measure()
+    assert figures["wl_high_max"] == 1
+    assert figures["wl_high_idle"] == 1
+
+
+# failures
+
+def test_no_sense_enable_fails():
+    bench = Bench(tiny())
+    bench.no_sae = {4}
+    with pytest.raises(rw.MeasurementError, match="SAE"):
+        bench.measure()
+
+
+def test_nothing_timed_fails():
+    bench = Bench([Cycle("idle"), Cycle("write", 0, 0, (0, 1, 0, 1)), Cycle("read", 0, 0), Cycle("idle")])
+    bench.q_start = (0, 1, 0, 1)
+    with pytest.raises(rw.MeasurementError, match="timed"):
+        bench.measure()
+
+
+def test_wrong_period_fails():
+    with pytest.raises(rw.MeasurementError, match="period"):
+        Bench(tiny()).measure(tclk_ns=4.0)
+
+
+def test_wrong_supply_fails():
+    with pytest.raises(rw.MeasurementError, match="vdd"):
+        Bench(tiny()).measure(vdd=1.62)
+
+
+def test_short_run_fails():
+    bench = Bench(tiny(), cycles_after=-1.5)
+    with pytest.raises(rw.MeasurementError, match="ends"):
+        bench.measure()
+
+
+def test_missing_clock_edges_fail():
+    wave = Bench(tiny()).waveforms()
+    wave.clock[wave.time > 21.0] = 0.0
+    with pytest.raises(rw.MeasurementError, match="CLK"):
+        rw.measure(wave, tiny())
+
+
+def test_non_finite_fails():
+    wave = Bench(tiny()).waveforms()
+    wave.outputs[2][40] = np.nan
+    with pytest.raises(rw.MeasurementError, match="finite"):
+        rw.measure(wave, tiny())
+
+
+# command line on raw files
+
+def run_script(folder, **environment):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(SIGNOFF_DIR=str(folder), **environment)
+    return subprocess.run([sys.executable, "meas/rw.py"], cwd=ROOT, env=env, capture_output=True,
+                          text=True, timeout=300)
+
+
+@pytest.fixture(scope="module")
+def full_raw(tmp_path_factory):
+    bench = Bench(pattern.cycles())
+    bench.step = 0.25
+    bench.delay = {(64, 2): 1.45}
+    folder = tmp_path_factory.mktemp("full")
+    write_raw(folder / "rw.raw", vectors(bench.waveforms()))
+    return folder
+
+
+def test_command_line_full_sequence(full_raw):
+    result = run_script(full_raw, SIGNOFF_TCLK_NS="5.0", SIGNOFF_VDD="1.8")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == [name for name, _ in rw.FIGURES]
+    assert figures["errors"] == "0"
+    assert float(figures["t_access_ns"]) == pytest.approx(1.45, abs=1e-4)
+    assert float(figures["p_active_mw"]) == pytest.approx(1.8, abs=1e-4)
+    assert float(figures["dl_diff_min_mv"]) == pytest.approx(200.0, abs=0.01)
+    assert figures["wl_high_max"] == "1" and figures["wl_high_idle"] == "0"
+
+
+def test_command_line_wrong_period(full_raw):
+    result = run_script(full_raw, SIGNOFF_TCLK_NS="4.0")
+    assert result.returncode != 0 and "=" not in result.stdout
+
+
+def test_command_line_short_sequence_fails(tmp_path):
+    write_raw(tmp_path / "rw.raw", vectors(Bench(tiny()).waveforms()))
+    result = run_script(tmp_path)
+    assert result.returncode != 0 and "=" not in result.stdout
+    assert "sequence" in result.stderr
+
+
+def test_command_line_missing_vector(tmp_path):
+    data = vectors(Bench(tiny()).waveforms())
+    del data[f"v({pattern.cell_nodes(3, 9, 2)[0]})"]
+    write_raw(tmp_path / "rw.raw", data)
+    result = run_script(tmp_path)
+    assert result.returncode != 0 and "=" not in result.stdout
+    assert "xdut.xbit3.xcol2.xc9.q" in result.stderr
+
+
+def test_command_line_garbled_file(tmp_path):
+    path = tmp_path / "rw.raw"
+    write_raw(path, vectors(Bench(tiny()).waveforms()))
+    path.write_bytes(path.read_bytes()[:-1000])
+    result = run_script(tmp_path)
+    assert result.returncode != 0 and "=" not in result.stdout
+    assert "truncated" in result.stderr
+
+
+def test_command_line_missing_file(tmp_path):
+    result = run_script(tmp_path)
+    assert result.returncode != 0 and "=" not in result.stdout
+
+
+def test_command_line_garbled_parameter(tmp_path):
+    write_raw(tmp_path / "rw.raw", vectors(Bench(tiny()).waveforms()))
+    result = run_script(tmp_path, SIGNOFF_TCLK_NS="five")
+    assert result.returncode != 0 and "=" not in result.stdout

@@ -1,0 +1,214 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {hs_ctrl: input latches, self-timed cycle, column selects, write pulse and sense enable} -100 -300 0 0 0.4 0.4 {}
+C {devices/ipin.sym} -500 -200 0 0 {name=p1 lab=CLK}
+C {devices/ipin.sym} -500 -170 0 0 {name=p2 lab=EN}
+C {devices/ipin.sym} -500 -140 0 0 {name=p3 lab=WE}
+C {devices/ipin.sym} -500 -110 0 0 {name=p4 lab=A1}
+C {devices/ipin.sym} -500 -80 0 0 {name=p5 lab=A0}
+C {devices/ipin.sym} -500 -50 0 0 {name=p6 lab=D3}
+C {devices/ipin.sym} -500 -20 0 0 {name=p7 lab=D2}
+C {devices/ipin.sym} -500 10 0 0 {name=p8 lab=D1}
+C {devices/ipin.sym} -500 40 0 0 {name=p9 lab=D0}
+C {devices/ipin.sym} -500 70 0 0 {name=p10 lab=CLAMP_N}
+C {devices/ipin.sym} -500 100 0 0 {name=p11 lab=CHAIN}
+C {devices/opin.sym} -500 130 0 0 {name=p12 lab=LCK}
+C {devices/opin.sym} -500 160 0 0 {name=p13 lab=BUSY}
+C {devices/opin.sym} -500 190 0 0 {name=p14 lab=WLEN_N}
+C {devices/opin.sym} -500 220 0 0 {name=p15 lab=PRE_N}
+C {devices/opin.sym} -500 250 0 0 {name=p16 lab=RSEL_N0}
+C {devices/opin.sym} -500 280 0 0 {name=p17 lab=RSEL_N1}
+C {devices/opin.sym} -500 310 0 0 {name=p18 lab=RSEL_N2}
+C {devices/opin.sym} -500 340 0 0 {name=p19 lab=RSEL_N3}
+C {devices/opin.sym} -500 370 0 0 {name=p20 lab=WSEL0}
+C {devices/opin.sym} -500 400 0 0 {name=p21 lab=WSEL1}
+C {devices/opin.sym} -500 430 0 0 {name=p22 lab=WSEL2}
+C {devices/opin.sym} -500 460 0 0 {name=p23 lab=WSEL3}
+C {devices/opin.sym} -500 490 0 0 {name=p24 lab=WDEN}
+C {devices/opin.sym} -500 520 0 0 {name=p25 lab=SAE}
+C {devices/opin.sym} -500 550 0 0 {name=p26 lab=OLE}
+C {devices/opin.sym} -500 580 0 0 {name=p27 lab=DL3}
+C {devices/opin.sym} -500 610 0 0 {name=p28 lab=DL2}
+C {devices/opin.sym} -500 640 0 0 {name=p29 lab=DL1}
+C {devices/opin.sym} -500 670 0 0 {name=p30 lab=DL0}
+C {devices/iopin.sym} -500 700 0 0 {name=p31 lab=VDDP}
+C {devices/iopin.sym} -500 730 0 0 {name=p32 lab=VSS}
+T {input latches, closed while CLK is high or a cycle runs} 0 -150 0 0 0.3 0.3 {}
+C {sky130_stdcells/or2_2.sym} 100 0 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 40 -20 0 0 {name=l1 lab=CLK}
+C {devices/lab_pin.sym} 40 20 0 0 {name=l2 lab=BUSY}
+C {devices/lab_pin.sym} 160 0 0 1 {name=l3 lab=LCK}
+C {sky130_stdcells/dlxtn_1.sym} 100 200 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 10 190 0 0 {name=l4 lab=EN}
+C {devices/lab_pin.sym} 10 210 0 0 {name=l5 lab=LCK}
+C {devices/lab_pin.sym} 190 190 0 1 {name=l6 lab=EN_L}
+C {sky130_stdcells/dlxtn_1.sym} 100 400 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 10 390 0 0 {name=l7 lab=WE}
+C {devices/lab_pin.sym} 10 410 0 0 {name=l8 lab=LCK}
+C {devices/lab_pin.sym} 190 390 0 1 {name=l9 lab=WE_L}
+C {sky130_stdcells/dlxtn_1.sym} 100 600 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 10 590 0 0 {name=l10 lab=A1}
+C {devices/lab_pin.sym} 10 610 0 0 {name=l11 lab=LCK}
+C {devices/lab_pin.sym} 190 590 0 1 {name=l12 lab=A1_L}
+C {sky130_stdcells/dlxtn_1.sym} 100 800 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 10 790 0 0 {name=l13 lab=A0}
+C {devices/lab_pin.sym} 10 810 0 0 {name=l14 lab=LCK}
+C {devices/lab_pin.sym} 190 790 0 1 {name=l15 lab=A0_L}
+C {sky130_stdcells/dlxtn_1.sym} 100 1000 0 0 {name=x6 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 10 990 0 0 {name=l16 lab=D0}
+C {devices/lab_pin.sym} 10 1010 0 0 {name=l17 lab=LCK}
+C {devices/lab_pin.sym} 190 990 0 1 {name=l18 lab=DL0}
+C {sky130_stdcells/dlxtn_1.sym} 100 1200 0 0 {name=x7 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 10 1190 0 0 {name=l19 lab=D1}
+C {devices/lab_pin.sym} 10 1210 0 0 {name=l20 lab=LCK}
+C {devices/lab_pin.sym} 190 1190 0 1 {name=l21 lab=DL1}
+C {sky130_stdcells/dlxtn_1.sym} 100 1400 0 0 {name=x8 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 10 1390 0 0 {name=l22 lab=D2}
+C {devices/lab_pin.sym} 10 1410 0 0 {name=l23 lab=LCK}
+C {devices/lab_pin.sym} 190 1390 0 1 {name=l24 lab=DL2}
+C {sky130_stdcells/dlxtn_1.sym} 100 1600 0 0 {name=x9 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 10 1590 0 0 {name=l25 lab=D3}
+C {devices/lab_pin.sym} 10 1610 0 0 {name=l26 lab=LCK}
+C {devices/lab_pin.sym} 190 1590 0 1 {name=l27 lab=DL3}
+C {sky130_stdcells/inv_1.sym} 400 400 0 0 {name=x10 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 360 400 0 0 {name=l28 lab=WE_L}
+C {devices/lab_pin.sym} 440 400 0 1 {name=l29 lab=WE_LN}
+C {sky130_stdcells/inv_1.sym} 400 600 0 0 {name=x11 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 360 600 0 0 {name=l30 lab=A1_L}
+C {devices/lab_pin.sym} 440 600 0 1 {name=l31 lab=A1_LN}
+C {sky130_stdcells/inv_1.sym} 400 800 0 0 {name=x12 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 360 800 0 0 {name=l32 lab=A0_L}
+C {devices/lab_pin.sym} 440 800 0 1 {name=l33 lab=A0_LN}
+T {start pulse and cycle latch} 800 -150 0 0 0.3 0.3 {}
+C {sky130_stdcells/inv_1.sym} 900 0 0 0 {name=x13 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 860 0 0 0 {name=l34 lab=CLK}
+C {devices/lab_pin.sym} 940 0 0 1 {name=l35 lab=CK1}
+C {sky130_stdcells/dlygate4sd1_1.sym} 1100 0 0 0 {name=x14 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1060 0 0 0 {name=l36 lab=CK1}
+C {devices/lab_pin.sym} 1140 0 0 1 {name=l37 lab=CKD_N}
+T {inverter and delay gate set the start pulse, longer than the cycle latch takes to set} 900 40 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand4_1.sym} 900 250 0 0 {name=x16 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 840 190 0 0 {name=l40 lab=CLK}
+C {devices/lab_pin.sym} 840 230 0 0 {name=l41 lab=CKD_N}
+C {devices/lab_pin.sym} 840 270 0 0 {name=l42 lab=EN_L}
+C {devices/lab_pin.sym} 840 310 0 0 {name=l43 lab=CLAMP_N}
+C {devices/lab_pin.sym} 960 250 0 1 {name=l44 lab=GO_N}
+C {sky130_stdcells/nand2_1.sym} 900 450 0 0 {name=x17 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 840 430 0 0 {name=l45 lab=GO_N}
+C {devices/lab_pin.sym} 840 470 0 0 {name=l46 lab=BUSYB}
+C {devices/lab_pin.sym} 960 450 0 1 {name=l47 lab=BUSY_I}
+C {sky130_stdcells/nand3_1.sym} 900 650 0 0 {name=x18 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 840 610 0 0 {name=l48 lab=BUSY_I}
+C {devices/lab_pin.sym} 840 650 0 0 {name=l49 lab=DONE_N}
+C {devices/lab_pin.sym} 840 690 0 0 {name=l50 lab=CLAMP_N}
+C {devices/lab_pin.sym} 960 650 0 1 {name=l51 lab=BUSYB}
+C {sky130_stdcells/buf_4.sym} 1200 450 0 0 {name=x39 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1160 450 0 0 {name=l121 lab=BUSY_I}
+C {devices/lab_pin.sym} 1240 450 0 1 {name=l122 lab=BUSY}
+T {size 4: BUSY drives fourteen inputs, the latch itself stays small} 1100 490 0 0 0.2 0.2 {}
+T {the clamp clears a cycle that VDDP came up in} 1000 670 0 0 0.2 0.2 {}
+T {wordline enable and precharge} 1500 -150 0 0 0.3 0.3 {}
+C {sky130_stdcells/inv_4.sym} 1600 0 0 0 {name=x19 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1560 0 0 0 {name=l52 lab=BUSY}
+C {devices/lab_pin.sym} 1640 0 0 1 {name=l53 lab=WLEN_N}
+T {size 4: sixteen NOR inputs and 50 um of wire} 1600 40 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_1.sym} 1600 200 0 0 {name=x20 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1560 200 0 0 {name=l54 lab=BUSY}
+C {devices/lab_pin.sym} 1640 200 0 1 {name=l55 lab=PD1}
+C {sky130_stdcells/buf_1.sym} 1800 200 0 0 {name=x21 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1760 200 0 0 {name=l56 lab=PD1}
+C {devices/lab_pin.sym} 1840 200 0 1 {name=l57 lab=PD2}
+T {two buffers hold precharge off until the wordline has fallen} 1600 240 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_2.sym} 1600 400 0 0 {name=x22 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1540 380 0 0 {name=l58 lab=BUSY}
+C {devices/lab_pin.sym} 1540 420 0 0 {name=l59 lab=PD2}
+C {devices/lab_pin.sym} 1660 400 0 1 {name=l60 lab=ACT_N}
+C {sky130_stdcells/inv_8.sym} 1600 600 0 0 {name=x23 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1560 600 0 0 {name=l61 lab=ACT_N}
+C {devices/lab_pin.sym} 1640 600 0 1 {name=l62 lab=PRE_N}
+T {size 8: 48 precharge gates and 64 um of wire} 1600 640 0 0 0.2 0.2 {}
+T {read and write column selects} 2200 -150 0 0 0.3 0.3 {}
+C {sky130_stdcells/nand4_1.sym} 2300 0 0 0 {name=x24 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 -60 0 0 {name=l63 lab=BUSY}
+C {devices/lab_pin.sym} 2240 -20 0 0 {name=l64 lab=WE_LN}
+C {devices/lab_pin.sym} 2240 20 0 0 {name=l65 lab=A1_LN}
+C {devices/lab_pin.sym} 2240 60 0 0 {name=l66 lab=A0_LN}
+C {devices/lab_pin.sym} 2360 0 0 1 {name=l67 lab=RSEL_N0}
+C {sky130_stdcells/nand4_1.sym} 2300 200 0 0 {name=x25 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 140 0 0 {name=l68 lab=BUSY}
+C {devices/lab_pin.sym} 2240 180 0 0 {name=l69 lab=WE_LN}
+C {devices/lab_pin.sym} 2240 220 0 0 {name=l70 lab=A1_LN}
+C {devices/lab_pin.sym} 2240 260 0 0 {name=l71 lab=A0_L}
+C {devices/lab_pin.sym} 2360 200 0 1 {name=l72 lab=RSEL_N1}
+C {sky130_stdcells/nand4_1.sym} 2300 400 0 0 {name=x26 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 340 0 0 {name=l73 lab=BUSY}
+C {devices/lab_pin.sym} 2240 380 0 0 {name=l74 lab=WE_LN}
+C {devices/lab_pin.sym} 2240 420 0 0 {name=l75 lab=A1_L}
+C {devices/lab_pin.sym} 2240 460 0 0 {name=l76 lab=A0_LN}
+C {devices/lab_pin.sym} 2360 400 0 1 {name=l77 lab=RSEL_N2}
+C {sky130_stdcells/nand4_1.sym} 2300 600 0 0 {name=x27 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 540 0 0 {name=l78 lab=BUSY}
+C {devices/lab_pin.sym} 2240 580 0 0 {name=l79 lab=WE_LN}
+C {devices/lab_pin.sym} 2240 620 0 0 {name=l80 lab=A1_L}
+C {devices/lab_pin.sym} 2240 660 0 0 {name=l81 lab=A0_L}
+C {devices/lab_pin.sym} 2360 600 0 1 {name=l82 lab=RSEL_N3}
+C {sky130_stdcells/nor4_2.sym} 2300 800 0 0 {name=x28 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 740 0 0 {name=l83 lab=ACT_N}
+C {devices/lab_pin.sym} 2240 780 0 0 {name=l84 lab=WE_LN}
+C {devices/lab_pin.sym} 2240 820 0 0 {name=l85 lab=A1_L}
+C {devices/lab_pin.sym} 2240 860 0 0 {name=l86 lab=A0_L}
+C {devices/lab_pin.sym} 2360 800 0 1 {name=l87 lab=WSEL0}
+T {write selects stay open with ACT_N so the restored WDL reaches the bitline} 2400 820 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor4_2.sym} 2300 1000 0 0 {name=x29 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 940 0 0 {name=l88 lab=ACT_N}
+C {devices/lab_pin.sym} 2240 980 0 0 {name=l89 lab=WE_LN}
+C {devices/lab_pin.sym} 2240 1020 0 0 {name=l90 lab=A1_L}
+C {devices/lab_pin.sym} 2240 1060 0 0 {name=l91 lab=A0_LN}
+C {devices/lab_pin.sym} 2360 1000 0 1 {name=l92 lab=WSEL1}
+C {sky130_stdcells/nor4_2.sym} 2300 1200 0 0 {name=x30 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 1140 0 0 {name=l93 lab=ACT_N}
+C {devices/lab_pin.sym} 2240 1180 0 0 {name=l94 lab=WE_LN}
+C {devices/lab_pin.sym} 2240 1220 0 0 {name=l95 lab=A1_LN}
+C {devices/lab_pin.sym} 2240 1260 0 0 {name=l96 lab=A0_L}
+C {devices/lab_pin.sym} 2360 1200 0 1 {name=l97 lab=WSEL2}
+C {sky130_stdcells/nor4_2.sym} 2300 1400 0 0 {name=x31 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 1340 0 0 {name=l98 lab=ACT_N}
+C {devices/lab_pin.sym} 2240 1380 0 0 {name=l99 lab=WE_LN}
+C {devices/lab_pin.sym} 2240 1420 0 0 {name=l100 lab=A1_LN}
+C {devices/lab_pin.sym} 2240 1460 0 0 {name=l101 lab=A0_LN}
+C {devices/lab_pin.sym} 2360 1400 0 1 {name=l102 lab=WSEL3}
+T {write pulse, sense enable and cycle end} 2900 -150 0 0 0.3 0.3 {}
+C {sky130_stdcells/and2_4.sym} 3000 0 0 0 {name=x32 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2940 -20 0 0 {name=l103 lab=BUSY}
+C {devices/lab_pin.sym} 2940 20 0 0 {name=l104 lab=WE_L}
+C {devices/lab_pin.sym} 3060 0 0 1 {name=l105 lab=WDEN}
+T {size 4: four write drivers, 24 um of gate} 3000 40 0 0 0.2 0.2 {}
+C {sky130_stdcells/and3_1.sym} 3000 200 0 0 {name=x33 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2940 160 0 0 {name=l106 lab=CHAIN}
+C {devices/lab_pin.sym} 2940 200 0 0 {name=l107 lab=BUSY}
+C {devices/lab_pin.sym} 2940 240 0 0 {name=l108 lab=WE_LN}
+C {devices/lab_pin.sym} 3060 200 0 1 {name=l109 lab=OLE}
+T {OLE is taken ahead of the SAE buffer, so the output latches close before the amplifiers equalize} 3000 240 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_4.sym} 3000 400 0 0 {name=x34 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2960 400 0 0 {name=l110 lab=OLE}
+C {devices/lab_pin.sym} 3040 400 0 1 {name=l111 lab=SAE}
+T {size 4: four tails and equalizers} 3000 440 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_1.sym} 3000 600 0 0 {name=x35 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2960 600 0 0 {name=l112 lab=CHAIN}
+C {devices/lab_pin.sym} 3040 600 0 1 {name=l113 lab=CD1}
+C {sky130_stdcells/buf_1.sym} 3200 600 0 0 {name=x36 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3160 600 0 0 {name=l114 lab=CD1}
+C {devices/lab_pin.sym} 3240 600 0 1 {name=l115 lab=CD2}
+C {sky130_stdcells/buf_1.sym} 3400 600 0 0 {name=x37 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3360 600 0 0 {name=l116 lab=CD2}
+C {devices/lab_pin.sym} 3440 600 0 1 {name=l117 lab=CD3}
+T {three buffers give the latch and the output stage time to resolve after SAE} 3000 640 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 3000 800 0 0 {name=x38 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2940 780 0 0 {name=l118 lab=CD3}
+C {devices/lab_pin.sym} 2940 820 0 0 {name=l119 lab=BUSY}
+C {devices/lab_pin.sym} 3060 800 0 1 {name=l120 lab=DONE_N}
+T {DONE_N ends the cycle and releases itself as BUSY falls} 3000 840 0 0 0.2 0.2 {}

@@ -1,0 +1,74 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {hs_sa: hybrid current-mode latch sense amplifier} -100 -200 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -200 -100 0 0 {name=p1 lab=RDL}
+C {devices/iopin.sym} -200 -70 0 0 {name=p2 lab=RDLB}
+C {devices/ipin.sym} -200 -40 0 0 {name=p3 lab=SAE}
+C {devices/opin.sym} -200 -10 0 0 {name=p4 lab=SO}
+C {devices/opin.sym} -200 20 0 0 {name=p5 lab=SOB}
+C {devices/iopin.sym} -200 50 0 0 {name=p6 lab=VDDP}
+C {devices/iopin.sym} -200 80 0 0 {name=p7 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=RDLB}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDDP}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=VDDP}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l4 lab=RDL}
+T {W/L 1.0/0.5: load pair, 0.5 um2 for offset} 40 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 W=1.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l5 lab=RDL}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l6 lab=VDDP}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l7 lab=VDDP}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l8 lab=RDLB}
+T {W/L 1.0/0.5: matches M1} 440 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M3 W=2.0 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 150 0 0 {name=l9 lab=RDLB}
+C {devices/lab_pin.sym} 20 120 0 1 {name=l10 lab=RDL}
+C {devices/lab_pin.sym} 20 150 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 20 180 0 1 {name=l12 lab=TAIL}
+T {W/L 2.0/0.3: input pair, 0.6 um2 for offset} 40 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M4 W=2.0 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 150 0 0 {name=l13 lab=RDL}
+C {devices/lab_pin.sym} 420 120 0 1 {name=l14 lab=RDLB}
+C {devices/lab_pin.sym} 420 150 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 420 180 0 1 {name=l16 lab=TAIL}
+T {W/L 2.0/0.3: matches M3} 440 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M5 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 300 0 0 {name=l17 lab=SAE}
+C {devices/lab_pin.sym} 220 270 0 1 {name=l18 lab=TAIL}
+C {devices/lab_pin.sym} 220 300 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 220 330 0 1 {name=l20 lab=VSS}
+T {W 2.0: tail, resolves 100 mV within 0.35 ns at ss} 240 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -150 0 0 {name=M6 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -150 0 0 {name=l21 lab=SAE}
+C {devices/lab_pin.sym} 220 -180 0 1 {name=l22 lab=RDL}
+C {devices/lab_pin.sym} 220 -150 0 1 {name=l23 lab=VDDP}
+C {devices/lab_pin.sym} 220 -120 0 1 {name=l24 lab=RDLB}
+T {W/L 0.42/0.3: equalizer, weak so the current difference shows as voltage} 240 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l25 lab=RDLB}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l26 lab=VDDP}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l27 lab=VDDP}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l28 lab=SO}
+T {W 0.84: output inverter, low until RDLB falls} 840 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 150 0 0 {name=l29 lab=RDLB}
+C {devices/lab_pin.sym} 820 120 0 1 {name=l30 lab=SO}
+C {devices/lab_pin.sym} 820 150 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 820 180 0 1 {name=l32 lab=VSS}
+T {W 0.42: output inverter} 840 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M9 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l33 lab=RDL}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l34 lab=VDDP}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l35 lab=VDDP}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l36 lab=SOB}
+T {W 0.84: mirror of M7, loads RDL as M7 loads RDLB} 1240 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 150 0 0 {name=l37 lab=RDL}
+C {devices/lab_pin.sym} 1220 120 0 1 {name=l38 lab=SOB}
+C {devices/lab_pin.sym} 1220 150 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 1220 180 0 1 {name=l40 lab=VSS}
+T {W 0.42: mirror of M8} 1240 170 0 0 0.2 0.2 {}
