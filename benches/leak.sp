@@ -35,7 +35,7 @@ xload_ready ready clk vddb 0 bench_load
 .include $ROOT/benches/pd_state.inc
 
 .tran 20p {8*tclk_ns*1n} 0 500p
-.meas tran i_supply avg i(vdd) from={4*tclk_ns*1n} to={8*tclk_ns*1n}
+.csparam tclk = {tclk_ns}
 
 * Device bypass and a looser truncation-error factor take about 40 % off the run time of the
 * whole macro; most of its 2,800 devices sit idle at any time point.
@@ -45,6 +45,9 @@ xload_ready ready clk vddb 0 bench_load
 set num_threads=1
 save i(vdd) v(xdut.vddp) v(clk)
 run
+let t_from = 4 * tclk * 1e-9
+let t_to = 8 * tclk * 1e-9
+meas tran i_supply avg i(vdd) from=$&t_from to=$&t_to
 let i_macro_ua = -1e6 * i_supply
 echo "i_macro_ua = $&i_macro_ua"
 .endc

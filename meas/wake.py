@@ -131,14 +131,13 @@ def read_result(wave: Waveforms, schedule: Schedule, edges: np.ndarray, vdd: flo
     return ReadResult(edge, wrong, valid)
 
 
-def expected_ready(schedule: Schedule, when: float) -> int:
-    """READY is low until the (WK+1)-th edge after each power-down and in every power-down."""
-    last_long = schedule.time(pattern.power_down_cycles(schedule.tclk_ns))
-    windows = [(0.0, last_long)]
+def expected_ready(schedule: Schedule, edge_index: int) -> int:
+    """READY just before an edge: low from each PD rise until it rises at the (WK+1)-th edge."""
+    windows = [(0, pattern.power_down_cycles(schedule.tclk_ns))]
     for rise, fall in pattern.power_down_windows():
-        windows.append((schedule.time(schedule.edge(rise)), schedule.time(schedule.edge(fall))))
-    for start, end in windows:
-        if start <= when < end + (schedule.wk + 1) * schedule.tclk_ns:
+        windows.append((schedule.edge(rise), schedule.edge(fall)))
+    for rise_edge, fall_edge in windows:
+        if rise_edge < edge_index <= fall_edge + schedule.wk + 1:
             return 0
     return 1
 
@@ -146,8 +145,9 @@ def expected_ready(schedule: Schedule, when: float) -> int:
 def ready_errors(wave: Waveforms, schedule: Schedule, edges: np.ndarray, vdd: float) -> int:
     wrong = 0
     for edge in edges[1:]:
-        when = edge - STROBE_BEFORE_EDGE_NS
-        if (value_at(wave.time, wave.ready, when) > vdd / 2) != bool(expected_ready(schedule, when)):
+        index = int(round(edge / schedule.tclk_ns))
+        level = value_at(wave.time, wave.ready, edge - STROBE_BEFORE_EDGE_NS) > vdd / 2
+        if level != bool(expected_ready(schedule, index)):
             wrong += 1
     return wrong
 

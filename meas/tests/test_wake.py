@@ -42,8 +42,8 @@ def synthetic(wk=0, wrong_read=None, glitch_at=None, valid_ns=ACCESS_NS):
     power_down = step(time, pd_changes, VDD)
 
     ready_changes = []
-    for e in edges:
-        ready_changes.append((e + 0.2, VDD * wake.expected_ready(schedule, e + 0.3)))
+    for index, e in enumerate(edges, start=1):
+        ready_changes.append((e + 0.2, VDD * wake.expected_ready(schedule, index + 1)))
     ready = step(time, ready_changes, 0.0)
     clamp = step(time, [(long_release + 3.0, 0.0)], VDD)
     supply = step(time, [(long_release + 1.0, VDD)], 0.0)
@@ -97,6 +97,13 @@ def test_q_must_hold_through_power_down():
     figures = wake.measure(synthetic(glitch_at=500.0), TCLK, 0, VDD)
     assert figures["hold_errors"] == 1
     assert figures["errors"] >= 1
+
+
+def test_late_ready_counts():
+    wave = synthetic()
+    late = (wave.time > 1005.0) & (wave.time < 1010.5)
+    wave.ready[late] = 0.0
+    assert wake.measure(wave, TCLK, 0, VDD)["ready_errors"] == 1
 
 
 def test_lost_cell_counts():

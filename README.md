@@ -1,0 +1,115 @@
+# holdsense
+
+holdsense is a 64-word by 4-bit single-port SRAM hard macro on SKY130 at 1.8 V for the
+flow-lookup and descriptor tables of a network switch chip. It reads with hybrid current-mode
+sensing: weak hold PMOS keep the bitlines near VDD, the selected column's PMOS pass pair feeds
+the cell current into an equalized cross-coupled latch, and SAE from an inverter chain releases
+the equalizer and fires the latch. A pfet header gates the periphery in power-down, while the
+array, the wordline clamps and the output latches stay on VDD, and a wake-up sequencer raises
+READY a pin-set number of clock edges after PD falls.
+
+The whole macro is a first cut at transistor level. Every leaf block is an xschem schematic, the
+levels above are SPICE, and every run below is of the schematic with estimated wire loads. No
+block is drawn yet.
+
+## Block diagram
+
+```
+            CLK EN WE A[1:0] D[3:0]          A[5:4]     A[3:2]
+                     |                         |          |
+     +---------------v--------------+    +-----v----+ +---v------+
+     | hs_ctrl: input latches,      |LCK | hs_predec| | hs_predec|
+     | self-timed cycle (BUSY),     |--->| PA_N[3:0]| | PB_N[3:0]|
+     | RSEL_N, WSEL, WDEN, PRE_N,   |    +-----+----+ +----+-----+
+     | SAE, OLE                     |          |           |
+     +--+-----------+---------------+    +-----v-----------v-----+
+        | BUSY      ^ CHAIN               | 16 x hs_wldrv, clamp  |--- WL[15:0]
+     +--v-----------+--+                  +-----------------------+      |
+     |  hs_saechain    |                                                 v
+     +-----------------+   +---------------------------------------------------+
+                           | 4 x hs_bit: hs_slice (column 0, 4 x hs_colmux,   |
+      PD ----+             |   hs_sa, hs_wd) + 3 x hs_column (16 hs_cell,     |
+             v             |   hs_colfe)                                       |
+     +---------------+     +-----------------------------+---------------------+
+     | hs_pdctl      |--CLAMP, HOLD_N, CLAMP_N           | SO, SOB
+     | (always on)   |--HDR_G--> hs_header --> VDDP      v
+     |               |--SCLK---> hs_wake_seq --> READY   4 x hs_out (always on) --> Q[3:0]
+     +---------------+
+```
+
+## Results
+
+Every figure is from the schematic (no extraction yet) in ngspice 45, run by `signoff sim` at the
+corner shown. The rows and their limits are the specification's, in
+`signoff/holdsense.limits.toml`. RESULTS_TABLE
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | clock, every access starts at its rising edge |
+| EN | in | access enable, sampled at the rising edge |
+| WE | in | write (1) or read (0), sampled with EN |
+| A[5:0] | in | A[5:2] selects one of 16 wordlines, A[1:0] the column of the 4:1 mux |
+| D[3:0] | in | write data, sampled with EN |
+| Q[3:0] | out | read data, held until the next read and through power-down |
+| PD | in | power-down request, high for power-down, changed 0.5 ns after a rising edge of CLK |
+| WK[1:0] | in | wake count, READY rises at the (WK+1)-th rising edge that samples PD low |
+| RST_N | in | asynchronous reset of the wake-up sequencer, released synchronously |
+| READY | out | macro usable, low in power-down, in reset and during the wake count |
+| VDD, VSS | supply | one supply of 1.62 to 1.98 V |
+
+Address, data and control are latched by transparent-low latches, which close at the rising
+edge of CLK and open again only when CLK is low and the internal cycle has finished. The inputs
+may therefore change right after the hold time, whatever the CLK duty cycle.
+
+## Operation
+
+A read starts at the rising edge of CLK with EN high and WE low. The start pulse sets the cycle
+latch (BUSY), which turns precharge off, enables the wordline drivers and opens the read pass pair
+of the selected column in every bit. The cell pulls current from one bitline, so less current
+reaches that side of the equalized latch in `hs_sa`. BUSY also runs down `hs_saechain`. The
+chain's output fires SAE, which releases the equalizer and turns on the latch's tail, and the
+latch resolves to full swing. Its two buffered outputs set or reset the latch in `hs_out`, which
+drives Q. Three buffers after the chain, DONE_N clears BUSY, so the wordline, the read pass pair
+and SAE fall together. Precharge comes back on two buffer delays after BUSY falls, once the
+wordline is low.
+
+A write opens only the NMOS write pass pair of the selected column. `hs_wd` pulls WDL or WDLB low
+for as long as BUSY is high, and the cell flips against the weak hold PMOS. WDL and WDLB are
+restored high by PMOS when the pulse ends, while the write pass pair is still open, so the
+bitline comes back up before the column closes. SAE stays low during writes.
+
+For power-down, PD is raised 0.5 ns after a rising edge and EN must be low at the next edge. That
+next edge sets the power-down flop in `hs_pdctl`, so the access launched with PD finishes first.
+The header turns off, the clamps hold every wordline low, the output latches keep Q, and the
+flop's own clock and the sequencer's clock are held high by CLK OR PD, so nothing toggles while
+CLK keeps running. When PD falls, the flop is cleared at once and the header turns on. The clamp
+stays on until VDDP is up and two delay gates later, so the bitlines are precharged from 0 V
+before any wordline can rise, and it also keeps `hs_ctrl` idle. READY rises at the (WK+1)-th
+rising edge that samples PD low, and the first read may be launched at the next edge.
+
+## Building and checking
+
+`make` netlists the schematics into `build/xschem/`, compiles the sequencer for d_cosim and runs
+the rw testbench at the typical corner, printing its figures. `make check` runs the unit tests of
+the measurement scripts and `signoff run` on every configuration in `signoff/`, and prints the
+open items first. `.ci/run` installs what these use and calls `make check`.
+
+The project needs `signoff`, the sign-off command of this machine (`signoff help`). Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the list of open items in `signoff/pending`.
+
+CI_TIMES
+
+## Files
+
+| folder | content |
+|---|---|
+| `xschem/` | leaf schematics, one block a file, with the kit's xschemrc |
+| `netlist/` | SPICE of the levels above (hs_column, hs_slice, hs_bit, holdsense) and the sequencer's d_cosim wrapper |
+| `rtl/` | the wake-up sequencer in SystemVerilog |
+| `benches/` | ngspice testbenches; `*.inc` files are written by the scripts in `meas/` |
+| `meas/` | measurement scripts and pattern generators in Python, with their tests in `meas/tests/` |
+| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `doc/` | design review table and design notes |
