@@ -34,12 +34,8 @@ xload_ready ready clk vddb 0 bench_load
 
 .include $ROOT/benches/pd_state.inc
 
-.tran 20p {8*tclk_ns*1n} 0 500p
+.tran 100p {8*tclk_ns*1n} 0 200p
 .csparam tclk = {tclk_ns}
-
-* Device bypass and a looser truncation-error factor take about 40 % off the run time of the
-* whole macro; most of its 2,800 devices sit idle at any time point.
-.option bypass=1 trtol=20
 
 .control
 set num_threads=1

@@ -50,11 +50,7 @@ xload_q1 q1 clk vddb 0 bench_load
 xload_q0 q0 clk vddb 0 bench_load
 xload_ready ready clk vddb 0 bench_load
 
-.tran 20p {132*tclk_ns*1n} 0 200p
-
-* Device bypass and a looser truncation-error factor take about 40 % off the run time of the
-* whole macro; most of its 2,800 devices sit idle at any time point.
-.option bypass=1 trtol=20
+.tran 100p {132*tclk_ns*1n} 0 100p
 
 .control
 set num_threads=1

@@ -51,11 +51,7 @@ xload_ready ready clk vddb 0 bench_load
 
 .include $ROOT/benches/pd_state.inc
 
-.tran 20p {t_stop} 0 500p
-
-* Device bypass and a looser truncation-error factor take about 40 % off the run time of the
-* whole macro; most of its 2,800 devices sit idle at any time point.
-.option bypass=1 trtol=20
+.tran 100p {t_stop} 0 200p
 
 .control
 set num_threads=1

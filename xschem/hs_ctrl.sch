@@ -200,13 +200,13 @@ T {size 4: four tails and equalizers} 3000 440 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_1.sym} 3000 600 0 0 {name=x35 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2960 600 0 0 {name=l112 lab=CHAIN}
 C {devices/lab_pin.sym} 3040 600 0 1 {name=l113 lab=CD1}
-C {sky130_stdcells/buf_1.sym} 3200 600 0 0 {name=x36 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlygate4sd1_1.sym} 3200 600 0 0 {name=x36 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3160 600 0 0 {name=l114 lab=CD1}
 C {devices/lab_pin.sym} 3240 600 0 1 {name=l115 lab=CD2}
-C {sky130_stdcells/buf_1.sym} 3400 600 0 0 {name=x37 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlygate4sd1_1.sym} 3400 600 0 0 {name=x37 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3360 600 0 0 {name=l116 lab=CD2}
 C {devices/lab_pin.sym} 3440 600 0 1 {name=l117 lab=CD3}
-T {three buffers give the latch and the output stage time to resolve after SAE} 3000 640 0 0 0.2 0.2 {}
+T {a buffer and two delay gates keep OLE open until the output latches have flipped at the slow corner} 3000 640 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 3000 800 0 0 {name=x38 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2940 780 0 0 {name=l118 lab=CD3}
 C {devices/lab_pin.sym} 2940 820 0 0 {name=l119 lab=BUSY}

@@ -50,55 +50,55 @@ C {devices/lab_pin.sym} 820 150 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 820 180 0 1 {name=l24 lab=VSS}
 T {W 0.42: least width} 840 170 0 0 0.2 0.2 {}
 T {set and reset stacks} -100 440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M7 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M7 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l25 lab=SO}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l26 lab=XB}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l28 lab=NS}
-T {W 1.0: overpowers the keeper, four times its strength} 40 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=M8 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 2.0: overpowers the keeper within 0.1 ns} 40 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=M8 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l29 lab=EN}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l30 lab=NS}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l32 lab=VSS}
-T {W 1.0: as M7} 40 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M9 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 2.0: as M7} 40 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M9 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l33 lab=SOB}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l34 lab=X}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l36 lab=NR}
-T {W 1.0: as M7} 440 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=M10 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 2.0: as M7} 440 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=M10 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 750 0 0 {name=l37 lab=EN}
 C {devices/lab_pin.sym} 420 720 0 1 {name=l38 lab=NR}
 C {devices/lab_pin.sym} 420 750 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 420 780 0 1 {name=l40 lab=VSS}
-T {W 1.0: as M7} 440 770 0 0 0.2 0.2 {}
+T {W 2.0: as M7} 440 770 0 0 0.2 0.2 {}
 T {keeper} 700 440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M11 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M11 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l41 lab=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l42 lab=VDD}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l44 lab=XB}
-T {L 0.3: weak keeper} 840 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=M12 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {L 0.5: weak keeper} 840 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=M12 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 750 0 0 {name=l45 lab=X}
 C {devices/lab_pin.sym} 820 720 0 1 {name=l46 lab=XB}
 C {devices/lab_pin.sym} 820 750 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 820 780 0 1 {name=l48 lab=VSS}
-T {L 0.3: weak keeper} 840 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M13 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {L 0.5: weak keeper} 840 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M13 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l49 lab=XB}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l50 lab=VDD}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l52 lab=X}
-T {L 0.3: weak keeper} 1240 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=M14 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {L 0.5: weak keeper} 1240 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=M14 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 750 0 0 {name=l53 lab=XB}
 C {devices/lab_pin.sym} 1220 720 0 1 {name=l54 lab=X}
 C {devices/lab_pin.sym} 1220 750 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1220 780 0 1 {name=l56 lab=VSS}
-T {L 0.3: weak keeper} 1240 770 0 0 0.2 0.2 {}
+T {L 0.5: weak keeper} 1240 770 0 0 0.2 0.2 {}
 T {Q driver} 1500 440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=M15 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l57 lab=XB}
