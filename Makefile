@@ -1,9 +1,11 @@
 # holdsense build and checks
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-XSCHEM_FLAGS := -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -14,8 +16,8 @@ all: netlist rtl rw
 
 netlist: $(NETLISTS)
 
-# xschem finds the kit's symbols only through its rc file, so it runs from xschem/
-build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+# xschem finds the kit's symbols only through the kit's rc file
+build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/xschem $*.sch
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }

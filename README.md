@@ -106,7 +106,7 @@ CI_TIMES
 
 | folder | content |
 |---|---|
-| `xschem/` | leaf schematics, one block a file, with the kit's xschemrc |
+| `xschem/` | leaf schematics, one block a file, netlisted with the kit's xschemrc |
 | `netlist/` | SPICE of the levels above (hs_column, hs_slice, hs_bit, holdsense) and the sequencer's d_cosim wrapper |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `benches/` | ngspice testbenches; `*.inc` files are written by the scripts in `meas/` |
