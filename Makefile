@@ -9,7 +9,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; se
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl stimulus rw check test signoff clean
+.PHONY: all netlist rtl stimulus rw duty45 check test signoff clean
 .NOTPARALLEL:
 
 all: netlist rtl rw
@@ -43,6 +43,10 @@ stimulus:
 
 rw: netlist rtl
 	signoff sim signoff/holdsense.toml rw --corner tt_025C_1v80
+
+# DR-1: rw once with a 45 % CLK high phase, recorded outside CI
+duty45: netlist rtl
+	signoff sim signoff/holdsense.toml rw --corner tt_025C_1v80 --at clk_duty=0.45
 
 test:
 	$(PYTHON) -m pytest -q meas/tests

@@ -131,56 +131,68 @@ C {sky130_stdcells/inv_8.sym} 1600 600 0 0 {name=x23 VGND=VSS VNB=VSS VPB=VDDP V
 C {devices/lab_pin.sym} 1560 600 0 0 {name=l61 lab=ACT_N}
 C {devices/lab_pin.sym} 1640 600 0 1 {name=l62 lab=PRE_N}
 T {size 8: 48 precharge gates and 64 um of wire} 1600 640 0 0 0.2 0.2 {}
-T {read and write column selects} 2200 -150 0 0 0.3 0.3 {}
-C {sky130_stdcells/nand4_1.sym} 2300 0 0 0 {name=x24 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+T {read and write column selects, size 2 and a NAND-inverter pair for 8 pass gates and 70 um of wire} 2200 -150 0 0 0.3 0.3 {}
+C {sky130_stdcells/nand4_2.sym} 2300 0 0 0 {name=x24 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2240 -60 0 0 {name=l63 lab=BUSY}
 C {devices/lab_pin.sym} 2240 -20 0 0 {name=l64 lab=WE_LN}
 C {devices/lab_pin.sym} 2240 20 0 0 {name=l65 lab=A1_LN}
 C {devices/lab_pin.sym} 2240 60 0 0 {name=l66 lab=A0_LN}
 C {devices/lab_pin.sym} 2360 0 0 1 {name=l67 lab=RSEL_N0}
-C {sky130_stdcells/nand4_1.sym} 2300 200 0 0 {name=x25 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand4_2.sym} 2300 200 0 0 {name=x25 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2240 140 0 0 {name=l68 lab=BUSY}
 C {devices/lab_pin.sym} 2240 180 0 0 {name=l69 lab=WE_LN}
 C {devices/lab_pin.sym} 2240 220 0 0 {name=l70 lab=A1_LN}
 C {devices/lab_pin.sym} 2240 260 0 0 {name=l71 lab=A0_L}
 C {devices/lab_pin.sym} 2360 200 0 1 {name=l72 lab=RSEL_N1}
-C {sky130_stdcells/nand4_1.sym} 2300 400 0 0 {name=x26 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand4_2.sym} 2300 400 0 0 {name=x26 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2240 340 0 0 {name=l73 lab=BUSY}
 C {devices/lab_pin.sym} 2240 380 0 0 {name=l74 lab=WE_LN}
 C {devices/lab_pin.sym} 2240 420 0 0 {name=l75 lab=A1_L}
 C {devices/lab_pin.sym} 2240 460 0 0 {name=l76 lab=A0_LN}
 C {devices/lab_pin.sym} 2360 400 0 1 {name=l77 lab=RSEL_N2}
-C {sky130_stdcells/nand4_1.sym} 2300 600 0 0 {name=x27 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand4_2.sym} 2300 600 0 0 {name=x27 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2240 540 0 0 {name=l78 lab=BUSY}
 C {devices/lab_pin.sym} 2240 580 0 0 {name=l79 lab=WE_LN}
 C {devices/lab_pin.sym} 2240 620 0 0 {name=l80 lab=A1_L}
 C {devices/lab_pin.sym} 2240 660 0 0 {name=l81 lab=A0_L}
 C {devices/lab_pin.sym} 2360 600 0 1 {name=l82 lab=RSEL_N3}
-C {sky130_stdcells/nor4_2.sym} 2300 800 0 0 {name=x28 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2240 740 0 0 {name=l83 lab=ACT_N}
-C {devices/lab_pin.sym} 2240 780 0 0 {name=l84 lab=WE_LN}
-C {devices/lab_pin.sym} 2240 820 0 0 {name=l85 lab=A1_L}
-C {devices/lab_pin.sym} 2240 860 0 0 {name=l86 lab=A0_L}
-C {devices/lab_pin.sym} 2360 800 0 1 {name=l87 lab=WSEL0}
-T {write selects stay open with ACT_N so the restored WDL reaches the bitline} 2400 820 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor4_2.sym} 2300 1000 0 0 {name=x29 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2240 940 0 0 {name=l88 lab=ACT_N}
-C {devices/lab_pin.sym} 2240 980 0 0 {name=l89 lab=WE_LN}
-C {devices/lab_pin.sym} 2240 1020 0 0 {name=l90 lab=A1_L}
-C {devices/lab_pin.sym} 2240 1060 0 0 {name=l91 lab=A0_LN}
-C {devices/lab_pin.sym} 2360 1000 0 1 {name=l92 lab=WSEL1}
-C {sky130_stdcells/nor4_2.sym} 2300 1200 0 0 {name=x30 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2240 1140 0 0 {name=l93 lab=ACT_N}
-C {devices/lab_pin.sym} 2240 1180 0 0 {name=l94 lab=WE_LN}
-C {devices/lab_pin.sym} 2240 1220 0 0 {name=l95 lab=A1_LN}
-C {devices/lab_pin.sym} 2240 1260 0 0 {name=l96 lab=A0_L}
-C {devices/lab_pin.sym} 2360 1200 0 1 {name=l97 lab=WSEL2}
-C {sky130_stdcells/nor4_2.sym} 2300 1400 0 0 {name=x31 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2240 1340 0 0 {name=l98 lab=ACT_N}
-C {devices/lab_pin.sym} 2240 1380 0 0 {name=l99 lab=WE_LN}
-C {devices/lab_pin.sym} 2240 1420 0 0 {name=l100 lab=A1_LN}
-C {devices/lab_pin.sym} 2240 1460 0 0 {name=l101 lab=A0_LN}
-C {devices/lab_pin.sym} 2360 1400 0 1 {name=l102 lab=WSEL3}
+C {sky130_stdcells/nand4_1.sym} 2300 800 0 0 {name=x28 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 740 0 0 {name=l200 lab=PRE_N}
+C {devices/lab_pin.sym} 2240 780 0 0 {name=l201 lab=WE_L}
+C {devices/lab_pin.sym} 2240 820 0 0 {name=l202 lab=A1_LN}
+C {devices/lab_pin.sym} 2240 860 0 0 {name=l203 lab=A0_LN}
+C {devices/lab_pin.sym} 2360 800 0 1 {name=l204 lab=WSEL_N0}
+C {sky130_stdcells/inv_2.sym} 2600 800 0 0 {name=x40 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2560 800 0 0 {name=l205 lab=WSEL_N0}
+C {devices/lab_pin.sym} 2640 800 0 1 {name=l206 lab=WSEL0}
+T {write selects open with PRE_N high and stay open until precharge returns, so the restored WDL reaches the bitline} 2700 820 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand4_1.sym} 2300 1000 0 0 {name=x29 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 940 0 0 {name=l207 lab=PRE_N}
+C {devices/lab_pin.sym} 2240 980 0 0 {name=l208 lab=WE_L}
+C {devices/lab_pin.sym} 2240 1020 0 0 {name=l209 lab=A1_LN}
+C {devices/lab_pin.sym} 2240 1060 0 0 {name=l210 lab=A0_L}
+C {devices/lab_pin.sym} 2360 1000 0 1 {name=l211 lab=WSEL_N1}
+C {sky130_stdcells/inv_2.sym} 2600 1000 0 0 {name=x41 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2560 1000 0 0 {name=l212 lab=WSEL_N1}
+C {devices/lab_pin.sym} 2640 1000 0 1 {name=l213 lab=WSEL1}
+C {sky130_stdcells/nand4_1.sym} 2300 1200 0 0 {name=x30 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 1140 0 0 {name=l214 lab=PRE_N}
+C {devices/lab_pin.sym} 2240 1180 0 0 {name=l215 lab=WE_L}
+C {devices/lab_pin.sym} 2240 1220 0 0 {name=l216 lab=A1_L}
+C {devices/lab_pin.sym} 2240 1260 0 0 {name=l217 lab=A0_LN}
+C {devices/lab_pin.sym} 2360 1200 0 1 {name=l218 lab=WSEL_N2}
+C {sky130_stdcells/inv_2.sym} 2600 1200 0 0 {name=x42 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2560 1200 0 0 {name=l219 lab=WSEL_N2}
+C {devices/lab_pin.sym} 2640 1200 0 1 {name=l220 lab=WSEL2}
+C {sky130_stdcells/nand4_1.sym} 2300 1400 0 0 {name=x31 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 1340 0 0 {name=l221 lab=PRE_N}
+C {devices/lab_pin.sym} 2240 1380 0 0 {name=l222 lab=WE_L}
+C {devices/lab_pin.sym} 2240 1420 0 0 {name=l223 lab=A1_L}
+C {devices/lab_pin.sym} 2240 1460 0 0 {name=l224 lab=A0_L}
+C {devices/lab_pin.sym} 2360 1400 0 1 {name=l225 lab=WSEL_N3}
+C {sky130_stdcells/inv_2.sym} 2600 1400 0 0 {name=x43 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2560 1400 0 0 {name=l226 lab=WSEL_N3}
+C {devices/lab_pin.sym} 2640 1400 0 1 {name=l227 lab=WSEL3}
 T {write pulse, sense enable and cycle end} 2900 -150 0 0 0.3 0.3 {}
 C {sky130_stdcells/and2_4.sym} 3000 0 0 0 {name=x32 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2940 -20 0 0 {name=l103 lab=BUSY}

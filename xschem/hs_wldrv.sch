@@ -72,9 +72,9 @@ C {devices/lab_pin.sym} 520 420 0 1 {name=l38 lab=WL}
 C {devices/lab_pin.sym} 520 450 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 520 480 0 1 {name=l40 lab=VSS}
 T {W 1.5: output stage, fast fall ahead of precharge} 540 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=M11 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l41 lab=CLAMP}
 C {devices/lab_pin.sym} 520 570 0 1 {name=l42 lab=WL}
 C {devices/lab_pin.sym} 520 600 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l44 lab=VSS}
-T {W 0.42: clamp on VDD's gate, holds WL low while VDDP is off} 540 620 0 0 0.2 0.2 {}
+T {W 2.0: clamp with its gate on VDD, overpowers the 3.0 um driver PMOS while VDDP ramps} 540 620 0 0 0.2 0.2 {}
