@@ -34,8 +34,9 @@ never flipped it at all. OLE closed three ``buf_1`` after the chain, about when 
 set stack had only started to pull against the keeper. The resolve time after SAE is now a
 ``buf_1`` and two ``dlygate4sd1_1``, the set and reset stacks of ``hs_out`` are 2.0 um wide and
 its keeper is L 0.5. The same comparison then moved Q by 17 ps at a largest step of 50 ps and by
-44 to 92 ps at 200 ps. The rw testbench takes a largest step of 100 ps, and the wake and leak
-testbenches, whose figures have more room, 200 ps.
+44 to 92 ps at 200 ps, both later than the fine-step run. Every testbench takes a largest step
+of 200 ps, because a rw run at 100 ps did not finish within 34 CPU-minutes beside seven others,
+so access times are read up to about 0.1 ns late.
 
 Sense chain longer than the bitline needs
 -----------------------------------------
@@ -45,6 +46,64 @@ tt_025C_1v80, when the read bitline had already fallen to about 0.3 V and the da
 almost 0.5 V apart. The chain is now three L 0.3 inverters and one L 0.15 inverter, which puts SAE
 0.63 ns after BUSY at tt_025C_1v80 (one-bit scratch deck). The margin at the weak corner is held by the row
 ``sense_margin``.
+
+Writes lost at the low-supply corners
+-------------------------------------
+
+A first ``signoff run`` of the whole macro, stopped after its first runs, counted 496 bit errors
+in rw at sf_100C_1v62, and at fs_000C_1v62 no Q bit changed at all. The write selects came from
+``nor4_2``, whose four series PMOS took WSEL to only 0.9 V 0.6 ns after BUSY rose (one-bit
+scratch deck at tt_025C_1v80), and the shorter cycle ended before the cell had flipped at
+1.62 V. Each WSEL is now a ``nand4_1`` of PRE_N, WE_L and the column followed by an ``inv_2``,
+and the read selects are ``nand4_2``. The one-bit deck at fs_000C_1v62 then wrote both words and
+read both back.
+
+Row lost at the slow corner: address hold race
+----------------------------------------------
+
+The wake testbench at ss_000C_1v62 read back the complement of row 1 and ended with all 16
+cells of row 1 flipped, first in a ``signoff run`` that was stopped early and again in the CI run
+of the commit that widened the wordline clamps. The CI run's waveforms show the row-1 cells
+flipping 1.6 to 2.4 ns after the edge of the read of row 0, while CLK was still high, so the
+address latches were meant to be closed. The testbench does not save LCK or the predecoded
+lines, so the cause below is read from the circuit and these times. The testbench changes
+A[5:0] 0.25 ns after each edge, and at the slow corner the latch clock (CLK through the
+``or2_2`` that makes LCK, then LCK_N in each ``hs_predec``) closes the latches after the new A[2]
+has arrived. The predecode then moves to row 1 while WLEN_N is low, two wordlines share the
+bitlines, and row 1 loses. The latches' hold time would then be longer than the 0.25 ns that
+the testbench gives at ss_000C_1v62. The fix is
+to delay each address, data and control input ahead of its latch by more than the latch clock's
+delay, which costs set-up time that the 5 ns period has to spare. It is not made yet, and the
+rows that this case fails are listed in ``signoff/pending``.
+
+Wider wordline clamps
+---------------------
+
+While VDDP ramps from 0 V, the predecoded lines and WLEN_N are still low, so every NOR3 in
+``hs_wldrv`` selects its row and the 3.0 um driver PMOS pulls its wordline up against the clamp.
+The clamp was widened from 0.42 um to 2.0 um so that it holds the wordline while its gate is at
+VDD and the driver's source is still below it. This was found by reading the circuit while
+looking for the loss of row 1 above, which turned out to have another cause.
+
+Unwritten bitline pulled down during writes
+-------------------------------------------
+
+In the CI run, rw measured 1089 to 1297 mV of droop on the bitline that a write must leave high,
+at every corner where it ran, against the project's bound of 100 mV (DR-5). During the write
+pulse both restore PMOS of ``hs_wd`` are off, so the data line on the unwritten side floats with
+its bitline, and the cell, still holding the old data, discharges both through its access device
+until it flips. The fix is to keep the restore PMOS of the side that is not pulled down on through
+the pulse, gating each one with its own pull-down's data input. It is not made yet and the row
+is listed.
+
+Precharge a little early at the fast corner
+-------------------------------------------
+
+The same run measured the gap from the wordline below 10 % to precharge on at -0.015 ns at
+ff_100C_1v98, and 0.013 to 0.033 ns at the other corners where rw ran. The two ``buf_1`` that hold
+PRE_N off after BUSY falls are about as fast as the wordline driver's fall, so a longer delay
+(another buffer, or PRE_N taken from the wordline enable after the drivers) is needed. It is not
+made yet and the row is listed.
 
 Simulator options that were tried and dropped
 ---------------------------------------------

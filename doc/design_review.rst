@@ -26,14 +26,17 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        DONE_N from the delay chain. Precharge (``PRE_N``) stays off until two buffers after BUSY
        falls, so it comes on after the wordline is low.
      - rw prints ``wl_pre_gap_min_ns``, held at 0 or more by the row
-       ``precharge_after_wordline`` at every corner. The run at 45 % CLK duty is not run yet.
+       ``precharge_after_wordline``. Met at tt, sf and fs, -0.015 ns at ff and no figure at ss
+       in the CI run, so the row is listed. The run at 45 % CLK duty (``make duty45``) is not
+       run yet.
    * - DR-2
      - high
      - Corner runs have no mismatch, so a chain cut until 20 mV reaches the latch still reads
        right.
      - rw prints the least signed data-line difference at SAE over every read and bit.
-     - Row ``sense_margin`` (at least 75 mV at every corner). The planted fault that removes two
-       chain stages is not built yet.
+     - Row ``sense_margin`` (at least 75 mV at every corner): 343 mV or more at the four corners
+       where rw ran, no figure at ss, listed. The planted fault that removes two chain stages is
+       not built yet.
    * - DR-3
      - high
      - Writing all words and then reading them times no read that follows a write on the same
@@ -47,27 +50,31 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        the other fifteen high.
      - ``hs_wldrv`` is NOR3 followed by two inverters.
      - Rows ``one_wordline`` (``wl_high_max`` at most 1) and ``no_wordline_between``
-       (``wl_high_idle`` equal to 0).
+       (``wl_high_idle`` equal to 0). Met at the four corners where rw ran, listed for ss.
    * - DR-5
      - medium
      - One select for both pass pairs joins BL and BLB through the latch during writes, and a
        WDL left low drags a bitline when its pass pair opens.
      - Separate read (``RSEL_N``) and write (``WSEL``) selects. WDEN ends with BUSY, WDL and
        WDLB are restored by PMOS, and WSEL stays open until precharge comes on.
-     - Row ``unwritten_bitline_droop`` (``bl_droop_mv`` at most 100 mV) at every corner.
+     - Row ``unwritten_bitline_droop`` (``bl_droop_mv`` at most 100 mV) at every corner. Not
+       met: 1089 to 1297 mV, because the unwritten data line floats during the pulse (see the
+       design notes). Listed.
    * - DR-6
      - high
      - Always-on flops clocked through power-down draw 17 to 29 uA at ff and 100 C.
      - The sequencer clock is CLK OR PD. The power-down flop in ``hs_pdctl`` is clocked by
        CLK OR PDS, so it too stops once set.
-     - leak at ff_100C_1v98 with CLK at 200 MHz. The sequencer's share is an estimate from the
-       kit's Liberty, because d_cosim draws no current.
+     - leak at ff_100C_1v98 with CLK at 200 MHz: 2.93 uA. The sequencer's share (0.11 uA) is
+       an estimate from the kit's Liberty, because d_cosim draws no current.
    * - DR-7
      - high
      - Cold wake runs keep VDDP near VDD through 1 us and never precharge from floated
        bitlines.
      - The wake testbench starts with VDDP, bitlines, data lines and wordlines at 0 V by .ic.
-     - wake at every corner, rows ``wake_time`` and ``retention_100c``.
+     - wake at every corner, rows ``wake_time`` and ``retention_100c``, both met. At
+       ss_000C_1v62 the same testbench counts 32 bit errors from the address hold race in the
+       design notes, which no row judges at 0 C.
    * - DR-8
      - medium
      - The wake count was read two ways, giving 23.5 ns or 18.5 ns for WK=1.
@@ -81,7 +88,7 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - PD is sampled by the power-down flop at the next rising edge, so the access in flight
        ends first. Q is held by ``hs_out`` through power-down.
      - wake launches a write and then a read at the edges that two short power-downs follow,
-       and reads both back after wake-up.
+       and reads both back after wake-up. Both came back right at every corner.
    * - DR-10
      - medium
      - ``hs_ctrl`` comes up in any state, and a pending write could fire on bitlines at 0 V once
@@ -115,7 +122,9 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        wordline high, so a late address change moved the wordline of an access in flight.
      - The latches close on LCK = CLK OR BUSY, so they reopen only with CLK low and the cycle
        finished. hs_predec and the column latches in hs_ctrl share LCK.
-     - rw changes its inputs 0.25 ns after each edge and runs with a 30 % CLK high phase.
+     - rw changes its inputs 0.25 ns after each edge and runs with a 30 % CLK high phase. At
+       ss_000C_1v62 the latches' hold time at the rising edge is taken to be longer than
+       0.25 ns, which is a separate case, open and listed.
    * - R-2
      - high
      - Each word read once just after the next write, from an unknown start, passes a decoder

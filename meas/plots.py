@@ -20,7 +20,18 @@ from meas import snm, spice_raw  # noqa: E402
 DOC = Path(__file__).resolve().parents[1] / "doc"
 
 
-def read_cycles(run: Path, first_cycle: int = 3, cycles: int = 2) -> None:
+def finish(figure, axes, xlabel: str, title: str, name: str, columns: int) -> None:
+    for axis in axes:
+        axis.set_ylabel("V")
+        axis.legend(loc="upper right", fontsize=7, ncol=columns)
+        axis.grid(alpha=0.3)
+    axes[-1].set_xlabel(xlabel)
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=90)
+
+
+def read_cycles(run: Path, first_cycle: int = 5, cycles: int = 2) -> None:
     plot = spice_raw.read_plot(run / "rw.raw")
     time = plot.vector("time") * 1e9
     period = float(time[-1]) / 132
@@ -39,14 +50,8 @@ def read_cycles(run: Path, first_cycle: int = 3, cycles: int = 2) -> None:
     axes[1].plot(time[shown], plot.vector(rdlb)[shown], label="RDLB, bit 0")
     for bit in range(names.BITS):
         axes[2].plot(time[shown], plot.vector(names.output_node(bit))[shown], label=f"Q{bit}")
-    for axis in axes:
-        axis.set_ylabel("V")
-        axis.legend(loc="upper right", fontsize=7, ncol=3)
-        axis.grid(alpha=0.3)
-    axes[-1].set_xlabel("time (ns)")
-    figure.suptitle("rw testbench, write then read, tt_025C_1v80, schematic", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(DOC / "rw_read_tt.png", dpi=90)
+    finish(figure, axes, "time (ns)", "rw testbench, write then read, tt_025C_1v80, schematic",
+           "rw_read_tt.png", 3)
 
 
 def wake_up(run: Path) -> None:
@@ -59,14 +64,8 @@ def wake_up(run: Path) -> None:
         axes[0].plot(time[shown] - release, plot.vector(name)[shown], label=label)
     for bit in range(names.BITS):
         axes[1].plot(time[shown] - release, plot.vector(names.output_node(bit))[shown], label=f"Q{bit}")
-    for axis in axes:
-        axis.set_ylabel("V")
-        axis.legend(loc="upper right", fontsize=7, ncol=4)
-        axis.grid(alpha=0.3)
-    axes[-1].set_xlabel("time after PD falls (ns)")
-    figure.suptitle("wake testbench after 1 us of power-down, tt_025C_1v80, schematic", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(DOC / "wake_tt.png", dpi=90)
+    finish(figure, axes, "time after PD falls (ns)",
+           "wake testbench after 1 us of power-down, tt_025C_1v80, schematic", "wake_tt.png", 4)
 
 
 def butterfly(run: Path) -> None:

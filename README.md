@@ -39,9 +39,30 @@ block is drawn yet.
 
 ## Results
 
-Every figure is from the schematic (no extraction yet) in ngspice 45, run by `signoff sim` at the
-corner shown. The rows and their limits are the specification's, in
-`signoff/holdsense.limits.toml`. RESULTS_TABLE
+Every figure is from the schematic with estimated wire loads (no block is drawn or extracted
+yet), simulated in ngspice 45 by the CI run of commit 72ac225 (`signoff run
+signoff/holdsense.toml`). The rows and their limits are the specification's, in
+`signoff/holdsense.limits.toml`, except the project's own rows marked (DR-n). Rows not met stand
+in `signoff/pending` with their reason.
+
+| row | limit | tt_025C_1v80 | ss_000C_1v62 | ff_100C_1v98 | sf_100C_1v62 | fs_000C_1v62 | status |
+|---|---|---|---|---|---|---|---|
+| bit errors, rw at 200 MHz | 0 | 0 | no figure | 0 | 0 | 0 | met at tt (function_tt), open at ss |
+| access time, CLK to Q (ns) | 4.0 | 1.71 | no figure | 1.29 | 2.15 | 2.08 | open: ss, and no extracted slice |
+| active power at 200 MHz (mW) | 2.5 | 0.73 | | | | | met |
+| SA offset sigma, 40 seeds (mV) | 15 | 8.08 | | | | | met on the schematic |
+| read SNM (mV) | 150 min | 357 | 375 | 282 | 241 | 402 | met |
+| wake-up, PD to first correct read (ns) | 20 | 11.22 | 12.28 | 10.81 | 11.67 | 11.60 | met |
+| retention, bit errors after 1 us at 100 C | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| power-down current at 200 MHz CLK (uA) | 5 | | | 2.93 | | | met, sequencer share from Liberty |
+| sense margin at SAE (mV, DR-2) | 75 min | 400 | no figure | 530 | 356 | 343 | open at ss |
+| wordline low to precharge (ns, DR-1) | 0 min | 0.014 | no figure | -0.015 | 0.033 | 0.016 | open at ff and ss |
+| unwritten bitline droop (mV, DR-5) | 100 | 1229 | no figure | 1297 | 1179 | 1089 | open |
+
+"No figure" at ss_000C_1v62 means that rw stopped there because a wordline did not rise in a
+read, which is taken to be the address hold race described in `doc/design_notes.rst`. The wake
+testbench at ss_000C_1v62 and 0 C shows the same case as 32 bit errors, which no row judges at
+0 C. The model, the logic testbench and the OpenROAD flow of the sequencer are not built yet.
 
 ## Pins
 
@@ -100,7 +121,23 @@ The project needs `signoff`, the sign-off command of this machine (`signoff help
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the list of open items in `signoff/pending`.
 
-CI_TIMES
+### Run time
+
+The whole CI run of commit 72ac225 (`.ci/run` in a fresh clone, 8 cores, HOME empty) took
+CI_WALL. The testbenches at the typical corner took the wall times below, each beside seven
+other ngspice runs, read from the times at which signoff wrote each run's deck and its log.
+Memory is the resident size of the ngspice process, read with `ps` while the runs were going.
+
+| testbench | time points | wall time | memory |
+|---|---|---|---|
+| rw, 5 ns period (tt_025C_1v80) | 19,736 | 31 min | 2.2 GB |
+| wake, WK = 0 (tt_025C_1v80) | 14,469 | 18 min | 2.2 GB |
+| leak (ff_100C_1v98) | 424 | 1 min | 2.2 GB |
+| offset, one seed (tt_025C_1v80) | 540 | 25 s | not read |
+| snm (tt_025C_1v80) | 1,001 | 1 s | not read |
+
+The rw and wake runs are well over the time-point budget that the plan set (15,000 and 6,000),
+and the CI run is over its 30-minute aim.
 
 ## Files
 
