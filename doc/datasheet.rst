@@ -77,8 +77,9 @@ Timing
 
 Inputs are held by transparent-low latches that close at the rising edge of CLK and reopen once
 CLK is low and the internal cycle has ended. The testbenches change the inputs 0.25 ns after each
-edge and give them the rest of the period as set-up time; set-up and hold times have not been
-characterised yet. Q changes only on a read.
+edge and give them the rest of the period as set-up time. Set-up and hold times have not been
+characterised yet, and at ss_000C_1v62 the 0.25 ns of hold that the testbenches give is not
+enough (see the design notes). Q changes only on a read.
 
 READY rises at the (WK+1)-th rising edge that samples PD low, and the first access may be
 launched at the edge after that. The least WK for a period is the one that puts the (WK+1)-th

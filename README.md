@@ -124,7 +124,7 @@ failed is on the list of open items in `signoff/pending`.
 ### Run time
 
 The whole CI run of commit 72ac225 (`.ci/run` in a fresh clone, 8 cores, HOME empty) took
-CI_WALL. The testbenches at the typical corner took the wall times below, each beside seven
+74 minutes (493 CPU-minutes). The testbenches at the typical corner took the wall times below, each beside seven
 other ngspice runs, read from the times at which signoff wrote each run's deck and its log.
 Memory is the resident size of the ngspice process, read with `ps` while the runs were going.
 
@@ -132,7 +132,7 @@ Memory is the resident size of the ngspice process, read with `ps` while the run
 |---|---|---|---|
 | rw, 5 ns period (tt_025C_1v80) | 19,736 | 31 min | 2.2 GB |
 | wake, WK = 0 (tt_025C_1v80) | 14,469 | 18 min | 2.2 GB |
-| leak (ff_100C_1v98) | 424 | 1 min | 2.2 GB |
+| leak (ff_100C_1v98) | 424 | 1 min | not read |
 | offset, one seed (tt_025C_1v80) | 540 | 25 s | not read |
 | snm (tt_025C_1v80) | 1,001 | 1 s | not read |
 
@@ -146,7 +146,7 @@ and the CI run is over its 30-minute aim.
 | `xschem/` | leaf schematics, one block a file, netlisted with the kit's xschemrc |
 | `netlist/` | SPICE of the levels above (hs_column, hs_slice, hs_bit, holdsense) and the sequencer's d_cosim wrapper |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
-| `benches/` | ngspice testbenches; `*.inc` files are written by the scripts in `meas/` |
+| `benches/` | ngspice testbenches, whose `*.inc` files are written by the scripts in `meas/` |
 | `meas/` | measurement scripts and pattern generators in Python, with their tests in `meas/tests/` |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `doc/` | design review table and design notes |
