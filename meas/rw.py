@@ -98,14 +98,28 @@ class Waveforms:
             raise MeasurementError("the waveforms do not match the macro's bits and rows")
 
 
-def load_waveforms(plot: spice_raw.RawPlot) -> Waveforms:
-    missing = []
+class VectorReader:
+    """Reads vectors from a plot and keeps the names it could not find, to report them at once."""
 
-    def get(name: str) -> np.ndarray:
-        if not plot.has(name):
-            missing.append(name)
+    def __init__(self, plot: spice_raw.RawPlot) -> None:
+        self.plot = plot
+        self.missing: list[str] = []
+
+    def __call__(self, name: str) -> np.ndarray:
+        if not self.plot.has(name):
+            self.missing.append(name)
             return np.zeros(0)
-        return plot.vector(name)
+        return self.plot.vector(name)
+
+    def check(self) -> None:
+        if self.missing:
+            count = len(self.missing)
+            shown = ", ".join(self.missing[:8]) + (f" and {count - 8} more" if count > 8 else "")
+            raise MeasurementError(f"the raw file lacks {count} vectors: {shown}")
+
+
+def load_waveforms(plot: spice_raw.RawPlot) -> Waveforms:
+    get = VectorReader(plot)
 
     def pair(names: tuple[str, str]) -> tuple[np.ndarray, np.ndarray]:
         return get(names[0]), get(names[1])
@@ -127,9 +141,7 @@ def load_waveforms(plot: spice_raw.RawPlot) -> Waveforms:
         cells={(bit, row, column): get(pattern.cell_nodes(bit, row, column)[0])
                for bit in range(BITS) for row in range(ROWS) for column in range(COLUMNS)},
     )
-    if missing:
-        shown = ", ".join(missing[:8]) + (f" and {len(missing) - 8} more" if len(missing) > 8 else "")
-        raise MeasurementError(f"the raw file lacks {len(missing)} vectors: {shown}")
+    get.check()
     return wave
 
 

@@ -16,7 +16,7 @@ if __package__ in (None, ""):
 from meas import rw_pattern as names
 from meas import spice_raw
 from meas import wake_pattern as pattern
-from meas.rw import MeasurementError, crossings, value_at
+from meas.rw import MeasurementError, VectorReader, crossings, value_at
 from meas.rw_pattern import BITS, COLUMNS, ROWS
 
 RAW_NAME = "wake.raw"
@@ -49,13 +49,7 @@ class Waveforms:
 
 
 def load_waveforms(plot: spice_raw.RawPlot) -> Waveforms:
-    missing = []
-
-    def get(name: str) -> np.ndarray:
-        if not plot.has(name):
-            missing.append(name)
-            return np.zeros(0)
-        return plot.vector(name)
+    get = VectorReader(plot)
 
     wave = Waveforms(
         time=get("time") * 1e9,
@@ -68,8 +62,7 @@ def load_waveforms(plot: spice_raw.RawPlot) -> Waveforms:
         cells={(bit, row, column): get(names.cell_nodes(bit, row, column)[0])
                for bit in range(BITS) for row in range(ROWS) for column in range(COLUMNS)},
     )
-    if missing:
-        raise MeasurementError(f"the raw file lacks {len(missing)} vectors: {', '.join(missing[:8])}")
+    get.check()
     return wave
 
 
