@@ -190,13 +190,15 @@ def measure(wave: Waveforms, tclk_ns: float, wk: int, vdd: float) -> dict[str, f
 
     clamp_release = crossings(wave.time, wave.clamp, vdd / 2, "fall", release)
     supply_up = crossings(wave.time, wave.periphery_supply, 0.95 * vdd, "rise", release)
+    cells_wrong = cell_errors(wave, vdd)
+    ready_wrong = ready_errors(wave, schedule, edges, vdd)
     figures = {
         "t_wake_ns": first_correct.valid_ns - release,
-        "errors": read_wrong + cell_errors(wave, vdd) + holds + ready_errors(wave, schedule, edges, vdd),
+        "errors": read_wrong + cells_wrong + holds + ready_wrong,
         "read_errors": read_wrong,
-        "cell_errors": cell_errors(wave, vdd),
+        "cell_errors": cells_wrong,
         "hold_errors": holds,
-        "ready_errors": ready_errors(wave, schedule, edges, vdd),
+        "ready_errors": ready_wrong,
         "clamp_release_ns": float(clamp_release[0] - release) if len(clamp_release) else float("nan"),
         "vddp_95_ns": float(supply_up[0] - release) if len(supply_up) else float("nan"),
     }
