@@ -58,6 +58,11 @@ in `signoff/pending` with their reason.
 | sense margin at SAE (mV, DR-2) | 75 min | 400 | no figure | 530 | 356 | 343 | open at ss |
 | wordline low to precharge (ns, DR-1) | 0 min | 0.014 | no figure | -0.015 | 0.033 | 0.016 | open at ff and ss |
 | unwritten bitline droop (mV, DR-5) | 100 | 1229 | no figure | 1297 | 1179 | 1089 | open |
+| wordlines high at once, accesses and idle (DR-4) | 1 and 0 | 1, 0 | no figure | 1, 0 | 1, 0 | 1, 0 | open at ss |
+| wake-up with WK = 1 (ns) and its bit errors (DR-8) | 20, 0 | 16.22, 0 | | | | | met |
+| READY edge errors of the sequencer in d_cosim (DR-8) | 0 | 0 | 0 | | | | met |
+| stretch: access time (ns) | 3.0 | 1.71 | no figure | 1.29 | 2.15 | 2.08 | printed only |
+| stretch: bit errors, rw at 250 MHz | 0 | 0 | no figure | 0 | 0 | 0 | printed only |
 
 "No figure" at ss_000C_1v62 means that rw stopped there because a wordline did not rise in a
 read, which is taken to be the address hold race described in `doc/design_notes.rst`. The wake
