@@ -7,6 +7,7 @@ leak: whole macro in the settled power-down state, CLK running, supply current
 .include $ROOT/netlist/hs_column.spice
 .include $ROOT/netlist/hs_slice.spice
 .include $ROOT/netlist/hs_bit.spice
+.include $ROOT/netlist/hs_timing.spice
 .include $ROOT/netlist/hs_wake_seq.spice
 .include $ROOT/netlist/holdsense.spice
 .include $ROOT/benches/bench_io.spice

@@ -8,6 +8,7 @@ rw: whole macro, column-major, write a then read a-4, 131 cycles
 .include $ROOT/netlist/hs_column.spice
 .include $ROOT/netlist/hs_slice.spice
 .include $ROOT/netlist/hs_bit.spice
+.include $ROOT/netlist/hs_timing.spice
 .include $ROOT/netlist/hs_wake_seq.spice
 .include $ROOT/netlist/holdsense.spice
 .include $ROOT/benches/bench_io.spice

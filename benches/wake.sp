@@ -10,6 +10,7 @@ wake: whole macro from a 1 us power-down with VDDP and bitlines at 0 V, sequence
 .include $ROOT/netlist/hs_column.spice
 .include $ROOT/netlist/hs_slice.spice
 .include $ROOT/netlist/hs_bit.spice
+.include $ROOT/netlist/hs_timing.spice
 .include $ROOT/netlist/hs_wake_seq.spice
 .include $ROOT/netlist/holdsense.spice
 .include $ROOT/benches/bench_io.spice

@@ -22,25 +22,4 @@ xc15 BL BLB WL15 VDD VSS hs_cell
 * precharge and hold
 xfe BL BLB PRE_N HOLD_N VDDP hs_colfe
 
-* estimated wire loads
-* bitlines: 16 cells x 2.9 um of met1 at 0.2 fF/um, plus 3 um to the front end
-cbl BL VSS 10f
-cblb BLB VSS 10f
-* wordline segment over one column: 4.0 um of met2 at 0.2 fF/um
-cwl0 WL0 VSS 0.8f
-cwl1 WL1 VSS 0.8f
-cwl2 WL2 VSS 0.8f
-cwl3 WL3 VSS 0.8f
-cwl4 WL4 VSS 0.8f
-cwl5 WL5 VSS 0.8f
-cwl6 WL6 VSS 0.8f
-cwl7 WL7 VSS 0.8f
-cwl8 WL8 VSS 0.8f
-cwl9 WL9 VSS 0.8f
-cwl10 WL10 VSS 0.8f
-cwl11 WL11 VSS 0.8f
-cwl12 WL12 VSS 0.8f
-cwl13 WL13 VSS 0.8f
-cwl14 WL14 VSS 0.8f
-cwl15 WL15 VSS 0.8f
 .ends

@@ -17,10 +17,4 @@ xmux3 BL3 BLB3 RDL RDLB WDL WDLB RSEL_N3 WSEL3 VDDP VSS hs_colmux
 xsa RDL RDLB SAE SO SOB VDDP VSS hs_sa
 xwd WDL WDLB D WDEN VDDP VSS hs_wd
 
-* estimated wire loads
-* data lines: 4 columns x 4.0 um of met2 at 0.2 fF/um, plus 4 um to the amplifier
-cdl RDL VSS 4f
-cdlb RDLB VSS 4f
-cwdl WDL VSS 4f
-cwdlb WDLB VSS 4f
 .ends
