@@ -14,7 +14,7 @@ xmux2 BL2 BLB2 RDL RDLB WDL WDLB RSEL_N2 WSEL2 VDDP VSS hs_colmux
 xmux3 BL3 BLB3 RDL RDLB WDL WDLB RSEL_N3 WSEL3 VDDP VSS hs_colmux
 
 * sense amplifier and write driver
-xsa RDL RDLB SAE SO SOB VDDP VSS hs_sa
+xsa RDL RDLB SAE PRE_N SO SOB VDDP VSS hs_sa
 xwd WDL WDLB D WDEN VDDP VSS hs_wd
 
 .ends

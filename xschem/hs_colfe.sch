@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {hs_colfe: bitline precharge, equalize and weak hold} -100 -200 0 0 0.4 0.4 {}
+T {hs_colfe: bitline precharge, equalize, weak hold and write keeper} -100 -200 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -200 -100 0 0 {name=p1 lab=BL}
 C {devices/iopin.sym} -200 -70 0 0 {name=p2 lab=BLB}
 C {devices/ipin.sym} -200 -40 0 0 {name=p3 lab=PRE_N}
@@ -40,3 +40,15 @@ C {devices/lab_pin.sym} 420 120 0 1 {name=l18 lab=VDDP}
 C {devices/lab_pin.sym} 420 150 0 1 {name=l19 lab=VDDP}
 C {devices/lab_pin.sym} 420 180 0 1 {name=l20 lab=BLB}
 T {L 1.0: as M4} 440 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M6 W=4.0 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l21 lab=BLB}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l22 lab=VDDP}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l23 lab=VDDP}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l24 lab=BL}
+T {W 4.0: keeps BL within 0.1 V while a write flips the old cell, off in reads} 840 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 150 0 0 {name=M7 W=4.0 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 150 0 0 {name=l25 lab=BL}
+C {devices/lab_pin.sym} 820 120 0 1 {name=l26 lab=VDDP}
+C {devices/lab_pin.sym} 820 150 0 1 {name=l27 lab=VDDP}
+C {devices/lab_pin.sym} 820 180 0 1 {name=l28 lab=BLB}
+T {W 4.0: as M6} 840 170 0 0 0.2 0.2 {}

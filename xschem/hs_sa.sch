@@ -8,10 +8,11 @@ T {hs_sa: hybrid current-mode latch sense amplifier} -100 -200 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -200 -100 0 0 {name=p1 lab=RDL}
 C {devices/iopin.sym} -200 -70 0 0 {name=p2 lab=RDLB}
 C {devices/ipin.sym} -200 -40 0 0 {name=p3 lab=SAE}
-C {devices/opin.sym} -200 -10 0 0 {name=p4 lab=SO}
-C {devices/opin.sym} -200 20 0 0 {name=p5 lab=SOB}
-C {devices/iopin.sym} -200 50 0 0 {name=p6 lab=VDDP}
-C {devices/iopin.sym} -200 80 0 0 {name=p7 lab=VSS}
+C {devices/ipin.sym} -200 -10 0 0 {name=p4 lab=PRE_N}
+C {devices/opin.sym} -200 20 0 0 {name=p5 lab=SO}
+C {devices/opin.sym} -200 50 0 0 {name=p6 lab=SOB}
+C {devices/iopin.sym} -200 80 0 0 {name=p7 lab=VDDP}
+C {devices/iopin.sym} -200 110 0 0 {name=p8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=RDLB}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDDP}
@@ -72,3 +73,15 @@ C {devices/lab_pin.sym} 1220 120 0 1 {name=l38 lab=SOB}
 C {devices/lab_pin.sym} 1220 150 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1220 180 0 1 {name=l40 lab=VSS}
 T {W 0.42: mirror of M8} 1240 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=M11 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -150 0 0 {name=l41 lab=PRE_N}
+C {devices/lab_pin.sym} 620 -180 0 1 {name=l42 lab=VDDP}
+C {devices/lab_pin.sym} 620 -150 0 1 {name=l43 lab=VDDP}
+C {devices/lab_pin.sym} 620 -120 0 1 {name=l44 lab=RDL}
+T {W 0.84: idle level at VDDP, so every read starts from the same data-line charge} 640 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -150 0 0 {name=M12 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 -150 0 0 {name=l45 lab=PRE_N}
+C {devices/lab_pin.sym} 1020 -180 0 1 {name=l46 lab=VDDP}
+C {devices/lab_pin.sym} 1020 -150 0 1 {name=l47 lab=VDDP}
+C {devices/lab_pin.sym} 1020 -120 0 1 {name=l48 lab=RDLB}
+T {W 0.84: as M11} 1040 -130 0 0 0.2 0.2 {}

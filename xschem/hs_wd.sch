@@ -59,3 +59,15 @@ C {devices/lab_pin.sym} 820 270 0 1 {name=l30 lab=VDDP}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l31 lab=VDDP}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l32 lab=WDLB}
 T {W 1.0: as M7} 840 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M9 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l33 lab=DN}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l34 lab=VDDP}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l35 lab=VDDP}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l36 lab=WDL}
+T {W 1.0: holds WDL high through a write of 1} 1240 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 150 0 0 {name=M10 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 150 0 0 {name=l37 lab=D}
+C {devices/lab_pin.sym} 1220 120 0 1 {name=l38 lab=VDDP}
+C {devices/lab_pin.sym} 1220 150 0 1 {name=l39 lab=VDDP}
+C {devices/lab_pin.sym} 1220 180 0 1 {name=l40 lab=WDLB}
+T {W 1.0: holds WDLB high through a write of 0} 1240 170 0 0 0.2 0.2 {}
