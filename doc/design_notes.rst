@@ -88,13 +88,44 @@ looking for the loss of row 1 above, which turned out to have another cause.
 Unwritten bitline pulled down during writes
 -------------------------------------------
 
-In the CI run, rw measured 1089 to 1297 mV of droop on the bitline that a write must leave high,
-at every corner where it ran, against the project's bound of 100 mV (DR-5). During the write
-pulse both restore PMOS of ``hs_wd`` are off, so the data line on the unwritten side floats with
-its bitline, and the cell, still holding the old data, discharges both through its access device
-until it flips. The fix is to keep the restore PMOS of the side that is not pulled down on through
-the pulse, gating each one with its own pull-down's data input. It is not made yet and the row
-is listed.
+In the CI run of commit 72ac225, rw measured 1089 to 1297 mV of droop on the bitline that a
+write must leave high, at every corner where it ran, against the project's bound of 100 mV
+(DR-5). During the write pulse both restore PMOS of ``hs_wd`` were off, so the data line on the
+unwritten side floated with its bitline, and the cell, still holding the old data, discharged
+both through its access device until it flipped. ``hs_wd`` now holds that side high through the
+pulse with a 1.0 um PMOS gated by the other side's data input (RV-3).
+
+That alone was not enough. In a one-bit scratch deck (one column, its cells, ``hs_colfe``, the
+pass pairs and ``hs_wd``) at tt_025C_1v80 the droop was still 622 mV with no bitline wire load and
+339 mV with 10 fF, and holding WDL high through the pulse changed nothing. The NMOS pass pair
+passes a high level only up to VDDP less a threshold, so the hold on the data line cannot restore
+a bitline above about 1.1 V, and the drop is the charge that the flipping cell shares with the
+bitline. Two changes bring it down. ``hs_colfe`` got a cross-coupled PMOS pair (4.0 um, two
+fingers), each device holding one bitline at VDDP while the other is low, so the side that is
+being written low turns on the keeper of the unwritten side. And the write select and write
+driver must open before the wordline, so that the written bitline is already low and the keeper
+already on when the cell starts to flip. With the keepers and the wordline 0.3 ns behind the
+select, the same deck gave 74 to 105 mV over the five corners (worst at ff_100C_1v98); with the
+two opening together it gave 150 to 180 mV.
+
+Slow falling edge of Q
+----------------------
+
+In the rw plot at tt_025C_1v80 (commit 00f9726), Q0 and Q2 rose at about 36.3 ns and Q1 and Q3
+fell at about 36.8 ns. ``hs_out`` pulled its inner node low through a 2.0 um NMOS stack but high
+only through the 0.42/0.5 keeper, so every falling Q waited for the keeper. Each side of the
+latch now has its own 2.0 um PMOS pull-up, driven by a NAND of the opposite amplifier output and
+the enable, so both states are set hard. In a scratch deck of ``hs_out`` driven from a model
+amplifier output, SO to Q went from 105 ps (rise) and 625 ps (fall) to 128 ps and 168 ps at
+tt_025C_1v80, and from 172 ps and 970 ps to 232 ps and 285 ps at ss_000C_1v62 (RV-2).
+
+Data lines with no idle level
+-----------------------------
+
+Between reads RDL and RDLB settled near 1.1 V, and after power-down they started at 0 V, so each
+read began by sharing charge with the selected bitlines by an amount that depended on history
+(RV-5). ``hs_sa`` now pulls both data lines to VDDP through 0.84 um PMOS while precharge is on,
+so every read starts from the same level.
 
 Precharge a little early at the fast corner
 -------------------------------------------
