@@ -9,7 +9,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; se
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl stimulus rw duty45 check test signoff clean
+.PHONY: all netlist rtl stimulus rw duty45 read read-seeds-fs check test signoff clean
 .NOTPARALLEL:
 
 all: netlist rtl rw
@@ -47,6 +47,13 @@ rw: netlist rtl
 # DR-1: rw once with a 45 % CLK high phase, recorded outside CI
 duty45: netlist rtl
 	signoff sim signoff/holdsense.toml rw --corner tt_025C_1v80 --at clk_duty=0.45
+
+read: netlist rtl
+	signoff sim signoff/holdsense.toml read --corner tt_025C_1v80
+
+# 20 mismatch seeds of the read path where the cell current is weakest, recorded outside CI
+read-seeds-fs: netlist rtl
+	signoff sim signoff/holdsense.toml read --corner fs_000C_1v62 --samples 20
 
 test:
 	$(PYTHON) -m pytest -q meas/tests

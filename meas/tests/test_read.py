@@ -1,0 +1,185 @@
+"""Tests of the read-bench figures on synthetic waveforms with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from meas import read
+from meas.rw import MeasurementError
+from meas.tests.test_spice_raw import write_raw
+
+TCLK = 5.0
+VDD = 1.8
+RAMP_NS = 0.1
+SAE_NS = 1.0
+ACCESS_NS = 1.3
+IDLE_LEVEL = 1.5
+
+
+def step(time, changes, initial):
+    """Piecewise-linear signal with RAMP_NS ramps at the given (time, level) changes."""
+    values = np.full_like(time, initial, dtype=float)
+    level = initial
+    for when, new in sorted(changes):
+        ramp = np.clip((time - when) / RAMP_NS, 0.0, 1.0)
+        values = np.where(time >= when, level + (new - level) * ramp, values)
+        level = new
+    return values
+
+
+def synthetic(margins_mv=(300, 200, 150, 250), sags=(1.8, 1.8, 1.8, 1.8), shown=None,
+              no_sae=None, vdd=VDD, period=TCLK, start_q=0):
+    """Waveforms of a bench that reads READS with the given margins, high-node sags and Q values."""
+    stop = (read.LAST_EDGE + 1) * period + 0.2
+    time = np.arange(0.0, stop, 0.01)
+    edges = [k * period for k in range(1, read.LAST_EDGE + 2)]
+    clock = step(time, [(e - RAMP_NS / 2, vdd) for e in edges] +
+                 [(e + 0.3 * period, 0.0) for e in edges], 0.0)
+    shown = [value for _, value in read.READS] if shown is None else shown
+
+    sae_changes, rdl_changes, rdlb_changes, q_changes = [], [], [], []
+    q_level, qb_level = 0.0, vdd
+    q_cell_changes, qb_cell_changes = [], []
+    output = start_q
+    for number, ((edge, value), margin, sag) in enumerate(zip(read.READS, margins_mv, sags)):
+        start = edges[edge - 1]
+        strobe = start + SAE_NS + RAMP_NS / 2
+        if number != no_sae:
+            sae_changes += [(start + SAE_NS, vdd), (start + SAE_NS + 0.6, 0.0)]
+
+        # the low side falls so that the difference toward the stored value is margin at SAE 50 %
+        low = IDLE_LEVEL - abs(margin) / 1000.0
+        falls_rdl = (value == 0) == (margin >= 0)
+        fall = (start + 0.5, low)
+        rdl_changes += [fall if falls_rdl else (start + 0.5, IDLE_LEVEL)]
+        rdlb_changes += [(start + 0.5, IDLE_LEVEL) if falls_rdl else fall]
+        rdl_changes += [(strobe + 1.0, IDLE_LEVEL)]
+        rdlb_changes += [(strobe + 1.0, IDLE_LEVEL)]
+
+        # stored value and the sag of its high node during the read
+        q_level, qb_level = (vdd, 0.0) if value else (0.0, vdd)
+        high_changes = q_cell_changes if value else qb_cell_changes
+        q_cell_changes.append((start - 2.0, q_level))
+        qb_cell_changes.append((start - 2.0, qb_level))
+        high_changes += [(start + 0.6, sag * vdd / VDD), (start + 1.5, vdd)]
+
+        if shown[number] != output:
+            q_changes.append((start + ACCESS_NS - RAMP_NS / 2, vdd if shown[number] else 0.0))
+            output = shown[number]
+
+    return read.Waveforms(
+        time=time,
+        clock=clock,
+        supply=np.full_like(time, vdd),
+        output=step(time, q_changes, vdd if start_q else 0.0),
+        sense_enable=step(time, sae_changes, 0.0),
+        data_line=step(time, rdl_changes, IDLE_LEVEL),
+        data_line_bar=step(time, rdlb_changes, IDLE_LEVEL),
+        cell_q=step(time, q_cell_changes, vdd),
+        cell_qb=step(time, qb_cell_changes, 0.0),
+    )
+
+
+def test_known_figures():
+    figures = read.measure(synthetic(sags=(1.8, 1.8, 1.44, 1.8)), TCLK, VDD)
+    assert figures["margin_mv"] == pytest.approx(150, abs=0.5)
+    assert figures["disturb_min_pct"] == pytest.approx(80.0, abs=0.1)
+    assert figures["errors"] == 0
+    assert figures["t_access_ns"] == pytest.approx(ACCESS_NS, abs=0.02)
+
+
+def test_margin_is_signed_toward_the_stored_value():
+    figures = read.measure(synthetic(margins_mv=(300, -120, 150, 250)), TCLK, VDD)
+    assert figures["margin_mv"] == pytest.approx(-120, abs=0.5)
+
+
+@pytest.mark.parametrize("margins", [(90, 400, 400, 400), (400, 400, 400, 90)])
+def test_least_margin_in_either_order(margins):
+    assert read.measure(synthetic(margins_mv=margins), TCLK, VDD)["margin_mv"] == pytest.approx(90, abs=0.5)
+
+
+@pytest.mark.parametrize("sags", [(1.2, 1.6, 1.8, 1.8), (1.8, 1.8, 1.6, 1.2)])
+def test_lowest_high_node_in_either_order(sags):
+    figures = read.measure(synthetic(sags=sags), TCLK, VDD)
+    assert figures["disturb_min_pct"] == pytest.approx(100 * 1.2 / 1.8, abs=0.1)
+
+
+def test_disturb_is_a_share_of_the_supply():
+    figures = read.measure(synthetic(sags=(1.8, 1.8, 1.44, 1.8), vdd=1.62), TCLK, 1.62)
+    assert figures["disturb_min_pct"] == pytest.approx(80.0, abs=0.1)
+
+
+def test_wrong_q_counts():
+    figures = read.measure(synthetic(shown=[0, 1, 0, 0]), TCLK, VDD)
+    assert figures["errors"] == 1
+
+
+def test_q_that_never_moves_counts_every_read():
+    figures = read.measure(synthetic(shown=[0, 0, 0, 0]), TCLK, VDD)
+    assert figures["errors"] == 2
+    assert math.isnan(figures["t_access_ns"])
+
+
+def test_missing_sense_enable_fails():
+    with pytest.raises(MeasurementError, match="SAE does not rise"):
+        read.measure(synthetic(no_sae=2), TCLK, VDD)
+
+
+def test_wrong_period_fails():
+    with pytest.raises(MeasurementError, match="clock period"):
+        read.measure(synthetic(period=4.0), TCLK, VDD)
+
+
+def test_wrong_supply_fails():
+    with pytest.raises(MeasurementError, match="peaks"):
+        read.measure(synthetic(), TCLK, 1.62)
+
+
+def test_short_run_fails():
+    wave = synthetic()
+    keep = wave.time < read.LAST_EDGE * TCLK
+    cut = read.Waveforms(**{name: values[keep] for name, values in vars(wave).items()})
+    with pytest.raises(MeasurementError, match="before the last read"):
+        read.measure(cut, TCLK, VDD)
+
+
+def _vectors(wave):
+    return {
+        "time": wave.time * 1e-9,
+        "v(clk)": wave.clock,
+        "v(vdd)": wave.supply,
+        "v(q)": wave.output,
+        "v(sae)": wave.sense_enable,
+        f"v({read.DATA_LINE})": wave.data_line,
+        f"v({read.DATA_LINE_BAR})": wave.data_line_bar,
+        f"v({read.CELL_Q})": wave.cell_q,
+        f"v({read.CELL_QB})": wave.cell_qb,
+    }
+
+
+def test_main_prints_figures(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TCLK_NS", "5.0")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_raw(tmp_path / "read.raw", _vectors(synthetic()))
+    assert read.main(["read.py", str(tmp_path / "read.raw")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["margin_mv", "disturb_min_pct", "errors", "t_access_ns"]
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(150, abs=0.5)
+
+
+def test_main_fails_on_missing_vector(tmp_path, capsys):
+    vectors = _vectors(synthetic())
+    del vectors["v(sae)"]
+    write_raw(tmp_path / "read.raw", vectors)
+    assert read.main(["read.py", str(tmp_path / "read.raw")]) == 1
+    assert "sae" in capsys.readouterr().err
+
+
+def test_main_fails_on_garbled_raw(tmp_path):
+    (tmp_path / "read.raw").write_bytes(b"Title: x\nNo. Variables: two\n")
+    assert read.main(["read.py", str(tmp_path / "read.raw")]) == 1
+
+
+def test_main_fails_without_raw(tmp_path):
+    assert read.main(["read.py", str(tmp_path / "none.raw")]) == 1
