@@ -9,10 +9,10 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; se
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl stimulus rw duty45 check test signoff clean
+.PHONY: all netlist rtl layout stimulus rw duty45 check test signoff clean
 .NOTPARALLEL:
 
-all: netlist rtl rw
+all: netlist rtl layout rw
 
 netlist: $(NETLISTS)
 
@@ -22,6 +22,22 @@ build/xschem/%.spice: xschem/%.sch
 	cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/xschem $*.sch
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol in $*"; rm -f $@; exit 1; }
+
+# the drawn slice, and the netlist that LVS compares it with
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SLICE_LEAVES := $(patsubst %,build/xschem/%.spice,hs_cell hs_colfe hs_colmux hs_sa hs_wd)
+
+layout: build/layout/hs_slice.gds build/layout/hs_slice_lvs.spice
+
+build/layout/hs_slice.gds: $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/hs_slice.tcl > hs_slice.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS, see build/layout/hs_slice.log"; exit 1; }
+
+build/layout/hs_slice_lvs.spice: $(SLICE_LEAVES) netlist/hs_column.spice netlist/hs_slice.spice
+	@mkdir -p build/layout
+	cat $^ > $@
 
 LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 

@@ -85,3 +85,25 @@ C {devices/lab_pin.sym} 1020 -180 0 1 {name=l46 lab=VDDP}
 C {devices/lab_pin.sym} 1020 -150 0 1 {name=l47 lab=VDDP}
 C {devices/lab_pin.sym} 1020 -120 0 1 {name=l48 lab=RDLB}
 T {W 0.84: as M11} 1040 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MD1 W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l100 lab=VDDP}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l101 lab=VDDP}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l102 lab=VDDP}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l103 lab=VDDP}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MD2 W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l104 lab=VDDP}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l105 lab=VDDP}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l106 lab=VDDP}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l107 lab=VDDP}
+T {dummies at the ends of the load pair's ABBA row} 1420 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 150 0 0 {name=MD3 W=1.0 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 150 0 0 {name=l108 lab=VSS}
+C {devices/lab_pin.sym} 1420 120 0 1 {name=l109 lab=VSS}
+C {devices/lab_pin.sym} 1420 150 0 1 {name=l110 lab=VSS}
+C {devices/lab_pin.sym} 1420 180 0 1 {name=l111 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=MD4 W=1.0 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 150 0 0 {name=l112 lab=VSS}
+C {devices/lab_pin.sym} 1620 120 0 1 {name=l113 lab=VSS}
+C {devices/lab_pin.sym} 1620 150 0 1 {name=l114 lab=VSS}
+C {devices/lab_pin.sym} 1620 180 0 1 {name=l115 lab=VSS}
+T {dummies at the ends of the input pair's ABBA row} 1420 170 0 0 0.2 0.2 {}
