@@ -75,11 +75,12 @@ set pmos {
     {sa_m2b pfet_01v8 0.5 0.5 RDLB RDL VDDP}
     {sa_m1b pfet_01v8 0.5 0.5 VDDP RDLB RDL}
     {sa_md2 pfet_01v8 0.5 0.5 VDDP VDDP VDDP}
-    {sa_m11 pfet_01v8 0.84 0.15 RDL PRE_N VDDP}
-    {sa_m6 pfet_01v8 0.42 0.3 RDL SAE RDLB}
-    {sa_m12 pfet_01v8 0.84 0.15 VDDP PRE_N RDLB}
     {sa_m9 pfet_01v8 0.84 0.15 SOB RDL VDDP}
+    {sa_m11 pfet_01v8 0.84 0.15 VDDP PRE_N RDL}
+    {sa_m6 pfet_01v8 0.42 0.3 RDL SAE RDLB}
+    {sa_m12 pfet_01v8 0.84 0.15 RDLB PRE_N VDDP}
     {sa_m7 pfet_01v8 0.84 0.15 VDDP RDLB SO}
+    {spacer 1.5}
     {wd_m1 pfet_01v8 0.84 0.15 DN D VDDP}
     {wd_m7 pfet_01v8 1.0 0.15 WDL WDEN VDDP}
     {wd_m9 pfet_01v8 1.0 0.15 VDDP DN WDL}
@@ -93,9 +94,10 @@ set nmos {
     {sa_m4b nfet_01v8 1.0 0.3 RDLB RDL TAIL}
     {sa_m3b nfet_01v8 1.0 0.3 TAIL RDLB RDL}
     {sa_md4 nfet_01v8 1.0 0.3 VSS VSS VSS}
-    {sa_m5 nfet_01v8 2.0 0.15 TAIL SAE VSS}
     {sa_m10 nfet_01v8 0.42 0.15 SOB RDL VSS}
+    {sa_m5 nfet_01v8 2.0 0.15 TAIL SAE VSS}
     {sa_m8 nfet_01v8 0.42 0.15 VSS RDLB SO}
+    {spacer 1.5}
     {wd_m2 nfet_01v8 0.42 0.15 DN D VSS}
     {wd_m3 nfet_01v8 2.0 0.15 WDL WDEN NL}
     {wd_m4 nfet_01v8 2.0 0.15 NL DN VSS}
@@ -107,18 +109,20 @@ set x0 1.0
 set y [expr {-1.2}]
 set spans [dict create]
 set pending $drops
-set track_list {}
+set groups {}
 set right 0
-foreach row [list $precharge $read_pass $write_pass $pmos $nmos] {
+# RDLB takes the track nearer the read pass pairs, which evens out the two data lines' stubs
+foreach row [list $precharge $read_pass $write_pass $pmos $nmos] swap {0 1 0 0 0} {
     # source and drain tracks of this row, then the row itself
     set sd {}
     set wmax 0
     foreach entry $row {
         lassign $entry name model wd l left gate rt
+        if {$name eq "spacer"} continue
         lappend sd [list $left 0 0 up] [list $rt 0 0 up]
         set wmax [expr {max($wmax, $wd)}]
     }
-    set tracks [assign_tracks [concat $sd $pending] $y]
+    set tracks [assign_tracks [concat $sd $pending] $y 1 $swap]
     set ylow [tcl::mathfunc::min {*}[dict values $tracks]]
     set yrow [expr {$ylow - 0.6 - $wmax / 2.0}]
     lassign [place_row $row $x0 $yrow] stubs x1 ytop ytap
@@ -129,14 +133,21 @@ foreach row [list $precharge $read_pass $write_pass $pmos $nmos] {
         if {[lindex $stub 3] eq "up"} {lappend up $stub} else {lappend down $stub}
     }
     set spans [draw_stubs [concat $up $pending] $tracks $spans]
+    lappend groups $tracks
 
     # gate and tap tracks below the row
     set tracks [assign_tracks $down [expr {$ytap - 0.6}]]
     set spans [draw_stubs $down $tracks $spans]
+    lappend groups $tracks
     set y [expr {[tcl::mathfunc::min {*}[dict values $tracks]] - $track_pitch - 0.3}]
     set pending {}
 }
 set bottom [expr {$y - 0.5}]
+foreach tracks $groups {
+    dict for {net yt} $tracks {
+        if {![dict exists $spans "$net $yt"]} {dict set spans "$net $yt" {}}
+    }
+}
 
 # nets on more than one track, and every port, get a metal3 vertical right of the rows
 set ports {BL1 BLB1 BL2 BLB2 BL3 BLB3 PRE_N HOLD_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3
@@ -146,10 +157,33 @@ dict for {key xs} $spans {
     lassign $key net yt
     dict lappend track_ys $net $yt
 }
-set x [expr {$right + 1.2}]
+# The data lines' verticals sit over the amplifier's ABBA rows and the other columns' bitlines
+# leave on the left, which keeps their tracks short.
 set vertical [dict create]
+proc clear_of_stubs {net x} {
+    global spans
+    dict for {key xs} $spans {
+        if {[lindex $key 0] ne $net} continue
+        foreach xs1 $xs {
+            if {abs($xs1 - $x) < 0.45} {return 0}
+        }
+    }
+    return 1
+}
+set x 4.5
+foreach net {RDL RDLB} {
+    while {![clear_of_stubs $net $x]} {set x [expr {$x + 0.05}]}
+    dict set vertical $net $x
+    set x [expr {$x + $vertical_pitch}]
+}
+set x [expr {$right + 1.2}]
+set x_left -0.6
 foreach net [lsort -command by_rank [dict keys $track_ys]] {
-    if {[llength [dict get $track_ys $net]] > 1 || [lsearch -exact $ports $net] >= 0} {
+    if {[dict exists $vertical $net]} continue
+    if {[regexp {^BLB?[123]$} $net]} {
+        dict set vertical $net $x_left
+        set x_left [expr {$x_left - $vertical_pitch}]
+    } elseif {[llength [dict get $track_ys $net]] > 1 || [lsearch -exact $ports $net] >= 0} {
         dict set vertical $net $x
         set x [expr {$x + $vertical_pitch}]
     }
@@ -170,6 +204,16 @@ foreach pair {{RDL RDLB}} {
     }
 }
 
+# the supply tracks beside the data lines run their whole length
+foreach tracks $groups {
+    if {![dict exists $tracks RDL]} continue
+    set data [dict get $spans "RDL [dict get $tracks RDL]"]
+    foreach shield {VDDP VSS} {
+        set key "$shield [dict get $tracks $shield]"
+        dict set spans $key [concat [dict get $spans $key] $data]
+    }
+}
+
 # tracks on metal2
 dict for {key xs} $spans {
     lassign $key net yt
@@ -182,8 +226,14 @@ dict for {net xv} $vertical {
     set ys [dict get $track_ys $net]
     foreach yt $ys {via2 $xv $yt}
     set ylow [tcl::mathfunc::min {*}$ys]
+    set yhigh [tcl::mathfunc::max {*}$ys]
+    if {$xv < 0} {
+        vwire m3 $xv $ylow $yhigh 0.3
+        dict set pin_at $net [list m3 [expr {$xv - 0.15}] [expr {$yhigh - 0.15}] [expr {$xv + 0.15}] [expr {$yhigh + 0.15}]]
+        continue
+    }
     if {[lsearch -exact $ports $net] >= 0} {set ylow $bottom}
-    vwire m3 $xv $ylow [tcl::mathfunc::max {*}$ys] 0.3
+    vwire m3 $xv $ylow $yhigh 0.3
     dict set pin_at $net [list m3 [expr {$xv - 0.15}] [expr {$bottom - 0.15}] [expr {$xv + 0.15}] [expr {$bottom + 0.35}]]
 }
 

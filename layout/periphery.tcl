@@ -28,6 +28,10 @@ proc place_row {devices x0 y} {
     set reach 0
     foreach entry $devices {
         lassign $entry name model w l left gate right
+        if {$name eq "spacer"} {
+            set x [expr {$x + $model}]
+            continue
+        }
         lassign [device_extent $model $w $l] dx half
         set xc [expr {$x + $half}]
         device $name sky130_fd_pr__$model $w $l $xc $y 0 topc 0 botc 1
@@ -72,17 +76,33 @@ proc by_rank {a b} {
     return [expr {[net_rank $a] - [net_rank $b]}]
 }
 
-# Give the stubs of one group their tracks from ytop downwards; return track y by net
-proc assign_tracks {stubs ytop} {
+# Give the stubs of one group their tracks from ytop downwards; return track y by net. Source and
+# drain groups take the reverse order, so the data lines sit near the rows and the two groups of
+# a channel meet on control lines.
+proc assign_tracks {stubs ytop {reverse 0} {swap 0}} {
     global track_pitch
     set nets {}
     foreach stub $stubs {
         set net [lindex $stub 0]
         if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
     }
+    # the data lines get a supply track on either side
+    if {[lsearch -exact $nets RDL] >= 0} {
+        foreach shield {VDDP VSS} {
+            if {[lsearch -exact $nets $shield] < 0} {lappend nets $shield}
+        }
+    }
     set tracks [dict create]
     set y $ytop
-    foreach net [lsort -command by_rank $nets] {
+    set nets [lsort -command by_rank $nets]
+    if {$reverse} {set nets [lreverse $nets]}
+    if {$swap} {
+        set a [lsearch -exact $nets RDL]
+        set b [lsearch -exact $nets RDLB]
+        lset nets $a RDLB
+        lset nets $b RDL
+    }
+    foreach net $nets {
         dict set tracks $net $y
         set y [expr {$y - $track_pitch}]
     }
