@@ -131,7 +131,7 @@ csob sob 0 2f
 
 * row 0 before the first write: the weak cell at 1, columns 0, 2 and 3 at 1, 0, 1
 .ic v(xbit.xcol1.xc0.q)={vdd} v(xbit.xcol1.xc0.qb)=0
-.ic v(xbit.xslice.xcol0.xc0.q)={vdd} v(xbit.xslice.xcol0.xc0.qb)=0
+.ic v(xbit.xslice.xcol0_xc0_q)={vdd} v(xbit.xslice.xcol0_xc0_qb)=0
 .ic v(xbit.xcol2.xc0.q)=0 v(xbit.xcol2.xc0.qb)={vdd}
 .ic v(xbit.xcol3.xc0.q)={vdd} v(xbit.xcol3.xc0.qb)=0
 
