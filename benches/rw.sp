@@ -67,7 +67,7 @@ foreach bit 0 1 2 3
     save v(xdut.xbit{$bit}.bl$column) v(xdut.xbit{$bit}.blb$column)
   end
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xdut.xbit{$bit}.xslice.xcol0.xc{$row}.q)
+    save v(xdut.xbit{$bit}.xslice.xcol0_xc{$row}_q)
     foreach column 1 2 3
       save v(xdut.xbit{$bit}.xcol{$column}.xc{$row}.q)
     end

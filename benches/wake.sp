@@ -59,7 +59,7 @@ set num_threads=1
 save v(clk) v(pd) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.clamp) v(xdut.vddp) i(vdd)
 foreach bit 0 1 2 3
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xdut.xbit{$bit}.xslice.xcol0.xc{$row}.q)
+    save v(xdut.xbit{$bit}.xslice.xcol0_xc{$row}_q)
     foreach column 1 2 3
       save v(xdut.xbit{$bit}.xcol{$column}.xc{$row}.q)
     end

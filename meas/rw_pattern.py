@@ -50,10 +50,11 @@ def bitline_nodes(bit: int, column: int) -> tuple[str, str]:
 
 
 def cell_nodes(bit: int, row: int, column: int) -> tuple[str, str]:
+    # column 0 is in the extracted slice, which is flat inside and joins names with '_'
     if column == 0:
-        prefix = f"xdut.xbit{bit}.xslice.xcol0"
-    else:
-        prefix = f"xdut.xbit{bit}.xcol{column}"
+        prefix = f"xdut.xbit{bit}.xslice.xcol0_xc{row}"
+        return f"{prefix}_q", f"{prefix}_qb"
+    prefix = f"xdut.xbit{bit}.xcol{column}"
     return f"{prefix}.xc{row}.q", f"{prefix}.xc{row}.qb"
 
 

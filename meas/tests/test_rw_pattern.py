@@ -86,7 +86,7 @@ def test_final_data():
 
 
 def test_node_names():
-    assert pattern.cell_nodes(0, 3, 0) == ("xdut.xbit0.xslice.xcol0.xc3.q", "xdut.xbit0.xslice.xcol0.xc3.qb")
+    assert pattern.cell_nodes(0, 3, 0) == ("xdut.xbit0.xslice.xcol0_xc3_q", "xdut.xbit0.xslice.xcol0_xc3_qb")
     assert pattern.cell_nodes(2, 15, 1) == ("xdut.xbit2.xcol1.xc15.q", "xdut.xbit2.xcol1.xc15.qb")
     assert pattern.bitline_nodes(1, 0) == ("xdut.xbit1.xslice.bl0", "xdut.xbit1.xslice.blb0")
     assert pattern.bitline_nodes(3, 2) == ("xdut.xbit3.bl2", "xdut.xbit3.blb2")
