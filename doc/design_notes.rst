@@ -152,3 +152,39 @@ time point after it (scratch deck, one thread). Leaving the full kit standard-ce
 the deck saved no set-up time, so the count of devices sets it. The rw testbench therefore lets
 breakpoints set the step at edges, with a largest step of 200 ps, and the wake and leak
 testbenches start from .ic states.
+
+Drawing the slice
+-----------------
+
+The slice is drawn by ``layout/hs_slice.tcl`` from the kit's device generators. The failures met
+while drawing it, each found by ``signoff run signoff/hs_slice.toml`` (drc or lvs) or by the
+offset bench on the extracted slice:
+
+* An earlier cell drawing shorted Q to QB. The cell was redrawn and checked alone with LVS before
+  it was placed.
+* The poly strap between the cross-coupling contact and the PMOS gate left a notch. It is now as
+  wide as the contact.
+* The row's n-well stopped 0.01 um short of the generator's own n-well. The row's n-well was
+  raised.
+* A via2 pad sat 0.085 um from a via1 pad on the same metal2 track. The vertical's x position is
+  now chosen clear of the stubs.
+* A Magic run that failed left the previous GDS in place, so the old layout was checked. The
+  make target now deletes the GDS first and fails when none is written.
+* SAE first ran beside RDL (0.9 fF to RDL against 0.12 fF to RDLB) and each data line carried
+  40 fF. The track order in the source and drain groups was reversed, the data-line verticals
+  moved over the amplifier, and supply tracks put beside them. Uneven RDL and RDLB stubs then
+  still gave a systematic offset of +5.3 mV at tt_025C_1v80, above the 5 mV of
+  ``sa_offset_systematic``. RDLB now takes the nearer track in the read-pass channel, and the
+  offset with no mismatch is 1.06 mV at tt_025C_1v80, 0.46 mV at ss_000C_1v62 and 1.54 mV at
+  ff_100C_1v98 (offset bench on the extracted slice of commit 14be365).
+
+Wire loads from the extracted slice
+-----------------------------------
+
+The extraction of commit 3405e74 gives 13.3 fF and 13.9 fF of wiring on BL0 and BLB0 over the
+column and its precharge row, and 1.5 fF on each wordline across one column. The three schematic
+columns in ``hs_bit`` now carry 13.6 fF on each bitline (was 10.8 fF) and 4.5 fF on each
+wordline (was 2.4 fF). The data lines carry 24.8 fF each, of which 9.7 fF lies between RDL and
+RDLB. With the extracted slice and these loads, the weak cell's margin in the read bench fell from
+357 mV to 163 mV at tt_025C_1v80 and from 428 mV to 146 mV at fs_000C_1v62 (read bench, one run
+a corner), still well above the 80 mV of ``weak_cell_margin``.
