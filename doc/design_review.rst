@@ -4,7 +4,8 @@ Design review
 The plan of holdsense was reviewed before design work by three passes that saw only the
 specification and the plan. Each finding below came with a worked failing case. The plan was
 fixed for every one of them, and the last column names the testbench, row or run that covers it
-in this project. A second reading of the plan added the four cases at the end (R-1 to R-4).
+in this project. A second reading of the plan added four cases (R-1 to R-4). The first cut was
+then reviewed from its netlists, its plots and a CI run, which added RV-1 to RV-12 at the end.
 
 Rows named in the last column are in ``signoff/holdsense.toml``. Where a case is not covered
 yet, the column says so, and the part is listed in ``signoff/pending``.
@@ -146,3 +147,91 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        held off until the clamps release, which is after VDDP and the bitlines are up.
      - wake counts ``hold_errors``: Q must keep its old word until the first read after
        wake-up, and the word of a read in flight through a short power-down.
+   * - RV-1
+     - high
+     - At ss_000C_1v62 the input latches closed 0.4 to 0.5 ns after CLK (``or2_2`` to LCK,
+       LCK_N, pass pair), after inputs that changed at 0.25 ns. In rw the read of row 0 handed
+       its wordline over to the next cycle's row, and a later write raised two wordlines.
+     - Every input passes through a delay gate ahead of its latch in ``hs_ctrl`` and
+       ``hs_predec``, so the latch closes before an input that changes one kit flop CLK to Q
+       after the edge can reach it. The start pulse is longer so that the cycle latch still sets
+       at ff_100C_1v98 with a loaded CLK edge.
+     - Row ``hold_margin`` on the hold testbench at every corner (kit flop CLK to Q less the
+       macro's hold). rw and wake at ss_000C_1v62 with rows ``write_read_200mhz``,
+       ``one_wordline`` and ``wake_errors``. Setup and hold per corner are in the README.
+   * - RV-2
+     - high
+     - ``hs_out`` pulled its inner node low through a 2.0 um stack but high only through the
+       0.42/0.5 keeper, so Q fell about 0.5 ns after Q rose.
+     - Each side of the output latch has a 2.0 um PMOS pull-up driven by a NAND of the opposite
+       amplifier output and the enable.
+     - Row ``access_time`` at every corner, which rw takes over both edges of Q.
+   * - RV-3
+     - medium
+     - Both restore PMOS of ``hs_wd`` were off during the pulse, so the unwritten data line
+       floated and the old cell pulled its bitline down by 1.1 to 1.3 V.
+     - The side that is not pulled down is held high through the pulse. ``hs_colfe`` has a
+       cross-coupled bitline keeper, and the wordline rises only after the write select has
+       taken the written bitline low (design notes).
+     - Row ``unwritten_bitline_droop`` at every corner.
+   * - RV-4
+     - high
+     - The sense margin was measured only on nominal cells.
+     - The read testbench reads a cell whose access device is sized to the 4-sigma-low read
+       current at fs_000C_1v62, in a loaded schematic column, at every corner, and the same
+       testbench runs 20 mismatch seeds.
+     - Rows ``weak_cell_margin``, ``read_seeds`` and ``read_seeds_margin``. ``make
+       read-seeds-fs`` runs the 20 seeds at fs_000C_1v62 (design notes).
+   * - RV-5
+     - medium
+     - RDL and RDLB had no idle level, so every read began by sharing a history-dependent
+       charge with the selected bitlines.
+     - ``hs_sa`` pulls both data lines to VDDP while precharge is on.
+     - Row ``read_disturb`` (lowest high node of the read cell) on the read testbench, which
+       reads after writes and after a long idle.
+   * - RV-6
+     - medium
+     - Wake errors were judged only in the 100 C runs, so 32 errors at ss_000C_1v62 passed.
+     - Wake errors are judged at every corner's own temperature.
+     - Row ``wake_errors``.
+   * - RV-7
+     - high
+     - The kit's mismatch depends on W and L alone, so a layout asymmetry shifts every seed alike
+       and the sigma row cannot see it.
+     - The offset with no mismatch is held at 5 mV or less, and the margin rows ask for 80 mV,
+       75 mV beyond that bound.
+     - Row ``sa_offset_systematic`` on the extracted slice at every corner. The layout fault
+       (a via left off the write data line) is caught by lvs.
+   * - RV-8
+     - high
+     - A chain two stages short still leaves about 200 mV for the weak cell, so that planted
+       fault would not be caught.
+     - The planted sense-timing fault starts the chain at CLK instead of BUSY, a wiring slip in
+       ``hs_timing``. Note that SAE is gated by BUSY in ``hs_ctrl``, so the slip moves SAE to
+       just after the wordline rather than before it.
+     - Fault ``sae_before_wordline`` on ``weak_cell_margin``.
+   * - RV-9
+     - high
+     - Ideal capacitors in ``hs_column`` and ``hs_slice`` would fail LVS of the drawn slice.
+     - The estimated loads sit on the three schematic columns in ``hs_bit``, sized from the
+       extraction of the drawn slice.
+     - lvs in ``signoff/hs_slice.toml``. The read testbench's weak cell is in a loaded
+       schematic column.
+   * - RV-10
+     - medium
+     - The plan came to about 93 minutes of CI, and rw and wake were over their time-point
+       budgets.
+     - Budgets of 15,000 time points for rw and 6,000 for wake, a read testbench under 1,200
+       transistors and 2,000 points, and under 540 CPU-minutes in all.
+     - The timed CI run in the README.
+   * - RV-11
+     - medium
+     - Inputs changed 0.25 ns after the edge gave 80 ps more hold at ff than a kit flop would.
+     - rw and wake launch their inputs from kit ``dfxtp_1`` on the bench clock.
+     - rw, wake and the hold testbench at every corner.
+   * - RV-12
+     - medium
+     - ``make`` ran rw for 41.5 minutes before printing a figure.
+     - ``make`` builds the schematics, the sequencer and the drawn slice and runs the read
+       testbench at tt_025C_1v80. rw is the target ``make rw``.
+     - The README gives the time of ``make`` on a clean clone.
