@@ -13,8 +13,11 @@ BITS = 4
 ROW_ADDRESS_BITS = 4
 COLUMN_ADDRESS_BITS = 2
 
+# Each input source feeds a kit flop on the bench clock, so the pin changes one flop CLK to Q
+# after the edge. The source changes this long after the edge before that.
 INPUT_DELAY_NS = 0.25
 RAMP_NS = 0.1
+LAUNCH_FLOP = "xflop"
 SEQUENCE_SUMMARY = "column-major, write a then read a-4"
 
 GENERATOR = "meas/rw_pattern.py"
@@ -69,6 +72,18 @@ def source_name(pin: str) -> str:
 
 def source_node(pin: str) -> str:
     return f"s_{pin}"
+
+
+def launch_instance(pin: str) -> str:
+    return f"xin_{pin}"
+
+
+def launch_state(pin: str, value: int) -> str:
+    """.ic line that starts the pin's launch flop (kit dfxtp_1) at a level, master and slave."""
+    flop = f"{launch_instance(pin)}.{LAUNCH_FLOP}"
+    high, low = _level(value), _level(1 - value)
+    return (f".ic v({flop}.a_634_159#)={high} v({flop}.a_466_413#)={low}"
+            f" v({flop}.a_891_413#)={high} v({flop}.a_1059_315#)={low}")
 
 
 # sequence
@@ -142,12 +157,17 @@ def _time(cycle: int, offset_ns: float) -> str:
     return f"{{{cycle}*tclk_ns*1n+{offset_ns:g}n}}"
 
 
+def launch_time(cycle: int, offset_ns: float) -> str:
+    """Source time of a level that the launch flops put on the pins at the edge of this cycle."""
+    return _time(cycle - 1, offset_ns)
+
+
 def pwl_source(pin: str, values: list[int]) -> list[str]:
     lines = [f"{source_name(pin)} {source_node(pin)} 0 pwl(0 {_level(values[0])}"]
     for cycle in range(1, len(values)):
         if values[cycle] != values[cycle - 1]:
-            start = _time(cycle, INPUT_DELAY_NS)
-            end = _time(cycle, INPUT_DELAY_NS + RAMP_NS)
+            start = launch_time(cycle, INPUT_DELAY_NS)
+            end = launch_time(cycle, INPUT_DELAY_NS + RAMP_NS)
             lines.append(f"+ {start} {_level(values[cycle - 1])} {end} {_level(values[cycle])}")
     lines.append("+ )")
     return lines
@@ -164,6 +184,10 @@ def render_include() -> str:
     levels = input_levels(sequence)
     for pin in input_names():
         lines += pwl_source(pin, levels[pin])
+
+    lines += ["", "* launch flops at the first level"]
+    for pin in input_names():
+        lines.append(launch_state(pin, levels[pin][0]))
 
     lines += ["", "* cell presets, complement of the final data"]
     for bit in range(BITS):

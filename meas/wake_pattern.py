@@ -133,7 +133,8 @@ def _level(value: int) -> str:
 
 
 def _time(edge_expression: str, delay_ns: float) -> str:
-    return f"{{({edge_expression})*tclk_ns*1n+{delay_ns:g}n}}"
+    """Source time of a change that the pin's launch flop passes on at the next edge."""
+    return f"{{({edge_expression}-1)*tclk_ns*1n+{delay_ns:g}n}}"
 
 
 def _pwl(pin: str, events: list[tuple[str, float, int]], initial: int) -> list[str]:
@@ -195,8 +196,15 @@ def render_stimulus() -> str:
              f".param t_stop={{({last_edge().expression()})*tclk_ns*1n}}", ""]
     for pin in PINS:
         ordered = sorted(events[pin], key=lambda event: (_evaluate(event[0], 0), _evaluate(event[0], 3)))
-        lines.extend(_pwl(pin, ordered, 1 if pin == "pd" else 0))
+        lines.extend(_pwl(pin, ordered, _initial(pin)))
+    lines += ["", "* launch flops at the first level"]
+    for pin in PINS:
+        lines.append(names.launch_state(pin, _initial(pin)))
     return "\n".join(lines) + "\n"
+
+
+def _initial(pin: str) -> int:
+    return 1 if pin == "pd" else 0
 
 
 def render_state() -> str:

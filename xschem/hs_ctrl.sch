@@ -43,35 +43,35 @@ C {devices/lab_pin.sym} 40 -20 0 0 {name=l1 lab=CLK}
 C {devices/lab_pin.sym} 40 20 0 0 {name=l2 lab=BUSY}
 C {devices/lab_pin.sym} 160 0 0 1 {name=l3 lab=LCK}
 C {sky130_stdcells/dlxtn_1.sym} 100 200 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 10 190 0 0 {name=l4 lab=EN}
+C {devices/lab_pin.sym} 10 190 0 0 {name=l4 lab=EN_D}
 C {devices/lab_pin.sym} 10 210 0 0 {name=l5 lab=LCK}
 C {devices/lab_pin.sym} 190 190 0 1 {name=l6 lab=EN_L}
 C {sky130_stdcells/dlxtn_1.sym} 100 400 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 10 390 0 0 {name=l7 lab=WE}
+C {devices/lab_pin.sym} 10 390 0 0 {name=l7 lab=WE_D}
 C {devices/lab_pin.sym} 10 410 0 0 {name=l8 lab=LCK}
 C {devices/lab_pin.sym} 190 390 0 1 {name=l9 lab=WE_L}
 C {sky130_stdcells/dlxtn_1.sym} 100 600 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 10 590 0 0 {name=l10 lab=A1}
+C {devices/lab_pin.sym} 10 590 0 0 {name=l10 lab=A1_D}
 C {devices/lab_pin.sym} 10 610 0 0 {name=l11 lab=LCK}
 C {devices/lab_pin.sym} 190 590 0 1 {name=l12 lab=A1_L}
 C {sky130_stdcells/dlxtn_1.sym} 100 800 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 10 790 0 0 {name=l13 lab=A0}
+C {devices/lab_pin.sym} 10 790 0 0 {name=l13 lab=A0_D}
 C {devices/lab_pin.sym} 10 810 0 0 {name=l14 lab=LCK}
 C {devices/lab_pin.sym} 190 790 0 1 {name=l15 lab=A0_L}
 C {sky130_stdcells/dlxtn_1.sym} 100 1000 0 0 {name=x6 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 10 990 0 0 {name=l16 lab=D0}
+C {devices/lab_pin.sym} 10 990 0 0 {name=l16 lab=D0_D}
 C {devices/lab_pin.sym} 10 1010 0 0 {name=l17 lab=LCK}
 C {devices/lab_pin.sym} 190 990 0 1 {name=l18 lab=DL0}
 C {sky130_stdcells/dlxtn_1.sym} 100 1200 0 0 {name=x7 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 10 1190 0 0 {name=l19 lab=D1}
+C {devices/lab_pin.sym} 10 1190 0 0 {name=l19 lab=D1_D}
 C {devices/lab_pin.sym} 10 1210 0 0 {name=l20 lab=LCK}
 C {devices/lab_pin.sym} 190 1190 0 1 {name=l21 lab=DL1}
 C {sky130_stdcells/dlxtn_1.sym} 100 1400 0 0 {name=x8 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 10 1390 0 0 {name=l22 lab=D2}
+C {devices/lab_pin.sym} 10 1390 0 0 {name=l22 lab=D2_D}
 C {devices/lab_pin.sym} 10 1410 0 0 {name=l23 lab=LCK}
 C {devices/lab_pin.sym} 190 1390 0 1 {name=l24 lab=DL2}
 C {sky130_stdcells/dlxtn_1.sym} 100 1600 0 0 {name=x9 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 10 1590 0 0 {name=l25 lab=D3}
+C {devices/lab_pin.sym} 10 1590 0 0 {name=l25 lab=D3_D}
 C {devices/lab_pin.sym} 10 1610 0 0 {name=l26 lab=LCK}
 C {devices/lab_pin.sym} 190 1590 0 1 {name=l27 lab=DL3}
 C {sky130_stdcells/inv_1.sym} 400 400 0 0 {name=x10 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
@@ -112,17 +112,26 @@ C {devices/lab_pin.sym} 1240 450 0 1 {name=l122 lab=BUSY}
 T {size 4: BUSY drives fourteen inputs, the latch itself stays small} 1100 490 0 0 0.2 0.2 {}
 T {the clamp clears a cycle that VDDP came up in} 1000 670 0 0 0.2 0.2 {}
 T {wordline enable and precharge} 1500 -150 0 0 0.3 0.3 {}
-C {sky130_stdcells/inv_4.sym} 1600 0 0 0 {name=x19 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1560 0 0 0 {name=l52 lab=BUSY}
-C {devices/lab_pin.sym} 1640 0 0 1 {name=l53 lab=WLEN_N}
-T {size 4: sixteen NOR inputs and 50 um of wire} 1600 40 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_1.sym} 1600 200 0 0 {name=x20 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/o21ai_4.sym} 1600 0 0 0 {name=x19 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1520 -40 0 0 {name=l52 lab=WE_LN}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l320 lab=BUSY_W}
+C {devices/lab_pin.sym} 1520 40 0 0 {name=l321 lab=BUSY}
+C {devices/lab_pin.sym} 1680 0 0 1 {name=l53 lab=WLEN_N}
+T {size 4: sixteen NOR inputs and 50 um of wire} 1600 60 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1400 -100 0 0 {name=x60 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1360 -100 0 0 {name=l322 lab=BUSY}
+C {devices/lab_pin.sym} 1440 -100 0 1 {name=l323 lab=BUSY_D}
+C {sky130_stdcells/dlygate4sd1_1.sym} 1400 -200 0 0 {name=x63 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1360 -200 0 0 {name=l330 lab=BUSY_D}
+C {devices/lab_pin.sym} 1440 -200 0 1 {name=l331 lab=BUSY_W}
+T {In a write the wordline waits for BUSY_W, so the write select and driver have settled the bitlines before the cell flips. A shorter lead lets the old cell pull the unwritten bitline down.} 1300 -130 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd1_1.sym} 1600 200 0 0 {name=x20 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1560 200 0 0 {name=l54 lab=BUSY}
 C {devices/lab_pin.sym} 1640 200 0 1 {name=l55 lab=PD1}
-C {sky130_stdcells/buf_1.sym} 1800 200 0 0 {name=x21 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlygate4sd1_1.sym} 1800 200 0 0 {name=x21 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1760 200 0 0 {name=l56 lab=PD1}
 C {devices/lab_pin.sym} 1840 200 0 1 {name=l57 lab=PD2}
-T {two buffers hold precharge off until the wordline has fallen} 1600 240 0 0 0.2 0.2 {}
+T {two delay gates hold precharge off until the wordline is below 10 % at the fast corner} 1600 240 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_2.sym} 1600 400 0 0 {name=x22 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1540 380 0 0 {name=l58 lab=BUSY}
 C {devices/lab_pin.sym} 1540 420 0 0 {name=l59 lab=PD2}
@@ -219,8 +228,46 @@ C {sky130_stdcells/dlygate4sd1_1.sym} 3400 600 0 0 {name=x37 VGND=VSS VNB=VSS VP
 C {devices/lab_pin.sym} 3360 600 0 0 {name=l116 lab=CD2}
 C {devices/lab_pin.sym} 3440 600 0 1 {name=l117 lab=CD3}
 T {a buffer and two delay gates keep OLE open until the output latches have flipped at the slow corner} 3000 640 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 3000 800 0 0 {name=x38 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2940 780 0 0 {name=l118 lab=CD3}
-C {devices/lab_pin.sym} 2940 820 0 0 {name=l119 lab=BUSY}
-C {devices/lab_pin.sym} 3060 800 0 1 {name=l120 lab=DONE_N}
-T {DONE_N ends the cycle and releases itself as BUSY falls} 3000 840 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 3600 600 0 0 {name=x61 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3560 600 0 0 {name=l324 lab=CD3}
+C {devices/lab_pin.sym} 3640 600 0 1 {name=l325 lab=CD3_D}
+C {sky130_stdcells/dlygate4sd1_1.sym} 3800 600 0 0 {name=x64 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3760 600 0 0 {name=l332 lab=CD3_D}
+C {devices/lab_pin.sym} 3840 600 0 1 {name=l333 lab=CD4}
+C {sky130_stdcells/o21ai_2.sym} 3000 800 0 0 {name=x62 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2920 760 0 0 {name=l326 lab=WE_LN}
+C {devices/lab_pin.sym} 2920 800 0 0 {name=l327 lab=CD4}
+C {devices/lab_pin.sym} 2920 840 0 0 {name=l118 lab=CD3}
+C {devices/lab_pin.sym} 3080 800 0 1 {name=l328 lab=END_N}
+T {a write ends at CD4, as much later as its wordline was held back} 3000 860 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2b_1.sym} 3300 800 0 0 {name=x38 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3240 780 0 0 {name=l329 lab=END_N}
+C {devices/lab_pin.sym} 3240 820 0 0 {name=l119 lab=BUSY}
+C {devices/lab_pin.sym} 3360 800 0 1 {name=l120 lab=DONE_N}
+T {DONE_N ends the cycle and releases itself as BUSY falls} 3300 840 0 0 0.2 0.2 {}
+T {input delay gates, so every latch closes before a change launched by a kit flop on the same edge arrives} -300 -100 0 0 0.3 0.3 {}
+C {sky130_stdcells/dlygate4sd1_1.sym} -200 190 0 0 {name=x50 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -240 190 0 0 {name=l300 lab=EN}
+C {devices/lab_pin.sym} -160 190 0 1 {name=l301 lab=EN_D}
+C {sky130_stdcells/dlygate4sd1_1.sym} -200 390 0 0 {name=x51 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -240 390 0 0 {name=l302 lab=WE}
+C {devices/lab_pin.sym} -160 390 0 1 {name=l303 lab=WE_D}
+C {sky130_stdcells/dlygate4sd1_1.sym} -200 590 0 0 {name=x52 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -240 590 0 0 {name=l304 lab=A1}
+C {devices/lab_pin.sym} -160 590 0 1 {name=l305 lab=A1_D}
+C {sky130_stdcells/dlygate4sd1_1.sym} -200 790 0 0 {name=x53 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -240 790 0 0 {name=l306 lab=A0}
+C {devices/lab_pin.sym} -160 790 0 1 {name=l307 lab=A0_D}
+C {sky130_stdcells/dlygate4sd1_1.sym} -200 990 0 0 {name=x54 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -240 990 0 0 {name=l308 lab=D0}
+C {devices/lab_pin.sym} -160 990 0 1 {name=l309 lab=D0_D}
+C {sky130_stdcells/dlygate4sd1_1.sym} -200 1190 0 0 {name=x55 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -240 1190 0 0 {name=l310 lab=D1}
+C {devices/lab_pin.sym} -160 1190 0 1 {name=l311 lab=D1_D}
+C {sky130_stdcells/dlygate4sd1_1.sym} -200 1390 0 0 {name=x56 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -240 1390 0 0 {name=l312 lab=D2}
+C {devices/lab_pin.sym} -160 1390 0 1 {name=l313 lab=D2_D}
+C {sky130_stdcells/dlygate4sd1_1.sym} -200 1590 0 0 {name=x57 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -240 1590 0 0 {name=l314 lab=D3}
+C {devices/lab_pin.sym} -160 1590 0 1 {name=l315 lab=D3_D}
+T {sd1: as long as the clock path through LCK, which scales with it over corners} -300 1640 0 0 0.2 0.2 {}

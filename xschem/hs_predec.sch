@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 20 180 0 1 {name=l8 lab=VSS}
 T {W 0.42: least width} 40 170 0 0 0.2 0.2 {}
 T {latch of AH: input clocked inverter, storage inverter, feedback clocked inverter, output inverter} 300 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l9 lab=AH}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l9 lab=AH_D}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l10 lab=VDDP}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l11 lab=VDDP}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l12 lab=HP1}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 420 300 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l20 lab=HN1}
 T {W 0.42: open while LCK is low} 440 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 450 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 450 0 0 {name=l21 lab=AH}
+C {devices/lab_pin.sym} 380 450 0 0 {name=l21 lab=AH_D}
 C {devices/lab_pin.sym} 420 420 0 1 {name=l22 lab=HN1}
 C {devices/lab_pin.sym} 420 450 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 420 480 0 1 {name=l24 lab=VSS}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1220 180 0 1 {name=l56 lab=VSS}
 T {W 0.42: complement} 1240 170 0 0 0.2 0.2 {}
 T {latch of AL, as for AH} 300 850 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=M15 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=l57 lab=AL}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l57 lab=AL_D}
 C {devices/lab_pin.sym} 420 970 0 1 {name=l58 lab=VDDP}
 C {devices/lab_pin.sym} 420 1000 0 1 {name=l59 lab=VDDP}
 C {devices/lab_pin.sym} 420 1030 0 1 {name=l60 lab=LP1}
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 420 1300 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 420 1330 0 1 {name=l68 lab=LN1}
 T {W 0.42: as M5} 440 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1450 0 0 {name=M18 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 1450 0 0 {name=l69 lab=AL}
+C {devices/lab_pin.sym} 380 1450 0 0 {name=l69 lab=AL_D}
 C {devices/lab_pin.sym} 420 1420 0 1 {name=l70 lab=LN1}
 C {devices/lab_pin.sym} 420 1450 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 420 1480 0 1 {name=l72 lab=VSS}
@@ -269,3 +269,11 @@ C {devices/lab_pin.sym} 1720 2220 0 1 {name=l166 lab=N3S}
 C {devices/lab_pin.sym} 1720 2250 0 1 {name=l167 lab=VSS}
 C {devices/lab_pin.sym} 1720 2280 0 1 {name=l168 lab=VSS}
 T {W 0.84: as the upper one} 1740 2270 0 0 0.2 0.2 {}
+T {input delay gates, as long as the clock path through LCK and LCK_N} 0 -400 0 0 0.3 0.3 {}
+C {sky130_stdcells/dlygate4sd1_1.sym} 100 -300 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 60 -300 0 0 {name=l200 lab=AH}
+C {devices/lab_pin.sym} 140 -300 0 1 {name=l201 lab=AH_D}
+C {sky130_stdcells/dlygate4sd1_1.sym} 400 -300 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 360 -300 0 0 {name=l202 lab=AL}
+C {devices/lab_pin.sym} 440 -300 0 1 {name=l203 lab=AL_D}
+T {sd1: the same gate as ahead of the control latches} 100 -270 0 0 0.2 0.2 {}

@@ -93,7 +93,7 @@ def test_node_names():
 
 
 def test_presets_are_complements():
-    lines = [line for line in pattern.render_include().splitlines() if line.startswith(".ic")]
+    lines = [line for line in pattern.render_include().splitlines() if line.startswith(".ic v(xdut")]
     assert len(lines) == 256
     seen = set()
     for line in lines:
@@ -115,10 +115,11 @@ def test_levels_at_every_edge(period_ns):
     for times, _ in waves.values():
         assert all(b > a for a, b in zip(times, times[1:]))
 
+    # the launch flops pass the source level at edge k to the pins that the macro samples at k + 1
     for k, cycle in enumerate(sequence):
-        edge = (k + 1) * period_ns
+        edge = k * period_ns
         level = {pin: round(level_at(*waves[pin], edge) / 1.8) for pin in waves}
-        settled = {pin: round(level_at(*waves[pin], edge - 0.5 * period_ns) / 1.8) for pin in waves}
+        settled = {pin: round(level_at(*waves[pin], max(0.0, edge - 0.5 * period_ns)) / 1.8) for pin in waves}
         assert level == settled
         assert level["en"] == int(cycle.kind != "idle")
         if cycle.kind == "idle":
@@ -133,6 +134,17 @@ def test_levels_at_every_edge(period_ns):
 def test_inputs_change_after_hold_time():
     sources = parse_sources(pattern.render_include())
     times, values = evaluate(sources["vs_a2"], 5.0)
-    # a2 (row bit 0) changes between the first write (row 0) and its read (row 15)
-    assert times[1:3] == [10.25, 10.35]
+    # a2 (row bit 0) changes between the first write (row 0) and its read (row 15), at the
+    # source one period ahead of the flop that launches it at 10 ns
+    assert times[1:3] == [5.25, 5.35]
     assert values[1:3] == [0.0, 1.8]
+
+
+def test_launch_flops_start_at_the_first_level():
+    lines = [line for line in pattern.render_include().splitlines() if line.startswith(".ic v(xin_")]
+    assert len(lines) == len(pattern.input_names())
+    assert pattern.launch_state("we", 0) in lines
+    assert pattern.launch_state("we", 1) not in lines
+    assert pattern.launch_state("en", 1) == (
+        ".ic v(xin_en.xflop.a_634_159#)={vdd} v(xin_en.xflop.a_466_413#)=0"
+        " v(xin_en.xflop.a_891_413#)={vdd} v(xin_en.xflop.a_1059_315#)=0")

@@ -1,0 +1,340 @@
+hold: input latches and predecode with their loads, hold and setup by bisection, kit flop CLK to Q
+* Group R is the row address into one hs_predec (A5, A4), group C the inputs latched in hs_ctrl
+* (EN, WE, A1, A0, D). Each group changes at its own offset from both rising edges, 00 to 11 after
+* edge 1 and back after edge 2. A kit flop on the same CLK net drives A3 of the other hs_predec.
+
+.param t_edge1=3n
+.param t_edge2=8n
+.param t_never=100n
+.param offset_r=100n
+.param offset_c=100n
+
+.include $ROOT/netlist/hs_timing.spice
+.include $ROOT/benches/bench_io.spice
+
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* clock, 1.5 ns high, after one early pulse that sets the kit flop while the clamp holds the cycle off
+vs_clk s_clk 0 pwl(0 0 0.3n 0 0.4n {vdd} 0.9n {vdd} 1.0n 0 {t_edge1} 0 {t_edge1+0.1n} {vdd} {t_edge1+1.5n} {vdd} {t_edge1+1.6n} 0
++ {t_edge2} 0 {t_edge2+0.1n} {vdd} {t_edge2+1.5n} {vdd} {t_edge2+1.6n} 0)
+
+* the clamp clears the cycle latch, which has no defined operating point
+vs_clamp_n s_clamp_n 0 pwl(0 0 1.5n 0 1.6n {vdd})
+
+* group R rises, then falls
+vs_r s_r 0 pwl(0 0 {t_edge1+offset_r} 0 {t_edge1+offset_r+0.1n} {vdd}
++ {t_edge2+offset_r} {vdd} {t_edge2+offset_r+0.1n} 0)
+
+* group C: a read (EN 1, WE 0, A1 A0 00, D 0000), then idle with every other input inverted
+vs_c s_c 0 pwl(0 0 {t_edge1+offset_c} 0 {t_edge1+offset_c+0.1n} {vdd}
++ {t_edge2+offset_c} {vdd} {t_edge2+offset_c+0.1n} 0)
+vs_cn s_cn 0 pwl(0 {vdd} {t_edge1+offset_c} {vdd} {t_edge1+offset_c+0.1n} 0
++ {t_edge2+offset_c} 0 {t_edge2+offset_c+0.1n} {vdd})
+
+* flop data, changed in the low phase before each edge
+vs_flop s_flop 0 pwl(0 0 1.5n 0 1.6n {vdd} {t_edge2-2n} {vdd} {t_edge2-1.9n} 0)
+vs_low s_low 0 0
+
+* pin drivers
+xin_clk s_clk clk vddb 0 bench_driver
+xin_clamp_n s_clamp_n clamp_n vddb 0 bench_driver
+xin_a5 s_r a5 vddb 0 bench_driver
+xin_a4 s_r a4 vddb 0 bench_driver
+xin_en s_cn en vddb 0 bench_driver
+xin_we s_c we vddb 0 bench_driver
+xin_a1 s_c a1 vddb 0 bench_driver
+xin_a0 s_c a0 vddb 0 bench_driver
+xin_d3 s_c d3 vddb 0 bench_driver
+xin_d2 s_c d2 vddb 0 bench_driver
+xin_d1 s_c d1 vddb 0 bench_driver
+xin_d0 s_c d0 vddb 0 bench_driver
+xin_a2 s_low a2 vddb 0 bench_driver
+xin_clamp s_low clamp vddb 0 bench_driver
+xin_flop s_flop flop_d vddb 0 bench_driver
+xflop clk flop_d 0 0 vddb vddb a3 sky130_fd_sc_hd__dfxtp_1
+
+* control, predecode and wordline drivers, as wired in holdsense
+xtiming clk en we a1 a0 d3 d2 d1 d0 clamp_n lck busy wlen_n pre_n rsel_n0 rsel_n1 rsel_n2
++ rsel_n3 wsel0 wsel1 wsel2 wsel3 wden sae ole dl3 dl2 dl1 dl0 vdd 0 hs_timing
+xpa a5 a4 lck pa0_n pa1_n pa2_n pa3_n vdd 0 hs_predec
+xpb a3 a2 lck pb0_n pb1_n pb2_n pb3_n vdd 0 hs_predec
+xwl0 pa0_n pb0_n wlen_n clamp wl0 vdd 0 hs_wldrv
+xwl1 pa0_n pb1_n wlen_n clamp wl1 vdd 0 hs_wldrv
+xwl2 pa0_n pb2_n wlen_n clamp wl2 vdd 0 hs_wldrv
+xwl3 pa0_n pb3_n wlen_n clamp wl3 vdd 0 hs_wldrv
+xwl4 pa1_n pb0_n wlen_n clamp wl4 vdd 0 hs_wldrv
+xwl5 pa1_n pb1_n wlen_n clamp wl5 vdd 0 hs_wldrv
+xwl6 pa1_n pb2_n wlen_n clamp wl6 vdd 0 hs_wldrv
+xwl7 pa1_n pb3_n wlen_n clamp wl7 vdd 0 hs_wldrv
+xwl8 pa2_n pb0_n wlen_n clamp wl8 vdd 0 hs_wldrv
+xwl9 pa2_n pb1_n wlen_n clamp wl9 vdd 0 hs_wldrv
+xwl10 pa2_n pb2_n wlen_n clamp wl10 vdd 0 hs_wldrv
+xwl11 pa2_n pb3_n wlen_n clamp wl11 vdd 0 hs_wldrv
+xwl12 pa3_n pb0_n wlen_n clamp wl12 vdd 0 hs_wldrv
+xwl13 pa3_n pb1_n wlen_n clamp wl13 vdd 0 hs_wldrv
+xwl14 pa3_n pb2_n wlen_n clamp wl14 vdd 0 hs_wldrv
+xwl15 pa3_n pb3_n wlen_n clamp wl15 vdd 0 hs_wldrv
+
+* wire loads as in holdsense, and the 32 access gates of each wordline
+cpa0 pa0_n 0 9f
+cpa1 pa1_n 0 9f
+cpa2 pa2_n 0 9f
+cpa3 pa3_n 0 9f
+cpb0 pb0_n 0 9f
+cpb1 pb1_n 0 9f
+cpb2 pb2_n 0 9f
+cpb3 pb3_n 0 9f
+cwlen wlen_n 0 10f
+cpre pre_n 0 13f
+crsel0 rsel_n0 0 14f
+crsel1 rsel_n1 0 14f
+crsel2 rsel_n2 0 14f
+crsel3 rsel_n3 0 14f
+cwsel0 wsel0 0 14f
+cwsel1 wsel1 0 14f
+cwsel2 wsel2 0 14f
+cwsel3 wsel3 0 14f
+csae sae 0 14f
+cwden wden 0 14f
+cole ole 0 14f
+cwl0 wl0 0 45f
+cwl2 wl2 0 45f
+cwl12 wl12 0 45f
+cwl14 wl14 0 45f
+
+.csparam supply = {vdd}
+.csparam edge1 = {t_edge1}
+.csparam edge2 = {t_edge2}
+.csparam never = {t_never}
+
+.control
+set num_threads=1
+let half = supply / 2
+let fraction = 0.1
+let window = 1.4e-9
+
+* Vectors made after a tran live in its plot and are gone after the next one, so every vector
+* that a later run reads is made here, in the constant plot.
+let low = 0
+let high = 0
+let middle = 0
+let step = 0
+let worst = 0
+let late = 0
+let t_from = 0
+let t_to = 0
+let offset_r_pass = 0
+let offset_c_pass = 0
+let offset_s_pass = 0
+let reference12 = 0
+let reference2 = 0
+let hold_row = 0
+let hold_ctrl = 0
+let hold = 0
+let clk_q = 0
+let flop_glitch = 0
+
+* latched nodes of each group, whose swing after an edge must stay under 10 % of VDD
+set row_nodes = ( pa0_n pa1_n pa2_n pa3_n )
+set ctrl_nodes = ( xtiming.xctrl.en_l xtiming.xctrl.we_l xtiming.xctrl.a1_l xtiming.xctrl.a0_l dl3 dl2 dl1 dl0 )
+set flop_nodes = ( pb0_n pb1_n pb2_n pb3_n )
+
+* hold of group R
+let low = -0.3e-9
+let high = 1.2e-9
+let step = 0
+while step < 9
+  let middle = (low + high) / 2
+  alterparam offset_r = $&middle
+  alterparam offset_c = $&never
+  reset
+  tran 10p 9.6n 0 20p
+  let worst = 0
+  foreach node $row_nodes
+    foreach start $&edge1 $&edge2
+      let t_from = $start + 0.05e-9
+      let t_to = t_from + window
+      meas tran top max v($node) from=$&t_from to=$&t_to
+      meas tran bottom min v($node) from=$&t_from to=$&t_to
+      if top - bottom > worst
+        let worst = top - bottom
+      end
+    end
+  end
+  if worst > fraction * supply
+    let low = middle
+  else
+    let high = middle
+  end
+  let step = step + 1
+end
+let offset_r_pass = high
+
+* hold of group C
+let low = -0.3e-9
+let high = 1.2e-9
+let step = 0
+while step < 9
+  let middle = (low + high) / 2
+  alterparam offset_r = $&never
+  alterparam offset_c = $&middle
+  reset
+  tran 10p 9.6n 0 20p
+  let worst = 0
+  foreach node $ctrl_nodes
+    foreach start $&edge1 $&edge2
+      let t_from = $start + 0.05e-9
+      let t_to = t_from + window
+      meas tran top max v($node) from=$&t_from to=$&t_to
+      meas tran bottom min v($node) from=$&t_from to=$&t_to
+      if top - bottom > worst
+        let worst = top - bottom
+      end
+    end
+  end
+  if worst > fraction * supply
+    let low = middle
+  else
+    let high = middle
+  end
+  let step = step + 1
+end
+let offset_c_pass = high
+
+* setup of group R: the new row rises no more than 50 ps later than with 1.5 ns of setup,
+* and the old row stays under 10 % of VDD
+alterparam offset_r = -1.5e-9
+alterparam offset_c = $&never
+reset
+tran 10p 9.6n 0 20p
+meas tran wl12_ref when v(wl12)=$&half rise=1
+meas tran wl2_ref when v(wl2)=$&half rise=1
+let reference12 = wl12_ref
+let reference2 = wl2_ref
+let low = -1.5e-9
+let high = 0.3e-9
+let step = 0
+while step < 9
+  let middle = (low + high) / 2
+  alterparam offset_r = $&middle
+  alterparam offset_c = $&never
+  reset
+  tran 10p 9.6n 0 20p
+  let late = 0
+  meas tran wl12_top max v(wl12) from=$&edge1 to=$&edge2
+  meas tran wl2_top max v(wl2) from=$&edge2 to=9.6e-9
+  meas tran wl0_top max v(wl0) from=$&edge1 to=$&edge2
+  meas tran wl14_top max v(wl14) from=$&edge2 to=9.6e-9
+  if wl12_top < half
+    let late = 1
+  else
+    meas tran wl12_at when v(wl12)=$&half rise=1
+    if wl12_at > reference12 + 50e-12
+      let late = 1
+    end
+  end
+  if wl2_top < half
+    let late = 1
+  else
+    meas tran wl2_at when v(wl2)=$&half rise=1
+    if wl2_at > reference2 + 50e-12
+      let late = 1
+    end
+  end
+  if wl0_top > fraction * supply
+    let late = 1
+  end
+  if wl14_top > fraction * supply
+    let late = 1
+  end
+  if late > 0
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+let offset_s_pass = low
+
+* pin times of the passing offsets, and the flop's own CLK to Q
+alterparam offset_r = $&offset_r_pass
+alterparam offset_c = $&offset_c_pass
+reset
+tran 10p 9.6n 0 20p
+meas tran clk1 when v(clk)=$&half rise=2
+meas tran clk2 when v(clk)=$&half rise=3
+meas tran a5_rise when v(a5)=$&half rise=1
+meas tran a5_fall when v(a5)=$&half fall=1
+meas tran we_rise when v(we)=$&half rise=1
+meas tran we_fall when v(we)=$&half fall=1
+meas tran en_fall when v(en)=$&half fall=1
+meas tran en_rise when v(en)=$&half rise=1
+meas tran q_rise when v(a3)=$&half rise=1
+meas tran q_fall when v(a3)=$&half fall=1
+let hold_row = a5_rise - clk1
+if a5_fall - clk2 > hold_row
+  let hold_row = a5_fall - clk2
+end
+let hold_ctrl = we_rise - clk1
+if we_fall - clk2 > hold_ctrl
+  let hold_ctrl = we_fall - clk2
+end
+if en_fall - clk1 > hold_ctrl
+  let hold_ctrl = en_fall - clk1
+end
+if en_rise - clk2 > hold_ctrl
+  let hold_ctrl = en_rise - clk2
+end
+let hold = hold_row
+if hold_ctrl > hold
+  let hold = hold_ctrl
+end
+let clk_q = q_rise - clk1
+if q_fall - clk2 < clk_q
+  let clk_q = q_fall - clk2
+end
+
+* the flop-launched A3 must not reach the other predecoder
+let flop_glitch = 0
+foreach node $flop_nodes
+  foreach start $&edge1 $&edge2
+    let t_from = $start + 0.05e-9
+    let t_to = t_from + window
+    meas tran top max v($node) from=$&t_from to=$&t_to
+    meas tran bottom min v($node) from=$&t_from to=$&t_to
+    if top - bottom > flop_glitch
+      let flop_glitch = top - bottom
+    end
+  end
+end
+
+alterparam offset_r = $&offset_s_pass
+alterparam offset_c = $&never
+reset
+tran 10p 9.6n 0 20p
+meas tran clk1 when v(clk)=$&half rise=2
+meas tran clk2 when v(clk)=$&half rise=3
+meas tran a5_rise when v(a5)=$&half rise=1
+meas tran a5_fall when v(a5)=$&half fall=1
+let setup = clk1 - a5_rise
+if clk2 - a5_fall < setup
+  let setup = clk2 - a5_fall
+end
+
+let hold_row_ns = 1e9 * hold_row
+let hold_ctrl_ns = 1e9 * hold_ctrl
+let hold_ns = 1e9 * hold
+let flop_clk_q_ns = 1e9 * clk_q
+let hold_margin_ns = flop_clk_q_ns - hold_ns
+let setup_ns = 1e9 * setup
+let flop_glitch_mv = 1000 * flop_glitch
+echo "hold_row_ns = $&hold_row_ns"
+echo "hold_ctrl_ns = $&hold_ctrl_ns"
+echo "hold_ns = $&hold_ns"
+echo "flop_clk_q_ns = $&flop_clk_q_ns"
+echo "hold_margin_ns = $&hold_margin_ns"
+echo "setup_ns = $&setup_ns"
+echo "flop_glitch_mv = $&flop_glitch_mv"
+.endc
+.end
