@@ -127,6 +127,11 @@ let t_to = 0
 let offset_r_pass = 0
 let offset_c_pass = 0
 let offset_s_pass = 0
+let offset_sc_pass = 0
+let setup_row = 0
+let setup_ctrl = 0
+let t_check = 0
+let expect = 0
 let reference12 = 0
 let reference2 = 0
 let hold_row = 0
@@ -139,6 +144,10 @@ let flop_glitch = 0
 set row_nodes = ( pa0_n pa1_n pa2_n pa3_n )
 set ctrl_nodes = ( xtiming.xctrl.en_l xtiming.xctrl.we_l xtiming.xctrl.a1_l xtiming.xctrl.a0_l dl3 dl2 dl1 dl0 )
 set flop_nodes = ( pb0_n pb1_n pb2_n pb3_n )
+
+* control nodes that go high after edge 1 and low after edge 2 in group C, and EN's the other way
+set ctrl_rising = ( xtiming.xctrl.we_l xtiming.xctrl.a1_l xtiming.xctrl.a0_l dl3 dl2 dl1 dl0 )
+set ctrl_falling = ( xtiming.xctrl.en_l )
 
 * hold of group R
 let low = -0.3e-9
@@ -257,6 +266,78 @@ while step < 9
 end
 let offset_s_pass = low
 
+* setup of group C: no access at edge 1, where EN falls ahead of it, the read at edge 2 raises
+* its row no more than 50 ps later than with 1.5 ns of setup, and every latched control node
+* holds its new level 1 ns after each edge
+alterparam offset_r = $&never
+alterparam offset_c = -1.5e-9
+reset
+tran 10p 9.6n 0 20p
+meas tran wl2_ref when v(wl2)=$&half rise=1
+let reference2 = wl2_ref
+let low = -1.5e-9
+let high = 0.3e-9
+let step = 0
+while step < 9
+  let middle = (low + high) / 2
+  alterparam offset_r = $&never
+  alterparam offset_c = $&middle
+  reset
+  tran 10p 9.6n 0 20p
+  let late = 0
+  meas tran wl2_top max v(wl2) from=$&edge2 to=9.6e-9
+  meas tran wl0_top max v(wl0) from=$&edge1 to=$&edge2
+  if wl2_top < half
+    let late = 1
+  else
+    meas tran wl2_at when v(wl2)=$&half rise=1
+    if wl2_at > reference2 + 50e-12
+      let late = 1
+    end
+  end
+  if wl0_top > fraction * supply
+    let late = 1
+  end
+  foreach start $&edge1 $&edge2
+    let t_check = $start + 1e-9
+    let expect = 1
+    if $start > edge1
+      let expect = 0
+    end
+    foreach node $ctrl_rising
+      meas tran settled find v($node) at=$&t_check
+      if expect > 0
+        if settled < half
+          let late = 1
+        end
+      else
+        if settled > half
+          let late = 1
+        end
+      end
+    end
+    foreach node $ctrl_falling
+      meas tran settled find v($node) at=$&t_check
+      if expect > 0
+        if settled > half
+          let late = 1
+        end
+      else
+        if settled < half
+          let late = 1
+        end
+      end
+    end
+  end
+  if late > 0
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+let offset_sc_pass = low
+
 * pin times of the passing offsets, and the flop's own CLK to Q
 alterparam offset_r = $&offset_r_pass
 alterparam offset_c = $&offset_c_pass
@@ -270,8 +351,8 @@ meas tran we_rise when v(we)=$&half rise=1
 meas tran we_fall when v(we)=$&half fall=1
 meas tran en_fall when v(en)=$&half fall=1
 meas tran en_rise when v(en)=$&half rise=1
-meas tran q_rise when v(a3)=$&half rise=1
-meas tran q_fall when v(a3)=$&half fall=1
+meas tran q_rise when v(a3)=$&half rise=1 from=$&clk1
+meas tran q_fall when v(a3)=$&half fall=1 from=$&clk2
 let hold_row = a5_rise - clk1
 if a5_fall - clk2 > hold_row
   let hold_row = a5_fall - clk2
@@ -317,9 +398,34 @@ meas tran clk1 when v(clk)=$&half rise=2
 meas tran clk2 when v(clk)=$&half rise=3
 meas tran a5_rise when v(a5)=$&half rise=1
 meas tran a5_fall when v(a5)=$&half fall=1
-let setup = clk1 - a5_rise
-if clk2 - a5_fall < setup
-  let setup = clk2 - a5_fall
+let setup_row = clk1 - a5_rise
+if clk2 - a5_fall < setup_row
+  let setup_row = clk2 - a5_fall
+end
+
+alterparam offset_r = $&never
+alterparam offset_c = $&offset_sc_pass
+reset
+tran 10p 9.6n 0 20p
+meas tran clk1 when v(clk)=$&half rise=2
+meas tran clk2 when v(clk)=$&half rise=3
+meas tran we_rise when v(we)=$&half rise=1
+meas tran we_fall when v(we)=$&half fall=1
+meas tran en_fall when v(en)=$&half fall=1
+meas tran en_rise when v(en)=$&half rise=1
+let setup_ctrl = clk1 - we_rise
+if clk2 - we_fall < setup_ctrl
+  let setup_ctrl = clk2 - we_fall
+end
+if clk1 - en_fall < setup_ctrl
+  let setup_ctrl = clk1 - en_fall
+end
+if clk2 - en_rise < setup_ctrl
+  let setup_ctrl = clk2 - en_rise
+end
+let setup = setup_row
+if setup_ctrl > setup
+  let setup = setup_ctrl
 end
 
 let hold_row_ns = 1e9 * hold_row
@@ -327,6 +433,8 @@ let hold_ctrl_ns = 1e9 * hold_ctrl
 let hold_ns = 1e9 * hold
 let flop_clk_q_ns = 1e9 * clk_q
 let hold_margin_ns = flop_clk_q_ns - hold_ns
+let setup_row_ns = 1e9 * setup_row
+let setup_ctrl_ns = 1e9 * setup_ctrl
 let setup_ns = 1e9 * setup
 let flop_glitch_mv = 1000 * flop_glitch
 echo "hold_row_ns = $&hold_row_ns"
@@ -334,6 +442,8 @@ echo "hold_ctrl_ns = $&hold_ctrl_ns"
 echo "hold_ns = $&hold_ns"
 echo "flop_clk_q_ns = $&flop_clk_q_ns"
 echo "hold_margin_ns = $&hold_margin_ns"
+echo "setup_row_ns = $&setup_row_ns"
+echo "setup_ctrl_ns = $&setup_ctrl_ns"
 echo "setup_ns = $&setup_ns"
 echo "flop_glitch_mv = $&flop_glitch_mv"
 .endc

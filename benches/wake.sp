@@ -18,7 +18,11 @@ wake: whole macro from a 1 us power-down with VDDP and bitlines at 0 V, sequence
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
-vs_clk s_clk 0 pulse(0 {vdd} {tclk_ns*1n} 100p 100p {clk_duty*tclk_ns*1n-100p} {tclk_ns*1n})
+* CLK is held low until a few edges before the long power-down ends. The clock reaches only the
+* always-on gates in power-down, and the leak testbench runs that state with CLK toggling, so
+* the idle periods before would cost most of this run's time points for nothing.
+.param clock_start={e_wake-4}
+vs_clk s_clk 0 pulse(0 {vdd} {clock_start*tclk_ns*1n} 100p 100p {clk_duty*tclk_ns*1n-100p} {tclk_ns*1n})
 .include $ROOT/benches/wake_stimulus.inc
 vs_rst_n s_rst_n 0 {vdd}
 vs_wk1 s_wk1 0 {vdd*floor(wk/2)}
