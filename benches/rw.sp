@@ -51,7 +51,7 @@ xload_q1 q1 clk vddb 0 bench_load
 xload_q0 q0 clk vddb 0 bench_load
 xload_ready ready clk vddb 0 bench_load
 
-.tran 100p {132*tclk_ns*1n} 0 200p
+.tran 100p {132*tclk_ns*1n} 0 1n
 
 .control
 set num_threads=1

@@ -87,10 +87,10 @@ T {start pulse and cycle latch} 800 -150 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 900 0 0 0 {name=x13 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l34 lab=CLK}
 C {devices/lab_pin.sym} 940 0 0 1 {name=l35 lab=CK1}
-C {sky130_stdcells/dlygate4sd1_1.sym} 1100 0 0 0 {name=x14 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1100 0 0 0 {name=x14 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l36 lab=CK1}
 C {devices/lab_pin.sym} 1140 0 0 1 {name=l37 lab=CKD_N}
-T {inverter and delay gate set the start pulse, longer than the cycle latch takes to set} 900 40 0 0 0.2 0.2 {}
+T {inverter and delay gate set the start pulse. sd3: sd1 gave 90 ps at ff_100C_1v98 with the CLK edge of 17 flop loads, too short to set the cycle latch} 900 40 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand4_1.sym} 900 250 0 0 {name=x16 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 840 190 0 0 {name=l40 lab=CLK}
 C {devices/lab_pin.sym} 840 230 0 0 {name=l41 lab=CKD_N}
