@@ -27,18 +27,18 @@ vs_wk1 s_wk1 0 0
 vs_wk0 s_wk0 0 0
 
 xin_clk s_clk clk vddb 0 bench_driver
-xin_en s_en en vddb 0 bench_driver
-xin_we s_we we vddb 0 bench_driver
-xin_a5 s_a5 a5 vddb 0 bench_driver
-xin_a4 s_a4 a4 vddb 0 bench_driver
-xin_a3 s_a3 a3 vddb 0 bench_driver
-xin_a2 s_a2 a2 vddb 0 bench_driver
-xin_a1 s_a1 a1 vddb 0 bench_driver
-xin_a0 s_a0 a0 vddb 0 bench_driver
-xin_d3 s_d3 d3 vddb 0 bench_driver
-xin_d2 s_d2 d2 vddb 0 bench_driver
-xin_d1 s_d1 d1 vddb 0 bench_driver
-xin_d0 s_d0 d0 vddb 0 bench_driver
+xin_en s_en clk en vddb 0 bench_launch
+xin_we s_we clk we vddb 0 bench_launch
+xin_a5 s_a5 clk a5 vddb 0 bench_launch
+xin_a4 s_a4 clk a4 vddb 0 bench_launch
+xin_a3 s_a3 clk a3 vddb 0 bench_launch
+xin_a2 s_a2 clk a2 vddb 0 bench_launch
+xin_a1 s_a1 clk a1 vddb 0 bench_launch
+xin_a0 s_a0 clk a0 vddb 0 bench_launch
+xin_d3 s_d3 clk d3 vddb 0 bench_launch
+xin_d2 s_d2 clk d2 vddb 0 bench_launch
+xin_d1 s_d1 clk d1 vddb 0 bench_launch
+xin_d0 s_d0 clk d0 vddb 0 bench_launch
 xin_pd s_pd pd vddb 0 bench_driver
 xin_rst_n s_rst_n rst_n vddb 0 bench_driver
 xin_wk1 s_wk1 wk1 vddb 0 bench_driver
@@ -52,7 +52,7 @@ xload_q1 q1 clk vddb 0 bench_load
 xload_q0 q0 clk vddb 0 bench_load
 xload_ready ready clk vddb 0 bench_load
 
-.tran 100p {644*tclk_ns*1n} 0 200p
+.tran 100p {644*tclk_ns*1n} 0 1n
 
 .control
 set num_threads=1

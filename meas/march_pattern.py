@@ -65,6 +65,11 @@ def render_include() -> str:
             source[0] = source[0].replace(f"vs_{pin} s_{pin}", f"vs_{background}_{pin} s_{background}_{pin}", 1)
             lines += source
 
+    lines += ["", "* launch flops at the first level, the same for both backgrounds"]
+    first = rw.input_levels(cycles("solid"))
+    for pin in rw.input_names():
+        lines.append(rw.launch_state(pin, first[pin][0]))
+
     lines += ["", "* background chosen by the parameter checker"]
     for pin in rw.input_names():
         lines.append(f"bs_{pin} s_{pin} 0 v = checker > 0.5 ? v(s_checker_{pin}) : v(s_solid_{pin})")
