@@ -9,7 +9,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; se
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl layout stimulus rw duty45 read read-seeds-fs check test signoff clean
+.PHONY: all netlist rtl layout stimulus rw duty45 read read-seeds-fs march crossings check test signoff clean
 .NOTPARALLEL:
 
 all: netlist rtl layout read
@@ -57,24 +57,41 @@ stimulus:
 	$(PYTHON) meas/rw_pattern.py
 	$(PYTHON) meas/wake_pattern.py
 
-rw: netlist rtl
+rw: netlist rtl layout
 	signoff sim signoff/holdsense.toml rw --corner tt_025C_1v80
 
 # DR-1: rw once with a 45 % CLK high phase, recorded outside CI
-duty45: netlist rtl
+duty45: netlist rtl layout
 	signoff sim signoff/holdsense.toml rw --corner tt_025C_1v80 --at clk_duty=0.45
 
 read: netlist rtl layout
 	signoff sim signoff/holdsense.toml read --corner tt_025C_1v80 --samples 0
 
 # 20 mismatch seeds of the read path where the cell current is weakest, recorded outside CI
-read-seeds-fs: netlist rtl
+read-seeds-fs: netlist rtl layout
 	signoff sim signoff/holdsense.toml read --corner fs_000C_1v62 --samples 20
+
+# runs kept out of CI, each recorded in doc/design_notes.rst
+LONG := signoff/long/holdsense_long.toml
+CROSSINGS := ss_000C_1v98,ff_100C_1v62,ss_000C_1v62_low_rc,ff_100C_1v98_high_rc,sf_000C_1v62,fs_100C_1v62
+
+# March C- on the whole macro, solid and checkerboard data, at tt and ss
+march: netlist rtl layout
+	signoff sim $(LONG) march --corner tt_025C_1v80,ss_000C_1v62 --at checker=0
+	signoff sim $(LONG) march --corner tt_025C_1v80,ss_000C_1v62 --at checker=1
+
+# each block's shortest testbench at the crossings of the supply, temperature and passives ranges
+crossings: netlist rtl layout
+	signoff sim $(LONG) snm --corner $(CROSSINGS)
+	signoff sim $(LONG) offset --corner $(CROSSINGS) --samples 0
+	signoff sim $(LONG) hold --corner $(CROSSINGS)
+	signoff sim $(LONG) read --corner $(CROSSINGS) --samples 0
+	signoff sim $(LONG) leak --corner $(CROSSINGS)
 
 test:
 	$(PYTHON) -m pytest -q meas/tests
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
