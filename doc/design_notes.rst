@@ -188,3 +188,14 @@ wordline (was 2.4 fF). The data lines carry 24.8 fF each, of which 9.7 fF lies b
 RDLB. With the extracted slice and these loads, the weak cell's margin in the read bench fell from
 357 mV to 163 mV at tt_025C_1v80 and from 428 mV to 146 mV at fs_000C_1v62 (read bench, one run
 a corner), still well above the 80 mV of ``weak_cell_margin``.
+
+Weak cell short of margin at fs and 100 C
+-----------------------------------------
+
+The read testbench at the crossing fs_100C_1v62 (``make crossings``, commit a007672, extracted
+slice) gave the 4-sigma weak cell 74.95 mV at SAE, below the 80 mV of ``weak_cell_margin``,
+while the five corners of the specification gave 117 to 143 mV. The weak cell was sized to 4
+sigma at fs_000C_1v62, and at 100 C the slow NMOS is slower still against a chain that speeds up
+with the fast PMOS. The three long-channel stages of ``hs_saechain`` went from L 0.3 to L 0.35.
+The same testbench then gave 104.4 mV at fs_100C_1v62 and 130 to 179 mV at the five corners, and
+the access time in that testbench rose by 0.04 to 0.07 ns.
