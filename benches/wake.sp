@@ -56,7 +56,7 @@ xload_ready ready clk vddb 0 bench_load
 
 .include $ROOT/benches/pd_state.inc
 
-.tran 100p {t_stop} 0 200p
+.tran 100p {t_stop} 0 1n
 
 .control
 set num_threads=1
