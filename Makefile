@@ -93,7 +93,7 @@ test:
 
 signoff: netlist rtl layout
 	@echo "== open items (signoff/pending)"; cat signoff/pending
-	@for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run -j 7 $$config || exit 1; done
 
 check: test signoff
 
