@@ -97,7 +97,7 @@ def test_presets_are_complements():
     assert len(lines) == 256
     seen = set()
     for line in lines:
-        match = re.fullmatch(r"\.ic v\((\S+)\.q\)=(\S+) v\((\S+)\.qb\)=(\S+)", line)
+        match = re.fullmatch(r"\.ic v\((\S+)[._]q\)=(\S+) v\((\S+)[._]qb\)=(\S+)", line)
         assert match and match.group(1) == match.group(3)
         assert {match.group(2), match.group(4)} == {"0", "{vdd}"}
         seen.add(match.group(1))
