@@ -71,10 +71,14 @@ A[5:0] 0.25 ns after each edge, and at the slow corner the latch clock (CLK thro
 ``or2_2`` that makes LCK, then LCK_N in each ``hs_predec``) closes the latches after the new A[2]
 has arrived. The predecode then moves to row 1 while WLEN_N is low, two wordlines share the
 bitlines, and row 1 loses. The latches' hold time would then be longer than the 0.25 ns that
-the testbench gives at ss_000C_1v62. The fix is
-to delay each address, data and control input ahead of its latch by more than the latch clock's
-delay, which costs set-up time that the 5 ns period has to spare. It is not made yet, and the
-rows that this case fails are listed in ``signoff/pending``.
+the testbench gives at ss_000C_1v62. The review of the first cut confirmed it from a run of rw at that corner (RV-1). Each of the
+eight latch inputs of ``hs_ctrl`` (EN, WE, A1, A0, D3 to D0) and the two address inputs of each
+``hs_predec`` now pass through a ``dlygate4sd1_1``, whose delay is about that of the latch clock
+(CLK through the ``or2_2`` to LCK and into the latch). The testbenches now launch their inputs
+from kit ``dfxtp_1`` flops on the bench clock (RV-11). Before the delay gates, the hold testbench
+measured a hold of 0.095 ns at ff_100C_1v98 against a kit flop's CLK to Q of 0.130 ns, a margin
+of 0.036 ns. With them, the margin is 0.126 ns at ff_100C_1v98 and 0.262 ns at ss_000C_1v62
+(hold testbench, commit b15870e), and rw at ss_000C_1v62 met every row (commit 447df9c).
 
 Wider wordline clamps
 ---------------------
@@ -130,11 +134,31 @@ so every read starts from the same level.
 Precharge a little early at the fast corner
 -------------------------------------------
 
-The same run measured the gap from the wordline below 10 % to precharge on at -0.015 ns at
-ff_100C_1v98, and 0.013 to 0.033 ns at the other corners where rw ran. The two ``buf_1`` that hold
-PRE_N off after BUSY falls are about as fast as the wordline driver's fall, so a longer delay
-(another buffer, or PRE_N taken from the wordline enable after the drivers) is needed. It is not
-made yet and the row is listed.
+The CI run of commit 72ac225 measured the gap from the wordline below 10 % to precharge on at
+-0.015 ns at ff_100C_1v98, and 0.013 to 0.033 ns at the other corners where rw ran. The two
+``buf_1`` that held PRE_N off after BUSY fell were about as fast as the wordline driver's fall.
+They are now ``dlygate4sd1_1``, and rw gave 0.111 ns at ff_100C_1v98 and 0.387 ns at
+ss_000C_1v62 (commit 447df9c).
+
+Start pulse lost at the fast corner
+-----------------------------------
+
+Once the testbenches drove CLK's pin beside the launch flops' clock inputs, rw at ff_100C_1v98
+stopped with no SAE in the read of cycle 8, and three accesses were missed. The start pulse, an
+inverter and a ``dlygate4sd1_1``, was about 90 ps wide at that corner, and with the slower CLK
+edge it no longer set the cycle latch. The delay gate is now a ``dlygate4sd3_1`` (about 0.29 ns at
+ff_100C_1v98), and the rerun had no errors (commit 447df9c).
+
+Wordline held back in writes
+----------------------------
+
+To give the write select and driver their lead over the wordline (see the unwritten bitline
+above), the inverter that makes WLEN_N is an ``o21ai_4``. In reads WLEN_N follows BUSY as before,
+so the access time does not change. In writes it waits for BUSY delayed by a ``dlygate4sd3_1``
+and a ``dlygate4sd1_1``, and the end of the write cycle is moved out by the same delay so that the
+wordline pulse keeps its length. The lead is about 0.36 ns at ff_100C_1v98 and 0.5 ns at tt and
+ss in a short testbench, and rw measured 90.1 mV of droop at ff_100C_1v98 and 66.1 mV at
+ss_000C_1v62 (commit 447df9c), against 100 mV.
 
 Simulator options that were tried and dropped
 ---------------------------------------------
