@@ -34,9 +34,10 @@ never flipped it at all. OLE closed three ``buf_1`` after the chain, about when 
 set stack had only started to pull against the keeper. The resolve time after SAE is now a
 ``buf_1`` and two ``dlygate4sd1_1``, the set and reset stacks of ``hs_out`` are 2.0 um wide and
 its keeper is L 0.5. The same comparison then moved Q by 17 ps at a largest step of 50 ps and by
-44 to 92 ps at 200 ps, both later than the fine-step run. Every testbench takes a largest step
-of 200 ps, because a rw run at 100 ps did not finish within 34 CPU-minutes beside seven others,
-so access times are read up to about 0.1 ns late.
+44 to 92 ps at 200 ps, both later than the fine-step run. The first cut's testbenches took a
+largest step of 200 ps, because a rw run at 100 ps did not finish within 34 CPU-minutes beside
+seven others, so access times were read up to about 0.1 ns late. rw and wake now let the
+breakpoints of their sources set the step at edges, with a largest step of 1 ns (next section).
 
 Sense chain longer than the bitline needs
 -----------------------------------------
@@ -174,7 +175,7 @@ The whole macro with its bench drivers is about 2,800 transistors. One ngspice r
 tt_025C_1v80 spends 170 to 180 s in set-up before the first time point and about 45 ms on each
 time point after it (scratch deck, one thread). Leaving the full kit standard-cell library out of
 the deck saved no set-up time, so the count of devices sets it. The rw testbench therefore lets
-breakpoints set the step at edges, with a largest step of 200 ps, and the wake and leak
+breakpoints set the step at edges, and the wake and leak
 testbenches start from .ic states.
 
 Drawing the slice
@@ -223,3 +224,65 @@ sigma at fs_000C_1v62, and at 100 C the slow NMOS is slower still against a chai
 with the fast PMOS. The three long-channel stages of ``hs_saechain`` went from L 0.3 to L 0.35.
 The same testbench then gave 104.4 mV at fs_100C_1v62 and 130 to 179 mV at the five corners, and
 the access time in that testbench rose by 0.04 to 0.07 ns.
+
+Time points of rw and wake
+--------------------------
+
+rw and wake were over their budgets of 15,000 and 6,000 time points a run. Settings were
+compared on a 30-cycle rw at tt_025C_1v80 (scratch runs on commit 1e9b930):
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - accepted points
+     - effect on the figures
+   * - largest step 200 ps
+     - 4,930
+     - reference
+   * - largest step 1 ns
+     - 4,764
+     - edges move by 9 ps or less, taken
+   * - largest step 1 ns, reltol 2e-3
+     - 3,534
+     - wordline and precharge edges move by 30 to 60 ps and SAE by 43 ps, not taken
+   * - gear integration
+     - 7,217
+     - more points
+
+The points are spent in the first 2.75 ns of each cycle, where the access happens, and not in
+the idle part. wake now holds CLK low until four edges before the long power-down ends, since
+the clock reaches only the always-on gates in power-down and the leak testbench covers that state
+with CLK running. wake at tt_025C_1v80 then took 4,999 points (9,104 with the 200 ps step), with
+the same figures. rw still takes about 20,600 points a run (20,544 at ss_000C_1v62 and 20,566 at
+ff_100C_1v98, commit 447df9c), and this stays listed in ``signoff/pending``.
+
+Runs kept out of CI
+-------------------
+
+These runs are make targets. Each line names the commit it ran on, and every slice figure is of
+the extracted slice unless it says otherwise.
+
+* ``make read-seeds-fs`` (commit 425a726): 20 mismatch seeds of the read testbench at
+  fs_000C_1v62 gave no errors and a weak-cell margin of 120.1 to 148.9 mV (sigma 7.5 mV).
+* ``make crossings``, at ss_000C_1v98, ff_100C_1v62, ss_000C_1v62 with low res and cap,
+  ff_100C_1v98 with high res and cap, sf_000C_1v62 and fs_100C_1v62:
+
+  - snm (commit 008b0c4): read SNM 270.6 to 425.6 mV, write margin 555 to 980 mV.
+  - offset with no mismatch (commit 008b0c4, schematic slice): within 0.003 mV. On the extracted
+    slice at the five corners of the specification (commit 64cad0b): 0.50 to 1.54 mV.
+  - hold (commit a007672): hold margin 0.126 to 0.262 ns, least at ff_100C_1v98 with high res
+    and cap.
+  - read (commit 425a726): weak-cell margin 104.4 to 202.3 mV, read disturb at least 97.3 %,
+    no errors. The first run, on commit a007672, missed at fs_100C_1v62 (next to last section).
+  - leak (commit 64cad0b): 0.018 to 4.19 uA, the most at ff_100C_1v98 with high res and cap,
+    which equals the figure at ff_100C_1v98.
+  - wake has not been run at the crossings.
+
+* ``make march`` was started at tt_025C_1v80 with both data backgrounds on commit 008b0c4
+  (schematic slice). Neither run had finished after 2.5 hours, and both were stopped to free the
+  machine for the CI run. No march result exists yet.
+* ``make duty45`` has not been run on the merged control.
+* DR-10's wake run with a pending write is not built. The latches of ``hs_ctrl`` are unpowered
+  through power-down, so an .ic at the start of the run cannot hold a pending write until VDDP
+  comes back.
