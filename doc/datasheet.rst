@@ -5,10 +5,10 @@ holdsense is a 64-word by 4-bit single-port SRAM macro for SKY130 at 1.8 V. Ever
 at a rising edge of CLK and runs self-timed from there. Reads use hybrid current-mode sensing,
 and a power-down mode keeps the array and Q on VDD while the periphery is switched off.
 
-This is a first cut. Every figure below is from the schematic with estimated wire loads (no
-layout has been drawn yet), simulated in ngspice 45 by the CI run of commit 72ac225
-(``signoff run signoff/holdsense.toml``). The rows of the specification, with their figures at
-every corner, are in the table of the README. This page gives the figures beside them.
+The column slice is drawn and every whole-macro figure is simulated with its extracted netlist.
+Where a figure below names an older run, it is from the first cut's schematic and is kept until
+that run is repeated. The rows of the specification, with their figures at every corner, are in
+the table of the README. This page gives the figures beside them.
 
 Operating conditions
 --------------------
@@ -25,7 +25,7 @@ Operating conditions
    * - clock period
      - 5.0 ns (200 MHz) is the specified rate
    * - input edges
-     - 100 ps at a kit ``buf_2`` driving each pin
+     - from a kit ``dfxtp_1`` on the macro's CLK (EN, WE, A, D, PD) or a kit ``buf_2``
    * - output load
      - 10 fF of wire and the D pin of a kit ``dfxtp_1`` on each Q and on READY
 
@@ -76,10 +76,54 @@ Timing
 ------
 
 Inputs are held by transparent-low latches that close at the rising edge of CLK and reopen once
-CLK is low and the internal cycle has ended. The testbenches change the inputs 0.25 ns after each
-edge and give them the rest of the period as set-up time. Set-up and hold times have not been
-characterised yet, and at ss_000C_1v62 the 0.25 ns of hold that the testbenches give is not
-enough (see the design notes). Q changes only on a read.
+CLK is low and the internal cycle has ended. Each input passes a delay gate ahead of its latch,
+so the macro needs less hold than a kit ``dfxtp_1`` clocked by the same edge gives. The
+testbenches launch every input from such a flop on the macro's CLK. The table gives the set-up
+and hold that the hold testbench measured (commit b15870e, schematic), found by moving one group
+of inputs against the edge until the access goes wrong. A negative hold means the input may
+change before the edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - set-up, A[5:2] (ns)
+     - set-up, EN, WE, A[1:0], D (ns)
+     - hold (ns)
+     - kit flop CLK to Q (ns)
+     - hold margin (ns)
+   * - tt_025C_1v80
+     - 0.162
+     - 0.298
+     - 0.001
+     - 0.168
+     - 0.167
+   * - ss_000C_1v62
+     - 0.268
+     - 0.513
+     - 0.018
+     - 0.281
+     - 0.262
+   * - ff_100C_1v98
+     - 0.106
+     - 0.221
+     - 0.004
+     - 0.130
+     - 0.126
+   * - sf_100C_1v62
+     - 0.215
+     - 0.397
+     - 0.015
+     - 0.195
+     - 0.180
+   * - fs_000C_1v62
+     - 0.171
+     - 0.360
+     - -0.021
+     - 0.217
+     - 0.238
+
+Q changes only on a read.
 
 READY rises at the (WK+1)-th rising edge that samples PD low, and the first access may be
 launched at the edge after that. The least WK for a period is the one that puts the (WK+1)-th
