@@ -8,9 +8,16 @@ the equalizer and fires the latch. A pfet header gates the periphery in power-do
 array, the wordline clamps and the output latches stay on VDD, and a wake-up sequencer raises
 READY a pin-set number of clock edges after PD falls.
 
-The whole macro is a first cut at transistor level. Every leaf block is an xschem schematic, the
-levels above are SPICE, and every run below is of the schematic with estimated wire loads. No
-block is drawn yet.
+Every leaf block is an xschem schematic and the levels above are SPICE. The column slice
+(hs_slice: 16 cells, precharge and keepers, the four column pass pairs, the sense amplifier and
+the write driver) is drawn in Magic by `layout/hs_slice.tcl`, is DRC and LVS clean, and every
+whole-macro testbench simulates its extracted netlist. The other three columns of each bit are
+schematics carrying wire loads taken from that extraction.
+
+![Drawn column slice](doc/hs_slice_layout.png)
+
+The picture is made by `layout/plot_slice.py` from the GDS that `make layout` writes. The slice
+is 5,232 um2 with 383 fF of wiring (`signoff run signoff/hs_slice.toml`, commit 3405e74).
 
 ## Block diagram
 
@@ -86,14 +93,28 @@ testbench at ss_000C_1v62 and 0 C shows the same case as 32 bit errors, which no
 | VDD, VSS | supply | one supply of 1.62 to 1.98 V |
 
 Address, data and control are latched by transparent-low latches, which close at the rising
-edge of CLK and open again only when CLK is low and the internal cycle has finished. The inputs
-may therefore change right after the hold time, whatever the CLK duty cycle.
+edge of CLK and open again only when CLK is low and the internal cycle has finished. Each input
+passes a delay gate ahead of its latch, so a kit `dfxtp_1` on the same clock edge can drive it
+directly. The hold testbench measured these set-up and hold times (commit b15870e, schematic of
+the control):
+
+| corner | set-up A[5:2] (ns) | set-up EN, WE, A[1:0], D (ns) | hold (ns) | kit flop CLK to Q (ns) | hold margin (ns) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.162 | 0.298 | 0.001 | 0.168 | 0.167 |
+| ss_000C_1v62 | 0.268 | 0.513 | 0.018 | 0.281 | 0.262 |
+| ff_100C_1v98 | 0.106 | 0.221 | 0.004 | 0.130 | 0.126 |
+| sf_100C_1v62 | 0.215 | 0.397 | 0.015 | 0.195 | 0.180 |
+| fs_000C_1v62 | 0.171 | 0.360 | -0.021 | 0.217 | 0.238 |
+
+Every whole-macro testbench launches EN, WE, A, D and PD from kit `dfxtp_1` flops on the
+macro's CLK, so no input gets more hold than such a flop gives.
 
 ## Operation
 
 A read starts at the rising edge of CLK with EN high and WE low. The start pulse sets the cycle
 latch (BUSY), which turns precharge off, enables the wordline drivers and opens the read pass pair
-of the selected column in every bit. The cell pulls current from one bitline, so less current
+of the selected column in every bit. Between accesses `hs_sa` holds RDL and RDLB at VDDP, so
+every read starts from the same data-line level. The cell pulls current from one bitline, so less current
 reaches that side of the equalized latch in `hs_sa`. BUSY also runs down `hs_saechain`. The
 chain's output fires SAE, which releases the equalizer and turns on the latch's tail, and the
 latch resolves to full swing. Its two buffered outputs set or reset the latch in `hs_out`, which
@@ -102,7 +123,9 @@ and SAE fall together. Precharge comes back on two buffer delays after BUSY fall
 wordline is low.
 
 A write opens only the NMOS write pass pair of the selected column. `hs_wd` pulls WDL or WDLB low
-for as long as BUSY is high, and the cell flips against the weak hold PMOS. WDL and WDLB are
+for the write pulse and holds the other line high, and the cross-coupled keeper in `hs_colfe`
+holds the unwritten bitline at VDDP. The wordline rises about 0.4 to 0.5 ns after the write
+select, once the written bitline is low, and the cell flips against the weak hold PMOS. WDL and WDLB are
 restored high by PMOS when the pulse ends, while the write pass pair is still open, so the
 bitline comes back up before the column closes. SAE stays low during writes.
 
@@ -117,10 +140,25 @@ rising edge that samples PD low, and the first read may be launched at the next 
 
 ## Building and checking
 
-`make` netlists the schematics into `build/xschem/`, compiles the sequencer for d_cosim and runs
-the rw testbench at the typical corner, printing its figures. `make check` runs the unit tests of
-the measurement scripts and `signoff run` on every configuration in `signoff/`, and prints the
-open items first. `.ci/run` installs what these use and calls `make check`.
+`make` netlists the schematics into `build/xschem/`, compiles the sequencer for d_cosim, draws
+the slice into `build/layout/` and runs the read testbench at tt_025C_1v80 on the extracted
+slice, which prints the weak cell's sense margin, its read disturb, the errors and the access
+time. On a clean clone with an empty HOME it took 30 s of wall time (commit 256135f, beside a CI
+run). `make check` runs the unit tests of the measurement scripts and `signoff run` on every
+configuration in `signoff/`, and prints the open items first. `.ci/run` installs what these use
+and calls `make check`.
+
+Longer runs are named targets:
+
+| target | what it runs |
+|---|---|
+| `make rw` | the whole-macro write-read testbench at tt_025C_1v80 (two runs of about 20,000 time points) |
+| `make read-seeds-fs` | the read testbench with 20 mismatch seeds at fs_000C_1v62 |
+| `make duty45` | rw with a 45 % CLK high phase |
+| `make crossings` | snm, offset, hold, read and leak at the crossings of the supply, temperature and passives ranges |
+| `make march` | March C- with solid and checkerboard data on the whole macro at tt and ss |
+
+Their results are in `doc/design_notes.rst`, under "Runs kept out of CI".
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
