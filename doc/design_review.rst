@@ -27,17 +27,16 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        DONE_N from the delay chain. Precharge (``PRE_N``) stays off until two buffers after BUSY
        falls, so it comes on after the wordline is low.
      - rw prints ``wl_pre_gap_min_ns``, held at 0 or more by the row
-       ``precharge_after_wordline``. Met at tt, sf and fs, -0.015 ns at ff and no figure at ss
-       in the CI run, so the row is listed. The run at 45 % CLK duty (``make duty45``) is not
-       run yet.
+       ``precharge_after_wordline`` at every corner. The precharge hold-off is now two delay
+       gates (design notes). The run at 45 % CLK duty (``make duty45``) has not been run on
+       the merged control and is listed.
    * - DR-2
      - high
      - Corner runs have no mismatch, so a chain cut until 20 mV reaches the latch still reads
        right.
      - rw prints the least signed data-line difference at SAE over every read and bit.
-     - Row ``sense_margin`` (at least 75 mV at every corner): 343 mV or more at the four corners
-       where rw ran, no figure at ss, listed. The planted fault that removes two chain stages is
-       not built yet.
+     - Row ``sense_margin`` (at least 80 mV at every corner, 75 mV beyond the systematic
+       offset). The planted sense-timing fault is the one of RV-8.
    * - DR-3
      - high
      - Writing all words and then reading them times no read that follows a write on the same
@@ -58,9 +57,8 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        WDL left low drags a bitline when its pass pair opens.
      - Separate read (``RSEL_N``) and write (``WSEL``) selects. WDEN ends with BUSY, WDL and
        WDLB are restored by PMOS, and WSEL stays open until precharge comes on.
-     - Row ``unwritten_bitline_droop`` (``bl_droop_mv`` at most 100 mV) at every corner. Not
-       met: 1089 to 1297 mV, because the unwritten data line floats during the pulse (see the
-       design notes). Listed.
+     - Row ``unwritten_bitline_droop`` (``bl_droop_mv`` at most 100 mV) at every corner, after
+       the fixes of RV-3.
    * - DR-6
      - high
      - Always-on flops clocked through power-down draw 17 to 29 uA at ff and 100 C.
@@ -73,9 +71,8 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - Cold wake runs keep VDDP near VDD through 1 us and never precharge from floated
        bitlines.
      - The wake testbench starts with VDDP, bitlines, data lines and wordlines at 0 V by .ic.
-     - wake at every corner, rows ``wake_time`` and ``retention_100c``, both met. At
-       ss_000C_1v62 the same testbench counts 32 bit errors from the address hold race in the
-       design notes, which no row judges at 0 C.
+     - wake at every corner, rows ``wake_time``, ``retention_100c`` and ``wake_errors``
+       (RV-6).
    * - DR-8
      - medium
      - The wake count was read two ways, giving 23.5 ns or 18.5 ns for WK=1.
@@ -96,22 +93,24 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        the clamps release.
      - The clamp clears the cycle latch and gates the start pulse, so precharge is on while
        the clamps hold.
-     - The wake run at a 10 ns period with a pending write set by .ic is not built yet.
+     - The wake run at a 10 ns period with a pending write is not built. The latches are
+       unpowered through power-down, so an .ic at the start cannot hold the state, and the
+       case is listed.
    * - DR-11
      - high
      - Flops on the address path, a kit latch on Q and a chain sized for the weak cell gave
        4.44 ns at the slow corner.
      - Address latches are transparent while CLK is low, the output latch is ``hs_out`` with no
        kit latch in series, and the chain is set for the slow corner.
-     - Row ``access_time`` at every corner. The read-path run with 20 seeds at fs_000C_1v62 is
-       not built yet.
+     - Row ``access_time`` at every corner. ``make read-seeds-fs`` runs the read testbench
+       with 20 seeds at fs_000C_1v62 (design notes).
    * - DR-12
      - high
      - The kit's sf and fs sections shift the devices opposite to their names, so the plan's
        read and write corners were the easy ones.
      - Corners sf_100C_1v62 (read stability) and fs_000C_1v62 (write, weak cell).
-     - snm at every corner with hold SNM and write margin beside the read SNM. The crossings
-       sf cold and fs hot are not run yet.
+     - snm at every corner with hold SNM and write margin beside the read SNM. ``make
+       crossings`` ran sf_000C_1v62 and fs_100C_1v62 (design notes).
    * - DR-13
      - high
      - The first run plan took 430 to 570 CPU-minutes.
@@ -123,9 +122,8 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        wordline high, so a late address change moved the wordline of an access in flight.
      - The latches close on LCK = CLK OR BUSY, so they reopen only with CLK low and the cycle
        finished. hs_predec and the column latches in hs_ctrl share LCK.
-     - rw changes its inputs 0.25 ns after each edge and runs with a 30 % CLK high phase. At
-       ss_000C_1v62 the latches' hold time at the rising edge is taken to be longer than
-       0.25 ns, which is a separate case, open and listed.
+     - rw runs with a 30 % CLK high phase and inputs launched by kit flops. The hold at the
+       rising edge is RV-1.
    * - R-2
      - high
      - Each word read once just after the next write, from an unknown start, passes a decoder
@@ -137,8 +135,7 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - high
      - No row held the 75 mV sensing margin, so an early SAE passed.
      - Row ``sense_margin``.
-     - The row runs on nominal cells. The case with the read cell weakened to its 4-sigma
-       current is not built yet and stays listed.
+     - The row runs on nominal cells. The weak cell is RV-4.
    * - R-4
      - medium
      - The output latch was protected only in the power-down state, so Q could be lost while
