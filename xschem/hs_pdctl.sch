@@ -24,7 +24,7 @@ T {the flop's clock is held high once it is set, so nothing toggles in power-dow
 C {sky130_stdcells/dfrtp_1.sym} 400 0 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 310 -20 0 0 {name=l4 lab=PDCK}
 C {devices/lab_pin.sym} 310 0 0 0 {name=l5 lab=VDD}
-C {devices/lab_pin.sym} 310 20 0 0 {name=l6 lab=PD}
+C {devices/lab_pin.sym} 310 20 0 0 {name=l6 lab=PD_RELEASE}
 C {devices/lab_pin.sym} 490 -20 0 1 {name=l7 lab=PDS}
 T {D tied high: the access launched with PD has finished by the next edge} 400 60 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_4.sym} 700 0 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
@@ -68,3 +68,11 @@ C {sky130_stdcells/or2_1.sym} 100 900 0 0 {name=x12 VGND=VSS VNB=VSS VPB=VDD VPW
 C {devices/lab_pin.sym} 40 880 0 0 {name=l29 lab=CLK}
 C {devices/lab_pin.sym} 40 920 0 0 {name=l30 lab=PD}
 C {devices/lab_pin.sym} 160 900 0 1 {name=l31 lab=SCLK}
+T {PD release held back past the flop's removal time at the edge that launched PD, so the access in flight finishes; PD falling clears at once} 0 -450 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 100 -380 0 0 {name=x13 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 60 -380 0 0 {name=l40 lab=PD}
+C {devices/lab_pin.sym} 140 -380 0 1 {name=l41 lab=PD_DELAYED}
+C {sky130_stdcells/and2_1.sym} 400 -380 0 0 {name=x14 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 340 -400 0 0 {name=l42 lab=PD}
+C {devices/lab_pin.sym} 340 -360 0 0 {name=l43 lab=PD_DELAYED}
+C {devices/lab_pin.sym} 460 -380 0 1 {name=l44 lab=PD_RELEASE}
