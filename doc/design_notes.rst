@@ -225,6 +225,20 @@ with the fast PMOS. The three long-channel stages of ``hs_saechain`` went from L
 The same testbench then gave 104.4 mV at fs_100C_1v62 and 130 to 179 mV at the five corners, and
 the access time in that testbench rose by 0.04 to 0.07 ns.
 
+Write lost at the edge that PD follows
+-------------------------------------
+
+Once PD too was launched by a kit flop, the wake testbench at ss_000C_1v62 lost the write
+launched at the edge that the first short power-down follows (4 cell errors and 4 read errors,
+in a CI run of commit ed01d1b that was stopped early). PD now reached ``hs_pdctl`` 0.49 ns after
+that edge, about 0.2 ns earlier than the first cut's testbench gave it, and the clamp rose 1.2 ns
+after the edge, so the macro entered power-down at the edge that launched PD instead of the next
+one. PD drives the reset of the power-down flop, and its release came inside the flop's removal
+time after the clock edge, which arrives through the ``or2_1`` of CLK and PDS. The reset is now
+released by PD AND PD delayed through a ``dlygate4sd3_1``, so it comes well after that edge,
+while a falling PD still clears the flop at once. wake at ss_000C_1v62 then had no errors and a
+wake time of 12.38 ns (commit 92bc391).
+
 Time points of rw and wake
 --------------------------
 
