@@ -187,9 +187,11 @@ and the CI run is over its 30-minute aim.
 | folder | content |
 |---|---|
 | `xschem/` | leaf schematics, one block a file, netlisted with the kit's xschemrc |
-| `netlist/` | SPICE of the levels above (hs_column, hs_slice, hs_bit, holdsense) and the sequencer's d_cosim wrapper |
+| `netlist/` | SPICE of the levels above (hs_column, hs_slice, hs_bit, hs_timing, holdsense) and the sequencer's d_cosim wrapper |
+| `layout/` | the Magic script that draws hs_slice from the kit's device generators, and the picture's generator |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `benches/` | ngspice testbenches, whose `*.inc` files are written by the scripts in `meas/` |
 | `meas/` | measurement scripts and pattern generators in Python, with their tests in `meas/tests/` |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
-| `doc/` | design review table and design notes |
+| `signoff/` | sign-off configurations of the macro and the slice, the locked limits, the open items, and `long/` for the runs kept out of CI |
+| `tests/faults/` | the planted faults, each a patch that `signoff run` applies to a copy |
+| `doc/` | datasheet, design review table, design notes and plots |
