@@ -239,6 +239,20 @@ released by PD AND PD delayed through a ``dlygate4sd3_1``, so it comes well afte
 while a falling PD still clears the flop at once. wake at ss_000C_1v62 then had no errors and a
 wake time of 12.38 ns (commit 92bc391).
 
+Unwritten bitline droop with the extracted slice
+------------------------------------------------
+
+The CI run of commit 92bc391, the first rw run with the extracted slice and the column loads
+taken from it, measured 456 mV of droop on the unwritten bitline at ff_100C_1v98, 376 mV at
+sf_100C_1v62 and 314 mV at fs_000C_1v62, against 100 mV, where the schematic slice had given
+90 mV at ff_100C_1v98 and 66 mV at ss_000C_1v62 (commit 447df9c). Every write still came back
+right. At ff_100C_1v98 the droop was 386 to 456 mV in column 0, the drawn one, and 247 to 276 mV
+in the three schematic columns. Since all four write pass pairs, the write driver and the write
+data lines sit in the drawn slice, their wiring is now in every write, and a slower fall of the
+written bitline would cut the lead over the wordline that keeps the droop down. That is a reading
+of the figures, not a run: the write select and data-line waveforms of the extracted slice have
+not been looked at yet. The row is listed in ``signoff/pending``.
+
 Time points of rw and wake
 --------------------------
 
