@@ -247,11 +247,13 @@ taken from it, measured 456 mV of droop on the unwritten bitline at ff_100C_1v98
 sf_100C_1v62 and 314 mV at fs_000C_1v62, against 100 mV, where the schematic slice had given
 90 mV at ff_100C_1v98 and 66 mV at ss_000C_1v62 (commit 447df9c). Every write still came back
 right. At ff_100C_1v98 the droop was 386 to 456 mV in column 0, the drawn one, and 247 to 276 mV
-in the three schematic columns. Since all four write pass pairs, the write driver and the write
-data lines sit in the drawn slice, their wiring is now in every write, and a slower fall of the
-written bitline would cut the lead over the wordline that keeps the droop down. That is a reading
-of the figures, not a run: the write select and data-line waveforms of the extracted slice have
-not been looked at yet. The row is listed in ``signoff/pending``.
+in the three schematic columns. In the same run's waveforms at ff_100C_1v98, the wordline of a column-0 write reached VDD/2
+0.955 ns after the edge and the written bitline of bit 0 only 1.04 to 1.055 ns after it, so the
+lead of the write over the wordline, about 0.36 ns in the schematic testbench, is gone. All four
+write pass pairs, the write driver and the write data lines sit in the drawn slice, so their
+extracted wiring is in every write and slows the written bitline, while the wordline path is
+unchanged. The fix is a longer wordline delay in writes or a faster write select, which has not
+been made or run yet. The row is listed in ``signoff/pending``.
 
 Time points of rw and wake
 --------------------------
