@@ -46,35 +46,51 @@ is 5,232 um2 with 383 fF of wiring (`signoff run signoff/hs_slice.toml`, commit 
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (no block is drawn or extracted
-yet), simulated in ngspice 45 by the CI run of commit 72ac225 (`signoff run
-signoff/holdsense.toml`). The rows and their limits are the specification's, in
-`signoff/holdsense.limits.toml`, except the project's own rows marked (DR-n). Rows not met stand
-in `signoff/pending` with their reason.
+The table gives the worst figure at each corner. rw, wake, snm, leak and the offset sigma are
+from the CI run of commit 92bc391 (`.ci/run` on a clean clone with an empty HOME), which was
+stopped after 58 minutes, before its rw runs at ss_000C_1v62 and at the 4.0 ns period and the
+100 C wake runs at sf and fs had finished, because the session's time ran out (run time below).
+read, hold, seq and the systematic offset are from `signoff sim` runs of commit 7bb281c, whose
+circuits are those of 92bc391. Every figure is simulated with the extracted slice, except
+where it says schematic. Rows not met stand in `signoff/pending` with their reason.
 
-| row | limit | tt_025C_1v80 | ss_000C_1v62 | ff_100C_1v98 | sf_100C_1v62 | fs_000C_1v62 | status |
-|---|---|---|---|---|---|---|---|
-| bit errors, rw at 200 MHz | 0 | 0 | no figure | 0 | 0 | 0 | met at tt (function_tt), open at ss |
-| access time, CLK to Q (ns) | 4.0 | 1.71 | no figure | 1.29 | 2.15 | 2.08 | open: ss, and no extracted slice |
-| active power at 200 MHz (mW) | 2.5 | 0.73 | | | | | met |
-| SA offset sigma, 40 seeds (mV) | 15 | 8.08 | | | | | met on the schematic |
-| read SNM (mV) | 150 min | 357 | 375 | 282 | 241 | 402 | met |
-| wake-up, PD to first correct read (ns) | 20 | 11.22 | 12.28 | 10.81 | 11.67 | 11.60 | met |
-| retention, bit errors after 1 us at 100 C | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| power-down current at 200 MHz CLK (uA) | 5 | | | 2.93 | | | met, sequencer share from Liberty |
-| sense margin at SAE (mV, DR-2) | 75 min | 400 | no figure | 530 | 356 | 343 | open at ss |
-| wordline low to precharge (ns, DR-1) | 0 min | 0.014 | no figure | -0.015 | 0.033 | 0.016 | open at ff and ss |
-| unwritten bitline droop (mV, DR-5) | 100 | 1229 | no figure | 1297 | 1179 | 1089 | open |
-| wordlines high at once, accesses and idle (DR-4) | 1 and 0 | 1, 0 | no figure | 1, 0 | 1, 0 | 1, 0 | open at ss |
-| wake-up with WK = 1 (ns) and its bit errors (DR-8) | 20, 0 | 16.22, 0 | | | | | met |
-| READY edge errors of the sequencer in d_cosim (DR-8) | 0 | 0 | 0 | | | | met |
-| stretch: access time (ns) | 3.0 | 1.71 | no figure | 1.29 | 2.15 | 2.08 | printed only |
-| stretch: bit errors, rw at 250 MHz | 0 | 0 | no figure | 0 | 0 | 0 | printed only |
+| row | limit | tt_025C_1v80 | ss_000C_1v62 | ff_100C_1v98 | sf_100C_1v62 | fs_000C_1v62 |
+|---|---|---|---|---|---|---|
+| bit errors, rw at 200 MHz | 0 | 0 | not finished | 0 | 0 | 0 |
+| access time, CLK to Q (ns) | 4.0 | 1.73 | not finished | 1.33 | 2.14 | 2.18 |
+| active power at 200 MHz (mW) | 2.5 | 1.12 | | | | |
+| SA offset sigma, 40 seeds (mV) | 15 | 6.58 | | | | |
+| read SNM (mV) | 150 min | 357 | 375 | 282 | 241 | 402 |
+| wake-up, PD to first correct read (ns) | 20 | 11.52 | 12.38 | 11.18 | 11.92 | 11.86 |
+| retention, bit errors after 1 us at 100 C | 0 | 0 | 0 | 0 | not finished | not finished |
+| power-down current at 200 MHz CLK (uA) | 5 | | | 4.21 | | |
+| sense margin at SAE (mV) | 80 min | 135.8 | not finished | 200.5 | 138.6 | 80.3 |
+| wordline low to precharge (ns) | 0 min | 0.196 | not finished | 0.102 | 0.292 | 0.208 |
+| wordlines high at once, accesses and idle | 1 and 0 | 1, 0 | not finished | 1, 0 | 1, 0 | 1, 0 |
+| unwritten bitline droop (mV) | 100 | 410 | not finished | 456 | 376 | 314 |
+| wake errors at the corner's own temperature | 0 | 0 | 0 | 0 | 0 | 0 |
+| systematic SA offset (mV) | -5 to 5 | 1.06 | 0.50 | 1.54 | 0.73 | 0.74 |
+| weak-cell sense margin (mV) | 80 min | 178.6 | 165.1 | 174.6 | 134.1 | 130.1 |
+| read disturb, lowest high node (% of VDD) | 70 min | 97.6 | 97.9 | 97.3 | 97.4 | 97.6 |
+| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 151.8 | | | | |
+| hold margin, kit flop CLK to Q less hold (ns) | 0 min | 0.167 | 0.262 | 0.126 | 0.180 | 0.238 |
+| READY edge errors of the sequencer in d_cosim | 0 | 0 | 0 | | | |
+| stretch: access time (ns), rw at 250 MHz | 3.0, 0 | not finished | | | | |
 
-"No figure" at ss_000C_1v62 means that rw stopped there because a wordline did not rise in a
-read, which is taken to be the address hold race described in `doc/design_notes.rst`. The wake
-testbench at ss_000C_1v62 and 0 C shows the same case as 32 bit errors, which no row judges at
-0 C. The model, the logic testbench and the OpenROAD flow of the sequencer are not built yet.
+The slice's own configuration passed with `signoff run signoff/hs_slice.toml` on commit be7d458
+(SIGNOFF PASS): DRC in KLayout and Magic, LVS with netgen, extraction, and the offset sigma of
+6.58 mV over 40 seeds on the extracted slice. Its planted fault (a via left off the write data
+line) was caught by lvs in that run.
+
+The droop row is the one transistor row missed. With the extracted slice the written bitline falls
+after the wordline has risen, so the lead that kept the droop under 100 mV on the schematic slice
+is gone (design notes). Every write still came back right. The planted sense-timing fault
+(`tests/faults/sae_before_wordline.patch`) was applied by hand to a copy of commit b15870e, where
+the read testbench gave the weak cell 12 to 21 mV at four corners and a wrong bit at
+ss_000C_1v62, so `weak_cell_margin` fails at every corner. It was not run through `signoff run`
+in this session. At ss_000C_1v62 the rw figures of the schematic slice (commit 447df9c) were no
+errors, 2.04 ns, 390 mV of sense margin and 66 mV of droop. The model, the logic testbench and
+the OpenROAD flow of the sequencer are not built yet.
 
 ## Pins
 
