@@ -182,21 +182,30 @@ failed is on the list of open items in `signoff/pending`.
 
 ### Run time
 
-The whole CI run of commit 72ac225 (`.ci/run` in a fresh clone, 8 cores, HOME empty) took
-74 minutes (493 CPU-minutes). The testbenches at the typical corner took the wall times below, each beside seven
-other ngspice runs, read from the times at which signoff wrote each run's deck and its log.
-Memory is the resident size of the ngspice process, read with `ps` while the runs were going.
+The CI run of commit 92bc391 (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff run -j
+7`) was stopped after 58 minutes of wall time, so no whole CI time exists for this state. By then
+it had finished rw at the 5.0 ns period at four corners, wake at every corner and at 100 C at
+three, snm, leak and the 40 offset seeds. Its rw runs at 4.0 ns, the rest of wake at 100 C, read,
+hold, seq, the systematic offset runs and the planted fault had not run, and neither had the
+slice's own configuration, which a separate `signoff run` passed. The wall times below are of
+that run, each beside six other ngspice runs, read from the times at which signoff wrote each
+run's deck and its log. Memory is the resident size of the ngspice process, sampled with `ps`
+every 30 s. read and hold are from the `signoff sim` runs of commit 7bb281c.
 
-| testbench | time points | wall time | memory |
+| testbench | time points a run | wall time a run | memory |
 |---|---|---|---|
-| rw, 5 ns period (tt_025C_1v80) | 19,736 | 31 min | 2.2 GB |
-| wake, WK = 0 (tt_025C_1v80) | 14,469 | 18 min | 2.2 GB |
-| leak (ff_100C_1v98) | 424 | 1 min | not read |
-| offset, one seed (tt_025C_1v80) | 540 | 25 s | not read |
-| snm (tt_025C_1v80) | 1,001 | 1 s | not read |
+| rw, 5 ns period | 19,471 to 20,501 | 49 to 57 min | 2.5 GB |
+| wake, WK = 0 | 4,385 to 4,896 | 10 to 14 min | 2.5 GB |
+| leak (ff_100C_1v98) | 427 | 2.6 min | 2.3 GB |
+| offset, one seed (17 transients) | 9,180 | 0.4 min | 0.3 GB |
+| snm | 1,698 | under 0.1 min | not sampled |
+| read | 739 to 797 | about 0.5 min | 0.8 GB |
 
-The rw and wake runs are well over the time-point budget that the plan set (15,000 and 6,000),
-and the CI run is over its 30-minute aim.
+rw is over its budget of 15,000 time points and takes ten runs of about 50 minutes each, so
+CI as it stands needs about two waves of rw, close to 100 minutes on 8 cores, which is over the
+90-minute limit. wake is within its 6,000 points. The whole-macro runs use 2.5 GB each, so no
+more than seven run at once on this 23 GB machine (an eighth run beside seven was killed for
+memory once).
 
 ## Files
 
