@@ -170,7 +170,8 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - The side that is not pulled down is held high through the pulse. ``hs_colfe`` has a
        cross-coupled bitline keeper, and the wordline rises only after the write select has
        taken the written bitline low (design notes).
-     - Row ``unwritten_bitline_droop`` at every corner.
+     - Row ``unwritten_bitline_droop`` at every corner. Met on the schematic slice, missed
+       with the extracted slice (314 to 456 mV), and listed.
    * - RV-4
      - high
      - The sense margin was measured only on nominal cells.
@@ -220,7 +221,8 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        budgets.
      - Budgets of 15,000 time points for rw and 6,000 for wake, a read testbench under 1,200
        transistors and 2,000 points, and under 540 CPU-minutes in all.
-     - The timed CI run in the README.
+     - The timed CI run in the README. rw is still over its budget, and CI with it, and both
+       are listed.
    * - RV-11
      - medium
      - Inputs changed 0.25 ns after the edge gave 80 ps more hold at ff than a kit flop would.
