@@ -252,8 +252,11 @@ in the three schematic columns. In the same run's waveforms at ff_100C_1v98, the
 lead of the write over the wordline, about 0.36 ns in the schematic testbench, is gone. All four
 write pass pairs, the write driver and the write data lines sit in the drawn slice, so their
 extracted wiring is in every write and slows the written bitline, while the wordline path is
-unchanged. The fix is a longer wordline delay in writes or a faster write select, which has not
-been made or run yet. The row is listed in ``signoff/pending``.
+unchanged. The fix is a longer wordline delay in writes or a faster write select. A first try,
+in a scratch copy only, made the last delay gate of the write wordline path and of the write
+cycle's end a ``dlygate4sd3_1`` (was ``dlygate4sd1_1``) and ran rw at ff_100C_1v98 and
+fs_000C_1v62. Neither run had finished when this note was written, so the change is not in the
+design and the row is listed in ``signoff/pending``.
 
 Time points of rw and wake
 --------------------------
