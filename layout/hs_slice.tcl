@@ -178,9 +178,14 @@ foreach net {RDL RDLB} {
 }
 set x [expr {$right + 1.2}]
 set x_left -0.6
+# A bitline pair's two lines must not run side by side down the periphery, or a written bitline
+# couples into the unwritten one (DR-5): BL0's vertical leaves on the left with the other columns'
+# bitlines and BLB0's on the right, so neither crosses the other's tracks, and on the left each
+# pair leaves a free pitch between its two lines.
 foreach net [lsort -command by_rank [dict keys $track_ys]] {
     if {[dict exists $vertical $net]} continue
-    if {[regexp {^BLB?[123]$} $net]} {
+    if {[regexp {^BLB?[123]$} $net] || $net eq "BL0"} {
+        if {[regexp {^BLB} $net] || $net eq "BL1"} {set x_left [expr {$x_left - $vertical_pitch}]}
         dict set vertical $net $x_left
         set x_left [expr {$x_left - $vertical_pitch}]
     } elseif {[llength [dict get $track_ys $net]] > 1 || [lsearch -exact $ports $net] >= 0} {

@@ -102,9 +102,16 @@ proc assign_tracks {stubs ytop {reverse 0} {swap 0}} {
         lset nets $a RDLB
         lset nets $b RDL
     }
+    # a bitline's pair takes the track after next, so a written bitline couples little into the
+    # unwritten one (DR-5)
+    set last {}
     foreach net $nets {
+        if {[regexp {^BLB?([0-3])$} $net -> n] && [regexp {^BLB?([0-3])$} $last -> m] && $n == $m} {
+            set y [expr {$y - $track_pitch}]
+        }
         dict set tracks $net $y
         set y [expr {$y - $track_pitch}]
+        set last $net
     }
     return $tracks
 }

@@ -118,13 +118,16 @@ C {devices/lab_pin.sym} 1520 0 0 0 {name=l320 lab=BUSY_W}
 C {devices/lab_pin.sym} 1520 40 0 0 {name=l321 lab=BUSY}
 C {devices/lab_pin.sym} 1680 0 0 1 {name=l53 lab=WLEN_N}
 T {size 4: sixteen NOR inputs and 50 um of wire} 1600 60 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1400 -100 0 0 {name=x60 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1360 -100 0 0 {name=l322 lab=BUSY}
-C {devices/lab_pin.sym} 1440 -100 0 1 {name=l323 lab=BUSY_D}
-C {sky130_stdcells/dlygate4sd1_1.sym} 1400 -200 0 0 {name=x63 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1360 -200 0 0 {name=l330 lab=BUSY_D}
-C {devices/lab_pin.sym} 1440 -200 0 1 {name=l331 lab=BUSY_W}
-T {In a write the wordline waits for BUSY_W, so the write select and driver have settled the bitlines before the cell flips. A shorter lead lets the old cell pull the unwritten bitline down.} 1300 -130 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand4_1.sym} 1400 -100 0 0 {name=x60 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1340 -160 0 0 {name=l322 lab=WSEL_N0}
+C {devices/lab_pin.sym} 1340 -120 0 0 {name=l334 lab=WSEL_N1}
+C {devices/lab_pin.sym} 1340 -80 0 0 {name=l335 lab=WSEL_N2}
+C {devices/lab_pin.sym} 1340 -40 0 0 {name=l336 lab=WSEL_N3}
+C {devices/lab_pin.sym} 1460 -100 0 1 {name=l323 lab=WSA}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1400 -250 0 0 {name=x63 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1360 -250 0 0 {name=l330 lab=WSA}
+C {devices/lab_pin.sym} 1440 -250 0 1 {name=l331 lab=BUSY_W}
+T {In a write the wordline waits until a write select has opened (WSA: any of WSEL_N0 to WSEL_N3 low) and a dlygate4sd3_1 more, so the written bitline is near 0 V before the cell's access devices turn on: the wordline tracks the select path at every corner instead of a fixed delay from BUSY, and the old cell cannot pull the unwritten bitline down. With a dlygate4sd1_1 the wordline came while the written bitline was still at mid-rail, and the old cell pulled the unwritten bitline 23 mV further down at ff_100C_1v98.} 1300 -330 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd1_1.sym} 1600 200 0 0 {name=x20 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1560 200 0 0 {name=l54 lab=BUSY}
 C {devices/lab_pin.sym} 1640 200 0 1 {name=l55 lab=PD1}
@@ -171,17 +174,17 @@ C {devices/lab_pin.sym} 2240 780 0 0 {name=l201 lab=WE_L}
 C {devices/lab_pin.sym} 2240 820 0 0 {name=l202 lab=A1_LN}
 C {devices/lab_pin.sym} 2240 860 0 0 {name=l203 lab=A0_LN}
 C {devices/lab_pin.sym} 2360 800 0 1 {name=l204 lab=WSEL_N0}
-C {sky130_stdcells/inv_2.sym} 2600 800 0 0 {name=x40 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_4.sym} 2600 800 0 0 {name=x40 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2560 800 0 0 {name=l205 lab=WSEL_N0}
 C {devices/lab_pin.sym} 2640 800 0 1 {name=l206 lab=WSEL0}
-T {write selects open with PRE_N high and stay open until precharge returns, so the restored WDL reaches the bitline} 2700 820 0 0 0.2 0.2 {}
+T {write selects open with PRE_N high and stay open until precharge returns, so the restored WDL reaches the bitline; inv_4: each WSEL drives eight 1 um pass gates in four bits and 14 fF of wire} 2700 820 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand4_1.sym} 2300 1000 0 0 {name=x29 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2240 940 0 0 {name=l207 lab=PRE_N}
 C {devices/lab_pin.sym} 2240 980 0 0 {name=l208 lab=WE_L}
 C {devices/lab_pin.sym} 2240 1020 0 0 {name=l209 lab=A1_LN}
 C {devices/lab_pin.sym} 2240 1060 0 0 {name=l210 lab=A0_L}
 C {devices/lab_pin.sym} 2360 1000 0 1 {name=l211 lab=WSEL_N1}
-C {sky130_stdcells/inv_2.sym} 2600 1000 0 0 {name=x41 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_4.sym} 2600 1000 0 0 {name=x41 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2560 1000 0 0 {name=l212 lab=WSEL_N1}
 C {devices/lab_pin.sym} 2640 1000 0 1 {name=l213 lab=WSEL1}
 C {sky130_stdcells/nand4_1.sym} 2300 1200 0 0 {name=x30 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
@@ -190,7 +193,7 @@ C {devices/lab_pin.sym} 2240 1180 0 0 {name=l215 lab=WE_L}
 C {devices/lab_pin.sym} 2240 1220 0 0 {name=l216 lab=A1_L}
 C {devices/lab_pin.sym} 2240 1260 0 0 {name=l217 lab=A0_LN}
 C {devices/lab_pin.sym} 2360 1200 0 1 {name=l218 lab=WSEL_N2}
-C {sky130_stdcells/inv_2.sym} 2600 1200 0 0 {name=x42 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_4.sym} 2600 1200 0 0 {name=x42 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2560 1200 0 0 {name=l219 lab=WSEL_N2}
 C {devices/lab_pin.sym} 2640 1200 0 1 {name=l220 lab=WSEL2}
 C {sky130_stdcells/nand4_1.sym} 2300 1400 0 0 {name=x31 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
@@ -199,7 +202,7 @@ C {devices/lab_pin.sym} 2240 1380 0 0 {name=l222 lab=WE_L}
 C {devices/lab_pin.sym} 2240 1420 0 0 {name=l223 lab=A1_L}
 C {devices/lab_pin.sym} 2240 1460 0 0 {name=l224 lab=A0_L}
 C {devices/lab_pin.sym} 2360 1400 0 1 {name=l225 lab=WSEL_N3}
-C {sky130_stdcells/inv_2.sym} 2600 1400 0 0 {name=x43 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_4.sym} 2600 1400 0 0 {name=x43 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2560 1400 0 0 {name=l226 lab=WSEL_N3}
 C {devices/lab_pin.sym} 2640 1400 0 1 {name=l227 lab=WSEL3}
 T {write pulse, sense enable and cycle end} 2900 -150 0 0 0.3 0.3 {}
@@ -231,7 +234,7 @@ T {a buffer and two delay gates keep OLE open until the output latches have flip
 C {sky130_stdcells/dlygate4sd3_1.sym} 3600 600 0 0 {name=x61 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3560 600 0 0 {name=l324 lab=CD3}
 C {devices/lab_pin.sym} 3640 600 0 1 {name=l325 lab=CD3_D}
-C {sky130_stdcells/dlygate4sd1_1.sym} 3800 600 0 0 {name=x64 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlygate4sd3_1.sym} 3800 600 0 0 {name=x64 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3760 600 0 0 {name=l332 lab=CD3_D}
 C {devices/lab_pin.sym} 3840 600 0 1 {name=l333 lab=CD4}
 C {sky130_stdcells/o21ai_2.sym} 3000 800 0 0 {name=x62 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
