@@ -255,8 +255,57 @@ extracted wiring is in every write and slows the written bitline, while the word
 unchanged. The fix is a longer wordline delay in writes or a faster write select. A first try,
 in a scratch copy only, made the last delay gate of the write wordline path and of the write
 cycle's end a ``dlygate4sd3_1`` (was ``dlygate4sd1_1``) and ran rw at ff_100C_1v98 and
-fs_000C_1v62. Neither run had finished when this note was written, so the change is not in the
-design and the row is listed in ``signoff/pending``.
+fs_000C_1v62. Neither run finished before it was stopped.
+
+The cause was then found in 14-cycle rw runs (seven writes and six reads of column 0, scratch
+copies of commit 765d306 with WSEL, WDEN, WDL, WDLB and the wordline enable saved). It has two
+parts:
+
+* The write selects open only after PRE_N has risen, through a ``nand4_1`` and an ``inv_2``
+  that drives eight 1 um pass gates in four bits. At ff_100C_1v98 WSEL0 crossed VDD/2 0.84 ns
+  after the edge and ramped for 0.6 ns, while the wordline, timed from BUSY by two delay gates,
+  was up at 0.955 ns. The cell then pulled the unwritten bitline down through its access device
+  until the written bitline arrived.
+* With the wordline held back, the unwritten bitline still fell 164 mV at ff_100C_1v98 before
+  the wordline rose, at the moment the written bitline fell. The extraction showed 9.46 fF
+  between BL0 and BLB0 out of about 45 fF on each: their metal3 verticals ran side by side down
+  the whole periphery, and each one's tracks crossed the other's vertical.
+
+Fixes: in a write the wordline now waits for WSA, a ``nand4_1`` of WSEL_N0 to WSEL_N3, and a
+``dlygate4sd3_1`` after it, so it follows the write select at every corner instead of a fixed
+delay from BUSY; the write select inverters are ``inv_4``; and in the slice BL0's vertical leaves
+on the left with the other columns' bitlines while BLB0's stays on the right, and a pair's two
+tracks in a channel have a free track between them. The coupling fell to 1.90 fF and the slice
+grew from 5,231.7 to 5,872.6 um2. The largest droop of the 14-cycle runs, column 0 only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change (scratch runs)
+     - coupling BL0 to BLB0
+     - droop, mV
+   * - none (CI run of commit 92bc391, whole rw)
+     - 9.46 fF
+     - 456 at ff
+   * - last two write delay gates ``dlygate4sd3_1``
+     - 9.46 fF
+     - 164 at ff
+   * - wordline from WSA and a ``dlygate4sd1_1``, ``inv_4`` selects
+     - 9.46 fF
+     - 171 at ff, 212 at ss
+   * - as above, VDDP's vertical between BL0 and BLB0, a free track between pair tracks
+     - 4.76 fF
+     - 115 at ff, 108 at ss
+   * - as above, wordline from WSA and a ``dlygate4sd3_1``
+     - 4.76 fF
+     - 92 at ff, 110 at ss, 105 at tt, 96 at sf and fs
+   * - as above, BL0's vertical on the left (design, commit fc73bb4)
+     - 1.90 fF
+     - 75 at tt, 84 at ff, 58 at sf, 77 at fs
+
+In the last row the largest droop is no longer in the write itself but when precharge returns
+and the equalizer joins the high bitline to the written one at 0 V. The figures of the whole rw
+at every corner are in the README's results table.
 
 Time points of rw and wake
 --------------------------
@@ -288,7 +337,64 @@ the idle part. wake now holds CLK low until four edges before the long power-dow
 the clock reaches only the always-on gates in power-down and the leak testbench covers that state
 with CLK running. wake at tt_025C_1v80 then took 4,999 points (9,104 with the 200 ps step), with
 the same figures. rw still takes about 20,600 points a run (20,544 at ss_000C_1v62 and 20,566 at
-ff_100C_1v98, commit 447df9c), and this stays listed in ``signoff/pending``.
+ff_100C_1v98, commit 447df9c), over its budget.
+
+The charge tolerance was then tried on the 14-cycle rw at tt_025C_1v80 (scratch copies of commit
+fc73bb4), against a reference at a charge tolerance of 2e-15 C. Q, SAE and the wordlines'
+rising edges, which set the access time and the sense margin, hardly move; the edges that end the
+cycle move more, but the wordline's fall and precharge's return move together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - chgtol
+     - accepted points
+     - access time
+     - sense margin
+     - wordline to precharge
+     - droop
+     - largest edge shift
+   * - 2e-15 C (reference)
+     - 4,301
+     - 1.7038 ns
+     - 162.9 mV
+     - 0.1918 ns
+     - 75.6 mV
+     - 
+   * - 1e-14 C (default)
+     - 2,083
+     - 1.7054 ns
+     - 163.5 mV
+     - 0.1952 ns
+     - 75.3 mV
+     - 25 ps (precharge on)
+   * - 2e-14 C (taken for rw)
+     - 1,486
+     - 1.7096 ns
+     - 165.1 mV
+     - 0.1967 ns
+     - 74.6 mV
+     - 83 ps (precharge on)
+   * - 3e-14 C (commit 765d306)
+     - 1,196 (2,000 at the default)
+     - 
+     - 
+     - 
+     - 
+     - 118 ps
+   * - 1e-13 C (commit 765d306)
+     - 763 (2,000 at the default)
+     - 
+     - 
+     - 
+     - 
+     - 179 ps
+
+rw now sets ``chgtol=2e-14``. A ``trtol`` of 14 in the same deck gave the same 2,000 points as
+the default, so the step is set by the charge tolerance of the small internal nodes. A run with
+``vntol=1e-4`` (2,016 points, edges within 7 ps of the default) printed its statistics: ngspice
+spent 82 % of its analysis time loading the devices, at about 4.4 Newton iterations a time
+point, and rejected a quarter of its time points. wake keeps the default tolerance.
 
 Runs kept out of CI
 -------------------
