@@ -168,10 +168,13 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - Both restore PMOS of ``hs_wd`` were off during the pulse, so the unwritten data line
        floated and the old cell pulled its bitline down by 1.1 to 1.3 V.
      - The side that is not pulled down is held high through the pulse. ``hs_colfe`` has a
-       cross-coupled bitline keeper, and the wordline rises only after the write select has
-       taken the written bitline low (design notes).
-     - Row ``unwritten_bitline_droop`` at every corner. Met on the schematic slice, missed
-       with the extracted slice (314 to 456 mV), and listed.
+       cross-coupled bitline keeper. In a write the wordline now waits for the write select
+       itself (WSA, then a ``dlygate4sd3_1``), and in the drawn slice BL0 and BLB0 no longer
+       run side by side (coupling 9.46 fF before, 1.90 fF after; design notes).
+     - Row ``unwritten_bitline_droop`` at every corner. Met on the schematic slice, then missed
+       with the extracted slice (314 to 456 mV, CI run of commit 92bc391); 58 to 84 mV in
+       14-cycle scratch runs of the fixed design at the five corners, and judged on the whole
+       rw in CI (README results).
    * - RV-4
      - high
      - The sense margin was measured only on nominal cells.
