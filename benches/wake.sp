@@ -57,6 +57,9 @@ xload_ready ready clk vddb 0 bench_load
 .include $ROOT/benches/pd_state.inc
 
 .tran 100p {t_stop} 0 1n
+* As in rw, a charge tolerance of 2e-14 C: at tt_025C_1v80 it took 20 % of the time points off
+* and moved the wake time by 0.5 ps and the clamp release by 8 ps (design notes).
+.options chgtol=2e-14
 
 .control
 set num_threads=1

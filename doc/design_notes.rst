@@ -394,7 +394,11 @@ rw now sets ``chgtol=2e-14``. A ``trtol`` of 14 in the same deck gave the same 2
 the default, so the step is set by the charge tolerance of the small internal nodes. A run with
 ``vntol=1e-4`` (2,016 points, edges within 7 ps of the default) printed its statistics: ngspice
 spent 82 % of its analysis time loading the devices, at about 4.4 Newton iterations a time
-point, and rejected a quarter of its time points. wake keeps the default tolerance.
+point, and rejected a quarter of its time points.
+
+wake takes the same tolerance. At tt_025C_1v80 (scratch copies of commit 403eec0) it ran 3,872
+points against 4,865 at the default, the wake time moved from 11.4981 to 11.4986 ns, the clamp
+release by 8 ps and VDDP's 95 % point by 4 ps, with no errors in either run.
 
 Runs kept out of CI
 -------------------
