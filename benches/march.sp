@@ -53,6 +53,8 @@ xload_q0 q0 clk vddb 0 bench_load
 xload_ready ready clk vddb 0 bench_load
 
 .tran 100p {644*tclk_ns*1n} 0 1n
+* the charge tolerance of rw and wake (design notes, time points of rw and wake)
+.options chgtol=2e-14
 
 .control
 set num_threads=1
