@@ -87,6 +87,7 @@ crossings: netlist rtl layout
 	signoff sim $(LONG) hold --corner $(CROSSINGS)
 	signoff sim $(LONG) read --corner $(CROSSINGS) --samples 0
 	signoff sim $(LONG) leak --corner $(CROSSINGS)
+	signoff sim -j 6 $(LONG) wake --corner $(CROSSINGS)
 
 test:
 	$(PYTHON) -m pytest -q meas/tests
