@@ -224,8 +224,10 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        budgets.
      - Budgets of 15,000 time points for rw and 6,000 for wake, a read testbench under 1,200
        transistors and 2,000 points, and under 540 CPU-minutes in all.
-     - The timed CI run in the README. rw is still over its budget, and CI with it, and both
-       are listed.
+     - The timed CI run in the README: commit 0c57c0c took 78.6 minutes and 508
+       CPU-minutes on 8 cores. rw and wake run at a charge tolerance of 2e-14 C (design
+       notes); wake is within its budget, and rw (13,968 to 15,059 points) is over it by 57
+       and 59 points at two corners, which stays listed.
    * - RV-11
      - medium
      - Inputs changed 0.25 ns after the edge gave 80 ps more hold at ff than a kit flop would.

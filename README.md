@@ -46,51 +46,51 @@ is 5,232 um2 with 383 fF of wiring (`signoff run signoff/hs_slice.toml`, commit 
 
 ## Results
 
-The table gives the worst figure at each corner. rw, wake, snm, leak and the offset sigma are
-from the CI run of commit 92bc391 (`.ci/run` on a clean clone with an empty HOME), which was
-stopped after 58 minutes, before its rw runs at ss_000C_1v62 and at the 4.0 ns period and the
-100 C wake runs at sf and fs had finished, because the session's time ran out (run time below).
-read, hold, seq and the systematic offset are from `signoff sim` runs of commit 7bb281c, whose
-circuits are those of 92bc391. Every figure is simulated with the extracted slice, except
-where it says schematic. Rows not met stand in `signoff/pending` with their reason.
+The table gives the worst figure at each corner, all from the CI run of commit 0c57c0c
+(`.ci/run` on a clean clone with an empty HOME, 8 cores; run time below). Every whole-macro
+testbench (rw, wake, leak, read, offset) simulates the drawn slice as extracted by Magic: each
+run's `cells.spice` holds `hs_slice, extracted by Magic`, although signoff's `values.csv` names
+the netlist "schematic" for every row. The sense-amplifier offset sigma is also measured on the
+extracted slice alone by `signoff/hs_slice.toml`. snm, hold and seq simulate only schematic
+blocks. Rows not met stand in `signoff/pending` with their reason.
 
 | row | limit | tt_025C_1v80 | ss_000C_1v62 | ff_100C_1v98 | sf_100C_1v62 | fs_000C_1v62 |
 |---|---|---|---|---|---|---|
-| bit errors, rw at 200 MHz | 0 | 0 | not finished | 0 | 0 | 0 |
-| access time, CLK to Q (ns) | 4.0 | 1.73 | not finished | 1.33 | 2.14 | 2.18 |
-| active power at 200 MHz (mW) | 2.5 | 1.12 | | | | |
-| SA offset sigma, 40 seeds (mV) | 15 | 6.58 | | | | |
+| bit errors, rw at 200 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
+| access time, CLK to Q (ns) | 4.0 | 1.72 | 2.74 | 1.32 | 2.13 | 2.14 |
+| active power at 200 MHz (mW) | 2.5 | 1.10 | | | | |
+| SA offset sigma, 40 seeds (mV) | 15 | 7.94 | | | | |
 | read SNM (mV) | 150 min | 357 | 375 | 282 | 241 | 402 |
-| wake-up, PD to first correct read (ns) | 20 | 11.52 | 12.38 | 11.18 | 11.92 | 11.86 |
-| retention, bit errors after 1 us at 100 C | 0 | 0 | 0 | 0 | not finished | not finished |
-| power-down current at 200 MHz CLK (uA) | 5 | | | 4.21 | | |
-| sense margin at SAE (mV) | 80 min | 135.8 | not finished | 200.5 | 138.6 | 80.3 |
-| wordline low to precharge (ns) | 0 min | 0.196 | not finished | 0.102 | 0.292 | 0.208 |
-| wordlines high at once, accesses and idle | 1 and 0 | 1, 0 | not finished | 1, 0 | 1, 0 | 1, 0 |
-| unwritten bitline droop (mV) | 100 | 410 | not finished | 456 | 376 | 314 |
+| wake-up, PD to first correct read (ns) | 20 | 11.5 | 12.4 | 11.2 | 11.9 | 11.8 |
+| retention, bit errors after 1 us at 100 C | 0 | 0 | 0 | 0 | 0 | 0 |
+| power-down current at 200 MHz CLK (uA) | 5 | | | 4.23 | | |
+| sense margin at SAE (mV) | 80 min | 165.1 | 153.4 | 227.9 | 171.0 | 98.8 |
+| wordline low to precharge (ns) | 0 min | 0.190 | 0.380 | 0.099 | 0.288 | 0.196 |
+| wordlines high at once, accesses and idle | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+| unwritten bitline droop (mV) | 100 | 77.2 | 73.7 | 83.5 | 69.6 | 75.9 |
 | wake errors at the corner's own temperature | 0 | 0 | 0 | 0 | 0 | 0 |
-| systematic SA offset (mV) | -5 to 5 | 1.06 | 0.50 | 1.54 | 0.73 | 0.74 |
-| weak-cell sense margin (mV) | 80 min | 178.6 | 165.1 | 174.6 | 134.1 | 130.1 |
-| read disturb, lowest high node (% of VDD) | 70 min | 97.6 | 97.9 | 97.3 | 97.4 | 97.6 |
-| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 151.8 | | | | |
+| wake-up and errors with WK = 1 (ns, bits) | 20, 0 | 16.5, 0 | | | | |
+| systematic SA offset (mV) | -5 to 5 | 0.96 | 0.49 | 1.41 | 0.69 | 0.69 |
+| weak-cell sense margin (mV) | 80 min | 164.3 | 159.2 | 174.7 | 129.6 | 141.6 |
+| read disturb, lowest high node (% of VDD) | 70 min | 97.5 | 97.9 | 97.2 | 97.4 | 97.7 |
+| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 131.9 | | | | |
 | hold margin, kit flop CLK to Q less hold (ns) | 0 min | 0.167 | 0.262 | 0.126 | 0.180 | 0.238 |
 | READY edge errors of the sequencer in d_cosim | 0 | 0 | 0 | | | |
-| stretch: access time (ns), rw at 250 MHz | 3.0, 0 | not finished | | | | |
+| stretch: access time (ns) | 3.0 | 1.72 | 2.74 | 1.32 | 2.13 | 2.14 |
+| stretch: bit errors, rw at 250 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The slice's own configuration passed with `signoff run signoff/hs_slice.toml` on commit be7d458
-(SIGNOFF PASS): DRC in KLayout and Magic, LVS with netgen, extraction, and the offset sigma of
-6.58 mV over 40 seeds on the extracted slice. Its planted fault (a via left off the write data
-line) was caught by lvs in that run.
+`signoff run signoff/holdsense.toml` ended in SIGNOFF OPEN: 24 of its 30 rows passed, and the
+six open ones are those of the model, the logic testbench and the sequencer's OpenROAD flow,
+which are not built yet. Its planted fault, the sense-enable chain started from CLK
+(`tests/faults/sae_before_wordline.patch`), was caught by `weak_cell_margin`. `signoff run
+signoff/hs_slice.toml` ended in SIGNOFF PASS: DRC in KLayout and Magic, LVS with netgen,
+extraction, the offset sigma of 7.94 mV over 40 seeds on the extracted slice, and its planted
+fault (a via left off the write data line) caught by lvs.
 
-The droop row is the one transistor row missed. With the extracted slice the written bitline falls
-after the wordline has risen, so the lead that kept the droop under 100 mV on the schematic slice
-is gone (design notes). Every write still came back right. The planted sense-timing fault
-(`tests/faults/sae_before_wordline.patch`) was applied by hand to a copy of commit b15870e, where
-the read testbench gave the weak cell 12 to 21 mV at four corners and a wrong bit at
-ss_000C_1v62, so `weak_cell_margin` fails at every corner. It was not run through `signoff run`
-in this session. At ss_000C_1v62 the rw figures of the schematic slice (commit 447df9c) were no
-errors, 2.04 ns, 390 mV of sense margin and 66 mV of droop. The model, the logic testbench and
-the OpenROAD flow of the sequencer are not built yet.
+The unwritten-bitline droop, missed with the first extracted slice (314 to 456 mV), is now met:
+the write wordline follows the write select itself, and the drawn slice no longer runs BL0 and
+BLB0 side by side (design notes). The slice's offset sigma rose from 6.58 mV to 7.94 mV with
+that layout change (same 40 seeds).
 
 ## Pins
 
@@ -112,7 +112,7 @@ Address, data and control are latched by transparent-low latches, which close at
 edge of CLK and open again only when CLK is low and the internal cycle has finished. Each input
 passes a delay gate ahead of its latch, so a kit `dfxtp_1` on the same clock edge can drive it
 directly. The hold testbench measured these set-up and hold times (commit b15870e, schematic of
-the control):
+the control); the CI run of commit 0c57c0c gave the same hold margins:
 
 | corner | set-up A[5:2] (ns) | set-up EN, WE, A[1:0], D (ns) | hold (ns) | kit flop CLK to Q (ns) | hold margin (ns) |
 |---|---|---|---|---|---|
@@ -168,10 +168,10 @@ Longer runs are named targets:
 
 | target | what it runs |
 |---|---|
-| `make rw` | the whole-macro write-read testbench at tt_025C_1v80 (two runs of about 20,000 time points) |
+| `make rw` | the whole-macro write-read testbench at tt_025C_1v80 (at 5 ns and 4 ns, about 15,000 time points each) |
 | `make read-seeds-fs` | the read testbench with 20 mismatch seeds at fs_000C_1v62 |
 | `make duty45` | rw with a 45 % CLK high phase |
-| `make crossings` | snm, offset, hold, read and leak at the crossings of the supply, temperature and passives ranges |
+| `make crossings` | snm, offset, hold, read, leak and wake at the crossings of the supply, temperature and passives ranges |
 | `make march` | March C- with solid and checkerboard data on the whole macro at tt and ss |
 
 Their results are in `doc/design_notes.rst`, under "Runs kept out of CI".
@@ -182,30 +182,31 @@ failed is on the list of open items in `signoff/pending`.
 
 ### Run time
 
-The CI run of commit 92bc391 (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff run -j
-7`) was stopped after 58 minutes of wall time, so no whole CI time exists for this state. By then
-it had finished rw at the 5.0 ns period at four corners, wake at every corner and at 100 C at
-three, snm, leak and the 40 offset seeds. Its rw runs at 4.0 ns, the rest of wake at 100 C, read,
-hold, seq, the systematic offset runs and the planted fault had not run, and neither had the
-slice's own configuration, which a separate `signoff run` passed. The wall times below are of
-that run, each beside six other ngspice runs, read from the times at which signoff wrote each
-run's deck and its log. Memory is the resident size of the ngspice process, sampled with `ps`
-every 30 s. read and hold are from the `signoff sim` runs of commit 7bb281c.
+The CI run of commit 0c57c0c (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff run
+-j 7`) took 78.6 minutes of wall time and 508 CPU-minutes (user and system time of `.ci/run`
+and its children, from `/usr/bin/time -v`). One `make march` run was started beside it on the
+eighth core and ran through the whole of it. The wall times below are of that CI run, each beside
+up to six other ngspice runs, read from the times at which signoff wrote each run's deck and its
+log. Memory is the resident size of the ngspice process, sampled with `ps` every 30 s (runs
+shorter than that were not always sampled).
 
-| testbench | time points a run | wall time a run | memory |
-|---|---|---|---|
-| rw, 5 ns period | 19,471 to 20,501 | 49 to 57 min | 2.5 GB |
-| wake, WK = 0 | 4,385 to 4,896 | 10 to 14 min | 2.5 GB |
-| leak (ff_100C_1v98) | 427 | 2.6 min | 2.3 GB |
-| offset, one seed (17 transients) | 9,180 | 0.4 min | 0.3 GB |
-| snm | 1,698 | under 0.1 min | not sampled |
-| read | 739 to 797 | about 0.5 min | 0.8 GB |
+| testbench | runs | time points a run | wall time a run | memory |
+|---|---|---|---|---|
+| rw, 5 ns period | 5 | 13,968 to 15,059 | 33.4 to 41.9 min | 2.53 GB |
+| rw, 4 ns period (stretch rows) | 5 | 12,645 to 14,616 | 27.8 to 32.8 min | 2.53 GB |
+| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 3,563 to 4,027 | 6.8 to 9.9 min | 2.51 GB |
+| leak (ff_100C_1v98) | 1 | 427 | 3.8 min | 2.33 GB |
+| hold | 5 | 22,410 to 22,502 | 3.7 to 4.2 min | 0.71 GB |
+| read, 5 corners and 20 seeds | 25 | 745 to 804 | 0.4 to 0.6 min | 0.95 GB |
+| offset, one seed or corner (17 transients) | 45 | 9,180 | 0.4 min | 0.32 GB |
+| snm | 5 | 1,698 to 1,701 | under 0.1 min | not sampled |
+| seq | 2 | 25,963 | 0.2 min | not sampled |
 
-rw is over its budget of 15,000 time points and takes ten runs of about 50 minutes each, so
-CI as it stands needs about two waves of rw, close to 100 minutes on 8 cores, which is over the
-90-minute limit. wake is within its 6,000 points. The whole-macro runs use 2.5 GB each, so no
-more than seven run at once on this 23 GB machine (an eighth run beside seven was killed for
-memory once).
+rw is at its budget of 15,000 time points at three corners and over it by 57 and 59 points at
+tt_025C_1v80 and ff_100C_1v98; wake is within its 6,000. rw and wake run at a charge tolerance of
+2e-14 C, which took about 29 % and 20 % of their time points off (design notes). The whole-macro
+runs use 2.5 GB each, so no more than seven run at once on this 23 GB machine (an eighth run
+beside seven was killed for memory once).
 
 ## Files
 
