@@ -127,13 +127,13 @@ Q changes only on a read.
 
 READY rises at the (WK+1)-th rising edge that samples PD low, and the first access may be
 launched at the edge after that. The least WK for a period is the one that puts the (WK+1)-th
-edge after the clamp release, which came 1.26 to 2.31 ns after PD fell in the wake runs below.
-PD falls 0.5 ns after an edge, so WK = 0 serves at every period of 2.9 ns or more.
+edge after the clamp release, which came 1.35 to 2.52 ns after PD fell in the wake runs below.
+PD falls 0.5 ns after an edge, so WK = 0 serves at every period of 3.1 ns or more.
 
 Results
 -------
 
-Cell (snm testbench):
+Cell (snm testbench, schematic cell, CI run of commit 0c57c0c):
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +172,8 @@ Cell (snm testbench):
 The write trip is the bitline voltage at which the cell flips with the wordline high, so a write
 driver must pull the bitline below it.
 
-Wake-up (wake testbench, WK = 0, 5 ns period, times after PD falls):
+Wake-up (wake testbench, WK = 0, 5 ns period, times after PD falls; CI run of commit
+0c57c0c, extracted slice):
 
 .. list-table::
    :header-rows: 1
@@ -182,35 +183,36 @@ Wake-up (wake testbench, WK = 0, 5 ns period, times after PD falls):
      - clamp released (ns)
      - first correct Q (ns)
    * - tt_025C_1v80
-     - 0.75
-     - 1.72
-     - 11.22
+     - 1.05
+     - 1.86
+     - 11.50
    * - ss_000C_1v62
-     - 0.75
-     - 2.25
-     - 12.28
+     - 1.43
+     - 2.52
+     - 12.36
    * - ff_100C_1v98
-     - 0.57
-     - 1.26
-     - 10.81
+     - 0.69
+     - 1.35
+     - 11.17
    * - sf_100C_1v62
-     - 0.92
-     - 2.31
-     - 11.67
+     - 1.30
+     - 2.49
+     - 11.89
    * - fs_000C_1v62
-     - 0.62
-     - 1.99
-     - 11.60
+     - 1.43
+     - 2.16
+     - 11.82
 
-Power-down current at ff_100C_1v98 with CLK at 200 MHz (leak testbench): 2.82 uA drawn by the
-macro's transistors and 0.11 uA estimated for the wake-up sequencer from the kit's Liberty at
-ff_100C_1v95, 2.93 uA in all.
+Power-down current at ff_100C_1v98 with CLK at 200 MHz (leak testbench, same CI run): 4.11 uA
+drawn by the macro's transistors and 0.11 uA estimated for the wake-up sequencer from the kit's
+Liberty at ff_100C_1v95, 4.23 uA in all, against 5 uA.
 
 Plots
 -----
 
-The plots are made by ``meas/plots.py`` from the run folders of the same CI run (rw and wake at
-tt_025C_1v80, snm at sf_100C_1v62, the corner of the least read SNM).
+The plots are made by ``meas/plots.py`` from the run folders of the CI run of commit 0c57c0c (rw
+and wake at tt_025C_1v80 with the extracted slice, snm at sf_100C_1v62, the corner of the least
+read SNM).
 
 .. image:: rw_read_tt.png
 

@@ -50,7 +50,7 @@ def read_cycles(run: Path, first_cycle: int = 5, cycles: int = 2) -> None:
     axes[1].plot(time[shown], plot.vector(rdlb)[shown], label="RDLB, bit 0")
     for bit in range(names.BITS):
         axes[2].plot(time[shown], plot.vector(names.output_node(bit))[shown], label=f"Q{bit}")
-    finish(figure, axes, "time (ns)", "rw testbench, write then read, tt_025C_1v80, schematic",
+    finish(figure, axes, "time (ns)", "rw testbench, write then read, tt_025C_1v80, extracted slice",
            "rw_read_tt.png", 3)
 
 
@@ -65,7 +65,7 @@ def wake_up(run: Path) -> None:
     for bit in range(names.BITS):
         axes[1].plot(time[shown] - release, plot.vector(names.output_node(bit))[shown], label=f"Q{bit}")
     finish(figure, axes, "time after PD falls (ns)",
-           "wake testbench after 1 us of power-down, tt_025C_1v80, schematic", "wake_tt.png", 4)
+           "wake testbench after 1 us of power-down, tt_025C_1v80, extracted slice", "wake_tt.png", 4)
 
 
 def butterfly(run: Path) -> None:
