@@ -17,7 +17,8 @@ schematics carrying wire loads taken from that extraction.
 ![Drawn column slice](doc/hs_slice_layout.png)
 
 The picture is made by `layout/plot_slice.py` from the GDS that `make layout` writes. The slice
-is 5,232 um2 with 383 fF of wiring (`signoff run signoff/hs_slice.toml`, commit 3405e74).
+is 5,873 um2 with 384 fF of wiring (`signoff run signoff/hs_slice.toml` in the CI run of commit
+0c57c0c).
 
 ## Block diagram
 
