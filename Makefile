@@ -9,7 +9,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; se
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl layout stimulus rw duty45 read read-seeds-fs march crossings check test signoff clean
+.PHONY: all netlist rtl layout stimulus rw duty45 read read-seeds-fs march pending-write crossings check test signoff clean
 .NOTPARALLEL:
 
 all: netlist rtl layout read
@@ -56,6 +56,7 @@ build/rtl/hs_wake_seq.stat.json: rtl/hs_wake_seq.sv
 stimulus:
 	$(PYTHON) meas/rw_pattern.py
 	$(PYTHON) meas/wake_pattern.py
+	$(PYTHON) meas/pending_pattern.py
 
 rw: netlist rtl layout
 	signoff sim signoff/holdsense.toml rw --corner tt_025C_1v80
@@ -79,6 +80,10 @@ CROSSINGS := ss_000C_1v98,ff_100C_1v62,ss_000C_1v62_low_rc,ff_100C_1v98_high_rc,
 march: netlist rtl layout
 	signoff sim $(LONG) march --corner tt_025C_1v80,ss_000C_1v62 --at checker=0
 	signoff sim $(LONG) march --corner tt_025C_1v80,ss_000C_1v62 --at checker=1
+
+# DR-10: a write latched while the clamps hold at wake-up, 10 ns period, every corner
+pending-write: netlist rtl layout
+	signoff sim -j 5 $(LONG) pending --corner tt_025C_1v80,ss_000C_1v62,ff_100C_1v98,sf_100C_1v62,fs_000C_1v62
 
 # each block's shortest testbench at the crossings of the supply, temperature and passives ranges
 crossings: netlist rtl layout

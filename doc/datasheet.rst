@@ -127,8 +127,9 @@ Q changes only on a read.
 
 READY rises at the (WK+1)-th rising edge that samples PD low, and the first access may be
 launched at the edge after that. The least WK for a period is the one that puts the (WK+1)-th
-edge after the clamp release, which came 1.35 to 2.52 ns after PD fell in the wake runs below.
-PD falls 0.5 ns after an edge, so WK = 0 serves at every period of 3.1 ns or more.
+edge after the clamp release, which came 1.35 to 2.52 ns after PD fell in the wake runs below
+and up to 2.78 ns at the crossing sf_000C_1v62 (design notes). PD falls 0.5 ns after an edge,
+so WK = 0 serves at every period of 3.3 ns or more.
 
 Results
 -------

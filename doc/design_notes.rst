@@ -420,7 +420,12 @@ the extracted slice unless it says otherwise.
     no errors. The first run, on commit a007672, missed at fs_100C_1v62 (next to last section).
   - leak (commit 64cad0b): 0.018 to 4.19 uA, the most at ff_100C_1v98 with high res and cap,
     which equals the figure at ff_100C_1v98.
-  - wake has not been run at the crossings.
+  - wake (commit a9b0dd5, whose circuits are those of 0c57c0c; WK = 0 at each
+    crossing's own temperature, the 100 C and WK = 1 variants stopped): no errors at any
+    crossing, wake time 11.17 to 12.36 ns, clamp release 1.35 to 2.78 ns after PD falls (the
+    latest at sf_000C_1v62). The runs with low and with high res and cap gave the figures of
+    ss_000C_1v62 and ff_100C_1v98 to the last digit: the macro has no resistor or capacitor
+    device that those corners change, and the extracted wiring does not follow them.
 
 * ``make march`` was started at tt_025C_1v80 with both data backgrounds on commit 008b0c4
   (schematic slice). Neither run had finished after 2.5 hours, and both were stopped to free the
