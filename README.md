@@ -174,6 +174,7 @@ Longer runs are named targets:
 | `make duty45` | rw with a 45 % CLK high phase |
 | `make crossings` | snm, offset, hold, read, leak and wake at the crossings of the supply, temperature and passives ranges |
 | `make march` | March C- with solid and checkerboard data on the whole macro at tt and ss |
+| `make pending-write` | DR-10: a write latched while the clamps hold at wake-up, 10 ns period, then every word read, at the five corners |
 
 Their results are in `doc/design_notes.rst`, under "Runs kept out of CI".
 
