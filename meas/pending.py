@@ -34,13 +34,19 @@ def measure(plot: spice_raw.RawPlot, tclk_ns: float, vdd: float) -> dict[str, fl
     held = wave.time <= release
     wordline_peak = max(float(np.max(line[held])) for line in wave.wordlines)
 
-    # the sequence measures each cycle at (k+1) periods, so the first edge is moved to one period
+    # rw's functions take cycle k at (k+1) periods, so the first edge is moved to one period
     wave.time = wave.time + (tclk_ns - CLK_START_NS)
-    figures = rw.measure(wave, pattern.measured_cycles(), tclk_ns, vdd)
+    sequence = pattern.measured_cycles()
+    edges = rw.clock_edges(wave, sequence, tclk_ns, vdd)
+    results = rw.read_bits(wave, sequence, edges, vdd)
+    wrong_reads = sum(result.wrong for result in results)
+    wrong_cells = rw.cell_errors(wave, sequence, vdd)
     return {
-        "errors": figures["errors"],
-        "t_access_ns": figures["t_access_ns"],
-        "dl_diff_min_mv": figures["dl_diff_min_mv"],
+        "errors": float(wrong_reads + wrong_cells),
+        "read_errors": float(wrong_reads),
+        "cell_errors": float(wrong_cells),
+        "t_access_ns": rw.access_time(results),
+        "dl_diff_min_mv": rw.data_line_difference(wave, sequence, edges, vdd),
         "clamp_release_ns": release - float(first_edge[0]),
         "clk_high_at_release": float(clock_at_release > vdd / 2),
         "wl_peak_clamped_v": wordline_peak,

@@ -36,7 +36,8 @@ def pending_write() -> Cycle:
 
 
 def cycles() -> list[Cycle]:
-    """The sources' sequence, as in rw: cycle k reaches the macro at the edge at (k+1) periods."""
+    """The sources' sequence. The first edge comes at 1 ns, after cycle 1's level is on the
+    sources, so the launch flops skip cycle 0 and the macro sees cycle k at the (k+1)-th edge."""
     sequence = [Cycle("idle")] * IDLE_AFTER_WAKE
     for column in range(COLUMNS):
         for row in range(ROWS):
@@ -45,8 +46,9 @@ def cycles() -> list[Cycle]:
 
 
 def measured_cycles() -> list[Cycle]:
-    """With time shifted to put the first edge at one period: that edge's write comes first."""
-    return [Cycle("idle")] + cycles()
+    """Cycle k at the (k+1)-th edge: the first edge's write, counted as no access, then cycle 1 on.
+    A write that fires shows as wrong reads and cells of its word."""
+    return [Cycle("idle")] + cycles()[1:]
 
 
 def state_lines() -> list[str]:

@@ -17,7 +17,7 @@ def test_pending_write_would_change_its_word():
 def test_measured_sequence_puts_the_blocked_edge_first():
     measured = pattern.measured_cycles()
     assert measured[0].kind == "idle"
-    assert measured[1:] == pattern.cycles()
+    assert measured[1:] == pattern.cycles()[1:]
     assert not measured[-1].is_access
 
 
