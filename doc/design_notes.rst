@@ -430,7 +430,10 @@ the extracted slice unless it says otherwise.
 * ``make march`` was started at tt_025C_1v80 with both data backgrounds on commit 008b0c4
   (schematic slice). Neither run had finished after 2.5 hours, and both were stopped to free the
   machine for the CI run. No march result exists yet.
-* ``make duty45`` has not been run on the merged control.
+* ``make duty45`` (commit a9b0dd5, circuits of 0c57c0c), rw at tt_025C_1v80 with CLK high for
+  45 % of the period: no errors at 5.0 and 4.0 ns, access time 1.722 ns, sense margin 165.0 mV,
+  wordline low to precharge 0.187 ns, droop 77.4 mV, one wordline at a time and none at the
+  edges, so a longer high phase does not let precharge meet an open wordline (DR-1).
 * DR-10's wake run with a pending write is not built. The latches of ``hs_ctrl`` are unpowered
   through power-down, so an .ic at the start of the run cannot hold a pending write until VDDP
   comes back.
