@@ -434,6 +434,42 @@ the extracted slice unless it says otherwise.
   45 % of the period: no errors at 5.0 and 4.0 ns, access time 1.722 ns, sense margin 165.0 mV,
   wordline low to precharge 0.187 ns, droop 77.4 mV, one wordline at a time and none at the
   edges, so a longer high phase does not let precharge meet an open wordline (DR-1).
-* DR-10's wake run with a pending write is not built. The latches of ``hs_ctrl`` are unpowered
-  through power-down, so an .ic at the start of the run cannot hold a pending write until VDDP
-  comes back.
+* ``make pending-write`` (DR-10; commits 320e58a and 9067193, circuits of 0c57c0c). The run
+  starts as power-down ends, with VDDP, the bitlines and the data lines at 0 V and the clamps
+  on; the launch flops hold a write of row 5, column 2 on the pins, and the first CLK edge comes
+  at 1 ns, so ``hs_ctrl`` latches that write while the clamps hold, and they release while CLK
+  is still high (10 ns period, 50 % duty). Every word is then read back. A write on the pins at
+  that edge breaks the protocol (EN low until READY), so the run asks what the macro does when
+  the latches hold a write as the clamps release:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - clamp release after the edge
+       - result
+     * - tt_025C_1v80
+       - 0.14 ns
+       - the write was carried out: its word changed, no other word did
+     * - ss_000C_1v62
+       - 0.39 ns
+       - blocked: no errors
+     * - sf_100C_1v62
+       - 0.57 ns
+       - the write was carried out, as at tt
+     * - fs_000C_1v62
+       - 0.32 ns
+       - the write was carried out, as at tt
+     * - ff_100C_1v98
+       - before the edge
+       - not the case: VDDP was up and the clamps off before the first edge
+
+  The clamp gates the start pulse (CLK and CLK delayed and inverted), so a release inside that
+  pulse lets the rest of the pulse start the cycle; the write then ran with precharge having
+  had about 1 ns, and every other word read back right. With the protocol the clamps release
+  1.35 to 2.78 ns after PD falls, and PD falls 0.5 ns after an edge, so a release comes at
+  least 1.85 ns after an edge, past the pulse, and the next edge finds the clamps off. A
+  release that cuts the pulse short could still leave a runt start, so the fix planned is to
+  pass CLAMP_N through a latch that is transparent only while CLK is low, as the inputs are, so
+  that a release while CLK is high starts nothing before the next edge. It is not made, and the
+  case stays listed in ``signoff/pending``.

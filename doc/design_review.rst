@@ -93,9 +93,10 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        the clamps release.
      - The clamp clears the cycle latch and gates the start pulse, so precharge is on while
        the clamps hold.
-     - The wake run at a 10 ns period with a pending write is not built. The latches are
-       unpowered through power-down, so an .ic at the start cannot hold the state, and the
-       case is listed.
+     - ``make pending-write`` (outside CI, design notes): a write latched at an edge 0.14 to
+       0.57 ns before the clamps release was carried out at tt, sf and fs (only its own word
+       changed) and blocked at ss. The protocol keeps such an edge 1.85 ns or more before the
+       release; the fix (CLAMP_N latched like the inputs) is not made, and the case is listed.
    * - DR-11
      - high
      - Flops on the address path, a kit latch on Q and a chain sized for the weak cell gave
