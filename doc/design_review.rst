@@ -28,8 +28,9 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        falls, so it comes on after the wordline is low.
      - rw prints ``wl_pre_gap_min_ns``, held at 0 or more by the row
        ``precharge_after_wordline`` at every corner. The precharge hold-off is now two delay
-       gates (design notes). The run at 45 % CLK duty (``make duty45``) has not been run on
-       the merged control and is listed.
+       gates (design notes). rw at 45 % CLK duty (``make duty45``, circuits of commit
+       0c57c0c) met every rw row at tt_025C_1v80, with 0.187 ns from wordline low to
+       precharge (design notes).
    * - DR-2
      - high
      - Corner runs have no mismatch, so a chain cut until 20 mV reaches the latch still reads
