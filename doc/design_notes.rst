@@ -408,7 +408,7 @@ the extracted slice unless it says otherwise.
 
 * ``make read-seeds-fs`` (commit 425a726): 20 mismatch seeds of the read testbench at
   fs_000C_1v62 gave no errors and a weak-cell margin of 120.1 to 148.9 mV (sigma 7.5 mV).
-  Again on the slice with the bitline pair apart (commit 066347a, circuits of 0c57c0c): no
+  Again on the slice with the bitline pair apart (commit c6bc606, circuits of 0c57c0c): no
   errors, 103.4 to 150.4 mV (mean 127.8 mV, sigma 15.0 mV). The spread doubled with the layout
   change, as the offset sigma rose from 6.58 to 7.94 mV; the cause is not traced yet.
 * ``make crossings``, at ss_000C_1v98, ff_100C_1v62, ss_000C_1v62 with low res and cap,
