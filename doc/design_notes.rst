@@ -410,7 +410,11 @@ the extracted slice unless it says otherwise.
   fs_000C_1v62 gave no errors and a weak-cell margin of 120.1 to 148.9 mV (sigma 7.5 mV).
   Again on the slice with the bitline pair apart (commit c6bc606, circuits of 0c57c0c): no
   errors, 103.4 to 150.4 mV (mean 127.8 mV, sigma 15.0 mV). The spread doubled with the layout
-  change, as the offset sigma rose from 6.58 to 7.94 mV; the cause is not traced yet.
+  change, as the offset sigma rose from 6.58 to 7.94 mV; the cause is not traced yet. One
+  candidate: the change left column 0's bitlines unmatched, with 18.8 fF of extracted wiring on
+  BL0 against 28.3 fF on BLB0 (27.4 and 32.1 fF before, coupling included; extraction of the
+  CI run of commit 0c57c0c and of commit 765d306). Routing both verticals on one side with a
+  shield between them and BL0 run to BLB0's length would match them again.
 * ``make crossings``, at ss_000C_1v98, ff_100C_1v62, ss_000C_1v62 with low res and cap,
   ff_100C_1v98 with high res and cap, sf_000C_1v62 and fs_100C_1v62:
 
