@@ -436,7 +436,11 @@ the extracted slice unless it says otherwise.
 
 * ``make march`` was started at tt_025C_1v80 with both data backgrounds on commit 008b0c4
   (schematic slice). Neither run had finished after 2.5 hours, and both were stopped to free the
-  machine for the CI run. No march result exists yet.
+  machine for the CI run. With the charge tolerance of rw (commit 3b90c9b, circuits of 0c57c0c,
+  extracted slice), March C- with solid data at tt_025C_1v80 read 1,280 bits with no error in
+  72,194 time points and 2 hours 28 minutes, most of it beside six other runs. The checkerboard
+  background at tt and both backgrounds at ss_000C_1v62 have not been run; at about 2.5 hours a
+  run they did not fit in the session after the CI run.
 * ``make duty45`` (commit a9b0dd5, circuits of 0c57c0c), rw at tt_025C_1v80 with CLK high for
   45 % of the period: no errors at 5.0 and 4.0 ns, access time 1.722 ns, sense margin 165.0 mV,
   wordline low to precharge 0.187 ns, droop 77.4 mV, one wordline at a time and none at the
