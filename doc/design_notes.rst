@@ -482,5 +482,14 @@ the extracted slice unless it says otherwise.
   least 1.85 ns after an edge, past the pulse, and the next edge finds the clamps off. A
   release that cuts the pulse short could still leave a runt start, so the fix planned is to
   pass CLAMP_N through a latch that is transparent only while CLK is low, as the inputs are, so
-  that a release while CLK is high starts nothing before the next edge. It is not made, and the
-  case stays listed in ``signoff/pending``.
+  that a release while CLK is high starts nothing before the next edge.
+
+  A first try of that fix, in a scratch copy of commit c6bc606 only: a ``dlxtn_1`` on LCK
+  latches CLAMP_N, and the start gate takes CLAMP_N AND the latched copy (CLAMP_N itself stays
+  in, since the latch comes up in any state). ``make pending-write`` then gave no errors at tt,
+  sf and fs: the write was blocked. But wake at ss_000C_1v62 read the word of row 0, column 3 after
+  wake-up with all four bits wrong (tt had no errors). The extra latch loads LCK, which closes
+  every input latch, and the column address is one of them, so this is most likely the hold race
+  of RV-1 coming back at ss (hold margin 0.262 ns before the change); it was not traced further.
+  The fix is not in the design, and the case stays listed in ``signoff/pending``. The next try
+  clocks the clamp latch from CLK, so LCK keeps its load.
