@@ -488,8 +488,8 @@ the extracted slice unless it says otherwise.
   latches CLAMP_N, and the start gate takes CLAMP_N AND the latched copy (CLAMP_N itself stays
   in, since the latch comes up in any state). ``make pending-write`` then gave no errors at tt,
   sf and fs: the write was blocked. But wake at ss_000C_1v62 read the word of row 0, column 3 after
-  wake-up with all four bits wrong (tt had no errors). The extra latch loads LCK, which closes
-  every input latch, and the column address is one of them, so this is most likely the hold race
-  of RV-1 coming back at ss (hold margin 0.262 ns before the change); it was not traced further.
+  wake-up with all four bits wrong (tt had no errors). The cause was not traced. One possible
+  cause: the extra latch loads LCK, which closes every input latch, the column address among
+  them, and the hold margin at ss was 0.262 ns before the change.
   The fix is not in the design, and the case stays listed in ``signoff/pending``. The next try
   clocks the clamp latch from CLK, so LCK keeps its load.
