@@ -81,12 +81,7 @@ def render_include() -> str:
         lines.append(rw.launch_state(pin, pending[pin][0]))
     lines += [""] + state_lines()
     lines += ["", "* cell presets, as in rw"]
-    for bit in range(BITS):
-        for column in range(COLUMNS):
-            for row in range(ROWS):
-                q, qb = rw.cell_nodes(bit, row, column)
-                value = rw.preset_word(row, column)[bit]
-                lines.append(f".ic v({q})={rw._level(value)} v({qb})={rw._level(1 - value)}")
+    lines += rw.preset_lines()
     return "\n".join(lines) + "\n"
 
 

@@ -191,13 +191,20 @@ def render_include() -> str:
         lines.append(launch_state(pin, levels[pin][0]))
 
     lines += ["", "* cell presets, complement of the final data"]
+    lines += preset_lines()
+    return "\n".join(lines) + "\n"
+
+
+def preset_lines() -> list[str]:
+    """.ic lines that start every cell at its preset word."""
+    lines = []
     for bit in range(BITS):
         for column in range(COLUMNS):
             for row in range(ROWS):
                 q, qb = cell_nodes(bit, row, column)
                 value = preset_word(row, column)[bit]
                 lines.append(f".ic v({q})={_level(value)} v({qb})={_level(1 - value)}")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def main() -> int:
