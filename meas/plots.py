@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the run folders of signoff: python3 meas/plots.py RW_RUN WAKE_RUN SNM_RUN."""
+"""Datasheet plots from one signoff run: python3 meas/plots.py build/signoff/holdsense"""
 
 from __future__ import annotations
 
+import re
 import sys
 from pathlib import Path
 
@@ -83,13 +84,59 @@ def butterfly(run: Path) -> None:
     figure.savefig(DOC / "snm_read_butterfly.png", dpi=90)
 
 
+def printed(path: Path, name: str) -> float:
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", path.read_text(), re.M)
+    if len(found) != 1:
+        raise SystemExit(f"{path} prints {name} {len(found)} times, not once")
+    return float(found[0])
+
+
+def offset_histogram(spec: Path) -> None:
+    logs = sorted(spec.glob("offset/tt_025C_1v80_sample_*/run.log"))
+    if len(logs) < 40:
+        raise SystemExit(f"{spec}/offset holds {len(logs)} mismatch samples, not 40")
+    offsets = [printed(log, "offset_mv") for log in logs]
+    mean = sum(offsets) / len(offsets)
+    sigma = (sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1)) ** 0.5
+    figure, axis = plt.subplots(figsize=(5, 3.5))
+    axis.hist(offsets, bins=12, color="tab:blue", edgecolor="white")
+    axis.set_xlabel("input-referred offset (mV)")
+    axis.set_ylabel("seeds")
+    axis.grid(alpha=0.3)
+    axis.set_title(f"sense-amplifier offset, hs_slice extracted, tt_025C_1v80\n"
+                   f"{len(offsets)} seeds, mean {mean:.2f} mV, sigma {sigma:.2f} mV", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(DOC / "offset_histogram.png", dpi=90)
+
+
+def access_over_corners(spec: Path) -> None:
+    corners = ["tt_025C_1v80", "ss_000C_1v62", "ff_100C_1v98", "sf_100C_1v62", "fs_000C_1v62"]
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for offset, (period, colour) in enumerate((("5.0", "tab:blue"), ("4.0", "tab:orange"))):
+        times = [printed(spec / f"rw/{corner}_tclk_ns_{period}/post.log", "t_access_ns") for corner in corners]
+        places = [index + 0.2 * (2 * offset - 1) for index in range(len(corners))]
+        axis.bar(places, times, width=0.4, color=colour, label=f"rw at {period} ns")
+    axis.axhline(4.0, color="tab:red", linestyle="--", label="limit 4.0 ns")
+    axis.axhline(3.0, color="tab:grey", linestyle=":", label="stretch 3.0 ns")
+    axis.set_xticks(range(len(corners)), corners, fontsize=7)
+    axis.set_ylabel("CLK to Q (ns)")
+    axis.grid(alpha=0.3, axis="y")
+    axis.legend(fontsize=7, loc="upper right")
+    axis.set_title("access time over corners, whole macro, extracted slice", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(DOC / "access_corners.png", dpi=90)
+
+
 def main(argv: list[str]) -> int:
-    if len(argv) != 4:
+    if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
-    read_cycles(Path(argv[1]))
-    wake_up(Path(argv[2]))
-    butterfly(Path(argv[3]))
+    spec = Path(argv[1]) / "spec"
+    read_cycles(spec / "rw" / "tt_025C_1v80_tclk_ns_5.0")
+    wake_up(spec / "wake" / "tt_025C_1v80_tclk_ns_5.0")
+    butterfly(spec / "snm" / "sf_100C_1v62")
+    offset_histogram(spec)
+    access_over_corners(spec)
     return 0
 
 
