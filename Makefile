@@ -9,7 +9,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; se
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl layout stimulus rw duty45 read read-seeds-fs march pending-write crossings check test signoff clean
+.PHONY: all netlist rtl layout stimulus rw duty45 read read-seeds-fs march pending-write crossings logic check test signoff clean
 .NOTPARALLEL:
 
 all: netlist rtl layout read
@@ -93,6 +93,10 @@ crossings: netlist rtl layout
 	signoff sim $(LONG) read --corner $(CROSSINGS) --samples 0
 	signoff sim $(LONG) leak --corner $(CROSSINGS)
 	signoff sim -j 6 $(LONG) wake --corner $(CROSSINGS)
+
+# the sequencer's testbench around the model in Verilator, and the reset test in Icarus
+logic:
+	tclsh tb/run_logic.tcl
 
 test:
 	$(PYTHON) -m pytest -q meas/tests
