@@ -9,7 +9,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; se
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl layout stimulus rw duty45 read read-seeds-fs march pending-write crossings plots check test signoff clean
+.PHONY: all netlist rtl layout stimulus rw duty45 read read-seeds-fs march pending-write crossings plots logic check test signoff clean
 .NOTPARALLEL:
 
 all: netlist rtl layout read
@@ -99,6 +99,10 @@ RUN ?= build/signoff/holdsense
 plots: layout
 	$(PYTHON) meas/plots.py $(RUN)
 	$${PYTHON_EXE:-python3} layout/plot_slice.py build/layout/hs_slice.gds doc/hs_slice_layout.png
+
+# the sequencer's testbench around the model in Verilator, and the reset test in Icarus
+logic:
+	tclsh tb/run_logic.tcl
 
 test:
 	$(PYTHON) -m pytest -q meas/tests
