@@ -1,14 +1,24 @@
 holdsense datasheet
 ===================
 
-holdsense is a 64-word by 4-bit single-port SRAM macro for SKY130 at 1.8 V. Every access starts
-at a rising edge of CLK and runs self-timed from there. Reads use hybrid current-mode sensing,
-and a power-down mode keeps the array and Q on VDD while the periphery is switched off.
+holdsense is a 64-word by 4-bit single-port SRAM hard macro for SKY130 at 1.8 V, made for the
+flow-lookup and descriptor tables of a network switch chip. Every access starts at a rising edge
+of CLK and then runs self-timed. A power-down mode keeps the array and Q on VDD while the
+periphery is switched off, and a wake-up sequencer tells the chip when the macro may be used
+again.
 
-The column slice is drawn and every whole-macro figure is simulated with its extracted netlist.
-Where a figure below names an older run, it is from the first cut's schematic and is kept until
-that run is repeated. The rows of the specification, with their figures at every corner, are in
-the table of the README. This page gives the figures beside them.
+How it senses
+-------------
+
+The bitlines are never discharged to develop a voltage. Weak hold PMOS keep them near VDD, and
+during a read the selected column's PMOS pass pair connects BL and BLB to the data lines RDL and
+RDLB and on into a cross-coupled latch that sits equalized at its idle level. The cell sinks
+current from one bitline, so less current reaches that side of the latch, and a difference of
+100 mV or more builds up across the latch within about half a nanosecond. SAE, timed by an
+inverter chain from the wordline enable, then releases the equalizer and turns on the latch's
+tail, and the latch resolves to full swing and sets the output latch that drives Q. Because the
+decision is taken on a current difference, a read does not wait for a bitline to fall, and the
+column keeps its bitlines high, so a read barely disturbs the cell it reads.
 
 Operating conditions
 --------------------
@@ -23,7 +33,7 @@ Operating conditions
    * - temperature
      - 0 to 100 C
    * - clock period
-     - 5.0 ns (200 MHz) is the specified rate
+     - 5.0 ns (200 MHz) is the specified rate; 4.0 ns was run as a stretch goal
    * - input edges
      - from a kit ``dfxtp_1`` on the macro's CLK (EN, WE, A, D, PD) or a kit ``buf_2``
    * - output load
@@ -61,10 +71,10 @@ Pins
      - power-down request, changed 0.5 ns after a rising edge, EN low at the next edge
    * - WK[1:0]
      - in
-     - wake count
+     - wake count, READY rises at the (WK+1)-th rising edge that samples PD low
    * - RST_N
      - in
-     - asynchronous reset of the wake-up sequencer
+     - reset of the wake-up sequencer, asserted asynchronously and released synchronously
    * - READY
      - out
      - high when the macro may be accessed
@@ -74,6 +84,26 @@ Pins
 
 Timing
 ------
+
+The diagram shows a read of A0, a write of A1, a power-down and a wake-up with WK = 0. Inputs
+change 0.5 ns after an edge, as they would from a flop on the same clock. Q changes only on a
+read, t\ :sub:`A` after its edge, and holds its word through power-down. READY falls as soon as PD
+is high, and VDDP falls after the next edge (E3), once the access launched with PD has finished.
+When PD falls, VDDP and the bitlines come back up, the wordline clamps release, READY rises at
+the (WK+1)-th edge, and the first access may be launched at the edge after that.
+
+::
+
+                      E0        E1        E2        E3     ...       Ek        Ek+1      Ek+2
+   CLK      __________/""""\____/""""\____/""""\____/""""  ...  _____/""""\____/""""\____/""""\____
+   EN       _/"""""""""""""""""""\_______________________  ...  ________________/"""""""""\________
+   WE       ___________/"""""""""\_______________________  ...  ___________________________________
+   A, D     =X=read A0=Xwrite A1=X=======================  ...  ================X=read A2=X========
+   PD       _______________________________/"""""""""""""  ...  """"""\____________________________
+   VDDP     """""""""""""""""""""""""""""""""""""""""\___  ...  ________/""""""""""""""""""""""""""
+   READY    """""""""""""""""""""""""""""""\_____________  ...  _______________/"""""""""""""""""""
+   Q        ===old=======X==word A0====================== held  ============================X=A2===
+                      <tA>                                 ...        <------ t_wake ------->
 
 Inputs are held by transparent-low latches that close at the rising edge of CLK and reopen once
 CLK is low and the internal cycle has ended. Each input passes a delay gate ahead of its latch,
@@ -123,18 +153,98 @@ change before the edge.
      - 0.217
      - 0.238
 
-Q changes only on a read.
+The access time t\ :sub:`A` (CLK at 50 % to Q at 50 %, whole macro with the extracted slice) is
+1.72 ns at tt_025C_1v80 and 2.74 ns at the slowest corner, ss_000C_1v62, against 4.0 ns. Every
+corner is in the table of rows below and in the plot at the end.
 
-READY rises at the (WK+1)-th rising edge that samples PD low, and the first access may be
-launched at the edge after that. The least WK for a period is the one that puts the (WK+1)-th
-edge after the clamp release, which came 1.35 to 2.52 ns after PD fell in the wake runs below
-and up to 2.78 ns at the crossing sf_000C_1v62 (design notes). PD falls 0.5 ns after an edge,
-so WK = 0 serves at every period of 3.3 ns or more.
+Power-down and wake-up
+----------------------
 
-Results
--------
+PD is raised 0.5 ns after a rising edge, and EN must be low at the next edge, which sets the
+power-down flop. An access launched at the edge that PD follows finishes first. RST_N low clears
+the sequencer at once, like PD, and must be released after a rising edge of CLK.
 
-Cell (snm testbench, schematic cell, CI run of commit 0c57c0c):
+READY rises at the (WK+1)-th rising edge that samples PD low. That edge must come after the
+wordline clamps release, which was 1.35 to 2.52 ns after PD fell in the wake runs at the five
+corners and up to 2.78 ns at the crossing sf_000C_1v62 (design notes). PD falls 0.5 ns after an
+edge, so the least WK is the smallest one with (WK+1) periods of 3.3 ns or more:
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock period
+     - least WK
+     - wake time at that WK, PD falling to the first correct Q
+   * - 10 ns and longer
+     - 0
+     - 19.5 ns plus t\ :sub:`A`
+   * - 5.0 ns (200 MHz)
+     - 0
+     - 9.5 ns plus t\ :sub:`A`, 11.2 to 12.4 ns measured
+   * - 4.0 ns (250 MHz)
+     - 0
+     - 7.5 ns plus t\ :sub:`A`
+   * - shorter than 3.3 ns
+     - 1
+     - outside the rated clock range
+
+The wake testbench measured these times after PD falls, with WK = 0 and a 5 ns period (CI run
+of commit 0c57c0c, extracted slice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDDP at 95 % (ns)
+     - clamp released (ns)
+     - first correct Q (ns)
+   * - tt_025C_1v80
+     - 1.05
+     - 1.86
+     - 11.50
+   * - ss_000C_1v62
+     - 1.43
+     - 2.52
+     - 12.36
+   * - ff_100C_1v98
+     - 0.69
+     - 1.35
+     - 11.17
+   * - sf_100C_1v62
+     - 1.30
+     - 2.49
+     - 11.89
+   * - fs_000C_1v62
+     - 1.43
+     - 2.16
+     - 11.82
+
+The wake time is (WK+2) periods less 0.5 ns plus t\ :sub:`A`. At 200 MHz WK = 1 gives 16.5 ns at
+tt_025C_1v80 (wake testbench), so WK of 2 or 3 exceeds the 20 ns of the specification and serves
+only where a longer wake is wanted.
+
+Power
+-----
+
+Active power at 200 MHz and tt_025C_1v80 is 1.10 mW on the rw sequence of alternating writes and
+reads (rw testbench), against 2.5 mW. Power-down current at ff_100C_1v98 with CLK still running
+at 200 MHz is 4.23 uA against 5 uA (leak testbench). These figures are from the CI run of commit
+0c57c0c; that run took the sequencer's share of the power-down current from the kit's Liberty.
+
+Area
+----
+
+The drawn column slice is 48.61 um by 120.81 um, 5,873 um2 (``signoff run
+signoff/hs_slice.toml``). Its 16 cells fill one column 5.0 um wide at the top, and the other
+three columns of a bit fit in the free width beside it. We estimate the macro at about
+26,000 um2 (0.026 mm2): four slices (23,490 um2) and 1,740 um2 of row drivers, control, output
+latches, header and sequencer, counted from the kit cells' Liberty areas and from each drawn
+device's W plus 1 um by L plus 1 um, at 70 % utilisation. Only the slice is drawn.
+
+Cell
+----
+
+The snm testbench gives these figures of the schematic cell (CI run of commit 0c57c0c):
 
 .. list-table::
    :header-rows: 1
@@ -173,50 +283,33 @@ Cell (snm testbench, schematic cell, CI run of commit 0c57c0c):
 The write trip is the bitline voltage at which the cell flips with the wordline high, so a write
 driver must pull the bitline below it.
 
-Wake-up (wake testbench, WK = 0, 5 ns period, times after PD falls; CI run of commit
-0c57c0c, extracted slice):
+Specification rows
+------------------
 
-.. list-table::
-   :header-rows: 1
+Every row of the specification and of the project, at every corner where it is judged. The
+margin is the least distance to the limit over those corners, in the row's unit. The source
+column says whether the figure came from transistors with the slice extracted, from schematic
+blocks only, or from the model.
 
-   * - corner
-     - VDDP at 95 % (ns)
-     - clamp released (ns)
-     - first correct Q (ns)
-   * - tt_025C_1v80
-     - 1.05
-     - 1.86
-     - 11.50
-   * - ss_000C_1v62
-     - 1.43
-     - 2.52
-     - 12.36
-   * - ff_100C_1v98
-     - 0.69
-     - 1.35
-     - 11.17
-   * - sf_100C_1v62
-     - 1.30
-     - 2.49
-     - 11.89
-   * - fs_000C_1v62
-     - 1.43
-     - 2.16
-     - 11.82
-
-Power-down current at ff_100C_1v98 with CLK at 200 MHz (leak testbench, same CI run): 4.11 uA
-drawn by the macro's transistors and 0.11 uA estimated for the wake-up sequencer from the kit's
-Liberty at ff_100C_1v95, 4.23 uA in all, against 5 uA.
+.. include:: datasheet_rows.rst
 
 Plots
 -----
 
-The plots are made by ``meas/plots.py`` from the run folders of the CI run of commit 0c57c0c (rw
-and wake at tt_025C_1v80 with the extracted slice, snm at sf_100C_1v62, the corner of the least
-read SNM).
+``make plots RUN=<signoff run folder>`` makes the plots from the run folders of one ``signoff
+run signoff/holdsense.toml``. Those below are from the CI run of commit 0c57c0c: rw and wake at
+tt_025C_1v80 with the extracted slice, snm at sf_100C_1v62 (the corner of the least read SNM),
+the 40 offset seeds at tt_025C_1v80, and rw's access time at every corner. The layout picture is
+made from the GDS that ``make layout`` writes.
 
 .. image:: rw_read_tt.png
 
 .. image:: wake_tt.png
 
 .. image:: snm_read_butterfly.png
+
+.. image:: offset_histogram.png
+
+.. image:: access_corners.png
+
+.. image:: hs_slice_layout.png
