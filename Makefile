@@ -9,7 +9,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; se
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl layout stimulus rw duty45 read read-seeds-fs march pending-write crossings check test signoff clean
+.PHONY: all netlist rtl layout flow stimulus rw duty45 read read-seeds-fs march pending-write crossings check test signoff clean
 .NOTPARALLEL:
 
 all: netlist rtl layout read
@@ -39,19 +39,15 @@ build/layout/hs_slice_lvs.spice: $(SLICE_LEAVES) netlist/hs_column.spice netlist
 	@mkdir -p build/layout
 	cat $^ > $@
 
-LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-
-rtl: build/rtl/hs_wake_seq.vvp build/rtl/hs_wake_seq.stat.json
+rtl: build/rtl/hs_wake_seq.vvp
 
 build/rtl/hs_wake_seq.vvp: rtl/hs_wake_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# kit cells of the sequencer, for its Liberty leakage estimate in the leak testbench
-build/rtl/hs_wake_seq.stat.json: rtl/hs_wake_seq.sv
-	@mkdir -p build/rtl
-	yosys -q -p "read_slang $<; synth -top hs_wake_seq; dfflibmap -liberty $(LIBERTY_TT); \
-	  abc -liberty $(LIBERTY_TT); opt_clean; tee -q -o $@ stat -json"
+# sequencer place and route, and its kit-cell netlist
+flow:
+	tclsh flow/run.tcl
 
 stimulus:
 	$(PYTHON) meas/rw_pattern.py
