@@ -1,6 +1,7 @@
 leak: whole macro in the settled power-down state, CLK running, supply current
 * The array, VDDP at 0 V and the power-down state are set by .ic. VDDP at 0 V puts the full
-* supply across the header, which is its largest off current.
+* supply across the header, which is its largest off current. The sequencer is its routed kit
+* cells, held cleared by PD with SCLK high.
 
 .param tclk_ns=5.0
 
@@ -8,7 +9,7 @@ leak: whole macro in the settled power-down state, CLK running, supply current
 .include $ROOT/netlist/hs_slice.spice
 .include $ROOT/netlist/hs_bit.spice
 .include $ROOT/netlist/hs_timing.spice
-.include $ROOT/netlist/hs_wake_seq.spice
+.include $ROOT/netlist/hs_wake_seq_cells.spice
 .include $ROOT/netlist/holdsense.spice
 .include $ROOT/benches/bench_io.spice
 
@@ -40,12 +41,16 @@ xload_ready ready clk vddb 0 bench_load
 
 .control
 set num_threads=1
-save i(vdd) v(xdut.vddp) v(clk)
+save i(vdd) v(xdut.vddp) v(clk) v(xdut.sclk) v(ready)
 run
 let t_from = 4 * tclk * 1e-9
 let t_to = 8 * tclk * 1e-9
 meas tran i_supply avg i(vdd) from=$&t_from to=$&t_to
+meas tran sclk_min min v(xdut.sclk) from=$&t_from to=$&t_to
+meas tran ready_max max v(ready) from=$&t_from to=$&t_to
 let i_macro_ua = -1e6 * i_supply
 echo "i_macro_ua = $&i_macro_ua"
+echo "sclk_min_v = $&sclk_min"
+echo "ready_max_v = $&ready_max"
 .endc
 .end

@@ -1,100 +1,66 @@
 #!/usr/bin/env python3
-"""Power-down current of the leak testbench, with the sequencer's share from the kit's Liberty.
-
-d_cosim draws no supply current, so the wake-up sequencer's leakage is estimated from the kit's
-Liberty tables of the cells that yosys maps it to, taking each cell's worst state.
-"""
+"""Power-down supply current of the leak testbench, with the sequencer in kit-cell transistors."""
 
 from __future__ import annotations
 
-import json
 import os
 import re
 import sys
 from pathlib import Path
-
-ROOT = Path(__file__).resolve().parents[1]
-CELL_LIST = ROOT / "build" / "rtl" / "hs_wake_seq.stat.json"
-LIBERTY_FOLDER = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
-
-# nearest kit Liberty corner for each process corner of the macro
-LIBERTY_CORNER = {
-    "tt": "tt_025C_1v80",
-    "ss": "ss_100C_1v60",
-    "ff": "ff_100C_1v95",
-    "sf": "tt_100C_1v80",
-    "fs": "tt_025C_1v80",
-}
 
 
 class LeakError(Exception):
     pass
 
 
-def macro_current_ua(log_text: str) -> float:
-    found = re.findall(r"^i_macro_ua\s*=\s*(\S+)\s*$", log_text, re.M)
+def printed_value(log_text: str, name: str) -> float:
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log_text, re.M)
     if len(found) != 1:
-        raise LeakError(f"run.log holds {len(found)} lines of i_macro_ua, not one")
+        raise LeakError(f"run.log holds {len(found)} lines of {name}, not one")
     try:
         value = float(found[0])
     except ValueError as error:
-        raise LeakError(f"i_macro_ua {found[0]!r} is not a number") from error
+        raise LeakError(f"{name} {found[0]!r} is not a number") from error
     if not value == value or value in (float("inf"), float("-inf")):
-        raise LeakError("i_macro_ua is not finite")
+        raise LeakError(f"{name} is not finite")
     return value
 
 
-def sequencer_cells(stat: dict) -> dict[str, int]:
-    """Cell counts of the top module in a yosys 'stat -json' report."""
-    try:
-        module = stat["modules"]["\\hs_wake_seq"]
-        cells = module["num_cells_by_type"]
-    except (KeyError, TypeError) as error:
-        raise LeakError("the yosys report has no cell counts for hs_wake_seq") from error
-    counts = {name: int(count) for name, count in cells.items()}
-    if not counts or not all(name.startswith("sky130_fd_sc_hd__") for name in counts):
-        raise LeakError("the sequencer is not mapped to kit cells")
-    return counts
+def check_sequencer_cells(deck_text: str) -> None:
+    """The deck's hs_wake_seq must be kit cells, not the d_cosim model, or its current is missing."""
+    match = re.search(r"^\.subckt hs_wake_seq\b(.*?)^\.ends", deck_text, re.M | re.S | re.I)
+    if not match:
+        raise LeakError("the deck has no hs_wake_seq subcircuit")
+    body = match.group(1)
+    if re.search(r"^\s*a", body, re.M | re.I) or "d_cosim" in body:
+        raise LeakError("hs_wake_seq in the deck holds XSPICE models, not transistors")
+    if not re.search(r"sky130_fd_sc_hd__df\w+", body):
+        raise LeakError("hs_wake_seq in the deck has no kit flop")
 
 
-def worst_leakage_nw(liberty_text: str, cell: str) -> float:
-    """Largest state leakage of one cell, in the library's nW."""
-    start = liberty_text.find(f'cell ("{cell}")')
-    if start < 0:
-        raise LeakError(f"{cell} is not in the Liberty file")
-    end = liberty_text.find("\n    cell (", start + 1)
-    body = liberty_text[start:end if end > 0 else len(liberty_text)]
-    values = [float(v) for v in re.findall(r"leakage_power \(\) \{\s*value : ([-0-9.eE+]+)", body)]
-    values += [float(v) for v in re.findall(r"cell_leakage_power : ([-0-9.eE+]+)", body)]
-    if not values:
-        raise LeakError(f"{cell} has no leakage in the Liberty file")
-    return max(values)
-
-
-def sequencer_current_ua(counts: dict[str, int], liberty_text: str, vdd: float) -> float:
-    if "leakage_power_unit : \"1nW\"" not in liberty_text:
-        raise LeakError("the Liberty file does not give leakage in nW")
-    total_nw = sum(count * worst_leakage_nw(liberty_text, cell) for cell, count in counts.items())
-    return total_nw * 1e-3 / vdd
+def check_power_down(log_text: str, vdd: float) -> None:
+    # SCLK must stay high and READY low, so the sequencer is cleared and not clocked
+    if printed_value(log_text, "sclk_min_v") < 0.9 * vdd:
+        raise LeakError("SCLK fell during the measurement")
+    if printed_value(log_text, "ready_max_v") > 0.1 * vdd:
+        raise LeakError("READY rose during the measurement")
 
 
 def main() -> int:
     try:
         folder = os.environ.get("SIGNOFF_DIR")
-        process = os.environ.get("SIGNOFF_PROCESS", "")
         vdd_text = os.environ.get("SIGNOFF_VDD", "")
-        if not folder or not vdd_text or process not in LIBERTY_CORNER:
-            raise LeakError("SIGNOFF_DIR, SIGNOFF_VDD and a known SIGNOFF_PROCESS must be set")
+        if not folder or not vdd_text:
+            raise LeakError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
         vdd = float(vdd_text)
-        macro = macro_current_ua((Path(folder) / "run.log").read_text())
-        counts = sequencer_cells(json.loads(CELL_LIST.read_text()))
-        liberty = LIBERTY_FOLDER / f"sky130_fd_sc_hd__{LIBERTY_CORNER[process]}.lib"
-        sequencer = sequencer_current_ua(counts, liberty.read_text(), vdd)
+        log_text = (Path(folder) / "run.log").read_text()
+        check_sequencer_cells((Path(folder) / "run.sp").read_text())
+        check_power_down(log_text, vdd)
+        current = printed_value(log_text, "i_macro_ua")
     except (LeakError, OSError, ValueError) as error:
         print(f"leak.py: {error}", file=sys.stderr)
         return 1
-    print(f"seq_leak_ua = {sequencer:.4f}")
-    print(f"i_pd_ua = {macro + sequencer:.4f}")
+    print(f"i_pd_ua = {current:.4f}")
     return 0
 
 
