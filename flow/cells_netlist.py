@@ -45,7 +45,7 @@ def kit_cells(spice_text: str) -> dict[str, tuple[list[str], bool]]:
         elif keyword == ".ends" and name:
             cells[name] = (pins, devices)
             name = None
-        elif name and keyword[0] in "xm":
+        elif name and keyword[0] not in "*+.":
             devices = True
     return cells
 

@@ -4,7 +4,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work $root/build/flow
 set design sky130hd/hs_wake_seq/base
-set cores [expr {[info exists env(NUM_CORES)] ? $env(NUM_CORES) : 2}]
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -31,11 +30,12 @@ proc metric {path key} {
 }
 
 # run the flow
-# Everything is rebuilt, so a result can't outlive the RTL or the constraints it came from.
+# Everything is rebuilt, so a result can't outlive the RTL or the constraints it came from. The
+# thread count is fixed because the routed netlist is compared with the committed one.
 file delete -force $work
 file mkdir $work
 if {[catch {exec make -C $env(FLOW_HOME) DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$work \
-        NUM_CORES=$cores >& $work/flow.log}]} {
+        NUM_CORES=2 >& $work/flow.log}]} {
     fail "the flow stopped, see build/flow/flow.log"
 }
 
