@@ -65,8 +65,9 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - Always-on flops clocked through power-down draw 17 to 29 uA at ff and 100 C.
      - The sequencer clock is CLK OR PD. The power-down flop in ``hs_pdctl`` is clocked by
        CLK OR PDS, so it too stops once set.
-     - leak at ff_100C_1v98 with CLK at 200 MHz: 2.93 uA. The sequencer's share (0.11 uA) is
-       an estimate from the kit's Liberty, because d_cosim draws no current.
+     - leak at ff_100C_1v98 with CLK at 200 MHz, with the sequencer as its routed kit cells in
+       transistors (``netlist/hs_wake_seq_cells.spice``). The wake testbench keeps the
+       sequencer in d_cosim.
    * - DR-7
      - high
      - Cold wake runs keep VDDP near VDD through 1 us and never precharge from floated
@@ -79,7 +80,8 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - The wake count was read two ways, giving 23.5 ns or 18.5 ns for WK=1.
      - READY rises at the (WK+1)-th rising edge of CLK OR PD that samples PD low.
      - wake at WK=0 at every corner, rows ``wake_time_wk1`` and ``wake_errors_wk1`` at WK=1.
-       The logic testbench for WK = 0 to 3 at 5 ns and 4 ns is not built yet.
+       The logic testbench checks READY's edge for WK = 0 to 3 at 5 ns and 4 ns (row
+       ``logic_bench``, case LG-1 below).
    * - DR-9
      - medium
      - PD raised just after the last access clamped its wordline early, so a read returned 0000
@@ -241,3 +243,78 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - ``make`` builds the schematics, the sequencer and the drawn slice and runs the read
        testbench at tt_025C_1v80. rw is the target ``make rw``.
      - The README gives the time of ``make`` on a clean clone.
+
+Model and logic
+---------------
+
+The cases below were worked through when the real-number model, the sequencer's testbench and
+its flow were built. Each is covered by the row or run in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - test or run
+   * - LG-1
+     - medium
+     - DR-8's two readings of the wake count differ by one edge, and a count that is one edge
+       early lets the first read meet bitlines that the clamps still hold.
+     - READY rises at exactly E(WK+1), and the model refuses an access at that edge, so the
+       first read is at E(WK+2).
+     - ``logic_bench``: READY low at every edge before E(WK+1) and high from it, WK = 0 to 3, at
+       5 ns and 4 ns. The planted fault ``ready_one_edge_early`` is caught by it.
+   * - LG-2
+     - medium
+     - RST_N asserted while CLK is stopped must still clear READY, and a release that races an
+       edge could count that edge.
+     - The sequencer clears asynchronously on RST_N low or PD high, and RST_N is released after
+       an edge.
+     - ``logic_bench``: reset with the clock stopped and in the low phase, READY's edge counted
+       again after each release.
+   * - LG-3
+     - medium
+     - PD raised again during the wake count, or high for one cycle only, could leave the count
+       running and raise READY early.
+     - PD clears the count at once. The power-down flop takes PD at the next edge.
+     - ``logic_bench``: PD raised two edges into a WK = 3 count, and a one-cycle PD pulse with Q
+       held and the data kept.
+   * - LG-4
+     - medium
+     - An access launched before READY would meet a periphery that is still coming up.
+     - The datasheet forbids it. The model does not perform it, leaves the array and Q alone,
+       and counts it.
+     - ``logic_bench``: a write and a read before READY, the second at the edge that raises
+       READY. The transistor case of a write latched while the clamps hold is DR-10.
+   * - LG-5
+     - low
+     - The output latch powers up at either level, so Q is unknown until the first read.
+     - The model starts Q at 0 and READY low, and every output is driven from the first edge.
+     - ``logic_reset``: Icarus counts X and Z on Q and READY at every edge and half period from
+       reset on.
+   * - LG-6
+     - low
+     - The flow's hold repair puts delay gates on PD ahead of the flops' clears, so in the routed
+       sequencer READY falls up to about 3 ns after PD at the slow library instead of at once.
+     - Nothing in the macro samples READY while PD is high, and SCLK is held high, so the delay
+       is harmless. The recovery and removal checks on PD and RST_N hold it.
+     - ``flow_setup_slack`` and ``flow_hold_slack`` (worst over the slow and fast libraries,
+       5 % derate).
+   * - MD-1
+     - medium
+     - A model whose stage delays are cut at the wrong nodes adds up to a different access time
+       than the transistors, with no single stage visibly wrong.
+     - Each stage is timed in its own block run with the real loads of the next stage, and the
+       model bench also times the same stages in its short whole-macro read.
+     - ``model_agreement`` (15 % at tt) compares the model's access time with the whole-macro
+       read in the same run.
+   * - MD-2
+     - low
+     - The sequencer's power-down current from the kit's Liberty was about 25 times the kit's
+       transistor netlist for a dfrtp_1 held in reset at ff and 100 C.
+     - The leak testbench simulates the routed sequencer in transistors.
+     - ``pd_leakage`` at ff_100C_1v98.
+
