@@ -9,7 +9,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; se
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl layout stimulus rw duty45 read read-seeds-fs march pending-write crossings check test signoff clean
+.PHONY: all netlist rtl layout stimulus rw duty45 read model read-seeds-fs march pending-write crossings check test signoff clean
 .NOTPARALLEL:
 
 all: netlist rtl layout read
@@ -71,6 +71,10 @@ read: netlist rtl layout
 # 20 mismatch seeds of the read path where the cell current is weakest, recorded outside CI
 read-seeds-fs: netlist rtl layout
 	signoff sim signoff/holdsense.toml read --corner fs_000C_1v62 --samples 20
+
+# block runs, model fit and the short macro read, at tt and at the slow corner for the datasheet
+model: netlist rtl layout
+	signoff sim signoff/holdsense.toml model --corner tt_025C_1v80,ss_000C_1v62
 
 # runs kept out of CI, each recorded in doc/design_notes.rst
 LONG := signoff/long/holdsense_long.toml
