@@ -10,7 +10,8 @@ model_path: read path from CLK to Q, one bit with its row, reads alternating bet
 .include $ROOT/netlist/hs_timing.spice
 .include $ROOT/benches/bench_io.spice
 
-* supplies: the periphery straight from vdd with no header, bench drivers and loads on vddb
+* supplies: the periphery on vddp behind the header, the cells and hs_out on vdd, bench drivers and
+* loads on vddb
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
@@ -36,20 +37,25 @@ xin_a2 s_low a2 vddb 0 bench_driver
 xin_a1 s_low a1 vddb 0 bench_driver
 xin_a0 s_a0 a0 vddb 0 bench_driver
 
-* power-down control idle
+* power-down control idle, header on
+xin_hdr_g s_low hdr_g vddb 0 bench_driver
 xin_clamp s_low clamp vddb 0 bench_driver
 xin_clamp_n s_high clamp_n vddb 0 bench_driver
 xin_hold_n s_low hold_n vddb 0 bench_driver
 
+* The header carries this deck's periphery only. The macro's other three bits draw on it too, so
+* VDDP droops less here than in the macro.
+xhdr hdr_g vddp vdd hs_header
+
 * control, sense chain, predecode and the row 0 wordline driver
 xtiming clk en we a1 a0 d d d d clamp_n lck busy wlen_n pre_n rsel_n0 rsel_n1 rsel_n2
-+ rsel_n3 wsel0 wsel1 wsel2 wsel3 wden sae ole dl3 dl2 dl1 dl0 vdd 0 hs_timing
-xpa a5 a4 lck pa0_n pa1_n pa2_n pa3_n vdd 0 hs_predec
-xpb a3 a2 lck pb0_n pb1_n pb2_n pb3_n vdd 0 hs_predec
-xwl0 pa0_n pb0_n wlen_n clamp wl0 vdd 0 hs_wldrv
++ rsel_n3 wsel0 wsel1 wsel2 wsel3 wden sae ole dl3 dl2 dl1 dl0 vddp 0 hs_timing
+xpa a5 a4 lck pa0_n pa1_n pa2_n pa3_n vddp 0 hs_predec
+xpb a3 a2 lck pb0_n pb1_n pb2_n pb3_n vddp 0 hs_predec
+xwl0 pa0_n pb0_n wlen_n clamp wl0 vddp 0 hs_wldrv
 
 xbit wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n hold_n
-+ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 sae wden dl0 so sob vdd vdd 0 hs_bit
++ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 sae wden dl0 so sob vddp vdd 0 hs_bit
 
 xout so sob ole clamp_n q vdd 0 hs_out
 xload_q q clk vddb 0 bench_load
@@ -119,7 +125,7 @@ csob sob 0 2f
 
 .control
 set num_threads=1
-save v(clk) v(vdd) v(wl0) v(sae) v(so) v(sob) v(q)
+save v(clk) v(vdd) v(vddp) v(wl0) v(sae) v(so) v(sob) v(q)
 run
 write model_path.raw
 .endc
