@@ -419,6 +419,7 @@ def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", type=Path, default=ROOT / "model", help="folder of the model sources")
     arguments = parser.parse_args(argv[1:])
+    model_folder = arguments.model.resolve()
 
     try:
         folder = Path(environment("SIGNOFF_DIR"))
@@ -452,7 +453,7 @@ def main(argv: list[str]) -> int:
         fitted = {"vdd_v": vdd, **path, "t_ramp_ns": power_down["t_ramp_ns"],
                   "e_read_pj": macro["e_read_pj"], "e_write_pj": macro["e_write_pj"],
                   "e_idle_pj": macro["e_idle_pj"], "i_pd_ua": power_down["i_pd_macro_ua"] + sequencer}
-        model = run_model({name: fitted[key] for name, key in PARAMETERS}, folder, arguments.model)
+        model = run_model({name: fitted[key] for name, key in PARAMETERS}, folder, model_folder)
     except (ModelBenchError, rw.MeasurementError, leak.LeakError, spice_raw.RawFormatError,
             spice_raw.MissingVectorError, OSError, ValueError) as error:
         print(f"model_fit.py: {error}", file=sys.stderr)
