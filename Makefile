@@ -72,9 +72,10 @@ read: netlist rtl layout
 read-seeds-fs: netlist rtl layout
 	signoff sim signoff/holdsense.toml read --corner fs_000C_1v62 --samples 20
 
-# block runs, model fit and the short macro read, at tt and at the slow corner for the datasheet
+# block runs, model fit and the short macro read, at tt and at the slow corner for the datasheet;
+# one corner at a time, since each runs three simulations at once
 model: netlist rtl layout
-	signoff sim signoff/holdsense.toml model --corner tt_025C_1v80,ss_000C_1v62
+	signoff sim -j 1 signoff/holdsense.toml model --corner tt_025C_1v80,ss_000C_1v62
 
 # runs kept out of CI, each recorded in doc/design_notes.rst
 LONG := signoff/long/holdsense_long.toml
