@@ -62,10 +62,10 @@ xload_q q clk vddb 0 bench_load
 
 * Gate loads of the three bits and fifteen wordline drivers that the bench leaves out, one device
 * per line and polarity with their summed width, as in the read testbench.
-* wl0: 12 cells, 24 access devices, half with q low; wire of three bits at 6 fF each
+* wl0: 12 cells, 24 access devices, half with q low; the three schematic columns' wire in three bits
 xlwl_on wl0 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5.04 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 xlwl_off vdd wl0 vdd 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5.04 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-cwl_other wl0 0 18f
+cwl_other wl0 0 13.5f
 * wlen_n: 15 drivers
 xlwlen_p vdd wlen_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=18.9 nf=1 ad=5.481 as=5.481 pd=38.38 ps=38.38
 xlwlen_n 0 wlen_n 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 nf=1 ad=1.827 as=1.827 pd=13.18 ps=13.18
@@ -97,6 +97,10 @@ xlwden_p vdd wden vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.0 nf=1 ad=1.74 as=1
 * ole: three output latches
 xlole_p vdd ole vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xlole_n 0 ole 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* The model bench writes the other three slices' extracted wiring on the shared lines into the run
+* folder, so it follows the layout.
+.include model_path_loads.inc
 
 * estimated wire loads of the macro's lines
 cwlen wlen_n 0 10f

@@ -53,6 +53,11 @@ PATH_NODES = {"clock": "clk", "wordline": "wl0", "sense_enable": "sae", "sense_o
 MACRO_STAGE_NODES = {"wordline": "xdut.wl0", "sense_enable": "xdut.sae", "sense_output": "xdut.so0",
                      "sense_output_b": "xdut.sob0"}
 
+# lines that every bit's slice loads, as ports of hs_slice
+SHARED_LINES = ("WL0", "PRE_N", "HOLD_N", "RSEL_N0", "RSEL_N1", "RSEL_N2", "RSEL_N3", "WSEL0",
+                "WSEL1", "WSEL2", "WSEL3", "SAE", "WDEN")
+OTHER_BITS = BITS - 1
+
 # model parameters in the order of the model's table, with the figure that feeds each
 PARAMETERS = (
     ("VDD_V", "vdd_v"),
@@ -107,6 +112,43 @@ def macro_stimulus(sequence: list[Cycle]) -> str:
 
 
 # deck assembly
+
+def slice_wire_loads(netlist_text: str) -> dict[str, float]:
+    """Capacitance in farads on each shared control line inside the extracted hs_slice, coupling
+    capacitors counted in full on both of their nets."""
+    found = re.search(r"^\.subckt hs_slice .*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not found:
+        raise ModelBenchError("the cell netlist holds no hs_slice")
+    totals = dict.fromkeys(SHARED_LINES, 0.0)
+    for line in found.group(0).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("C"):
+            continue
+        value = spice_number(fields[3]) if len(fields) == 4 else math.nan
+        if not 0 <= value < 1e-9:
+            raise ModelBenchError(f"the extracted hs_slice holds a capacitor that cannot be read: {line}")
+        for node in fields[1:3]:
+            if node in totals:
+                totals[node] += value
+    if not totals["SAE"] > 0:
+        raise ModelBenchError("the extracted hs_slice has no capacitance on SAE, so it is not extracted")
+    return totals
+
+
+def spice_number(text: str) -> float:
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise ModelBenchError(f"{text} is not a SPICE number")
+    scale = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def wire_load_include(loads: dict[str, float], copies: int = OTHER_BITS) -> str:
+    lines = [f"* extracted wiring of {copies} more slices on the lines that the bits share"]
+    for port, farads in loads.items():
+        node = port.lower()
+        lines.append(f"cslices_{node} {node} 0 {copies * farads * 1e15:.3f}f")
+    return "\n".join(lines) + "\n"
 
 def subcircuit(library_text: str, name: str) -> str:
     found = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends.*?$", library_text, re.M | re.S | re.I)
@@ -431,6 +473,7 @@ def main(argv: list[str]) -> int:
         (folder / "bench_cells.spice").write_text(bench_cells(KIT_LIBRARY.read_text()))
         sequence = macro_cycles()
         (folder / "model_macro_stimulus.inc").write_text(macro_stimulus(sequence))
+        (folder / "model_path_loads.inc").write_text(wire_load_include(slice_wire_loads(netlist.read_text())))
 
         # the two whole-macro runs first, since they take longest to set up
         runs = {}

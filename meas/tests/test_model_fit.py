@@ -166,3 +166,35 @@ def test_missing_kit_cell_fails():
     assert "X0 a b c d" in model_fit.subcircuit(library, "sky130_fd_sc_hd__buf_2")
     with pytest.raises(model_fit.ModelBenchError):
         model_fit.bench_cells(library)
+
+
+SLICE = """* cells
+.subckt hs_slice BL1 SAE PRE_N WL0 VSS
+X0 a SAE b VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C0 SAE VSS 2f
+C1 SAE PRE_N 0.5f
+C2 PRE_N VSS 1.5e-15
+C3 BL1 VSS 9f
+.ends
+.subckt hs_other SAE VSS
+C9 SAE VSS 100f
+.ends
+"""
+
+
+def test_slice_wire_loads_are_summed_per_line():
+    loads = model_fit.slice_wire_loads(SLICE)
+    assert loads["SAE"] == pytest.approx(2.5e-15)
+    assert loads["PRE_N"] == pytest.approx(2.0e-15)
+    assert loads["WL0"] == 0
+    include = model_fit.wire_load_include(loads, copies=3)
+    assert "cslices_sae sae 0 7.500f" in include
+    assert "cslices_pre_n pre_n 0 6.000f" in include
+
+
+@pytest.mark.parametrize("text", ["", SLICE.replace("hs_slice", "hs_column"),
+                                  SLICE.replace("C0 SAE VSS 2f\nC1 SAE PRE_N 0.5f\n", ""),
+                                  SLICE.replace("2f", "2 fF")])
+def test_missing_or_garbled_slice_fails(text):
+    with pytest.raises(model_fit.ModelBenchError):
+        model_fit.slice_wire_loads(text)
