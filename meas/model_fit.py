@@ -17,6 +17,8 @@ from types import SimpleNamespace
 
 import numpy as np
 
+# Every file of a run stays in its run folder, so no bytecode is cached beside the sources.
+sys.dont_write_bytecode = True
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
