@@ -1,14 +1,14 @@
 model_pd: whole macro in the settled power-down state, then PD released and VDDP ramped up
 * Power-down current is averaged over edges 4 to 8 as in the leak testbench. PD falls 0.5 ns after
-* edge 8, and the ramp runs from VDDP at 0 V, its slowest start. The model bench adds the models,
-* cells and the settled state (the leak testbench's).
+* edge 8, and the ramp runs from VDDP at 0 V, its slowest start. The sequencer is its routed kit
+* cells, as in the leak testbench, so its current is counted.
 
 .param tclk_ns=5.0
 
 .include $ROOT/netlist/hs_column.spice
 .include $ROOT/netlist/hs_bit.spice
 .include $ROOT/netlist/hs_timing.spice
-.include $ROOT/netlist/hs_wake_seq.spice
+.include $ROOT/netlist/hs_wake_seq_cells.spice
 .include $ROOT/netlist/holdsense.spice
 .include $ROOT/benches/bench_io.spice
 

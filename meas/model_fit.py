@@ -4,7 +4,6 @@
 from __future__ import annotations
 
 import argparse
-import json
 import math
 import os
 import re
@@ -22,7 +21,6 @@ sys.dont_write_bytecode = True
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from meas import leak
 from meas import rw
 from meas import rw_pattern as pattern
 from meas import spice_raw
@@ -32,10 +30,11 @@ from meas.rw import crossings
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_LIBRARY = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-BENCH_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1")
+KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+", re.I)
 MODEL_SOURCES = ("holdsense.sv", "hs_model_run.sv")
 SEQUENCER_SOURCE = ROOT / "rtl" / "hs_wake_seq.sv"
 
+KIT_CELLS_FILE = "kit_cells.spice"
 TCLK_NS = 5.0
 PARALLEL_RUNS = 3
 RAMP_LEVEL = 0.95
@@ -159,8 +158,12 @@ def subcircuit(library_text: str, name: str) -> str:
     return found.group(0)
 
 
-def bench_cells(library_text: str) -> str:
-    return "\n\n".join(subcircuit(library_text, name) for name in BENCH_CELLS) + "\n"
+def kit_cells(library_text: str, names) -> str:
+    return "\n\n".join(subcircuit(library_text, name) for name in sorted(names)) + "\n"
+
+
+def defined_subcircuits(text: str) -> set[str]:
+    return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
 
 
 def resolve_root(text: str, folder: Path) -> str:
@@ -180,16 +183,19 @@ def resolve_root(text: str, folder: Path) -> str:
     return text.replace("$ROOT", str(ROOT))
 
 
-def assemble_deck(bench: Path, folder: Path, header: Path, netlist: Path) -> Path:
-    """The bench's title, then the corner's models, the listed cells and the kit's bench cells, then
-    the bench. Project files that name $ROOT are copied into the run folder with it resolved."""
+def assemble_deck(bench: Path, folder: Path, header: Path, netlist: Path) -> tuple[Path, set[str]]:
+    """The bench's title, then the corner's models, the listed cells and the kit cells that the
+    bench's own files use, then the bench. Project files that name $ROOT are copied into the run
+    folder with it resolved. Returns the deck and the kit cells that it needs."""
     title, _, body = bench.read_text().partition("\n")
     lines = []
+    needed = {name.lower() for name in KIT_CELL.findall(body)}
     for line in body.splitlines():
         included = re.match(r"^\.include\s+\$ROOT/(\S+)\s*$", line, re.I)
         if included:
             source = ROOT / included.group(1)
             text = source.read_text()
+            needed |= {name.lower() for name in KIT_CELL.findall(text)}
             if "$ROOT" in text:
                 copy = folder / source.name
                 copy.write_text(resolve_root(text, folder))
@@ -199,8 +205,8 @@ def assemble_deck(bench: Path, folder: Path, header: Path, netlist: Path) -> Pat
         lines.append(line)
     deck = folder / bench.name
     deck.write_text("\n".join([title, f".include {header}", f".include {netlist}",
-                               f".include {folder / 'bench_cells.spice'}", *lines]) + "\n")
-    return deck
+                               f".include {folder / KIT_CELLS_FILE}", *lines]) + "\n")
+    return deck, needed
 
 
 # simulation
@@ -385,7 +391,7 @@ def powerdown_figures(wave, vdd: float, tclk_ns: float) -> dict[str, float]:
     if float(np.max(rw.window_values(wave.time, wave.periphery_supply, end - tclk_ns, release))) > 0.5 * vdd:
         raise ModelBenchError("VDDP was not down before PD fell")
     ramped = first_after(wave.time, wave.periphery_supply, RAMP_LEVEL * vdd, "rise", release, wave.time[-1])
-    return {"i_pd_macro_ua": current_ua, "t_ramp_ns": ramped - release}
+    return {"i_pd_ua": current_ua, "t_ramp_ns": ramped - release}
 
 
 # model run
@@ -450,15 +456,6 @@ def environment(name: str) -> str:
     return value
 
 
-def sequencer_leakage_ua(process: str, vdd: float) -> float:
-    """d_cosim draws no current, so the sequencer's share comes from the kit's Liberty as in leak."""
-    if process not in leak.LIBERTY_CORNER:
-        raise ModelBenchError(f"no Liberty corner for process {process}")
-    counts = leak.sequencer_cells(json.loads(leak.CELL_LIST.read_text()))
-    liberty = leak.LIBERTY_FOLDER / f"sky130_fd_sc_hd__{leak.LIBERTY_CORNER[process]}.lib"
-    return leak.sequencer_current_ua(counts, liberty.read_text(), vdd)
-
-
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", type=Path, default=ROOT / "model", help="folder of the model sources")
@@ -470,19 +467,20 @@ def main(argv: list[str]) -> int:
         header = Path(environment("SIGNOFF_HEADER"))
         netlist = Path(environment("SIGNOFF_NETLIST"))
         vdd = float(environment("SIGNOFF_VDD"))
-        process = environment("SIGNOFF_PROCESS")
 
-        (folder / "bench_cells.spice").write_text(bench_cells(KIT_LIBRARY.read_text()))
         sequence = macro_cycles()
         (folder / "model_macro_stimulus.inc").write_text(macro_stimulus(sequence))
         (folder / "model_path_loads.inc").write_text(wire_load_include(slice_wire_loads(netlist.read_text())))
 
         # the two whole-macro runs first, since they take longest to set up
-        runs = {}
+        runs, needed = {}, set()
         for name in ("macro", "pd", "path"):
             bench, raw = DECKS[name]
-            deck = assemble_deck(ROOT / bench, folder, header, netlist)
+            deck, cells = assemble_deck(ROOT / bench, folder, header, netlist)
+            needed |= cells
             runs[name] = Run(name, deck, folder / raw, folder / f"model_{name}.log")
+        needed -= defined_subcircuits(netlist.read_text())
+        (folder / KIT_CELLS_FILE).write_text(kit_cells(KIT_LIBRARY.read_text(), needed))
         run_decks(list(runs.values()), folder)
 
         path_wave = waveforms(load_plot(runs["path"]), PATH_NODES)
@@ -493,13 +491,12 @@ def main(argv: list[str]) -> int:
         power_down = powerdown_figures(waveforms(load_plot(runs["pd"]), {
             "clock": "clk", "supply_current": "i(vdd)", "power_down": "pd",
             "periphery_supply": "xdut.vddp"}), vdd, TCLK_NS)
-        sequencer = sequencer_leakage_ua(process, vdd)
 
         fitted = {"vdd_v": vdd, **path, "t_ramp_ns": power_down["t_ramp_ns"],
                   "e_read_pj": macro["e_read_pj"], "e_write_pj": macro["e_write_pj"],
-                  "e_idle_pj": macro["e_idle_pj"], "i_pd_ua": power_down["i_pd_macro_ua"] + sequencer}
+                  "e_idle_pj": macro["e_idle_pj"], "i_pd_ua": power_down["i_pd_ua"]}
         model = run_model({name: fitted[key] for name, key in PARAMETERS}, folder, model_folder)
-    except (ModelBenchError, rw.MeasurementError, leak.LeakError, spice_raw.RawFormatError,
+    except (ModelBenchError, rw.MeasurementError, spice_raw.RawFormatError,
             spice_raw.MissingVectorError, OSError, ValueError) as error:
         print(f"model_fit.py: {error}", file=sys.stderr)
         return 1
@@ -514,7 +511,6 @@ def main(argv: list[str]) -> int:
         print(f"{name} = {model[name]:.4f}")
     for _, key in PARAMETERS:
         print(f"{key} = {fitted[key]:.4f}")
-    print(f"seq_leak_ua = {sequencer:.4f}")
     print(f"stage_sum_ns = {stage_sum:.4f}")
     for key, value in macro_stages.items():
         print(f"{key} = {value:.4f}")

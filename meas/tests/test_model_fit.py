@@ -107,7 +107,7 @@ def power_down_run(current_ua, ramp_ns):
 
 def test_power_down_current_and_ramp():
     figures = model_fit.powerdown_figures(power_down_run(2.5, 1.2), VDD, TCLK)
-    assert figures["i_pd_macro_ua"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["i_pd_ua"] == pytest.approx(2.5, rel=1e-3)
     assert figures["t_ramp_ns"] == pytest.approx(1.2, abs=0.005)
 
 
@@ -163,9 +163,9 @@ def test_macro_reads_toggle_every_bit():
 
 def test_missing_kit_cell_fails():
     library = ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX0 a b c d\n.ends\n"
-    assert "X0 a b c d" in model_fit.subcircuit(library, "sky130_fd_sc_hd__buf_2")
+    assert "X0 a b c d" in model_fit.kit_cells(library, {"sky130_fd_sc_hd__buf_2"})
     with pytest.raises(model_fit.ModelBenchError):
-        model_fit.bench_cells(library)
+        model_fit.kit_cells(library, {"sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1"})
 
 
 SLICE = """* cells
