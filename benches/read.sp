@@ -79,7 +79,8 @@ xload_q q clk vddb 0 bench_load
 * wl0: 12 cells, 24 access devices, half with q low
 xlwl_on wl0 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5.04 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 xlwl_off vdd wl0 vdd 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5.04 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-cwl_other wl0 0 7.2f
+* the three schematic columns' wire in the other three bits, as in hs_bit
+cwl_other wl0 0 13.5f
 * wlen_n: 15 drivers, one PMOS and one NMOS gate each
 xlwlen_p vdd wlen_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=18.9 nf=1 ad=5.481 as=5.481 pd=38.38 ps=38.38
 xlwlen_n 0 wlen_n 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 nf=1 ad=1.827 as=1.827 pd=13.18 ps=13.18
@@ -111,6 +112,22 @@ xlwden_p vdd wden vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.0 nf=1 ad=1.74 as=1
 * ole: three output latches
 xlole_p vdd ole vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xlole_n 0 ole 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* wiring of the other three bits' slices on the lines that the bits share, three times what
+* the extracted hs_slice carries on each (as the model bench read them, commit 650fdb8)
+cslices_wl0 wl0 0 4.5f
+cslices_pre_n pre_n 0 61.7f
+cslices_hold_n hold_n 0 45.2f
+cslices_rsel_n0 rsel_n0 0 41.8f
+cslices_rsel_n1 rsel_n1 0 41.3f
+cslices_rsel_n2 rsel_n2 0 40.7f
+cslices_rsel_n3 rsel_n3 0 37.0f
+cslices_wsel0 wsel0 0 35.8f
+cslices_wsel1 wsel1 0 35.5f
+cslices_wsel2 wsel2 0 34.8f
+cslices_wsel3 wsel3 0 31.8f
+cslices_sae sae 0 35.4f
+cslices_wden wden 0 44.6f
 
 * estimated wire loads of the macro's lines
 cwlen wlen_n 0 10f

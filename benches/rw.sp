@@ -52,11 +52,11 @@ xload_q0 q0 clk vddb 0 bench_load
 xload_ready ready clk vddb 0 bench_load
 
 .tran 100p {132*tclk_ns*1n} 0 1n
-* A charge tolerance of 2e-14 C (default 1e-14) takes 29 % of the time points off; against a run
-* at 2e-15 C the access time moved by 6 ps, the sense margin by 2 mV and the droop by 1 mV,
-* and the edges that end the cycle by up to 83 ps
+* A charge tolerance of 2.5e-14 C (default 1e-14) keeps rw within its budget of time points;
+* against a run at 2e-15 C, 2e-14 C moved the access time by 6 ps, the sense margin by 2 mV and
+* the droop by 1 mV, and the edges that end the cycle by up to 83 ps
 * (design notes, time points of rw and wake).
-.options chgtol=2e-14
+.options chgtol=2.5e-14
 
 .control
 set num_threads=1

@@ -14,8 +14,10 @@ ROW_ADDRESS_BITS = 4
 COLUMN_ADDRESS_BITS = 2
 
 # Each input source feeds a kit flop on the bench clock, so the pin changes one flop CLK to Q
-# after the edge. The source changes this long after the edge before that.
-INPUT_DELAY_NS = 0.25
+# after the edge. The source changes this long after the edge before that. At ss_000C_1v62 the
+# flops' clock crosses VDD/2 about 0.3 ns after the source's edge, so a source that changed at
+# 0.25 ns was caught by either edge (design notes).
+INPUT_DELAY_NS = 1.0
 RAMP_NS = 0.1
 LAUNCH_FLOP = "xflop"
 SEQUENCE_SUMMARY = "column-major, write a then read a-4"

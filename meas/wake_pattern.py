@@ -18,7 +18,8 @@ BENCHES = Path(__file__).resolve().parents[1] / "benches"
 STATE_INCLUDE = BENCHES / "pd_state.inc"
 STIMULUS_INCLUDE = BENCHES / "wake_stimulus.inc"
 
-INPUT_DELAY_NS = 0.25
+# after the launch flops' clock, as in rw_pattern
+INPUT_DELAY_NS = 1.0
 PD_DELAY_NS = 0.5
 RAMP_NS = 0.1
 POWER_DOWN_NS = 1000.0

@@ -95,7 +95,7 @@ C {sky130_stdcells/nand4_1.sym} 900 250 0 0 {name=x16 VGND=VSS VNB=VSS VPB=VDDP 
 C {devices/lab_pin.sym} 840 190 0 0 {name=l40 lab=CLK}
 C {devices/lab_pin.sym} 840 230 0 0 {name=l41 lab=CKD_N}
 C {devices/lab_pin.sym} 840 270 0 0 {name=l42 lab=EN_L}
-C {devices/lab_pin.sym} 840 310 0 0 {name=l43 lab=CLAMP_N}
+C {devices/lab_pin.sym} 840 310 0 0 {name=l43 lab=CLAMP_L}
 C {devices/lab_pin.sym} 960 250 0 1 {name=l44 lab=GO_N}
 C {sky130_stdcells/nand2_1.sym} 900 450 0 0 {name=x17 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 840 430 0 0 {name=l45 lab=GO_N}
@@ -274,3 +274,9 @@ C {sky130_stdcells/dlygate4sd1_1.sym} -200 1590 0 0 {name=x57 VGND=VSS VNB=VSS V
 C {devices/lab_pin.sym} -240 1590 0 0 {name=l314 lab=D3}
 C {devices/lab_pin.sym} -160 1590 0 1 {name=l315 lab=D3_D}
 T {sd1: as long as the clock path through LCK, which scales with it over corners} -300 1640 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlrtn_1.sym} 600 250 0 0 {name=x65 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 510 230 0 0 {name=l340 lab=CLAMP_N}
+C {devices/lab_pin.sym} 510 250 0 0 {name=l341 lab=CLK}
+C {devices/lab_pin.sym} 510 270 0 0 {name=l343 lab=CLAMP_N}
+C {devices/lab_pin.sym} 690 230 0 1 {name=l342 lab=CLAMP_L}
+T {The clamp release is latched while CLK is low, so a release that comes while CLK is high starts nothing before the next edge (DR-10). CLAMP_N alone let a release inside the start pulse begin a write with the bitlines still low. CLAMP_N also resets the latch, which comes up with VDDP in any state.} 450 300 0 0 0.2 0.2 {}

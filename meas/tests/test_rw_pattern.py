@@ -136,7 +136,7 @@ def test_inputs_change_after_hold_time():
     times, values = evaluate(sources["vs_a2"], 5.0)
     # a2 (row bit 0) changes between the first write (row 0) and its read (row 15), at the
     # source one period ahead of the flop that launches it at 10 ns
-    assert times[1:3] == [5.25, 5.35]
+    assert times[1:3] == [6.0, 6.1]
     assert values[1:3] == [0.0, 1.8]
 
 
