@@ -53,6 +53,7 @@ stimulus:
 	$(PYTHON) meas/rw_pattern.py
 	$(PYTHON) meas/wake_pattern.py
 	$(PYTHON) meas/pending_pattern.py
+	$(PYTHON) meas/march_pattern.py
 
 rw: netlist rtl layout
 	signoff sim signoff/holdsense.toml rw --corner tt_025C_1v80

@@ -400,6 +400,72 @@ wake takes the same tolerance. At tt_025C_1v80 (scratch copies of commit 403eec0
 points against 4,865 at the default, the wake time moved from 11.4981 to 11.4986 ns, the clamp
 release by 8 ps and VDDP's 95 % point by 4 ps, with no errors in either run.
 
+Model stages cut at the wrong nodes
+-----------------------------------
+
+The model bench first took its stage delays from a read-path deck that carried only the device
+gates of the other three bits on the shared control lines. The stages then added up to 6.2 %
+less than the whole-macro read at tt_025C_1v80 and 6.5 % less at ss_000C_1v62, with WL to SAE
+63 ps and 138 ps too fast. The extracted slice puts 35 fF on SAE, 62 fF on PRE_N, 37 to 42 fF
+on each RSEL_N, 32 to 36 fF on each WSEL, 45 fF on WDEN and 45 fF on HOLD_N over three slices.
+The bench now reads those capacitances from the extracted slice in its own run and adds them,
+and it feeds the periphery through ``hs_header`` as the macro does (fed from VDD directly, the
+stages ran about 40 ps fast). The model's access time then came within 1.68 % of the
+transistors at tt_025C_1v80 and 0.32 % at ss_000C_1v62 (``make model``, commit 650fdb8). The
+macro's VDDP still droops about 100 mV during a read at tt against 46 mV in the path deck,
+which is now worth under 30 ps.
+
+The read testbench had the same light control lines (no slice wiring on SAE, PRE_N, RSEL_N,
+WSEL and WDEN, and 7.2 fF where hs_bit now puts 13.5 fF of wordline wire in three bits), so its
+weak-cell margin was taken with faster control edges than the macro's. It now carries the same
+wiring, and the weak cell's margin fell from 164.3, 159.2, 174.7, 129.6 and 141.6 mV to 145.8,
+126.5, 154.0, 107.2 and 83.2 mV at tt, ss, ff, sf and fs (scratch runs of the circuits of commit
+1c58c57). The row still holds at fs_000C_1v62, by 3.2 mV. Most of the loss there is the slower
+PRE_N and RSEL_N edges with slow PMOS: precharge lets go later and the pass pair opens later, so
+the weak cell has less time before SAE.
+
+Model run missed changes of Q in Verilator
+------------------------------------------
+
+The model's short run stored the time of each change of Q in ``always @(Q)``. Verilator made
+that block combinational and missed changes, so the access time it printed was wrong while
+Icarus was right. The run now waits on Q in an ``initial forever @(Q)`` loop, and both
+simulators print the same figures.
+
+Sequencer leakage from the kit's Liberty
+----------------------------------------
+
+Until the sequencer was routed, the leak testbench added 0.11 uA for it from the kit's
+ff_100C_1v95 Liberty, because d_cosim draws no supply current. A ``dfrtp_1`` held in reset with
+CLK high draws 1.25 nW in the kit's transistor netlist at ff, 100 C and 1.95 V, while its
+Liberty gives 26 to 38 nW for its states, so the estimate was about 25 times too high. The
+routed sequencer alone (26 kit cells, scratch deck) draws 0.0104 uA at ff_100C_1v98. The leak
+testbench now simulates the routed netlist, and the macro drew 4.12 uA there (``signoff sim``,
+commit 76deb3b).
+
+Delay gates on PD in the routed sequencer
+-----------------------------------------
+
+The flow's hold repair put a ``dlygate4sd3_1`` on PD and another after the clear gate, to meet
+the removal check against a clock tree about 0.19 ns late. At the slow library PD then reaches
+the flops' clears about 3 ns after it rises, so READY falls that much later than in d_cosim.
+Nothing in the macro samples READY while PD is high and SCLK is held high, so the design was
+left as routed. The recovery check from PD is the worst setup path (1.78 ns of slack).
+
+Bench inputs caught by either edge at the slow corner
+-----------------------------------------------------
+
+Every whole-macro testbench launches its inputs from kit flops on the macro's CLK, and each
+source changed 0.25 to 0.35 ns after the bench clock's edge, for the flop to pass it on at the
+next edge. At ss_000C_1v62 the flops' clock itself crosses VDD/2 about 0.31 ns after that edge
+(bench driver and CLK load), so the source changed inside the flop's window and the flop could
+take the new level one edge early. CI never showed it, but the second try of the DR-10 fix
+(below) added one latch input to CLK, and wake at ss_000C_1v62 then launched every address one
+cycle early after wake-up: 20 reads came back with the next access's column and a write landed
+in the wrong column (24 errors, scratch runs with the waveforms of ``xdut.rsel_n*`` and the
+pins saved). The sources now change 1.0 ns after the edge in rw, wake, pending and march, so the
+flops see 0.65 ns of hold and at least 2.9 ns of set-up at a 4 ns period.
+
 Runs kept out of CI
 -------------------
 
@@ -488,8 +554,22 @@ the extracted slice unless it says otherwise.
   latches CLAMP_N, and the start gate takes CLAMP_N AND the latched copy (CLAMP_N itself stays
   in, since the latch comes up in any state). ``make pending-write`` then gave no errors at tt,
   sf and fs: the write was blocked. But wake at ss_000C_1v62 read the word of row 0, column 3 after
-  wake-up with all four bits wrong (tt had no errors). The cause was not traced. One possible
-  cause: the extra latch loads LCK, which closes every input latch, the column address among
-  them, and the hold margin at ss was 0.262 ns before the change.
-  The fix is not in the design, and the case stays listed in ``signoff/pending``. The next try
-  clocks the clamp latch from CLK, so LCK keeps its load.
+  wake-up with all four bits wrong (tt had no errors). That run was not traced further; the same
+  symptom in the second try below came from the testbench's input timing.
+
+  The second try (scratch copies of commit ab0b892) latches CLAMP_N in a latch that is
+  transparent while CLK is low, and the start gate takes the latched copy. With a ``dlxtn_1``,
+  wake at ss_000C_1v62 counted 28 errors and VDDP reached 95 % 0.22 ns sooner than without the
+  latch, a sign that a cycle started while VDDP ramped: the latch comes up in any state while CLK
+  is high, and it no longer had CLAMP_N beside it in the gate. The latch is now a ``dlrtn_1``
+  whose reset is CLAMP_N, so it holds 0 until the clamps release and then passes CLAMP_N only
+  while CLK is low. Wake at ss_000C_1v62 still counted 24 errors, which the saved waveforms traced
+  to the testbench: every address after wake-up was launched one cycle early (see "Bench inputs
+  caught by either edge at the slow corner"). With the inputs changed 1.0 ns after the edge, wake
+  at ss_000C_1v62 had no errors (12.30 ns), and ``pending`` gave no errors at tt_025C_1v80,
+  sf_100C_1v62 and fs_000C_1v62 with the clamps releasing 0.14, 0.59 and 0.34 ns after the edge:
+  the write was blocked, and every word read back as it was (scratch runs of the circuits of
+  commit 1c58c57). ss_000C_1v62 blocked the write already without the latch, and ff_100C_1v98
+  releases the clamps before the first edge, so neither was run again. rw at ss_000C_1v62 and
+  ff_100C_1v98 (5 ns) had no errors, with 2.775 ns and 1.339 ns of access time and 0.100 ns from
+  wordline low to precharge at ff.

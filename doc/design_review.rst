@@ -94,12 +94,13 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - medium
      - ``hs_ctrl`` comes up in any state, and a pending write could fire on bitlines at 0 V once
        the clamps release.
-     - The clamp clears the cycle latch and gates the start pulse, so precharge is on while
-       the clamps hold.
-     - ``make pending-write`` (outside CI, design notes): a write latched at an edge 0.14 to
-       0.57 ns before the clamps release was carried out at tt, sf and fs (only its own word
-       changed) and blocked at ss. The protocol keeps such an edge 1.85 ns or more before the
-       release; the fix (CLAMP_N latched like the inputs) is not made, and the case is listed.
+     - The clamp clears the cycle latch and, through a latch closed while CLK is high, gates
+       the start pulse, so precharge is on while the clamps hold and a release while CLK is
+       high starts nothing before the next edge.
+     - ``make pending-write`` (outside CI, design notes). Without a latch on the clamp, a write
+       latched at an edge 0.14 to 0.57 ns before the clamps released was carried out at tt, sf
+       and fs. CLAMP_N now passes a latch that is transparent only while CLK is low and is reset
+       by CLAMP_N, and the same write was blocked at tt, sf and fs with every word kept.
    * - DR-11
      - high
      - Flops on the address path, a kit latch on Q and a chain sized for the weak cell gave
