@@ -154,7 +154,8 @@ change before the edge.
      - 0.238
 
 The access time t\ :sub:`A` (CLK at 50 % to Q at 50 %, whole macro with the extracted slice) is
-1.72 ns at tt_025C_1v80 and 2.74 ns at the slowest corner, ss_000C_1v62, against 4.0 ns. Every
+1.73 ns at tt_025C_1v80 and 2.78 ns at the slowest corner, ss_000C_1v62, against 4.0 ns (CI run
+of commit 5e123ab). Every
 corner is in the table of rows below and in the plot at the end.
 
 Power-down and wake-up
@@ -165,8 +166,10 @@ power-down flop. An access launched at the edge that PD follows finishes first. 
 the sequencer at once, like PD, and must be released after a rising edge of CLK.
 
 READY rises at the (WK+1)-th rising edge that samples PD low. That edge must come after the
-wordline clamps release, which was 1.35 to 2.52 ns after PD fell in the wake runs at the five
-corners and up to 2.78 ns at the crossing sf_000C_1v62 (design notes). PD falls 0.5 ns after an
+wordline clamps release, which was 1.38 to 2.49 ns after PD fell in the wake runs at the five
+corners and up to 2.78 ns at the crossing sf_000C_1v62 (design notes). Since the clamp release
+passes a latch that is open only while CLK is low (DR-10), it must also reach that latch before
+the edge. PD falls 0.5 ns after an
 edge, so the least WK is the smallest one with (WK+1) periods of 3.3 ns or more:
 
 .. list-table::
@@ -180,7 +183,7 @@ edge, so the least WK is the smallest one with (WK+1) periods of 3.3 ns or more:
      - 19.5 ns plus t\ :sub:`A`
    * - 5.0 ns (200 MHz)
      - 0
-     - 9.5 ns plus t\ :sub:`A`, 11.2 to 12.4 ns measured
+     - 9.5 ns plus t\ :sub:`A`, 11.2 to 12.3 ns measured
    * - 4.0 ns (250 MHz)
      - 0
      - 7.5 ns plus t\ :sub:`A`
@@ -189,7 +192,7 @@ edge, so the least WK is the smallest one with (WK+1) periods of 3.3 ns or more:
      - outside the rated clock range
 
 The wake testbench measured these times after PD falls, with WK = 0 and a 5 ns period (CI run
-of commit 0c57c0c, extracted slice):
+of commit 5e123ab, extracted slice):
 
 .. list-table::
    :header-rows: 1
@@ -199,24 +202,24 @@ of commit 0c57c0c, extracted slice):
      - clamp released (ns)
      - first correct Q (ns)
    * - tt_025C_1v80
-     - 1.05
-     - 1.86
-     - 11.50
+     - 1.06
+     - 1.87
+     - 11.48
    * - ss_000C_1v62
-     - 1.43
-     - 2.52
-     - 12.36
+     - 1.42
+     - 2.47
+     - 12.30
    * - ff_100C_1v98
-     - 0.69
-     - 1.35
+     - 0.71
+     - 1.38
      - 11.17
    * - sf_100C_1v62
-     - 1.30
+     - 1.32
      - 2.49
-     - 11.89
+     - 11.88
    * - fs_000C_1v62
-     - 1.43
-     - 2.16
+     - 1.47
+     - 2.19
      - 11.82
 
 The wake time is (WK+2) periods less 0.5 ns plus t\ :sub:`A`. At 200 MHz WK = 1 gives 16.5 ns at
@@ -226,10 +229,12 @@ only where a longer wake is wanted.
 Power
 -----
 
-Active power at 200 MHz and tt_025C_1v80 is 1.10 mW on the rw sequence of alternating writes and
-reads (rw testbench), against 2.5 mW. Power-down current at ff_100C_1v98 with CLK still running
-at 200 MHz is 4.23 uA against 5 uA (leak testbench). These figures are from the CI run of commit
-0c57c0c; that run took the sequencer's share of the power-down current from the kit's Liberty.
+Active power at 200 MHz and tt_025C_1v80 is 1.11 mW on the rw sequence of alternating writes and
+reads (rw testbench), against 2.5 mW. The model bench gives 5.65 pJ a read, 4.97 pJ a write and
+0.32 pJ an idle cycle at tt, so a stream of reads at 200 MHz draws about 1.13 mW. Power-down
+current at ff_100C_1v98 with CLK still running at 200 MHz is 4.13 uA against 5 uA (leak
+testbench, with the sequencer as its routed kit cells in transistors). Figures are from the CI run
+of commit 5e123ab.
 
 Area
 ----
@@ -241,10 +246,72 @@ three columns of a bit fit in the free width beside it. We estimate the macro at
 latches, header and sequencer, counted from the kit cells' Liberty areas and from each drawn
 device's W plus 1 um by L plus 1 um, at 70 % utilisation. Only the slice is drawn.
 
+Model
+-----
+
+``model/holdsense.sv`` is the macro's timing and power view for chip-level simulation. It has the
+macro's pins, stores 64 words, and contains the real ``rtl/hs_wake_seq.sv``. A read drives each
+bit of Q at
+
+    t\ :sub:`A` = T_CLK_WL_NS + T_WL_SAE_NS + T_RESOLVE_NS + T_OUT_RISE_NS (or T_OUT_FALL_NS)
+
+after its edge. VDDP is a real that ramps up with T_RAMP_NS after PD falls, and an access before
+it is up leaves X behind. Energy accumulates per read, write and idle cycle, and as I_PD_UA times
+VDD in power-down. An access while READY is low is not performed and is counted, so the first
+read after wake-up is at E(WK+2) as in the transistors.
+
+The model bench (``meas/model_fit.py``) fits every parameter at the corner from block runs of the
+circuits as they stand: the read path from CLK to Q with the extracted slice and the other bits'
+loads, the whole macro in power-down with the sequencer in kit-cell transistors and its release,
+and a short whole-macro read whose supply energy gives the energy per cycle. In the same command
+it runs the model and compares its access time with that whole-macro read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt_025C_1v80
+     - ss_000C_1v62
+   * - T_CLK_WL_NS
+     - 0.728
+     - 1.077
+   * - T_WL_SAE_NS
+     - 0.493
+     - 0.786
+   * - T_RESOLVE_NS
+     - 0.362
+     - 0.583
+   * - T_OUT_RISE_NS, T_OUT_FALL_NS
+     - 0.137, 0.183
+     - 0.228, 0.269
+   * - T_RAMP_NS
+     - 1.206
+     - 2.017
+   * - E_READ_PJ, E_WRITE_PJ, E_IDLE_PJ
+     - 5.65, 4.97, 0.32
+     - 4.53, 3.81, 0.25
+   * - I_PD_UA
+     - 0.016
+     - 0.353
+   * - model access time (ns)
+     - 1.766
+     - 2.715
+   * - transistor access time, same read (ns)
+     - 1.725
+     - 2.724
+   * - error (%)
+     - 2.41
+     - 0.32
+
+The tt column is from the CI run of commit 5e123ab and the ss column from ``make model`` at
+commit 650fdb8, before the clamp latch of DR-10 was added to ``hs_ctrl`` (it is not on the read
+path). The row ``model_access_tt`` holds the model's access time at tt between 1.575 and 1.925 ns,
+10 % about the 1.75 ns of the first fit, so a change that moves it is seen in CI.
+
 Cell
 ----
 
-The snm testbench gives these figures of the schematic cell (CI run of commit 0c57c0c):
+The snm testbench gives these figures of the schematic cell (CI run of commit 5e123ab):
 
 .. list-table::
    :header-rows: 1
@@ -297,7 +364,7 @@ Plots
 -----
 
 ``make plots RUN=<signoff run folder>`` makes the plots from the run folders of one ``signoff
-run signoff/holdsense.toml``. Those below are from the CI run of commit 0c57c0c: rw and wake at
+run signoff/holdsense.toml``. Those below are from the CI run of commit 5e123ab: rw and wake at
 tt_025C_1v80 with the extracted slice, snm at sf_100C_1v62 (the corner of the least read SNM),
 the 40 offset seeds at tt_025C_1v80, and rw's access time at every corner. The layout picture is
 made from the GDS that ``make layout`` writes.

@@ -424,6 +424,16 @@ wiring, and the weak cell's margin fell from 164.3, 159.2, 174.7, 129.6 and 141.
 PRE_N and RSEL_N edges with slow PMOS: precharge lets go later and the pass pair opens later, so
 the weak cell has less time before SAE.
 
+Two figures of the model bench are not explained yet. Its power-down run gave 0.353 uA at
+ss_000C_1v62 against 0.016 uA at tt_025C_1v80, where a cold slow corner should leak less, and
+its VDDP ramp (PD at 50 % to VDDP at 95 %) took 1.20 ns at tt and 2.02 ns at ss with the
+sequencer in kit-cell transistors, against 1.05 ns and 1.43 ns in the wake testbench with the
+sequencer in d_cosim (``make model``, commit 650fdb8). Power-down current is judged at
+ff_100C_1v98, where it is 4.13 uA. If the macro's ramp at ss were as slow as in this run, the
+clamps would release about 0.6 ns later than the 2.52 ns of the wake run, which is still about
+1.4 ns before the first edge that counts at 200 MHz; the least WK of the datasheet assumes the
+wake runs' figures.
+
 Model run missed changes of Q in Verilator
 ------------------------------------------
 
@@ -466,6 +476,20 @@ in the wrong column (24 errors, scratch runs with the waveforms of ``xdut.rsel_n
 pins saved). The sources now change 1.0 ns after the edge in rw, wake, pending and march, so the
 flops see 0.65 ns of hold and at least 2.9 ns of set-up at a 4 ns period.
 
+CI over its time
+----------------
+
+The CI run of commit 5e123ab took 103.0 minutes on 8 cores, against 78.6 minutes for commit
+0c57c0c. The model bench, the flow, the logic testbench and the planted faults add about 13
+minutes of it (5.4 minutes of model bench at the start, three decks side by side, and 6.4 minutes
+of faults at the end). Most of the rest is rw: every run took 20 to 30 % longer than in the CI run
+of commit 0c57c0c, with fewer time points (12,228 to 13,251 at 5 ns against 14,000 to 15,100),
+and longer than scratch runs of the same circuits and stimulus beside six other runs (29 to 35
+minutes). The cause is not known. Signoff starts the runs in the order of the rows, so the stretch
+row's five rw runs at 4 ns start only after the ten wake runs of ``wake_time`` and
+``retention_100c`` have had the two free slots, about 47 minutes in, and they set the end of the
+run. This is listed in ``signoff/pending``.
+
 Runs kept out of CI
 -------------------
 
@@ -481,6 +505,12 @@ the extracted slice unless it says otherwise.
   BL0 against 28.3 fF on BLB0 (27.4 and 32.1 fF before, coupling included; extraction of the
   CI run of commit 0c57c0c and of commit 765d306). Routing both verticals on one side with a
   shield between them and BL0 run to BLB0's length would match them again.
+  Again with the read testbench carrying the other slices' wiring (commit 5e123ab): no errors
+  in any seed, and a margin of 74.4 to 99.0 mV (sigma 6.65 mV), 5 of the 20 seeds below the
+  80 mV that ``read_seeds_margin`` asks at tt, where CI gave 115.7 mV at least. The weak cell at
+  fs_000C_1v62 with mismatch is therefore short of the margin rule, though it read right; the
+  case stays listed in ``signoff/pending``. A later sense enable at the slow corners, or stronger
+  PRE_N and RSEL_N drivers, are the fixes to try.
 * ``make crossings``, at ss_000C_1v98, ff_100C_1v62, ss_000C_1v62 with low res and cap,
   ff_100C_1v98 with high res and cap, sf_000C_1v62 and fs_100C_1v62:
 

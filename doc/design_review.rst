@@ -108,7 +108,8 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - Address latches are transparent while CLK is low, the output latch is ``hs_out`` with no
        kit latch in series, and the chain is set for the slow corner.
      - Row ``access_time`` at every corner. ``make read-seeds-fs`` runs the read testbench
-       with 20 seeds at fs_000C_1v62 (design notes).
+       with 20 seeds at fs_000C_1v62 (design notes): no errors, but 5 seeds under 80 mV of
+       margin, which stays listed.
    * - DR-12
      - high
      - The kit's sf and fs sections shift the devices opposite to their names, so the plan's
@@ -229,10 +230,10 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        budgets.
      - Budgets of 15,000 time points for rw and 6,000 for wake, a read testbench under 1,200
        transistors and 2,000 points, and under 540 CPU-minutes in all.
-     - The timed CI run in the README: commit 0c57c0c took 78.6 minutes and 508
-       CPU-minutes on 8 cores. rw and wake run at a charge tolerance of 2e-14 C (design
-       notes); wake is within its budget, and rw (13,968 to 15,059 points) is over it by 57
-       and 59 points at two corners, which stays listed.
+     - The timed CI run in the README: commit 5e123ab took 103.0 minutes and 647
+       CPU-minutes on 8 cores, over the 90 minutes, which stays listed (design notes). rw
+       runs at a charge tolerance of 2.5e-14 C and wake at 2e-14 C, and both are within their
+       budgets (rw 11,273 to 13,251 points, wake 3,537 to 4,021).
    * - RV-11
      - medium
      - Inputs changed 0.25 ns after the edge gave 80 ps more hold at ff than a kit flop would.

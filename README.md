@@ -17,8 +17,8 @@ schematics carrying wire loads taken from that extraction.
 ![Drawn column slice](doc/hs_slice_layout.png)
 
 The picture is made by `layout/plot_slice.py` from the GDS that `make layout` writes. The slice
-is 5,873 um2 with 384 fF of wiring (`signoff run signoff/hs_slice.toml` in the CI run of commit
-0c57c0c).
+is 48.61 um by 120.81 um, 5,873 um2, with 384 fF of wiring (`signoff run
+signoff/hs_slice.toml`; the slice has not changed since the CI run of commit 0c57c0c).
 
 ## Block diagram
 
@@ -47,51 +47,57 @@ is 5,873 um2 with 384 fF of wiring (`signoff run signoff/hs_slice.toml` in the C
 
 ## Results
 
-The table gives the worst figure at each corner, all from the CI run of commit 0c57c0c
+The table gives the worst figure at each corner, all from the CI run of commit 5e123ab
 (`.ci/run` on a clean clone with an empty HOME, 8 cores; run time below). Every whole-macro
-testbench (rw, wake, leak, read, offset) simulates the drawn slice as extracted by Magic: each
-run's `cells.spice` holds `hs_slice, extracted by Magic`, although signoff's `values.csv` names
-the netlist "schematic" for every row. The sense-amplifier offset sigma is also measured on the
-extracted slice alone by `signoff/hs_slice.toml`. snm, hold and seq simulate only schematic
-blocks. Rows not met stand in `signoff/pending` with their reason.
+testbench (rw, wake, leak, read, offset, model) simulates the drawn slice as extracted by Magic:
+each run's `cells.spice` holds `hs_slice, extracted by Magic`, although signoff's `values.csv`
+names the netlist "schematic" for every row. The sense-amplifier offset sigma is also measured
+on the extracted slice alone by `signoff/hs_slice.toml`. snm, hold and seq simulate only
+schematic blocks, and the model rows compare the real-number model with transistors. The
+datasheet gives every row with its margin (`doc/datasheet.rst`).
 
 | row | limit | tt_025C_1v80 | ss_000C_1v62 | ff_100C_1v98 | sf_100C_1v62 | fs_000C_1v62 |
 |---|---|---|---|---|---|---|
 | bit errors, rw at 200 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
-| access time, CLK to Q (ns) | 4.0 | 1.72 | 2.74 | 1.32 | 2.13 | 2.14 |
-| active power at 200 MHz (mW) | 2.5 | 1.10 | | | | |
+| access time, CLK to Q (ns) | 4.0 | 1.73 | 2.78 | 1.34 | 2.15 | 2.15 |
+| active power at 200 MHz (mW) | 2.5 | 1.11 | | | | |
 | SA offset sigma, 40 seeds (mV) | 15 | 7.94 | | | | |
 | read SNM (mV) | 150 min | 357 | 375 | 282 | 241 | 402 |
-| wake-up, PD to first correct read (ns) | 20 | 11.5 | 12.4 | 11.2 | 11.9 | 11.8 |
+| wake-up, PD to first correct read (ns) | 20 | 11.5 | 12.3 | 11.2 | 11.9 | 11.8 |
 | retention, bit errors after 1 us at 100 C | 0 | 0 | 0 | 0 | 0 | 0 |
-| power-down current at 200 MHz CLK (uA) | 5 | | | 4.23 | | |
-| sense margin at SAE (mV) | 80 min | 165.1 | 153.4 | 227.9 | 171.0 | 98.8 |
-| wordline low to precharge (ns) | 0 min | 0.190 | 0.380 | 0.099 | 0.288 | 0.196 |
+| power-down current at 200 MHz CLK (uA) | 5 | | | 4.13 | | |
+| model access time against the transistors (%) | 15 | 2.41 | | | | |
+| logic testbench failures, reset unknowns | 0, 0 | 0, 0 | | | | |
+| flow: violations, setup and hold slack (ns) | 0, 0 min, 0 min | 0, 1.782, 0.068 | | | | |
+| sense margin at SAE (mV) | 80 min | 166.5 | 153.1 | 235.0 | 168.7 | 95.7 |
+| wordline low to precharge (ns) | 0 min | 0.195 | 0.377 | 0.100 | 0.291 | 0.204 |
 | wordlines high at once, accesses and idle | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
-| unwritten bitline droop (mV) | 100 | 77.2 | 73.7 | 83.5 | 69.6 | 75.9 |
+| unwritten bitline droop (mV) | 100 | 76.6 | 73.4 | 83.4 | 67.9 | 76.0 |
 | wake errors at the corner's own temperature | 0 | 0 | 0 | 0 | 0 | 0 |
 | wake-up and errors with WK = 1 (ns, bits) | 20, 0 | 16.5, 0 | | | | |
 | systematic SA offset (mV) | -5 to 5 | 0.96 | 0.49 | 1.41 | 0.69 | 0.69 |
-| weak-cell sense margin (mV) | 80 min | 164.3 | 159.2 | 174.7 | 129.6 | 141.6 |
-| read disturb, lowest high node (% of VDD) | 70 min | 97.5 | 97.9 | 97.2 | 97.4 | 97.7 |
-| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 131.9 | | | | |
-| hold margin, kit flop CLK to Q less hold (ns) | 0 min | 0.167 | 0.262 | 0.126 | 0.180 | 0.238 |
+| weak-cell sense margin (mV) | 80 min | 145.8 | 126.5 | 154.0 | 107.2 | 83.2 |
+| read disturb, lowest high node (% of VDD) | 70 min | 97.7 | 98.2 | 97.4 | 97.5 | 98.0 |
+| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 115.7 | | | | |
+| hold margin, kit flop CLK to Q less hold (ns) | 0 min | 0.168 | 0.265 | 0.127 | 0.180 | 0.239 |
 | READY edge errors of the sequencer in d_cosim | 0 | 0 | 0 | | | |
-| stretch: access time (ns) | 3.0 | 1.72 | 2.74 | 1.32 | 2.13 | 2.14 |
+| model access time at typical (ns) | 1.575 to 1.925 | 1.766 | | | | |
+| stretch: access time (ns) | 3.0 | 1.73 | 2.78 | 1.34 | 2.15 | 2.15 |
 | stretch: bit errors, rw at 250 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
 
-`signoff run signoff/holdsense.toml` ended in SIGNOFF OPEN: 24 of its 30 rows passed, and the
-six open ones are those of the model, the logic testbench and the sequencer's OpenROAD flow,
-which are not built yet. Its planted fault, the sense-enable chain started from CLK
-(`tests/faults/sae_before_wordline.patch`), was caught by `weak_cell_margin`. `signoff run
-signoff/hs_slice.toml` ended in SIGNOFF PASS: DRC in KLayout and Magic, LVS with netgen,
-extraction, the offset sigma of 7.94 mV over 40 seeds on the extracted slice, and its planted
-fault (a via left off the write data line) caught by lvs.
+`signoff run signoff/holdsense.toml` ended in SIGNOFF PASS: all 31 rows were met and its three
+planted faults were caught, the sense-enable chain started from CLK
+(`tests/faults/sae_before_wordline.patch`) by `weak_cell_margin`, READY one edge early
+(`tests/faults/ready_one_edge_early.patch`) by `logic_bench`, and the BUSY buffer placed as a
+`buf_1` (`tests/faults/busy_buffer_small.patch`) by `model_access_tt`, whose model access time
+rose to about 2.04 ns. `signoff run signoff/hs_slice.toml` ended in SIGNOFF PASS: DRC in KLayout
+and Magic, LVS with netgen, extraction, the offset sigma of 7.94 mV over 40 seeds on the
+extracted slice, and its planted fault (a via left off the write data line) caught by lvs. The
+items still open, none of them a row, are in `signoff/pending`.
 
-The unwritten-bitline droop, missed with the first extracted slice (314 to 456 mV), is now met:
-the write wordline follows the write select itself, and the drawn slice no longer runs BL0 and
-BLB0 side by side (design notes). The slice's offset sigma rose from 6.58 mV to 7.94 mV with
-that layout change (same 40 seeds).
+The weak-cell margin is lower than in the CI run of commit 0c57c0c (141.6 mV at fs_000C_1v62),
+because the read testbench now carries the other slices' wiring on the shared control lines as
+the macro does (design notes). It still holds at every corner, by 3.2 mV at fs_000C_1v62.
 
 ## Pins
 
@@ -113,7 +119,8 @@ Address, data and control are latched by transparent-low latches, which close at
 edge of CLK and open again only when CLK is low and the internal cycle has finished. Each input
 passes a delay gate ahead of its latch, so a kit `dfxtp_1` on the same clock edge can drive it
 directly. The hold testbench measured these set-up and hold times (commit b15870e, schematic of
-the control); the CI run of commit 0c57c0c gave the same hold margins:
+the control). The CI run of commit 5e123ab, with the clamp latch of DR-10 on CLK, gave hold
+margins within 3 ps of these (0.168, 0.265, 0.127, 0.180 and 0.239 ns):
 
 | corner | set-up A[5:2] (ns) | set-up EN, WE, A[1:0], D (ns) | hold (ns) | kit flop CLK to Q (ns) | hold margin (ns) |
 |---|---|---|---|---|---|
@@ -155,6 +162,25 @@ stays on until VDDP is up and two delay gates later, so the bitlines are prechar
 before any wordline can rise, and it also keeps `hs_ctrl` idle. READY rises at the (WK+1)-th
 rising edge that samples PD low, and the first read may be launched at the next edge.
 
+## Model, logic and flow
+
+The real-number model (`model/holdsense.sv`) is the macro's view for chip-level simulation: its
+access time is the sum of CLK to wordline, wordline to SAE, latch resolve and output delay, each a
+named real parameter, and its power comes from energy per read, write and idle cycle plus the
+power-down current. The model bench (`meas/model_fit.py`, bench `model`) fits those parameters at
+its corner from block runs through the extracted slice, runs the model, and compares its access
+time with a short whole-macro read in the same command (row `model_access_tt` and the locked
+`model_agreement`). The datasheet lists the fitted parameters.
+
+The wake-up sequencer (`rtl/hs_wake_seq.sv`) runs inside the model in the logic testbench
+(`tb/hs_logic_tb.sv`, Verilator), which checks READY's edge for WK = 0 to 3 at 5 ns and 4 ns,
+reset asserted with and without a clock, PD raised again during the count, a one-cycle PD pulse,
+accesses before READY and every word after a power-down. The reset test (`tb/hs_reset_tb.sv`,
+Icarus) counts X and Z on every output after reset. `flow/run.tcl` takes the sequencer through the
+kit's OpenROAD flow on sky130hd at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95, ff_100C_1v95)
+libraries with a 5 % derate and writes its routed kit-cell netlist, which the leak testbench
+simulates in transistors. The wake testbench keeps the sequencer in d_cosim.
+
 ## Building and checking
 
 `make` netlists the schematics into `build/xschem/`, compiles the sequencer for d_cosim, draws
@@ -175,6 +201,10 @@ Longer runs are named targets:
 | `make crossings` | snm, offset, hold, read, leak and wake at the crossings of the supply, temperature and passives ranges |
 | `make march` | March C- with solid and checkerboard data on the whole macro at tt and ss |
 | `make pending-write` | DR-10: a write latched while the clamps hold at wake-up, 10 ns period, then every word read, at the five corners |
+| `make model` | the model bench at tt_025C_1v80 and ss_000C_1v62: block runs, the fitted model and a short whole-macro read |
+| `make logic` | the sequencer's testbench around the model in Verilator and the reset test in Icarus |
+| `make flow` | the sequencer through the kit's OpenROAD flow at the slow and fast libraries, and its kit-cell netlist |
+| `make plots RUN=...` | the datasheet's plots from the run folders of one `signoff run signoff/holdsense.toml` |
 
 Their results are in `doc/design_notes.rst`, under "Runs kept out of CI".
 
@@ -184,40 +214,51 @@ failed is on the list of open items in `signoff/pending`.
 
 ### Run time
 
-The CI run of commit 0c57c0c (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff run
--j 7`) took 78.6 minutes of wall time and 508 CPU-minutes (user and system time of `.ci/run`
-and its children, from `/usr/bin/time -v`). One `make march` run was started beside it on the
-eighth core and ran through the whole of it. The wall times below are of that CI run, each beside
-up to six other ngspice runs, read from the times at which signoff wrote each run's deck and its
+The CI run of commit 5e123ab (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff run
+-j 7`) took 103.0 minutes of wall time and 647 CPU-minutes (user and system time of `.ci/run` and
+its children, from `/usr/bin/time -v`), with nothing else running. That is over the 90 minutes
+that CI must keep to, and it is listed in `signoff/pending`. The wall times below are each
+beside up to six other runs, read from the times at which signoff wrote each run's deck and its
 log. Memory is the resident size of the ngspice process, sampled with `ps` every 30 s (runs
 shorter than that were not always sampled).
 
 | testbench | runs | time points a run | wall time a run | memory |
 |---|---|---|---|---|
-| rw, 5 ns period | 5 | 13,968 to 15,059 | 33.4 to 41.9 min | 2.53 GB |
-| rw, 4 ns period (stretch rows) | 5 | 12,645 to 14,616 | 27.8 to 32.8 min | 2.53 GB |
-| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 3,563 to 4,027 | 6.8 to 9.9 min | 2.51 GB |
-| leak (ff_100C_1v98) | 1 | 427 | 3.8 min | 2.33 GB |
-| hold | 5 | 22,410 to 22,502 | 3.7 to 4.2 min | 0.71 GB |
-| read, 5 corners and 20 seeds | 25 | 745 to 804 | 0.4 to 0.6 min | 0.95 GB |
+| rw, 5 ns period | 5 | 12,228 to 13,251 | 35.2 to 46.8 min | 2.54 GB |
+| rw, 4 ns period (stretch row) | 5 | 11,273 to 12,861 | 36.8 to 44.6 min | 2.53 GB |
+| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 3,537 to 4,021 | 9.0 to 11.7 min | 2.52 GB |
+| leak (ff_100C_1v98) | 1 | 336 | 2.4 min | 2.52 GB |
+| model (tt, three decks side by side in one command) | 1 | 752, 303 and 478 | 5.4 min | 2.52 GB each |
+| hold | 5 | 22,432 to 22,512 | 5.2 to 6.9 min | 0.73 GB |
+| read, 5 corners and 20 seeds | 25 | 742 to 795 | 0.5 to 0.6 min | 0.96 GB |
 | offset, one seed or corner (17 transients) | 45 | 9,180 | 0.4 min | 0.32 GB |
 | snm | 5 | 1,698 to 1,701 | under 0.1 min | not sampled |
 | seq | 2 | 25,963 | 0.2 min | not sampled |
+| flow (OpenROAD, two threads) | 1 | | 1.1 min | 0.6 GB |
+| logic (Verilator and Icarus) | 1 | | 0.2 min | 0.3 GB |
 
-rw is at its budget of 15,000 time points at three corners and over it by 57 and 59 points at
-tt_025C_1v80 and ff_100C_1v98; wake is within its 6,000. rw and wake run at a charge tolerance of
-2e-14 C, which took about 29 % and 20 % of their time points off (design notes). The whole-macro
-runs use 2.5 GB each, so no more than seven run at once on this 23 GB machine (an eighth run
-beside seven was killed for memory once).
+The spec check took 93.4 minutes, the planted faults 6.4 minutes (the model bench with the small
+BUSY buffer the longest) and `signoff/hs_slice.toml` about 3 minutes. Within the spec check the
+order of the runs follows the order of the rows: the five rw runs at 5 ns start first, the ten
+wake runs of `wake_time` and `retention_100c` take the two other slots, and the five rw runs at
+4 ns of the stretch row start only when those are done, about 47 minutes in, and end about 40
+minutes later. Each rw run also took 20 to 30 % longer than in the CI run of commit 0c57c0c
+(33.4 to 41.9 minutes at 5 ns with 14,000 to 15,100 points), and longer than the same runs in
+scratch copies beside six other runs (29 to 35 minutes), which is not explained yet. rw is within
+its budget of 15,000 time points and wake within its 6,000. The whole-macro runs use 2.5 GB each,
+so no more than seven run at once on this 23 GB machine.
 
 ## Files
 
 | folder | content |
 |---|---|
 | `xschem/` | leaf schematics, one block a file, netlisted with the kit's xschemrc |
-| `netlist/` | SPICE of the levels above (hs_column, hs_slice, hs_bit, hs_timing, holdsense) and the sequencer's d_cosim wrapper |
+| `netlist/` | SPICE of the levels above (hs_column, hs_slice, hs_bit, hs_timing, holdsense), the sequencer's d_cosim wrapper and its routed kit-cell netlist (generated by `flow/run.tcl`) |
 | `layout/` | the Magic script that draws hs_slice from the kit's device generators, and the picture's generator |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
+| `model/` | the real-number SystemVerilog model of the macro and its short run |
+| `tb/` | the sequencer's testbench around the model (Verilator) and the reset test (Icarus) |
+| `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints, and the generator of its kit-cell netlist |
 | `benches/` | ngspice testbenches, whose `*.inc` files are written by the scripts in `meas/` |
 | `meas/` | measurement scripts and pattern generators in Python, with their tests in `meas/tests/` |
 | `signoff/` | sign-off configurations of the macro and the slice, the locked limits, the open items, and `long/` for the runs kept out of CI |
