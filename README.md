@@ -159,7 +159,9 @@ The header turns off, the clamps hold every wordline low, the output latches kee
 flop's own clock and the sequencer's clock are held high by CLK OR PD, so nothing toggles while
 CLK keeps running. When PD falls, the flop is cleared at once and the header turns on. The clamp
 stays on until VDDP is up and two delay gates later, so the bitlines are precharged from 0 V
-before any wordline can rise, and it also keeps `hs_ctrl` idle. READY rises at the (WK+1)-th
+before any wordline can rise, and it also keeps `hs_ctrl` idle. The release reaches the start gate through a latch that is
+open only while CLK is low and held clear while the clamps are on, so a release that comes while
+CLK is high starts nothing before the next edge (DR-10). READY rises at the (WK+1)-th
 rising edge that samples PD low, and the first read may be launched at the next edge.
 
 ## Model, logic and flow
