@@ -599,7 +599,9 @@ the extracted slice unless it says otherwise.
   at ss_000C_1v62 had no errors (12.30 ns), and ``pending`` gave no errors at tt_025C_1v80,
   sf_100C_1v62 and fs_000C_1v62 with the clamps releasing 0.14, 0.59 and 0.34 ns after the edge:
   the write was blocked, and every word read back as it was (scratch runs of the circuits of
-  commit 1c58c57). ss_000C_1v62 blocked the write already without the latch, and ff_100C_1v98
-  releases the clamps before the first edge, so neither was run again. rw at ss_000C_1v62 and
+  commit 1c58c57). ``make pending-write`` on commit 07f5a8f (circuits of 5e123ab) then gave no
+  errors at tt, ss, sf and fs, with the clamps releasing 0.14, 0.42, 0.59 and 0.34 ns after the
+  edge and the write blocked at each; at ff_100C_1v98 the clamps released before the first edge
+  again, so that corner does not reach the case. rw at ss_000C_1v62 and
   ff_100C_1v98 (5 ns) had no errors, with 2.775 ns and 1.339 ns of access time and 0.100 ns from
   wordline low to precharge at ff.
