@@ -484,8 +484,13 @@ The CI run of commit 5e123ab took 103.0 minutes on 8 cores, against 78.6 minutes
 minutes of it (5.4 minutes of model bench at the start, three decks side by side, and 6.4 minutes
 of faults at the end). Most of the rest is rw: every run took 20 to 30 % longer than in the CI run
 of commit 0c57c0c, with fewer time points (12,228 to 13,251 at 5 ns against 14,000 to 15,100),
-and longer than scratch runs of the same circuits and stimulus beside six other runs (29 to 35
-minutes). The cause is not known. Signoff starts the runs in the order of the rows, so the stretch
+and longer than scratch runs of the same circuits and stimulus beside six other runs earlier the
+same day (29 to 35 minutes). After the CI run, rw at tt_025C_1v80 was run again with only two
+other runs beside it: the circuits of commit 5e123ab took 37.1 minutes (13,251 points, the CI
+run's figures exactly), the same with the inputs changing 0.25 ns after the edge as before took
+35.6 minutes (13,432 points), and the run at a charge tolerance of 2e-14 C was stopped unfinished
+after 37.6 minutes. Neither the input timing nor the charge tolerance accounts for the slowdown,
+which points to the machine being slower than earlier that day; the cause was not found. Signoff starts the runs in the order of the rows, so the stretch
 row's five rw runs at 4 ns start only after the ten wake runs of ``wake_time`` and
 ``retention_100c`` have had the two free slots, about 47 minutes in, and they set the end of the
 run. This is listed in ``signoff/pending``.
