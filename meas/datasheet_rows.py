@@ -10,7 +10,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "holdsense.toml"
-CORNERS = ["tt_025C_1v80", "ss_000C_1v62", "ff_100C_1v98", "sf_100C_1v62", "fs_000C_1v62"]
 
 # where each bench's figure comes from
 SOURCES = {
@@ -28,10 +27,18 @@ SOURCES = {
 }
 
 
-def rows(config: Path) -> list[dict]:
+def limits_of(config: Path) -> tuple[dict, dict]:
     text = tomllib.loads(config.read_text())
-    limits = tomllib.loads((ROOT / text["include"]).read_text())
+    return text, tomllib.loads((ROOT / text["include"]).read_text())
+
+
+def rows(config: Path) -> list[dict]:
+    text, limits = limits_of(config)
     return limits.get("spec", []) + text.get("spec", [])
+
+
+# the specification's corners, in the order of its limits file
+CORNERS = [corner["name"] for corner in limits_of(CONFIG)[1]["corner"]]
 
 
 def limit_text(row: dict) -> str:

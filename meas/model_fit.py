@@ -470,7 +470,8 @@ def main(argv: list[str]) -> int:
 
         sequence = macro_cycles()
         (folder / "model_macro_stimulus.inc").write_text(macro_stimulus(sequence))
-        (folder / "model_path_loads.inc").write_text(wire_load_include(slice_wire_loads(netlist.read_text())))
+        cells_text = netlist.read_text()
+        (folder / "model_path_loads.inc").write_text(wire_load_include(slice_wire_loads(cells_text)))
 
         # the two whole-macro runs first, since they take longest to set up
         runs, needed = {}, set()
@@ -479,7 +480,7 @@ def main(argv: list[str]) -> int:
             deck, cells = assemble_deck(ROOT / bench, folder, header, netlist)
             needed |= cells
             runs[name] = Run(name, deck, folder / raw, folder / f"model_{name}.log")
-        needed -= defined_subcircuits(netlist.read_text())
+        needed -= defined_subcircuits(cells_text)
         (folder / KIT_CELLS_FILE).write_text(kit_cells(KIT_LIBRARY.read_text(), needed))
         run_decks(list(runs.values()), folder)
 

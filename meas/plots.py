@@ -16,7 +16,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from meas import rw_pattern as names  # noqa: E402
-from meas import snm, spice_raw  # noqa: E402
+from meas import datasheet_rows, snm, spice_raw  # noqa: E402
 
 DOC = Path(__file__).resolve().parents[1] / "doc"
 
@@ -110,7 +110,7 @@ def offset_histogram(spec: Path) -> None:
 
 
 def access_over_corners(spec: Path) -> None:
-    corners = ["tt_025C_1v80", "ss_000C_1v62", "ff_100C_1v98", "sf_100C_1v62", "fs_000C_1v62"]
+    corners = datasheet_rows.CORNERS
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for offset, (period, colour) in enumerate((("5.0", "tab:blue"), ("4.0", "tab:orange"))):
         times = [printed(spec / f"rw/{corner}_tclk_ns_{period}/post.log", "t_access_ns") for corner in corners]
