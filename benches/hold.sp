@@ -3,8 +3,8 @@ hold: input latches and predecode with their loads, hold and setup by bisection,
 * (EN, WE, A1, A0, D). Each group changes at its own offset from both rising edges, 00 to 11 after
 * edge 1 and back after edge 2. A kit flop on the same CLK net drives A3 of the other hs_predec.
 
-.param t_edge1=3n
-.param t_edge2=8n
+.param t_edge1=1.7n
+.param t_edge2=6.7n
 .param t_never=100n
 .param offset_r=100n
 .param offset_c=100n
@@ -15,12 +15,12 @@ hold: input latches and predecode with their loads, hold and setup by bisection,
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
-* clock, 1.5 ns high, after one early pulse that sets the kit flop while the clamp holds the cycle off
-vs_clk s_clk 0 pwl(0 0 0.3n 0 0.4n {vdd} 0.9n {vdd} 1.0n 0 {t_edge1} 0 {t_edge1+0.1n} {vdd} {t_edge1+1.5n} {vdd} {t_edge1+1.6n} 0
+* clock, 1.5 ns high
+vs_clk s_clk 0 pwl(0 0 {t_edge1} 0 {t_edge1+0.1n} {vdd} {t_edge1+1.5n} {vdd} {t_edge1+1.6n} 0
 + {t_edge2} 0 {t_edge2+0.1n} {vdd} {t_edge2+1.5n} {vdd} {t_edge2+1.6n} 0)
 
 * the clamp clears the cycle latch, which has no defined operating point
-vs_clamp_n s_clamp_n 0 pwl(0 0 1.5n 0 1.6n {vdd})
+vs_clamp_n s_clamp_n 0 pwl(0 0 {t_edge1-1.5n} 0 {t_edge1-1.4n} {vdd})
 
 * group R rises, then falls
 vs_r s_r 0 pwl(0 0 {t_edge1+offset_r} 0 {t_edge1+offset_r+0.1n} {vdd}
@@ -33,7 +33,7 @@ vs_cn s_cn 0 pwl(0 {vdd} {t_edge1+offset_c} {vdd} {t_edge1+offset_c+0.1n} 0
 + {t_edge2+offset_c} 0 {t_edge2+offset_c+0.1n} {vdd})
 
 * flop data, changed in the low phase before each edge
-vs_flop s_flop 0 pwl(0 0 1.5n 0 1.6n {vdd} {t_edge2-2n} {vdd} {t_edge2-1.9n} 0)
+vs_flop s_flop 0 pwl(0 0 {t_edge1-1.5n} 0 {t_edge1-1.4n} {vdd} {t_edge2-2n} {vdd} {t_edge2-1.9n} 0)
 vs_low s_low 0 0
 
 * pin drivers
@@ -107,6 +107,20 @@ cwl14 wl14 0 45f
 .csparam edge1 = {t_edge1}
 .csparam edge2 = {t_edge2}
 .csparam never = {t_never}
+.csparam finish = {t_edge2+1.6n}
+
+* The kit flop's slave latch has no defined operating point either, so Q starts low by .ic.
+.ic v(xflop.a_1059_315#)={vdd} v(xflop.a_891_413#)=0
+
+* measured nodes only
+.save v(clk) v(a5) v(we) v(en) v(a3) v(wl0) v(wl2) v(wl12) v(wl14)
+.save v(pa0_n) v(pa1_n) v(pa2_n) v(pa3_n) v(pb0_n) v(pb1_n) v(pb2_n) v(pb3_n)
+.save v(xtiming.xctrl.en_l) v(xtiming.xctrl.we_l) v(xtiming.xctrl.a1_l) v(xtiming.xctrl.a0_l)
+.save v(dl3) v(dl2) v(dl1) v(dl0)
+
+* At ss every operating point failed its direct Newton iterations and ended in gmin stepping,
+* so it starts there. KLU is left out: it took a fifth longer a time point than the default here.
+.options noopiter
 
 .control
 set num_threads=1
@@ -116,6 +130,12 @@ let window = 1.4e-9
 
 * Vectors made after a tran live in its plot and are gone after the next one, so every vector
 * that a later run reads is made here, in the constant plot.
+let low_r = 0
+let high_r = 0
+let middle_r = 0
+let low_c = 0
+let high_c = 0
+let middle_c = 0
 let low = 0
 let high = 0
 let middle = 0
@@ -124,21 +144,30 @@ let worst = 0
 let late = 0
 let t_from = 0
 let t_to = 0
-let offset_r_pass = 0
-let offset_c_pass = 0
-let offset_s_pass = 0
-let offset_sc_pass = 0
-let setup_row = 0
-let setup_ctrl = 0
 let t_check = 0
 let expect = 0
 let reference12 = 0
 let reference2 = 0
+let setup_row = 0
+let setup_ctrl = 0
 let hold_row = 0
 let hold_ctrl = 0
 let hold = 0
 let clk_q = 0
 let flop_glitch = 0
+let points = 0
+
+* group edges at no offset as PWL pairs, and the times that an offset moves
+let rising = vector(10)
+compose rising values 0 0 $&edge1 0 $&edge1 $&supply $&edge2 $&supply $&edge2 0
+let falling = vector(10)
+compose falling values 0 $&supply $&edge1 $&supply $&edge1 0 $&edge2 0 $&edge2 $&supply
+let ramp = vector(10)
+compose ramp values 0 0 0 0 0.1e-9 0 0 0 0.1e-9 0
+let rising = rising + ramp
+let falling = falling + ramp
+let shift = vector(10)
+compose shift values 0 0 1 0 1 0 1 0 1 0
 
 * latched nodes of each group, whose swing after an edge must stay under 10 % of VDD
 set row_nodes = ( pa0_n pa1_n pa2_n pa3_n )
@@ -149,16 +178,28 @@ set flop_nodes = ( pb0_n pb1_n pb2_n pb3_n )
 set ctrl_rising = ( xtiming.xctrl.we_l xtiming.xctrl.a1_l xtiming.xctrl.a0_l dl3 dl2 dl1 dl0 )
 set ctrl_falling = ( xtiming.xctrl.en_l )
 
-* hold of group R
-let low = -0.3e-9
-let high = 1.2e-9
+* Each run moves the group edges with alter, since alterparam needs a reset, which builds the
+* circuit again.
+
+* hold of both groups
+* The two searches share their runs. The row latches close on LCK, which CLK keeps high
+* through both windows whatever group C does, and no group C node reaches hs_predec.
+let low_r = -0.3e-9
+let high_r = 1.2e-9
+let low_c = -0.3e-9
+let high_c = 1.2e-9
 let step = 0
 while step < 9
-  let middle = (low + high) / 2
-  alterparam offset_r = $&middle
-  alterparam offset_c = $&never
-  reset
-  tran 10p 9.6n 0 20p
+  let middle_r = (low_r + high_r) / 2
+  let middle_c = (low_c + high_c) / 2
+  let points = rising + middle_r * shift
+  alter @vs_r[pwl] = [ $&points ]
+  let points = rising + middle_c * shift
+  alter @vs_c[pwl] = [ $&points ]
+  let points = falling + middle_c * shift
+  alter @vs_cn[pwl] = [ $&points ]
+  tran 10p $&finish 0 20p
+
   let worst = 0
   foreach node $row_nodes
     foreach start $&edge1 $&edge2
@@ -172,24 +213,11 @@ while step < 9
     end
   end
   if worst > fraction * supply
-    let low = middle
+    let low_r = middle_r
   else
-    let high = middle
+    let high_r = middle_r
   end
-  let step = step + 1
-end
-let offset_r_pass = high
 
-* hold of group C
-let low = -0.3e-9
-let high = 1.2e-9
-let step = 0
-while step < 9
-  let middle = (low + high) / 2
-  alterparam offset_r = $&never
-  alterparam offset_c = $&middle
-  reset
-  tran 10p 9.6n 0 20p
   let worst = 0
   foreach node $ctrl_nodes
     foreach start $&edge1 $&edge2
@@ -203,148 +231,23 @@ while step < 9
     end
   end
   if worst > fraction * supply
-    let low = middle
+    let low_c = middle_c
   else
-    let high = middle
+    let high_c = middle_c
   end
   let step = step + 1
 end
-let offset_c_pass = high
-
-* setup of group R: the new row rises no more than 50 ps later than with 1.5 ns of setup,
-* and the old row stays under 10 % of VDD
-alterparam offset_r = -1.5e-9
-alterparam offset_c = $&never
-reset
-tran 10p 9.6n 0 20p
-meas tran wl12_ref when v(wl12)=$&half rise=1
-meas tran wl2_ref when v(wl2)=$&half rise=1
-let reference12 = wl12_ref
-let reference2 = wl2_ref
-let low = -1.5e-9
-let high = 0.3e-9
-let step = 0
-while step < 9
-  let middle = (low + high) / 2
-  alterparam offset_r = $&middle
-  alterparam offset_c = $&never
-  reset
-  tran 10p 9.6n 0 20p
-  let late = 0
-  meas tran wl12_top max v(wl12) from=$&edge1 to=$&edge2
-  meas tran wl2_top max v(wl2) from=$&edge2 to=9.6e-9
-  meas tran wl0_top max v(wl0) from=$&edge1 to=$&edge2
-  meas tran wl14_top max v(wl14) from=$&edge2 to=9.6e-9
-  if wl12_top < half
-    let late = 1
-  else
-    meas tran wl12_at when v(wl12)=$&half rise=1
-    if wl12_at > reference12 + 50e-12
-      let late = 1
-    end
-  end
-  if wl2_top < half
-    let late = 1
-  else
-    meas tran wl2_at when v(wl2)=$&half rise=1
-    if wl2_at > reference2 + 50e-12
-      let late = 1
-    end
-  end
-  if wl0_top > fraction * supply
-    let late = 1
-  end
-  if wl14_top > fraction * supply
-    let late = 1
-  end
-  if late > 0
-    let high = middle
-  else
-    let low = middle
-  end
-  let step = step + 1
-end
-let offset_s_pass = low
-
-* setup of group C: no access at edge 1, where EN falls ahead of it, the read at edge 2 raises
-* its row no more than 50 ps later than with 1.5 ns of setup, and every latched control node
-* holds its new level 1 ns after each edge
-alterparam offset_r = $&never
-alterparam offset_c = -1.5e-9
-reset
-tran 10p 9.6n 0 20p
-meas tran wl2_ref when v(wl2)=$&half rise=1
-let reference2 = wl2_ref
-let low = -1.5e-9
-let high = 0.3e-9
-let step = 0
-while step < 9
-  let middle = (low + high) / 2
-  alterparam offset_r = $&never
-  alterparam offset_c = $&middle
-  reset
-  tran 10p 9.6n 0 20p
-  let late = 0
-  meas tran wl2_top max v(wl2) from=$&edge2 to=9.6e-9
-  meas tran wl0_top max v(wl0) from=$&edge1 to=$&edge2
-  if wl2_top < half
-    let late = 1
-  else
-    meas tran wl2_at when v(wl2)=$&half rise=1
-    if wl2_at > reference2 + 50e-12
-      let late = 1
-    end
-  end
-  if wl0_top > fraction * supply
-    let late = 1
-  end
-  foreach start $&edge1 $&edge2
-    let t_check = $start + 1e-9
-    let expect = 1
-    if $start > edge1
-      let expect = 0
-    end
-    foreach node $ctrl_rising
-      meas tran settled find v($node) at=$&t_check
-      if expect > 0
-        if settled < half
-          let late = 1
-        end
-      else
-        if settled > half
-          let late = 1
-        end
-      end
-    end
-    foreach node $ctrl_falling
-      meas tran settled find v($node) at=$&t_check
-      if expect > 0
-        if settled > half
-          let late = 1
-        end
-      else
-        if settled < half
-          let late = 1
-        end
-      end
-    end
-  end
-  if late > 0
-    let high = middle
-  else
-    let low = middle
-  end
-  let step = step + 1
-end
-let offset_sc_pass = low
 
 * pin times of the passing offsets, and the flop's own CLK to Q
-alterparam offset_r = $&offset_r_pass
-alterparam offset_c = $&offset_c_pass
-reset
-tran 10p 9.6n 0 20p
-meas tran clk1 when v(clk)=$&half rise=2
-meas tran clk2 when v(clk)=$&half rise=3
+let points = rising + high_r * shift
+alter @vs_r[pwl] = [ $&points ]
+let points = rising + high_c * shift
+alter @vs_c[pwl] = [ $&points ]
+let points = falling + high_c * shift
+alter @vs_cn[pwl] = [ $&points ]
+tran 10p $&finish 0 20p
+meas tran clk1 when v(clk)=$&half rise=1
+meas tran clk2 when v(clk)=$&half rise=2
 meas tran a5_rise when v(a5)=$&half rise=1
 meas tran a5_fall when v(a5)=$&half fall=1
 meas tran we_rise when v(we)=$&half rise=1
@@ -390,38 +293,167 @@ foreach node $flop_nodes
   end
 end
 
-alterparam offset_r = $&offset_s_pass
-alterparam offset_c = $&never
-reset
-tran 10p 9.6n 0 20p
-meas tran clk1 when v(clk)=$&half rise=2
-meas tran clk2 when v(clk)=$&half rise=3
-meas tran a5_rise when v(a5)=$&half rise=1
-meas tran a5_fall when v(a5)=$&half fall=1
-let setup_row = clk1 - a5_rise
-if clk2 - a5_fall < setup_row
-  let setup_row = clk2 - a5_fall
+* setup of group R: the new row rises no more than 50 ps later than with 1.5 ns of setup,
+* and the old row stays under 10 % of VDD; pin times are taken from the latest passing run
+let points = rising + never * shift
+alter @vs_c[pwl] = [ $&points ]
+let points = falling + never * shift
+alter @vs_cn[pwl] = [ $&points ]
+let low = -1.5e-9
+let high = 0.3e-9
+let step = -1
+while step < 9
+  if step < 0
+    let middle = low
+  else
+    let middle = (low + high) / 2
+  end
+  let points = rising + middle * shift
+  alter @vs_r[pwl] = [ $&points ]
+  tran 10p $&finish 0 20p
+  if step < 0
+    meas tran wl12_ref when v(wl12)=$&half rise=1
+    meas tran wl2_ref when v(wl2)=$&half rise=1
+    let reference12 = wl12_ref
+    let reference2 = wl2_ref
+  end
+  let late = 0
+  if step > -1
+    meas tran wl12_top max v(wl12) from=$&edge1 to=$&edge2
+    meas tran wl2_top max v(wl2) from=$&edge2 to=$&finish
+    meas tran wl0_top max v(wl0) from=$&edge1 to=$&edge2
+    meas tran wl14_top max v(wl14) from=$&edge2 to=$&finish
+    if wl12_top < half
+      let late = 1
+    else
+      meas tran wl12_at when v(wl12)=$&half rise=1
+      if wl12_at > reference12 + 50e-12
+        let late = 1
+      end
+    end
+    if wl2_top < half
+      let late = 1
+    else
+      meas tran wl2_at when v(wl2)=$&half rise=1
+      if wl2_at > reference2 + 50e-12
+        let late = 1
+      end
+    end
+    if wl0_top > fraction * supply
+      let late = 1
+    end
+    if wl14_top > fraction * supply
+      let late = 1
+    end
+  end
+  if late > 0
+    let high = middle
+  else
+    let low = middle
+    meas tran clk1 when v(clk)=$&half rise=1
+    meas tran clk2 when v(clk)=$&half rise=2
+    meas tran a5_rise when v(a5)=$&half rise=1
+    meas tran a5_fall when v(a5)=$&half fall=1
+    let setup_row = clk1 - a5_rise
+    if clk2 - a5_fall < setup_row
+      let setup_row = clk2 - a5_fall
+    end
+  end
+  let step = step + 1
 end
 
-alterparam offset_r = $&never
-alterparam offset_c = $&offset_sc_pass
-reset
-tran 10p 9.6n 0 20p
-meas tran clk1 when v(clk)=$&half rise=2
-meas tran clk2 when v(clk)=$&half rise=3
-meas tran we_rise when v(we)=$&half rise=1
-meas tran we_fall when v(we)=$&half fall=1
-meas tran en_fall when v(en)=$&half fall=1
-meas tran en_rise when v(en)=$&half rise=1
-let setup_ctrl = clk1 - we_rise
-if clk2 - we_fall < setup_ctrl
-  let setup_ctrl = clk2 - we_fall
-end
-if clk1 - en_fall < setup_ctrl
-  let setup_ctrl = clk1 - en_fall
-end
-if clk2 - en_rise < setup_ctrl
-  let setup_ctrl = clk2 - en_rise
+* setup of group C: no access at edge 1, where EN falls ahead of it, the read at edge 2 raises
+* its row no more than 50 ps later than with 1.5 ns of setup, and every latched control node
+* holds its new level 1 ns after each edge
+let points = rising + never * shift
+alter @vs_r[pwl] = [ $&points ]
+let low = -1.5e-9
+let high = 0.3e-9
+let step = -1
+while step < 9
+  if step < 0
+    let middle = low
+  else
+    let middle = (low + high) / 2
+  end
+  let points = rising + middle * shift
+  alter @vs_c[pwl] = [ $&points ]
+  let points = falling + middle * shift
+  alter @vs_cn[pwl] = [ $&points ]
+  tran 10p $&finish 0 20p
+  if step < 0
+    meas tran wl2_ref when v(wl2)=$&half rise=1
+    let reference2 = wl2_ref
+  end
+  let late = 0
+  if step > -1
+    meas tran wl2_top max v(wl2) from=$&edge2 to=$&finish
+    meas tran wl0_top max v(wl0) from=$&edge1 to=$&edge2
+    if wl2_top < half
+      let late = 1
+    else
+      meas tran wl2_at when v(wl2)=$&half rise=1
+      if wl2_at > reference2 + 50e-12
+        let late = 1
+      end
+    end
+    if wl0_top > fraction * supply
+      let late = 1
+    end
+    foreach start $&edge1 $&edge2
+      let t_check = $start + 1e-9
+      let expect = 1
+      if $start > edge1
+        let expect = 0
+      end
+      foreach node $ctrl_rising
+        meas tran settled find v($node) at=$&t_check
+        if expect > 0
+          if settled < half
+            let late = 1
+          end
+        else
+          if settled > half
+            let late = 1
+          end
+        end
+      end
+      foreach node $ctrl_falling
+        meas tran settled find v($node) at=$&t_check
+        if expect > 0
+          if settled > half
+            let late = 1
+          end
+        else
+          if settled < half
+            let late = 1
+          end
+        end
+      end
+    end
+  end
+  if late > 0
+    let high = middle
+  else
+    let low = middle
+    meas tran clk1 when v(clk)=$&half rise=1
+    meas tran clk2 when v(clk)=$&half rise=2
+    meas tran we_rise when v(we)=$&half rise=1
+    meas tran we_fall when v(we)=$&half fall=1
+    meas tran en_fall when v(en)=$&half fall=1
+    meas tran en_rise when v(en)=$&half rise=1
+    let setup_ctrl = clk1 - we_rise
+    if clk2 - we_fall < setup_ctrl
+      let setup_ctrl = clk2 - we_fall
+    end
+    if clk1 - en_fall < setup_ctrl
+      let setup_ctrl = clk1 - en_fall
+    end
+    if clk2 - en_rise < setup_ctrl
+      let setup_ctrl = clk2 - en_rise
+    end
+  end
+  let step = step + 1
 end
 let setup = setup_row
 if setup_ctrl > setup
