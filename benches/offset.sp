@@ -3,7 +3,6 @@ offset: hs_slice with its columns as data-line loads, bisection of the input dif
 * and columns 0, 2 and 3 load the data lines as in the macro. The offset is the RDL to RDLB
 * difference at SAE for which the latch decides either way.
 
-.param vdiff=0
 .param vdrop=0.1
 
 .include $ROOT/netlist/hs_column.spice
@@ -12,9 +11,10 @@ offset: hs_slice with its columns as data-line loads, bisection of the input dif
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
-* column 1 bitlines, slightly below VDD as during a current-mode read
-vbl s_bl 0 {vdd-vdrop+vdiff/2}
-vblb s_blb 0 {vdd-vdrop-vdiff/2}
+* column 1 bitlines, slightly below VDD as during a current-mode read; the control block splits
+* them by the difference under test
+vbl s_bl 0 {vdd-vdrop}
+vblb s_blb 0 {vdd-vdrop}
 rbl s_bl bl1 2k
 rblb s_blb blb1 2k
 
@@ -36,19 +36,48 @@ xdut bl1 blb1 bl2 blb2 bl3 blb3 vss vss vss vss vss vss vss vss vss vss vss vss 
 cso so vss 2f
 csob sob vss 2f
 
+* cells of columns 0, 2 and 3 in alternating rows, each bitline leaking to eight low nodes
+* One node a cell is enough to pick its state. Each .ic node costs a search of the matrix at every
+* operating-point iteration, so the other node is left to its inverter.
+.ic v(xdut.xcol0_xc0_q)=0 v(xcol2.xc0.q)={vdd} v(xcol3.xc0.q)=0
+.ic v(xdut.xcol0_xc1_q)={vdd} v(xcol2.xc1.q)=0 v(xcol3.xc1.q)={vdd}
+.ic v(xdut.xcol0_xc2_q)=0 v(xcol2.xc2.q)={vdd} v(xcol3.xc2.q)=0
+.ic v(xdut.xcol0_xc3_q)={vdd} v(xcol2.xc3.q)=0 v(xcol3.xc3.q)={vdd}
+.ic v(xdut.xcol0_xc4_q)=0 v(xcol2.xc4.q)={vdd} v(xcol3.xc4.q)=0
+.ic v(xdut.xcol0_xc5_q)={vdd} v(xcol2.xc5.q)=0 v(xcol3.xc5.q)={vdd}
+.ic v(xdut.xcol0_xc6_q)=0 v(xcol2.xc6.q)={vdd} v(xcol3.xc6.q)=0
+.ic v(xdut.xcol0_xc7_q)={vdd} v(xcol2.xc7.q)=0 v(xcol3.xc7.q)={vdd}
+.ic v(xdut.xcol0_xc8_q)=0 v(xcol2.xc8.q)={vdd} v(xcol3.xc8.q)=0
+.ic v(xdut.xcol0_xc9_q)={vdd} v(xcol2.xc9.q)=0 v(xcol3.xc9.q)={vdd}
+.ic v(xdut.xcol0_xc10_q)=0 v(xcol2.xc10.q)={vdd} v(xcol3.xc10.q)=0
+.ic v(xdut.xcol0_xc11_q)={vdd} v(xcol2.xc11.q)=0 v(xcol3.xc11.q)={vdd}
+.ic v(xdut.xcol0_xc12_q)=0 v(xcol2.xc12.q)={vdd} v(xcol3.xc12.q)=0
+.ic v(xdut.xcol0_xc13_q)={vdd} v(xcol2.xc13.q)=0 v(xcol3.xc13.q)={vdd}
+.ic v(xdut.xcol0_xc14_q)=0 v(xcol2.xc14.q)={vdd} v(xcol3.xc14.q)=0
+.ic v(xdut.xcol0_xc15_q)={vdd} v(xcol2.xc15.q)=0 v(xcol3.xc15.q)={vdd}
+
 .csparam supply = {vdd}
+.csparam drop = {vdrop}
+
+.options klu
 
 .control
 set num_threads=1
 save v(sae) v(so) v(sob) v(xdut.rdl) v(xdut.rdlb)
+
+* bisection of the bitline difference, 12 halvings of 0.6 V to 0.15 mV
+* The sources are altered in place rather than by alterparam and reset, which would parse the
+* whole deck again for every step.
 let low = -0.3
 let high = 0.3
 let step = 0
-while step < 16
+while step < 12
   let middle = (low + high) / 2
-  alterparam vdiff = $&middle
-  reset
-  tran 5p 2.6n
+  let bl = supply - drop + middle / 2
+  let blb = supply - drop - middle / 2
+  alter vbl dc = $&bl
+  alter vblb dc = $&blb
+  tran 5p 2.6n 0 50p
   meas tran vso find v(so) at=2.5n
   meas tran vsob find v(sob) at=2.5n
   if vso > vsob
@@ -58,9 +87,15 @@ while step < 16
   end
   let step = step + 1
 end
+
+* final run at the middle of the last interval
+* It keeps a 5 ps step, because RDL and RDLB are already falling fast where SAE crosses half
+* the supply and are read there. The decisions above need only the 50 ps step.
 let middle = (low + high) / 2
-alterparam vdiff = $&middle
-reset
+let bl = supply - drop + middle / 2
+let blb = supply - drop - middle / 2
+alter vbl dc = $&bl
+alter vblb dc = $&blb
 tran 5p 2.6n
 let half = supply / 2
 meas tran tsae when v(sae)=$&half rise=1
