@@ -146,12 +146,37 @@ cole ole 0 14f
 cso so 0 2f
 csob sob 0 2f
 
-* row 0 before the first write: the weak cell at 1, columns 0, 2 and 3 at 1, 0, 1
-.ic v(xbit.xcol1.xc0.q)={vdd} v(xbit.xcol1.xc0.qb)=0
-.ic v(xbit.xslice.xcol0_xc0_q)={vdd} v(xbit.xslice.xcol0_xc0_qb)=0
-.ic v(xbit.xcol2.xc0.q)=0 v(xbit.xcol2.xc0.qb)={vdd}
-.ic v(xbit.xcol3.xc0.q)={vdd} v(xbit.xcol3.xc0.qb)=0
+* every cell before the first write: row 0 with the weak cell at 1 and columns 0, 2 and 3 at
+* 1, 0, 1, and each column alternating down the rows, so each bitline leaks to eight low nodes
+* Unset cells with their wordline low have no operating point of their own and sit at about
+* 0.6 V on both nodes. One node a cell picks its state, because each .ic node costs a search of
+* the matrix at every operating-point iteration.
+.ic v(xbit.xslice.xcol0_xc0_q)={vdd} v(xbit.xcol1.xc0.q)={vdd} v(xbit.xcol2.xc0.q)=0 v(xbit.xcol3.xc0.q)={vdd}
+.ic v(xbit.xslice.xcol0_xc1_q)=0 v(xbit.xcol1.xc1.q)=0 v(xbit.xcol2.xc1.q)={vdd} v(xbit.xcol3.xc1.q)=0
+.ic v(xbit.xslice.xcol0_xc2_q)={vdd} v(xbit.xcol1.xc2.q)={vdd} v(xbit.xcol2.xc2.q)=0 v(xbit.xcol3.xc2.q)={vdd}
+.ic v(xbit.xslice.xcol0_xc3_q)=0 v(xbit.xcol1.xc3.q)=0 v(xbit.xcol2.xc3.q)={vdd} v(xbit.xcol3.xc3.q)=0
+.ic v(xbit.xslice.xcol0_xc4_q)={vdd} v(xbit.xcol1.xc4.q)={vdd} v(xbit.xcol2.xc4.q)=0 v(xbit.xcol3.xc4.q)={vdd}
+.ic v(xbit.xslice.xcol0_xc5_q)=0 v(xbit.xcol1.xc5.q)=0 v(xbit.xcol2.xc5.q)={vdd} v(xbit.xcol3.xc5.q)=0
+.ic v(xbit.xslice.xcol0_xc6_q)={vdd} v(xbit.xcol1.xc6.q)={vdd} v(xbit.xcol2.xc6.q)=0 v(xbit.xcol3.xc6.q)={vdd}
+.ic v(xbit.xslice.xcol0_xc7_q)=0 v(xbit.xcol1.xc7.q)=0 v(xbit.xcol2.xc7.q)={vdd} v(xbit.xcol3.xc7.q)=0
+.ic v(xbit.xslice.xcol0_xc8_q)={vdd} v(xbit.xcol1.xc8.q)={vdd} v(xbit.xcol2.xc8.q)=0 v(xbit.xcol3.xc8.q)={vdd}
+.ic v(xbit.xslice.xcol0_xc9_q)=0 v(xbit.xcol1.xc9.q)=0 v(xbit.xcol2.xc9.q)={vdd} v(xbit.xcol3.xc9.q)=0
+.ic v(xbit.xslice.xcol0_xc10_q)={vdd} v(xbit.xcol1.xc10.q)={vdd} v(xbit.xcol2.xc10.q)=0 v(xbit.xcol3.xc10.q)={vdd}
+.ic v(xbit.xslice.xcol0_xc11_q)=0 v(xbit.xcol1.xc11.q)=0 v(xbit.xcol2.xc11.q)={vdd} v(xbit.xcol3.xc11.q)=0
+.ic v(xbit.xslice.xcol0_xc12_q)={vdd} v(xbit.xcol1.xc12.q)={vdd} v(xbit.xcol2.xc12.q)=0 v(xbit.xcol3.xc12.q)={vdd}
+.ic v(xbit.xslice.xcol0_xc13_q)=0 v(xbit.xcol1.xc13.q)=0 v(xbit.xcol2.xc13.q)={vdd} v(xbit.xcol3.xc13.q)=0
+.ic v(xbit.xslice.xcol0_xc14_q)={vdd} v(xbit.xcol1.xc14.q)={vdd} v(xbit.xcol2.xc14.q)=0 v(xbit.xcol3.xc14.q)={vdd}
+.ic v(xbit.xslice.xcol0_xc15_q)=0 v(xbit.xcol1.xc15.q)=0 v(xbit.xcol2.xc15.q)={vdd} v(xbit.xcol3.xc15.q)=0
 
+* output latch at Q low, since OLE is low at the start and leaves it undecided
+.ic v(xout.x)=0
+
+* Run side by side, KLU took 21 s where the default solver took 31 s at tt_025C_1v80, and 28 s
+* against 38 s at ss_000C_1v62, with the same figures.
+.options klu
+
+* Q falls or rises within two or three time points, so t_access_ns moves with the step pattern:
+* a 1 ns largest step moved it by 32 ps at ss_000C_1v62 and 500 ps by 10 ps at tt_025C_1v80.
 .tran 50p {14*tclk_ns*1n} 0 250p
 
 .control
