@@ -148,8 +148,8 @@ csob sob 0 2f
 
 * every cell before the first write: row 0 with the weak cell at 1 and columns 0, 2 and 3 at
 * 1, 0, 1, and each column alternating down the rows, so each bitline leaks to eight low nodes
-* Unset cells with their wordline low have no operating point of their own and sit at about
-* 0.6 V on both nodes. One node a cell picks its state, because each .ic node costs a search of
+* Unset cells with their wordline low have no operating point of their own and sit at 0.6 to
+* 0.7 V on both nodes. One node a cell picks its state, because each .ic node costs a search of
 * the matrix at every operating-point iteration.
 .ic v(xbit.xslice.xcol0_xc0_q)={vdd} v(xbit.xcol1.xc0.q)={vdd} v(xbit.xcol2.xc0.q)=0 v(xbit.xcol3.xc0.q)={vdd}
 .ic v(xbit.xslice.xcol0_xc1_q)=0 v(xbit.xcol1.xc1.q)=0 v(xbit.xcol2.xc1.q)={vdd} v(xbit.xcol3.xc1.q)=0
@@ -175,8 +175,11 @@ csob sob 0 2f
 * against 38 s at ss_000C_1v62, with the same figures.
 .options klu
 
-* Q falls or rises within two or three time points, so t_access_ns moves with the step pattern:
-* a 1 ns largest step moved it by 32 ps at ss_000C_1v62 and 500 ps by 10 ps at tt_025C_1v80.
+* The figures are not converged at this 250 ps largest step. SAE gets two or three time points on
+* its rise, so its half-supply crossing lands late, where the data lines have split further. With
+* 25 ps the margin was 110 mV at tt_025C_1v80 and 76 mV at fs_000C_1v62 (146 and 83 mV here) and
+* t_access_ns 40 to 110 ps shorter. A larger step is no better (1 ns moved t_access_ns by 32 ps at
+* ss_000C_1v62).
 .tran 50p {14*tclk_ns*1n} 0 250p
 
 .control
