@@ -54,7 +54,8 @@ xload_ready ready clk vddb 0 bench_load
 
 .tran 100p {644*tclk_ns*1n} 0 1n
 * the charge tolerance of rw and wake (design notes, time points of rw and wake)
-.options chgtol=2e-14
+* KLU and gmin stepping from the start, as in rw (design notes, cost of the testbenches)
+.options chgtol=2e-14 klu noopiter
 
 .control
 set num_threads=1

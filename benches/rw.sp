@@ -56,7 +56,11 @@ xload_ready ready clk vddb 0 bench_load
 * against a run at 2e-15 C, 2e-14 C moved the access time by 6 ps, the sense margin by 2 mV and
 * the droop by 1 mV, and the edges that end the cycle by up to 83 ps
 * (design notes, time points of rw and wake).
-.options chgtol=2.5e-14
+* KLU halves both the operating point and the time per point on the whole macro. The direct
+* Newton start never converges within its 100 iterations here, since the control's gate chains
+* settle a stage at a time, so noopiter goes straight to gmin stepping, which converges in about
+* 110 (design notes, cost of the testbenches).
+.options chgtol=2.5e-14 klu noopiter
 
 .control
 set num_threads=1

@@ -8,6 +8,11 @@ import re
 import sys
 from pathlib import Path
 
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from meas import ngspice_log
+
 
 class LeakError(Exception):
     pass
@@ -54,10 +59,11 @@ def main() -> int:
             raise LeakError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
         vdd = float(vdd_text)
         log_text = (Path(folder) / "run.log").read_text()
+        ngspice_log.operating_point(log_text)
         check_sequencer_cells((Path(folder) / "run.sp").read_text())
         check_power_down(log_text, vdd)
         current = printed_value(log_text, "i_macro_ua")
-    except (LeakError, OSError, ValueError) as error:
+    except (LeakError, ngspice_log.LogError, OSError, ValueError) as error:
         print(f"leak.py: {error}", file=sys.stderr)
         return 1
     print(f"i_pd_ua = {current:.4f}")

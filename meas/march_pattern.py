@@ -68,7 +68,9 @@ def render_include() -> str:
     lines += ["", "* launch flops at the first level, the same for both backgrounds"]
     first = rw.input_levels(cycles("solid"))
     for pin in rw.input_names():
-        lines.append(rw.launch_state(pin, first[pin][0]))
+        lines += rw.launch_state(pin, first[pin][0])
+    lines += ["", "* idle control: cycle latch clear, Q low"]
+    lines += rw.idle_state_lines(0)
 
     lines += ["", "* background chosen by the parameter checker"]
     for pin in rw.input_names():

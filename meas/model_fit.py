@@ -106,9 +106,11 @@ def macro_stimulus(sequence: list[Cycle]) -> str:
     for pin in pattern.input_names():
         lines += pattern.pwl_source(pin, levels[pin])
     lines.append("")
-    lines += [pattern.launch_state(pin, levels[pin][0]) for pin in pattern.input_names()]
+    for pin in pattern.input_names():
+        lines += pattern.launch_state(pin, levels[pin][0])
     lines.append("")
     lines += pattern.preset_lines()
+    lines += pattern.idle_state_lines(0)
     return "\n".join(lines) + "\n"
 
 

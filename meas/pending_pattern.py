@@ -78,7 +78,7 @@ def render_include() -> str:
     lines += ["", "* launch flops holding the pending write, which the first edge latches"]
     pending = rw.input_levels([pending_write()])
     for pin in rw.input_names():
-        lines.append(rw.launch_state(pin, pending[pin][0]))
+        lines += rw.launch_state(pin, pending[pin][0])
     lines += [""] + state_lines()
     lines += ["", "* cell presets, as in rw"]
     lines += rw.preset_lines()

@@ -14,6 +14,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from meas import ngspice_log
 from meas import rw_pattern as pattern
 from meas import spice_raw
 from meas.rw_pattern import BITS, COLUMNS, ROWS, Cycle
@@ -420,7 +421,9 @@ def main(argv: list[str]) -> int:
         wave = load_waveforms(plot)
         figures = measure(wave, pattern.cycles(), _environment_number("SIGNOFF_TCLK_NS"),
                           _environment_number("SIGNOFF_VDD"))
-    except (MeasurementError, spice_raw.RawFormatError, spice_raw.MissingVectorError, OSError) as error:
+        ngspice_log.read_operating_point(raw.parent)
+    except (MeasurementError, ngspice_log.LogError, spice_raw.RawFormatError,
+            spice_raw.MissingVectorError, OSError) as error:
         print(f"rw.py: {error}", file=sys.stderr)
         return 1
     print("\n".join(format_figures(figures)))

@@ -3,6 +3,7 @@
 
 from __future__ import annotations
 
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -36,8 +37,16 @@ SENSE_ENABLE = "xdut.sae"
 PRECHARGE_N = "xdut.pre_n"
 
 
+CYCLE_LATCH = "xdut.xtiming.xctrl.busy_i"
+
+
 def output_node(bit: int) -> str:
     return f"q{bit}"
+
+
+def output_latch_node(bit: int) -> str:
+    """Node of hs_out's latch that follows Q."""
+    return f"xdut.xout{bit}.x"
 
 
 def wordline_node(row: int) -> str:
@@ -81,12 +90,10 @@ def launch_instance(pin: str) -> str:
     return f"xin_{pin}"
 
 
-def launch_state(pin: str, value: int) -> str:
-    """.ic line that starts the pin's launch flop (kit dfxtp_1) at a level, master and slave."""
+def launch_state(pin: str, value: int) -> list[str]:
+    """Presets that start the pin's launch flop (kit dfxtp_1) at a level, master and slave."""
     flop = f"{launch_instance(pin)}.{LAUNCH_FLOP}"
-    high, low = _level(value), _level(1 - value)
-    return (f".ic v({flop}.a_634_159#)={high} v({flop}.a_466_413#)={low}"
-            f" v({flop}.a_891_413#)={high} v({flop}.a_1059_315#)={low}")
+    return [preset(f"{flop}.a_634_159#", value), preset(f"{flop}.a_891_413#", value)]
 
 
 # sequence
@@ -190,22 +197,39 @@ def render_include() -> str:
 
     lines += ["", "* launch flops at the first level"]
     for pin in input_names():
-        lines.append(launch_state(pin, levels[pin][0]))
+        lines += launch_state(pin, levels[pin][0])
 
     lines += ["", "* cell presets, complement of the final data"]
     lines += preset_lines()
+    lines += ["", "* idle control: cycle latch clear, Q low"]
+    lines += idle_state_lines(0)
     return "\n".join(lines) + "\n"
 
 
+def preset(node: str, value: int) -> str:
+    """Bench preset that starts a node at a logic level (bench_preset in bench_io.spice)."""
+    name = "xpreset_" + re.sub(r"\W", "_", node.replace("xdut.", ""))
+    return f"{name} {node} {'vddb' if value else '0'} bench_preset"
+
+
 def preset_lines() -> list[str]:
-    """.ic lines that start every cell at its preset word."""
+    """Presets that start every cell at its preset word, one node a cell, since the cell's other
+    inverter then sets the other node."""
     lines = []
     for bit in range(BITS):
         for column in range(COLUMNS):
             for row in range(ROWS):
-                q, qb = cell_nodes(bit, row, column)
-                value = preset_word(row, column)[bit]
-                lines.append(f".ic v({q})={_level(value)} v({qb})={_level(1 - value)}")
+                q, _ = cell_nodes(bit, row, column)
+                lines.append(preset(q, preset_word(row, column)[bit]))
+    return lines
+
+
+def idle_state_lines(q_value: int) -> list[str]:
+    """Presets of the bistable control nodes with CLK low and no access: the cycle latch, whose
+    set and reset are both inactive then, and the output latches, which hold Q."""
+    lines = [preset(CYCLE_LATCH, 0)]
+    for bit in range(BITS):
+        lines.append(preset(output_latch_node(bit), q_value))
     return lines
 
 

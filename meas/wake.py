@@ -13,6 +13,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from meas import ngspice_log
 from meas import rw_pattern as names
 from meas import spice_raw
 from meas import wake_pattern as pattern
@@ -230,8 +231,9 @@ def main() -> int:
             raise MeasurementError("SIGNOFF_TCLK_NS and SIGNOFF_VDD must be set")
         plot = spice_raw.read_plot(Path(folder) / RAW_NAME)
         figures = measure(load_waveforms(plot), tclk_ns, int(wk or 0), vdd)
-    except (MeasurementError, spice_raw.RawFormatError, spice_raw.MissingVectorError,
-            FileNotFoundError) as error:
+        ngspice_log.read_operating_point(Path(folder))
+    except (MeasurementError, ngspice_log.LogError, spice_raw.RawFormatError,
+            spice_raw.MissingVectorError, FileNotFoundError) as error:
         print(f"wake.py: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -200,7 +200,7 @@ def render_stimulus() -> str:
         lines.extend(_pwl(pin, ordered, _initial(pin)))
     lines += ["", "* launch flops at the first level"]
     for pin in PINS:
-        lines.append(names.launch_state(pin, _initial(pin)))
+        lines += names.launch_state(pin, _initial(pin))
     return "\n".join(lines) + "\n"
 
 
@@ -217,9 +217,8 @@ def render_state() -> str:
     for bit in range(BITS):
         for row in range(ROWS):
             for column in range(COLUMNS):
-                q, qb = names.cell_nodes(bit, row, column)
-                value = stored_bit(row, column, bit)
-                lines.append(f".ic v({q})={_level(value)} v({qb})={_level(1 - value)}")
+                q, _ = names.cell_nodes(bit, row, column)
+                lines.append(names.preset(q, stored_bit(row, column, bit)))
 
     lines.append("")
     lines.append("* periphery, floated down")
@@ -230,21 +229,20 @@ def render_state() -> str:
         for column in range(COLUMNS):
             floating.extend(names.bitline_nodes(bit, column))
     for node in floating:
-        lines.append(f".ic v({node})=0")
+        lines.append(names.preset(node, 0))
 
     lines.append("")
     lines.append("* power-down flop set, master and slave")
     flop = "xdut.xpdctl.x2"
     for node, value in (("a_448_47#", 0), ("a_543_47#", 0), ("a_761_289#", 1),
                         ("a_1108_47#", 1), ("a_1283_21#", 0)):
-        lines.append(f".ic v({flop}.{node})={_level(value)}")
-    lines.append(f".ic v(xdut.xpdctl.pds)={{vdd}}")
+        lines.append(names.preset(f"{flop}.{node}", value))
+    lines.append(names.preset("xdut.xpdctl.pds", 1))
 
     lines.append("")
     lines.append("* output latches hold Q")
     for bit, value in enumerate(old_output()):
-        lines.append(f".ic v(xdut.xout{bit}.x)={_level(value)} v(xdut.xout{bit}.xb)={_level(1 - value)}"
-                     f" v({names.output_node(bit)})={_level(value)}")
+        lines.append(names.preset(names.output_latch_node(bit), value))
     return "\n".join(lines) + "\n"
 
 

@@ -27,4 +27,4 @@ def test_include_holds_the_write_in_the_launch_flops_and_the_clamp_state():
     assert "v(xdut.clamp_n)=0" in text
     levels = rw.input_levels([pattern.pending_write()])
     for pin in rw.input_names():
-        assert rw.launch_state(pin, levels[pin][0]) in text
+        assert all(line in text for line in rw.launch_state(pin, levels[pin][0]))

@@ -386,6 +386,7 @@ def full_raw(tmp_path_factory):
     bench.delay = {(64, 2): 1.45}
     folder = tmp_path_factory.mktemp("full")
     write_raw(folder / "rw.raw", vectors(bench.waveforms()))
+    (folder / "run.log").write_text("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n")
     return folder
 
 
@@ -399,6 +400,19 @@ def test_command_line_full_sequence(full_raw):
     assert float(figures["p_active_mw"]) == pytest.approx(1.8, abs=1e-4)
     assert float(figures["dl_diff_min_mv"]) == pytest.approx(200.0, abs=0.01)
     assert figures["wl_high_max"] == "1" and figures["wl_high_idle"] == "0"
+
+
+def test_command_line_fails_on_transient_operating_point(full_raw, tmp_path):
+    (tmp_path / "rw.raw").write_bytes((full_raw / "rw.raw").read_bytes())
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n"
+                                      "Note: Transient op started\n")
+    result = run_script(tmp_path, SIGNOFF_TCLK_NS="5.0", SIGNOFF_VDD="1.8")
+    assert result.returncode != 0 and "=" not in result.stdout
+    assert "transient" in result.stderr
+
+    (tmp_path / "run.log").unlink()
+    result = run_script(tmp_path, SIGNOFF_TCLK_NS="5.0", SIGNOFF_VDD="1.8")
+    assert result.returncode != 0 and "no log" in result.stderr
 
 
 def test_command_line_wrong_period(full_raw):

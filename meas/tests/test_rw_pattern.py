@@ -93,17 +93,32 @@ def test_node_names():
 
 
 def test_presets_are_complements():
-    lines = [line for line in pattern.render_include().splitlines() if line.startswith(".ic v(xdut")]
+    lines = [line for line in pattern.render_include().splitlines()
+             if line.startswith("xpreset_xbit")]
     assert len(lines) == 256
     seen = set()
     for line in lines:
-        match = re.fullmatch(r"\.ic v\((\S+)[._]q\)=(\S+) v\((\S+)[._]qb\)=(\S+)", line)
-        assert match and match.group(1) == match.group(3)
-        assert {match.group(2), match.group(4)} == {"0", "{vdd}"}
-        seen.add(match.group(1))
+        match = re.fullmatch(r"(xpreset_\w+) (\S+)[._]q (vddb|0) bench_preset", line)
+        assert match
+        seen.add(match.group(2))
     assert len(seen) == 256
     q, _ = pattern.cell_nodes(1, 6, 1)
-    assert f".ic v({q})={{vdd}} v({q}b)=0" in lines
+    assert f"xpreset_xbit1_xcol1_xc6_q {q} vddb bench_preset" in lines
+    q, _ = pattern.cell_nodes(1, 6, 2)
+    assert f"xpreset_xbit1_xcol2_xc6_q {q} 0 bench_preset" in lines
+
+
+def test_idle_state_holds_the_cycle_latch_clear_and_q():
+    lines = pattern.render_include().splitlines()
+    assert "xpreset_xtiming_xctrl_busy_i xdut.xtiming.xctrl.busy_i 0 bench_preset" in lines
+    assert pattern.idle_state_lines(1)[1:] == [
+        f"xpreset_xout{bit}_x xdut.xout{bit}.x vddb bench_preset" for bit in range(4)]
+    assert not any(line.startswith((".ic", ".nodeset")) for line in lines)
+
+
+def test_preset_names_are_plain():
+    assert pattern.preset("xdut.xpdctl.x2.a_448_47#", 1) == (
+        "xpreset_xpdctl_x2_a_448_47_ xdut.xpdctl.x2.a_448_47# vddb bench_preset")
 
 
 @pytest.mark.parametrize("period_ns", [5.0, 4.0])
@@ -141,10 +156,10 @@ def test_inputs_change_after_hold_time():
 
 
 def test_launch_flops_start_at_the_first_level():
-    lines = [line for line in pattern.render_include().splitlines() if line.startswith(".ic v(xin_")]
-    assert len(lines) == len(pattern.input_names())
-    assert pattern.launch_state("we", 0) in lines
-    assert pattern.launch_state("we", 1) not in lines
-    assert pattern.launch_state("en", 1) == (
-        ".ic v(xin_en.xflop.a_634_159#)={vdd} v(xin_en.xflop.a_466_413#)=0"
-        " v(xin_en.xflop.a_891_413#)={vdd} v(xin_en.xflop.a_1059_315#)=0")
+    lines = [line for line in pattern.render_include().splitlines() if line.startswith("xpreset_xin_")]
+    assert len(lines) == 2 * len(pattern.input_names())
+    assert set(pattern.launch_state("we", 0)) <= set(lines)
+    assert not set(pattern.launch_state("we", 1)) & set(lines)
+    assert pattern.launch_state("en", 1) == [
+        "xpreset_xin_en_xflop_a_634_159_ xin_en.xflop.a_634_159# vddb bench_preset",
+        "xpreset_xin_en_xflop_a_891_413_ xin_en.xflop.a_891_413# vddb bench_preset"]
