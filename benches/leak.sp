@@ -37,10 +37,7 @@ xload_ready ready clk vddb 0 bench_load
 .include $ROOT/benches/pd_state.inc
 
 .tran 100p {8*tclk_ns*1n} 0 200p
-* KLU halves both the operating point and the time per point on the whole macro. The direct
-* Newton start never converges within its 100 iterations here, since the control's gate chains
-* settle a stage at a time, so noopiter goes straight to gmin stepping, which converges in about
-* 110 (design notes, cost of the testbenches).
+* KLU and gmin stepping from the start, as in rw (design notes, cost of the testbenches)
 .options klu noopiter
 .csparam tclk = {tclk_ns}
 

@@ -51,10 +51,7 @@ xload_ready ready clk vddb 0 bench_load
 * the run ends 0.3 periods past the last cycle's end, so that cycle's edge and window are whole
 .tran 100p {(model_cycles+1.3)*tclk_ns*1n} 0 1n
 * same charge tolerance as rw, so both read the macro alike
-* KLU halves both the operating point and the time per point on the whole macro. The direct
-* Newton start never converges within its 100 iterations here, since the control's gate chains
-* settle a stage at a time, so noopiter goes straight to gmin stepping, which converges in about
-* 110 (design notes, cost of the testbenches).
+* KLU and gmin stepping from the start, as in rw (design notes, cost of the testbenches)
 .options chgtol=2e-14 klu noopiter
 
 .control

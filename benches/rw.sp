@@ -57,9 +57,9 @@ xload_ready ready clk vddb 0 bench_load
 * the droop by 1 mV, and the edges that end the cycle by up to 83 ps
 * (design notes, time points of rw and wake).
 * KLU halves both the operating point and the time per point on the whole macro. The direct
-* Newton start never converges within its 100 iterations here, since the control's gate chains
-* settle a stage at a time, so noopiter goes straight to gmin stepping, which converges in about
-* 110 (design notes, cost of the testbenches).
+* Newton iterations never converge within their limit of 100 here, since the control's gate
+* chains settle a stage at a time, so noopiter starts in gmin stepping, which converges in 70 to
+* 270 iterations (design notes, cost of the testbenches).
 .options chgtol=2.5e-14 klu noopiter
 
 .control

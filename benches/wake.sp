@@ -59,10 +59,7 @@ xload_ready ready clk vddb 0 bench_load
 .tran 100p {t_stop} 0 1n
 * As in rw, a charge tolerance of 2e-14 C: at tt_025C_1v80 it took 20 % of the time points off
 * and moved the wake time by 0.5 ps and the clamp release by 8 ps (design notes).
-* KLU halves both the operating point and the time per point on the whole macro. The direct
-* Newton start never converges within its 100 iterations here, since the control's gate chains
-* settle a stage at a time, so noopiter goes straight to gmin stepping, which converges in about
-* 110 (design notes, cost of the testbenches).
+* KLU and gmin stepping from the start, as in rw (design notes, cost of the testbenches)
 .options chgtol=2e-14 klu noopiter
 
 .control
