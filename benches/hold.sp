@@ -478,5 +478,6 @@ echo "setup_row_ns = $&setup_row_ns"
 echo "setup_ctrl_ns = $&setup_ctrl_ns"
 echo "setup_ns = $&setup_ns"
 echo "flop_glitch_mv = $&flop_glitch_mv"
+rusage all
 .endc
 .end

@@ -45,6 +45,7 @@ xload_ready ready clk vddb 0 bench_load
 set num_threads=1
 save i(vdd) v(xdut.vddp) v(clk) v(xdut.sclk) v(ready)
 run
+rusage all
 let t_from = 4 * tclk * 1e-9
 let t_to = 8 * tclk * 1e-9
 meas tran i_supply avg i(vdd) from=$&t_from to=$&t_to

@@ -107,5 +107,6 @@ let offset = 1000 * (dl - dlb)
 let bitline_mv = 1000 * middle
 echo "bitline_offset_mv = $&bitline_mv"
 echo "offset_mv = $&offset"
+rusage all
 .endc
 .end

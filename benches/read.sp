@@ -188,6 +188,7 @@ save v(clk) v(vdd) v(q) v(wl0) v(sae) v(pre_n)
 save v(xbit.xslice.rdl) v(xbit.xslice.rdlb)
 save v(xbit.xcol1.xc0.q) v(xbit.xcol1.xc0.qb)
 run
+rusage all
 write read.raw
 .endc
 .end

@@ -83,6 +83,7 @@ foreach bit 0 1 2 3
   end
 end
 run
+rusage all
 write rw.raw
 .endc
 .end

@@ -74,6 +74,7 @@ foreach bit 0 1 2 3
   end
 end
 run
+rusage all
 write wake.raw
 .endc
 .end
