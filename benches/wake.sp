@@ -56,7 +56,10 @@ xload_ready ready clk vddb 0 bench_load
 
 .include $ROOT/benches/pd_state.inc
 
-.tran 100p {t_stop} 0 1n
+* A largest step of 5 ns lets the microsecond of power-down go in 200 points. Against 1 ns it
+* took 8 % of the iterations off and moved the wake time and the clamp release by 2 ps or less
+* at tt_025C_1v80 and ss_000C_1v62 (design notes, cost of the testbenches).
+.tran 100p {t_stop} 0 5n
 * As in rw, a charge tolerance of 2e-14 C: at tt_025C_1v80 it took 20 % of the time points off
 * and moved the wake time by 0.5 ps and the clamp release by 8 ps (design notes).
 * KLU and gmin stepping from the start, as in rw (design notes, cost of the testbenches)
