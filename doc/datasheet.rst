@@ -111,7 +111,11 @@ so the macro needs less hold than a kit ``dfxtp_1`` clocked by the same edge giv
 testbenches launch every input from such a flop on the macro's CLK. The table gives the set-up
 and hold that the hold testbench measured (commit b15870e, schematic), found by moving one group
 of inputs against the edge until the access goes wrong. A negative hold means the input may
-change before the edge.
+change before the edge. Note that the hold testbench's CLK carries less load than the CLK of a
+whole macro with its launch flops, and a slower CLK edge needs more hold: inputs changed 0.075 ns
+after CLK at ss_000C_1v62 in a whole-macro trial lost a read. A kit flop gives 0.28 ns there,
+and rw and wake launch every input from one at that corner with no error, but the true margin is
+less than the table's.
 
 .. list-table::
    :header-rows: 1

@@ -495,6 +495,212 @@ row's five rw runs at 4 ns start only after the ten wake runs of ``wake_time`` a
 ``retention_100c`` have had the two free slots, about 47 minutes in, and they set the end of the
 run. This is listed in ``signoff/pending``.
 
+Cost of the testbenches
+-----------------------
+
+The CI run of commit 5e123ab cost 647 CPU-minutes, of which rw alone was about 400. On rw at
+ss_000C_1v62 (scratch copies of commit 66ca8e0, ngspice's ``rusage all``) the operating point took
+390 s and the transient 2,885 s for 12,672 accepted and 3,490 rejected points, at 5.7 Newton
+iterations a point.
+
+Most of the operating point was not device loading but the presets. For every ``.ic`` node, in
+every Newton iteration of the operating point, ngspice clears that node's matrix row by walking
+the list of all the circuit's nodes (about 18,000 in the whole macro, with the devices' inner
+nodes), which ``perf`` showed as 90 % of the time. With the 256 cell presets that is about 0.3 s
+an iteration, and the operating point needed 200 to 270 iterations. ``.nodeset`` costs the same
+until the first convergence, and gmin stepping ignores nodesets: in a trial where the direct
+Newton iterations gave up, 134 of 261 preset nodes came out on the wrong side and some cells sat
+at 0.69 V on both nodes. The whole-macro testbenches now start every bistable node from
+``bench_preset`` (``benches/bench_io.spice``), a 1 kohm pull to its level that is let go over the
+first 10 ps, which costs nothing in the matrix. The direct Newton iterations never converge
+within their limit of 100 on the whole macro, because the control's gate chains settle one stage
+at a time, so ``noopiter`` starts in gmin stepping, which converges in 70 to 270 iterations and 1
+to 5 s. The measurement scripts of rw, wake and leak fail when the log shows a fallback to a
+transient operating point (``meas/ngspice_log.py``).
+
+KLU halves the time of each Newton iteration of the whole macro, and its figures agree with the
+default solver's within the scatter below, so every whole-macro deck uses it. The read and offset
+testbenches gained from it as well, the hold testbench did not (a fifth slower a point), so it
+keeps the default solver. Each Q and READY load is now 10 fF, the D inverter of a kit
+``dfxtp_1`` and the flop's clock buffer, in place of the whole flop.
+
+The inputs stay on their kit launch flops. A trial drove them from kit buffers with sources timed
+so that the pins changed at most 0.13 ns after CLK, the least flop CLK to Q of the five corners
+(0.130 ns at ff_100C_1v98). At ss_000C_1v62 the rising inputs then changed 0.075 ns after CLK,
+against 0.28 ns from a flop, and wake counted 22 errors: A2 of the next read reached the
+predecode latch before LCK closed it, and WL0 handed over to WL1 inside the read of row 0. That
+bench was harsher than any flop at that corner, and the flop is the only element here that
+follows the corner by itself. The same trial shows that the hold testbench, whose CLK carries
+less load than the macro's, reads the hold at ss_000C_1v62 short (0.030 ns against more than
+0.066 ns here). Inputs from kit flops (0.28 ns) still pass there in rw and wake, but with less
+margin than ``hold_margin`` reports.
+
+The time per point was tried three more ways on rw, none of which stayed within the tolerance of
+10 ps on times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - effect on cost
+     - effect on the figures
+   * - ``xtrtol=7``: the sequencer's XSPICE devices force ngspice's truncation tolerance down
+       to 1, and this puts it back to its default of 7
+     - half the points
+     - wordline low to precharge -0.026 ns at tt (the row fails), access time at ss 160 ps
+       later, sense margin 36 mV higher
+   * - ``xtrtol=2`` and ``3`` (12-cycle rw at tt)
+     - 16 and 30 % fewer iterations
+     - every edge 20 to 115 ps later
+   * - ``vntol=1e-5 abstol=1e-11``, ``vntol=1e-4 abstol=1e-10``, ``itl4=20`` and device bypass
+       (12-cycle rw at tt)
+     - 0 to 4 % fewer iterations, bypass 20 to 25 % less time an iteration
+     - PRE_N's first rise 12 to 14 ps earlier. Bypass also stands against the output latch
+       flip that it once lost (kit notes), so none was taken.
+
+The later edges with a looser truncation tolerance mean that the reference itself carries tens
+of ps of step error. The access time of single reads moves by -13 to +22 ps between two runs of
+the same circuit whose step pattern differs (rw at tt_025C_1v80 before and after, 238 reads,
+mean +3.1 ps), so the worst read can change and with it ``t_access_ns``, which moved by 14.7 ps
+at tt. The wake time at ss_000C_1v62 moved by 41 ps for the same reason: it counts from PD's
+fall, which both runs resolve with two or three points about 150 ps apart, and PD fell 40 ps
+sooner in the second, while CLK and the clamp release moved by 7 ps or less. The largest step of
+wake is now 5 ns, so that its microsecond of power-down takes about 200 points instead of 960;
+against 1 ns that moved the wake time by 0.1 ps or less, the clamp release by 2 ps and the slow
+VDDP ramp's 95 % crossing by 12 ps at ss_000C_1v62. The power-down current at tt_025C_1v80
+moved by 2.5 % (0.4 nA of 16 nA), which is an average over four cycles of CLK's charge pulses in
+the always-on gates, and by 0.2 % at ff_100C_1v98, the corner of its row. The model's access
+time at ss_000C_1v62 moved by 11 ps, most of it from the output stage's block run (SO to Q,
+16 to 22 ps), which runs at a largest step of 250 ps, as the read testbench does; at tt, the
+corner of both model rows, it moved by 4 ps.
+
+Before and after, one run of each bench at each corner with ``signoff sim`` (before: files of
+commit 66ca8e0 with ``rusage all`` added; after: commits c5a4558 and 23bd366), beside four to ten
+other runs, so the times are inflated by 30 to 50 % against an idle machine. Times are ngspice's
+analysis time in seconds (operating point, transient); memory is the largest resident size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - before: op, tran, points accepted/rejected
+     - after: op, tran, points accepted/rejected
+     - memory
+     - figures before
+     - figures after
+   * - rw, tt_025C_1v80 (5 ns)
+     - 382.7, 2,302.9 s, 13,251/3,362
+     - 4.3, 1,281.8 s, 13,264/3,473
+     - 2.56 GB, 2.52 GB after
+     - 0 errors, 1.7291 ns, 1.1090 mW, 166.52 mV, 0.1946 ns, 76.58 mV
+     - 0, 1.7438 ns, 1.1083 mW, 167.55 mV, 0.1923 ns, 77.51 mV
+   * - rw, ss_000C_1v62 (5 ns)
+     - 389.7, 2,885.0 s, 12,672/3,490
+     - 4.1, 1,306.0 s, 12,675/3,442
+     - 2.56 GB, 2.52 GB after
+     - 0 errors, 2.7754 ns, 0.8732 mW, 153.14 mV, 0.3765 ns, 73.36 mV
+     - 0, 2.7772 ns, 0.8739 mW, 154.63 mV, 0.3774 ns, 73.27 mV
+   * - wake, tt_025C_1v80 (WK = 0)
+     - 68.5, 428.9 s, 3,856/687
+     - 1.5, 255.7 s, 3,067/694
+     - 2.54 GB, 2.51 GB after
+     - 11.4849 ns, 0 errors, clamp release 1.8658 ns, VDDP at 95 % 1.0632 ns
+     - 11.4892 ns, 0, 1.8638 ns, 1.0675 ns
+   * - wake, ss_000C_1v62 (WK = 0)
+     - 48.7, 393.8 s, 3,624/578
+     - 1.3, 237.2 s, 2,839/556
+     - 2.54 GB, 2.51 GB after
+     - 12.3029 ns, 0 errors, 2.4733 ns, 1.4159 ns
+     - 12.3443 ns, 0, 2.4664 ns, 1.4018 ns
+   * - leak, tt_025C_1v80
+     - 72.9, 36.8 s, 328/0
+     - 1.4, 17.9 s, 334/7
+     - 2.47 GB, 2.43 GB after
+     - 0.0160 uA
+     - 0.0156 uA
+   * - leak, ss_000C_1v62
+     - 62.8, 30.4 s, 327/0
+     - 1.3, 16.2 s, 327/1
+     - 2.47 GB, 2.43 GB after
+     - 0.3533 uA
+     - 0.3534 uA
+   * - leak, ff_100C_1v98 (its row's corner)
+     - 40.3, 27.3 s, 336/9
+     - 1.4, 18.4 s, 334/14
+     - 2.47 GB, 2.43 GB after
+     - 4.1254 uA
+     - 4.1170 uA
+   * - model, tt_025C_1v80 (three decks side by side, CPU from ``/usr/bin/time``)
+     - 448 s of CPU
+     - 123 s of CPU
+     - 2.5 GB a deck
+     - model 1.766 ns, macro 1.7245 ns, 2.41 %, 1.0699 mW
+     - 1.762 ns, 1.7255 ns, 2.12 %, 1.0717 mW
+   * - model, ss_000C_1v62
+     - 413 s of CPU
+     - 121 s of CPU
+     - 2.5 GB a deck
+     - model 2.758 ns, macro 2.7448 ns, 0.48 %, 0.8445 mW
+     - 2.747 ns, 2.7475 ns, 0.02 %, 0.8441 mW
+   * - read, tt_025C_1v80
+     - 0.8, 42.1 s, 795/119
+     - 1.3, 18.9 s, 789/114
+     - 0.94 GB
+     - margin 145.79 mV, disturb 97.66 %, 0 errors, 1.6742 ns
+     - 145.82 mV, 97.66 %, 0, 1.6742 ns
+   * - read, ss_000C_1v62
+     - 1.0, 37.8 s, 742/106
+     - 2.2, 27.8 s, 747/100
+     - 0.94 GB
+     - 126.47 mV, 98.15 %, 0, 2.6617 ns
+     - 126.40 mV, 98.15 %, 0, 2.6617 ns
+   * - offset, tt_025C_1v80
+     - 1.0, 24.8 s, 9,180/0
+     - 1.1, 4.1 s, 1,464/36
+     - 0.32 GB
+     - 0.961 mV
+     - 1.021 mV
+   * - offset, ss_000C_1v62
+     - 0.8, 21.1 s, 9,180/0
+     - 1.2, 4.0 s, 1,440/0
+     - 0.32 GB
+     - 0.485 mV
+     - 0.468 mV
+   * - offset on the extracted slice alone, tt_025C_1v80
+     - 0.8, 21.5 s, 9,180/0
+     - 1.3, 5.5 s, 1,440/0
+     - 0.32 GB
+     - 0.959 mV
+     - 0.955 mV
+   * - hold, tt_025C_1v80
+     - 9.1, 306.4 s, 22,458/0
+     - 11.9, 172.7 s, 14,204/0
+     - 0.73 GB
+     - hold 0.00330 ns, flop 0.17095 ns, margin 0.16765 ns, set-up 0.29589 ns
+     - 0.00906, 0.17193, 0.16288, 0.29589 ns
+   * - hold, ss_000C_1v62
+     - 30.0, 348.1 s, 22,482/0
+     - 13.0, 190.6 s, 14,188/0
+     - 0.73 GB
+     - 0.02359, 0.28825, 0.26467, 0.50968 ns
+     - 0.02958, 0.28786, 0.25828, 0.51252 ns
+
+The offset testbench now moves its bitline sources with ``alter`` instead of reparsing the deck
+for each of its bisection steps, takes 12 steps instead of 16 (0.055 mV of final interval on
+``offset_mv``), and runs the search at a largest step of 50 ps and only the last, measuring run at
+5 ps. Three seeds at tt moved by 0.01 to 0.05 mV. The hold testbench moves its input edges with
+``alter``, shares the runs of its two hold searches, and takes its set-up figures from the last
+passing search run, 30 transients instead of 41; its largest step stays at 20 ps, since 40 and 50
+ps moved its figures by up to 24 ps. The read testbench presets every cell and the output latch,
+which sat at 0.64 to 0.72 V before.
+
+Two findings came with this work. The read testbench's figures are not converged at its largest
+step of 250 ps: SAE's rise gets two or three points, so the margin is read late. At
+tt_025C_1v80 a largest step of 50, 25 and 10 ps gave 116.8, 110.3 and 109.8 mV against 145.8 mV,
+and at fs_000C_1v62 a 25 ps step gave 76.2 mV, under the 80 mV of ``weak_cell_margin`` (scratch
+runs of commit 6dd23db). And the hold testbench's CLK load is lighter than the macro's, as above.
+Both are listed in ``signoff/pending``.
+
 Runs kept out of CI
 -------------------
 

@@ -5,7 +5,8 @@ The plan of holdsense was reviewed before design work by three passes that saw o
 specification and the plan. Each finding below came with a worked failing case. The plan was
 fixed for every one of them, and the last column names the testbench, row or run that covers it
 in this project. A second reading of the plan added four cases (R-1 to R-4). The first cut was
-then reviewed from its netlists, its plots and a CI run, which added RV-1 to RV-12 at the end.
+then reviewed from its netlists, its plots and a CI run, which added RV-1 to RV-12 at the end,
+and the signed-off macro's cost of sign-off added RV-13, RV-15 and RV-18.
 
 Rows named in the last column are in ``signoff/holdsense.toml``. Where a case is not covered
 yet, the column says so, and the part is listed in ``signoff/pending``.
@@ -245,6 +246,33 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - ``make`` builds the schematics, the sequencer and the drawn slice and runs the read
        testbench at tt_025C_1v80. rw is the target ``make rw``.
      - The README gives the time of ``make`` on a clean clone.
+   * - RV-13
+     - high
+     - CI took 103 minutes and 647 CPU-minutes on 8 cores, near the 120 minutes at which CI is
+       stopped, and more than five hours on a 2-core machine.
+     - Every whole-macro testbench runs KLU from a preset start (RV-15); the offset, read and
+       hold testbenches avoid a reparse and an operating point per bisection step. Budgets of
+       240 CPU-minutes and 45 minutes, and per run: rw 12, wake 4, read 0.5, offset 0.2 and
+       hold 2 CPU-minutes.
+     - The CI run timed with ``/usr/bin/time -v`` in the README. The budgets still missed (rw,
+       wake, hold, read and the whole) are listed in ``signoff/pending`` with their best
+       figures and the attempts in the design notes (cost of the testbenches).
+   * - RV-15
+     - low
+     - The read testbench preset only row 0, so rows 1 to 15 of the read column started at 0.57
+       to 0.69 V on both nodes.
+     - Every whole-macro testbench starts each cell, the cycle latch, the output latches and its
+       launch flops from ``bench_preset``, and the read and offset testbenches preset every cell
+       by ``.ic``. Nodesets were dropped, since gmin stepping ignores them.
+     - rw, wake and leak fail on a transient operating point (``meas/ngspice_log.py``); a
+       scratch rw at tt left no preset node on the wrong side and none at mid-rail.
+   * - RV-18
+     - high
+     - With KLU one rw run is about 24 CPU-minutes, so ten rw runs would take the whole 240.
+     - The operating point of rw fell from about 390 s to 4 s and the transient by half; the
+       truncation tolerance, Newton tolerances and device bypass were tried and not taken.
+     - rw at tt and ss before and after in the design notes: about 21.7 CPU-minutes a run, over
+       its budget, listed in ``signoff/pending``.
 
 Model and logic
 ---------------
