@@ -644,16 +644,16 @@ analysis time in seconds (operating point, transient); memory is the largest res
      - 2.747 ns, 2.7475 ns, 0.02 %, 0.8441 mW
    * - read, tt_025C_1v80
      - 0.8, 42.1 s, 795/119
-     - 1.3, 18.9 s, 789/114
+     - 1.0, 15.1 s, 798/98
      - 0.94 GB
      - margin 145.79 mV, disturb 97.66 %, 0 errors, 1.6742 ns
-     - 145.82 mV, 97.66 %, 0, 1.6742 ns
+     - 150.57 mV, 97.67 %, 0, 1.6709 ns
    * - read, ss_000C_1v62
      - 1.0, 37.8 s, 742/106
-     - 2.2, 27.8 s, 747/100
+     - 1.0, 13.4 s, 743/103
      - 0.94 GB
      - 126.47 mV, 98.15 %, 0, 2.6617 ns
-     - 126.40 mV, 98.15 %, 0, 2.6617 ns
+     - 126.40 mV, 98.10 %, 0, 2.6625 ns
    * - offset, tt_025C_1v80
      - 1.0, 24.8 s, 9,180/0
      - 1.1, 4.1 s, 1,464/36
@@ -692,7 +692,10 @@ for each of its bisection steps, takes 12 steps instead of 16 (0.055 mV of final
 ``alter``, shares the runs of its two hold searches, and takes its set-up figures from the last
 passing search run, 30 transients instead of 41; its largest step stays at 20 ps, since 40 and 50
 ps moved its figures by up to 24 ps. The read testbench presets every cell and the output latch,
-which sat at 0.64 to 0.72 V before.
+which sat at 0.64 to 0.72 V before. With the presets alone its figures at tt and ss stayed
+within 0.1 mV and 0.1 ps; the lean output load then moved the margin at tt by 4.8 mV, which is
+the step scatter of the next paragraph, since the margin is read where the data lines slew at 2
+to 3 V/ns.
 
 Two findings came with this work. The read testbench's figures are not converged at its largest
 step of 250 ps: SAE's rise gets two or three points, so the margin is read late. At
