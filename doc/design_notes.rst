@@ -748,9 +748,10 @@ the extracted slice unless it says otherwise.
   (schematic slice). Neither run had finished after 2.5 hours, and both were stopped to free the
   machine for the CI run. With the charge tolerance of rw (commit 3b90c9b, circuits of 0c57c0c,
   extracted slice), March C- with solid data at tt_025C_1v80 read 1,280 bits with no error in
-  72,194 time points and 2 hours 28 minutes, most of it beside six other runs. The checkerboard
-  background at tt and both backgrounds at ss_000C_1v62 have not been run; at about 2.5 hours a
-  run they did not fit in the session after the CI run.
+  72,194 time points and 2 hours 28 minutes, most of it beside six other runs. With KLU and
+  the bench presets (commit c5a4558), the checkerboard at tt_025C_1v80 and both backgrounds at
+  ss_000C_1v62 each read 1,280 bits with no error, in 91.7 to 93.4 minutes of wall time and 5,480
+  to 5,580 CPU-seconds a run, the three side by side.
 * ``make duty45`` (commit a9b0dd5, circuits of 0c57c0c), rw at tt_025C_1v80 with CLK high for
   45 % of the period: no errors at 5.0 and 4.0 ns, access time 1.722 ns, sense margin 165.0 mV,
   wordline low to precharge 0.187 ns, droop 77.4 mV, one wordline at a time and none at the
