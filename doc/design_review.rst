@@ -264,8 +264,9 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - Every whole-macro testbench starts each cell, the cycle latch, the output latches and its
        launch flops from ``bench_preset``, and the read and offset testbenches preset every cell
        by ``.ic``. Nodesets were dropped, since gmin stepping ignores them.
-     - rw, wake and leak fail on a transient operating point (``meas/ngspice_log.py``); a
-       scratch rw at tt left no preset node on the wrong side and none at mid-rail.
+     - rw, wake and leak fail on a transient operating point (``meas/ngspice_log.py``).
+       Scratch operating points of rw at tt, ff, sf and fs and of wake at ff, sf and fs left no
+       preset node on the wrong side and no node near mid-rail.
    * - RV-18
      - high
      - With KLU one rw run is about 24 CPU-minutes, so ten rw runs would take the whole 240.
