@@ -704,6 +704,12 @@ and at fs_000C_1v62 a 25 ps step gave 76.2 mV, under the 80 mV of ``weak_cell_ma
 runs of commit 6dd23db). And the hold testbench's CLK load is lighter than the macro's, as above.
 Both are listed in ``signoff/pending``.
 
+The CI run of commit 4022d5f then took 41.6 minutes and 276 CPU-minutes on 8 cores, against 103.0
+minutes and 647 CPU-minutes for commit 5e123ab. The ten rw runs took 189 of those minutes, 18.0
+to 20.1 minutes each, so rw's budget of 12 and the whole of 240 CPU-minutes are still missed, and
+so are wake's (3.8 to 4.6 minutes a run) and hold's (173 to 203 s); all are listed in
+``signoff/pending``. The README gives the cost of every testbench in that run.
+
 Runs kept out of CI
 -------------------
 
