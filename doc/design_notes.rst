@@ -575,7 +575,7 @@ time at ss_000C_1v62 moved by 11 ps, most of it from the output stage's block ru
 corner of both model rows, it moved by 4 ps.
 
 Before and after, one run of each bench at each corner with ``signoff sim`` (before: files of
-commit 66ca8e0 with ``rusage all`` added; after: commits c5a4558 to 3081b43), beside four to ten
+commit 66ca8e0 with ``rusage all`` added; after: commits f74bbc7 to 3081b43), beside four to ten
 other runs, so the times are inflated by 30 to 50 % against an idle machine. Times are ngspice's
 analysis time in seconds (operating point, transient); memory is the largest resident size.
 
