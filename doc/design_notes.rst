@@ -569,7 +569,8 @@ wake is now 5 ns, so that its microsecond of power-down takes about 200 points i
 against 1 ns that moved the wake time by 0.1 ps or less, the clamp release by 2 ps and the slow
 VDDP ramp's 95 % crossing by 12 ps at ss_000C_1v62. The power-down current at tt_025C_1v80
 moved by 2.5 % (0.4 nA of 16 nA), which is an average over four cycles of CLK's charge pulses in
-the always-on gates, and by 0.2 % at ff_100C_1v98, the corner of its row. The model's access
+the always-on gates, and by 0.2 % at ff_100C_1v98, the corner of its row; the model bench's
+power-down current at tt moved by 4 % for the same reason. The model's access
 time at ss_000C_1v62 moved by 11 ps, most of it from the output stage's block run (SO to Q,
 16 to 22 ps), which runs at a largest step of 250 ps, as the read testbench does; at tt, the
 corner of both model rows, it moved by 4 ps.
@@ -695,7 +696,9 @@ ps moved its figures by up to 24 ps. The read testbench presets every cell and t
 which sat at 0.64 to 0.72 V before. With the presets alone its figures at tt and ss stayed
 within 0.1 mV and 0.1 ps; the lean output load then moved the margin at tt by 4.8 mV, which is
 the step scatter of the next paragraph, since the margin is read where the data lines slew at 2
-to 3 V/ns.
+to 3 V/ns. For the same reason the output latch's preset alone moved the first read of seed 1
+from 117.3 to 142.6 mV, and the least margin of the 20 seeds at tt went from 115.7 mV (CI run of
+commit 5e123ab) to 125.1 mV (CI run of commit 4022d5f).
 
 Two findings came with this work. The read testbench's figures are not converged at its largest
 step of 250 ps: SAE's rise gets two or three points, so the margin is read late. At
