@@ -226,7 +226,7 @@ The same testbench then gave 104.4 mV at fs_100C_1v62 and 130 to 179 mV at the f
 the access time in that testbench rose by 0.04 to 0.07 ns.
 
 Write lost at the edge that PD follows
--------------------------------------
+--------------------------------------
 
 Once PD too was launched by a kit flop, the wake testbench at ss_000C_1v62 lost the write
 launched at the edge that the first short power-down follows (4 cell errors and 4 read errors,
