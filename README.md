@@ -206,7 +206,7 @@ Longer runs are named targets:
 
 | target | what it runs |
 |---|---|
-| `make rw` | the whole-macro write-read testbench at tt_025C_1v80 (at 5 ns and 4 ns, about 15,000 time points each) |
+| `make rw` | the whole-macro write-read testbench at tt_025C_1v80 (at 5 ns and 4 ns, about 13,000 time points and 19 minutes each) |
 | `make read-seeds-fs` | the read testbench with 20 mismatch seeds at fs_000C_1v62 |
 | `make duty45` | rw with a 45 % CLK high phase |
 | `make crossings` | snm, offset, hold, read, leak and wake at the crossings of the supply, temperature and passives ranges |
