@@ -713,6 +713,14 @@ to 20.1 minutes each, so rw's budget of 12 and the whole of 240 CPU-minutes are 
 so are wake's (3.8 to 4.6 minutes a run) and hold's (173 to 203 s); all are listed in
 ``signoff/pending``. The README gives the cost of every testbench in that run.
 
+After that CI run, device bypass was tried on whole rw runs at tt and ss, four runs side by side
+on commit e2e3664: it took 976 and 978 s against 1,148 and 1,181 s without it, 15 to 17 % less,
+with no errors, the access time equal at ss and 2.9 ps shorter at tt, and the sense margin, the
+gap from wordline to precharge and the droop within 1.5 mV, 2.1 ps and 0.1 mV. That would bring
+the ten rw runs to about 160 CPU-minutes and the whole to about 245. It is not taken yet, because
+bypass once lost the output latch's flip (kit notes) and it would need a CI run at every corner
+first.
+
 Runs kept out of CI
 -------------------
 
