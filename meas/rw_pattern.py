@@ -35,8 +35,6 @@ SUPPLY_SOURCE = "vdd"
 PERIPHERY_SUPPLY = "xdut.vddp"
 SENSE_ENABLE = "xdut.sae"
 PRECHARGE_N = "xdut.pre_n"
-
-
 CYCLE_LATCH = "xdut.xtiming.xctrl.busy_i"
 
 
