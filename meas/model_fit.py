@@ -104,7 +104,7 @@ def macro_stimulus(sequence: list[Cycle]) -> str:
     lines = [f"* written by {Path(__file__).name} for one run", f".param model_cycles={len(sequence)}", ""]
     levels = pattern.input_levels(sequence)
     for pin in pattern.input_names():
-        lines += pattern.pwl_source(pin, levels[pin])
+        lines += pattern.pwl_source(pin, levels[pin], pattern.FIXED_INPUT_RAMP)
     lines.append("")
     for pin in pattern.input_names():
         lines += pattern.launch_state(pin, levels[pin][0])

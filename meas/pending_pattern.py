@@ -74,7 +74,7 @@ def render_include() -> str:
              "* inputs"]
     levels = rw.input_levels(sequence)
     for pin in rw.input_names():
-        lines += rw.pwl_source(pin, levels[pin])
+        lines += rw.pwl_source(pin, levels[pin], rw.FIXED_INPUT_RAMP)
     lines += ["", "* launch flops holding the pending write, which the first edge latches"]
     pending = rw.input_levels([pending_write()])
     for pin in rw.input_names():

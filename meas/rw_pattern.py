@@ -15,12 +15,18 @@ ROW_ADDRESS_BITS = 4
 COLUMN_ADDRESS_BITS = 2
 
 # Each input source feeds a kit flop on the bench clock, so the pin changes one flop CLK to Q
-# after the edge. The source changes this long after the edge before that. At ss_000C_1v62 the
-# flops' clock crosses VDD/2 about 0.3 ns after the source's edge, so a source that changed at
-# 0.25 ns was caught by either edge (design notes).
-INPUT_DELAY_NS = 1.0
-RAMP_NS = 0.1
+# after the edge. The source changes in the cycle before, as CLK falls and the flop's master
+# opens, so that its ramp shares the clock's breakpoints: a change of its own, 1 ns after the
+# edge, cost rw about 7 % of its time points (design notes, cost of the testbenches). At
+# ss_000C_1v62 the flops' clock crosses VDD/2 about 0.3 ns after the source's edge, so a source
+# that changed at 0.25 ns was caught by either edge (design notes).
+# (start, end) of the source's 100 ps ramp after the edge before the one that launches it
+INPUT_RAMP = ("clk_duty*tclk_ns*1n", "clk_duty*tclk_ns*1n+0.1n")
+# the first cut's ramp, 1 ns after that edge, which the model and pending testbenches keep
+FIXED_INPUT_RAMP = ("1n", "1.1n")
 LAUNCH_FLOP = "xflop"
+# the two kit flops that bench_input follows (rw.sp, wake.sp)
+REFERENCES = ("xref0", "xref1")
 SEQUENCE_SUMMARY = "column-major, write a then read a-4"
 
 GENERATOR = "meas/rw_pattern.py"
@@ -88,10 +94,29 @@ def launch_instance(pin: str) -> str:
     return f"xin_{pin}"
 
 
+def previous_source_name(pin: str) -> str:
+    return f"vp_{pin}"
+
+
+def previous_source_node(pin: str) -> str:
+    return f"p_{pin}"
+
+
+def flop_state(instance: str, value: int) -> list[str]:
+    """Presets that start a bench_launch's kit dfxtp_1 at a level, master and slave."""
+    flop = f"{instance}.{LAUNCH_FLOP}"
+    return [preset(f"{flop}.a_634_159#", value), preset(f"{flop}.a_891_413#", value)]
+
+
 def launch_state(pin: str, value: int) -> list[str]:
     """Presets that start the pin's launch flop (kit dfxtp_1) at a level, master and slave."""
-    flop = f"{launch_instance(pin)}.{LAUNCH_FLOP}"
-    return [preset(f"{flop}.a_634_159#", value), preset(f"{flop}.a_891_413#", value)]
+    return flop_state(launch_instance(pin), value)
+
+
+def reference_state() -> list[str]:
+    """Presets of bench_input's reference flops before the first edge, which is odd: xref0 at 0,
+    so that its a_1059_315# is high and falls there, and xref1 at 1."""
+    return flop_state(REFERENCES[0], 0) + flop_state(REFERENCES[1], 1)
 
 
 # sequence
@@ -161,23 +186,32 @@ def _level(value: int) -> str:
     return "{vdd}" if value else "0"
 
 
-def _time(cycle: int, offset_ns: float) -> str:
-    return f"{{{cycle}*tclk_ns*1n+{offset_ns:g}n}}"
+def _time(cycle: int, offset: str) -> str:
+    return f"{{{cycle}*tclk_ns*1n+{offset}}}"
 
 
-def launch_time(cycle: int, offset_ns: float) -> str:
+def launch_time(cycle: int, offset: str) -> str:
     """Source time of a level that the launch flops put on the pins at the edge of this cycle."""
-    return _time(cycle - 1, offset_ns)
+    return _time(cycle - 1, offset)
 
 
-def pwl_source(pin: str, values: list[int]) -> list[str]:
+def pwl_source(pin: str, values: list[int], ramp: tuple[str, str] = INPUT_RAMP) -> list[str]:
     lines = [f"{source_name(pin)} {source_node(pin)} 0 pwl(0 {_level(values[0])}"]
     for cycle in range(1, len(values)):
         if values[cycle] != values[cycle - 1]:
-            start = launch_time(cycle, INPUT_DELAY_NS)
-            end = launch_time(cycle, INPUT_DELAY_NS + RAMP_NS)
+            start = launch_time(cycle, ramp[0])
+            end = launch_time(cycle, ramp[1])
             lines.append(f"+ {start} {_level(values[cycle - 1])} {end} {_level(values[cycle])}")
     lines.append("+ )")
+    return lines
+
+
+def previous_pwl_source(pin: str, values: list[int], ramp: tuple[str, str] = INPUT_RAMP) -> list[str]:
+    """The pin's source one period later, the level that the last edge launched (bench_input)."""
+    lines = pwl_source(pin, values, ramp)
+    lines[0] = lines[0].replace(f"{source_name(pin)} {source_node(pin)} ",
+                                f"{previous_source_name(pin)} {previous_source_node(pin)} ", 1)
+    lines[-1] = "+ ) td={tclk_ns*1n}"
     return lines
 
 
@@ -192,10 +226,12 @@ def render_include() -> str:
     levels = input_levels(sequence)
     for pin in input_names():
         lines += pwl_source(pin, levels[pin])
-
-    lines += ["", "* launch flops at the first level"]
+    lines += ["", "* the same one period later, for bench_input"]
     for pin in input_names():
-        lines += launch_state(pin, levels[pin][0])
+        lines += previous_pwl_source(pin, levels[pin])
+
+    lines += ["", "* bench_input's reference flops"]
+    lines += reference_state()
 
     lines += ["", "* cell presets, complement of the final data"]
     lines += preset_lines()
