@@ -29,29 +29,19 @@ vs_wk1 s_wk1 0 {vdd*floor(wk/2)}
 vs_wk0 s_wk0 0 {vdd*(wk-2*floor(wk/2))}
 
 xin_clk s_clk clk vddb 0 bench_driver
-* Inputs launched as kit flops launch them (bench_input, bench_io.spice), from two reference
-* kit flops on the bench clock whose D alternate, so that xref0's a_1059_315# falls at the odd
-* edges and xref1's at the even ones; s_parity is high in the cycles before the odd edges.
-* The two reference flops load the clock in place of the flops of EN and WE.
-vs_parity s_parity 0 pulse(0 {vdd} {(clock_start-1)*tclk_ns*1n+clk_duty*tclk_ns*1n} 100p 100p {tclk_ns*1n-100p} {2*tclk_ns*1n})
-vs_parity_n s_parity_n 0 pulse({vdd} 0 {(clock_start-1)*tclk_ns*1n+clk_duty*tclk_ns*1n} 100p 100p {tclk_ns*1n-100p} {2*tclk_ns*1n})
-xref0 s_parity clk ref0 vddb 0 bench_launch
-xref1 s_parity_n clk ref1 vddb 0 bench_launch
-cref0 ref0 0 10f
-cref1 ref1 0 10f
-xin_en s_en p_en s_parity xref0.xflop.a_1059_315# xref1.xflop.a_1059_315# en vddb 0 bench_input_stage
-xin_we s_we p_we s_parity xref0.xflop.a_1059_315# xref1.xflop.a_1059_315# we vddb 0 bench_input_stage
-xin_a5 s_a5 p_a5 s_parity xref0.xflop.a_1059_315# xref1.xflop.a_1059_315# clk a5 vddb 0 bench_input
-xin_a4 s_a4 p_a4 s_parity xref0.xflop.a_1059_315# xref1.xflop.a_1059_315# clk a4 vddb 0 bench_input
-xin_a3 s_a3 p_a3 s_parity xref0.xflop.a_1059_315# xref1.xflop.a_1059_315# clk a3 vddb 0 bench_input
-xin_a2 s_a2 p_a2 s_parity xref0.xflop.a_1059_315# xref1.xflop.a_1059_315# clk a2 vddb 0 bench_input
-xin_a1 s_a1 p_a1 s_parity xref0.xflop.a_1059_315# xref1.xflop.a_1059_315# clk a1 vddb 0 bench_input
-xin_a0 s_a0 p_a0 s_parity xref0.xflop.a_1059_315# xref1.xflop.a_1059_315# clk a0 vddb 0 bench_input
-xin_d3 s_d3 p_d3 s_parity xref0.xflop.a_1059_315# xref1.xflop.a_1059_315# clk d3 vddb 0 bench_input
-xin_d2 s_d2 p_d2 s_parity xref0.xflop.a_1059_315# xref1.xflop.a_1059_315# clk d2 vddb 0 bench_input
-xin_d1 s_d1 p_d1 s_parity xref0.xflop.a_1059_315# xref1.xflop.a_1059_315# clk d1 vddb 0 bench_input
-xin_d0 s_d0 p_d0 s_parity xref0.xflop.a_1059_315# xref1.xflop.a_1059_315# clk d0 vddb 0 bench_input
-xin_pd s_pd p_pd s_parity xref0.xflop.a_1059_315# xref1.xflop.a_1059_315# clk pd vddb 0 bench_input
+xin_en s_en clk en vddb 0 bench_launch
+xin_we s_we clk we vddb 0 bench_launch
+xin_a5 s_a5 clk a5 vddb 0 bench_launch
+xin_a4 s_a4 clk a4 vddb 0 bench_launch
+xin_a3 s_a3 clk a3 vddb 0 bench_launch
+xin_a2 s_a2 clk a2 vddb 0 bench_launch
+xin_a1 s_a1 clk a1 vddb 0 bench_launch
+xin_a0 s_a0 clk a0 vddb 0 bench_launch
+xin_d3 s_d3 clk d3 vddb 0 bench_launch
+xin_d2 s_d2 clk d2 vddb 0 bench_launch
+xin_d1 s_d1 clk d1 vddb 0 bench_launch
+xin_d0 s_d0 clk d0 vddb 0 bench_launch
+xin_pd s_pd clk pd vddb 0 bench_launch
 xin_rst_n s_rst_n rst_n vddb 0 bench_driver
 xin_wk1 s_wk1 wk1 vddb 0 bench_driver
 xin_wk0 s_wk0 wk0 vddb 0 bench_driver

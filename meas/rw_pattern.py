@@ -25,8 +25,6 @@ INPUT_RAMP = ("clk_duty*tclk_ns*1n", "clk_duty*tclk_ns*1n+0.1n")
 # the first cut's ramp, 1 ns after that edge, which the model and pending testbenches keep
 FIXED_INPUT_RAMP = ("1n", "1.1n")
 LAUNCH_FLOP = "xflop"
-# the two kit flops that bench_input follows (rw.sp, wake.sp)
-REFERENCES = ("xref0", "xref1")
 SEQUENCE_SUMMARY = "column-major, write a then read a-4"
 
 GENERATOR = "meas/rw_pattern.py"
@@ -94,29 +92,10 @@ def launch_instance(pin: str) -> str:
     return f"xin_{pin}"
 
 
-def previous_source_name(pin: str) -> str:
-    return f"vp_{pin}"
-
-
-def previous_source_node(pin: str) -> str:
-    return f"p_{pin}"
-
-
-def flop_state(instance: str, value: int) -> list[str]:
-    """Presets that start a bench_launch's kit dfxtp_1 at a level, master and slave."""
-    flop = f"{instance}.{LAUNCH_FLOP}"
-    return [preset(f"{flop}.a_634_159#", value), preset(f"{flop}.a_891_413#", value)]
-
-
 def launch_state(pin: str, value: int) -> list[str]:
     """Presets that start the pin's launch flop (kit dfxtp_1) at a level, master and slave."""
-    return flop_state(launch_instance(pin), value)
-
-
-def reference_state() -> list[str]:
-    """Presets of bench_input's reference flops before the first edge, which is odd: xref0 at 0,
-    so that its a_1059_315# is high and falls there, and xref1 at 1."""
-    return flop_state(REFERENCES[0], 0) + flop_state(REFERENCES[1], 1)
+    flop = f"{launch_instance(pin)}.{LAUNCH_FLOP}"
+    return [preset(f"{flop}.a_634_159#", value), preset(f"{flop}.a_891_413#", value)]
 
 
 # sequence
@@ -206,15 +185,6 @@ def pwl_source(pin: str, values: list[int], ramp: tuple[str, str] = INPUT_RAMP) 
     return lines
 
 
-def previous_pwl_source(pin: str, values: list[int], ramp: tuple[str, str] = INPUT_RAMP) -> list[str]:
-    """The pin's source one period later, the level that the last edge launched (bench_input)."""
-    lines = pwl_source(pin, values, ramp)
-    lines[0] = lines[0].replace(f"{source_name(pin)} {source_node(pin)} ",
-                                f"{previous_source_name(pin)} {previous_source_node(pin)} ", 1)
-    lines[-1] = "+ ) td={tclk_ns*1n}"
-    return lines
-
-
 def render_include() -> str:
     sequence = cycles()
     lines = [
@@ -226,12 +196,10 @@ def render_include() -> str:
     levels = input_levels(sequence)
     for pin in input_names():
         lines += pwl_source(pin, levels[pin])
-    lines += ["", "* the same one period later, for bench_input"]
-    for pin in input_names():
-        lines += previous_pwl_source(pin, levels[pin])
 
-    lines += ["", "* bench_input's reference flops"]
-    lines += reference_state()
+    lines += ["", "* launch flops at the first level"]
+    for pin in input_names():
+        lines += launch_state(pin, levels[pin][0])
 
     lines += ["", "* cell presets, complement of the final data"]
     lines += preset_lines()

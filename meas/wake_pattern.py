@@ -19,7 +19,7 @@ STATE_INCLUDE = BENCHES / "pd_state.inc"
 STIMULUS_INCLUDE = BENCHES / "wake_stimulus.inc"
 
 # (start, end) of a source's ramp after the edge before the one that launches it: as CLK falls,
-# as in rw_pattern, PD too, since bench_input follows its reference flops only then
+# as in rw_pattern, PD's too
 INPUT_RAMP = names.INPUT_RAMP
 POWER_DOWN_NS = 1000.0
 SHORT_POWER_DOWN_CYCLES = 8
@@ -194,16 +194,12 @@ def render_stimulus() -> str:
              ".param e_wake={pd_cycles}",
              ".param e_read={pd_cycles+wk+2}",
              f".param t_stop={{({last_edge().expression()})*tclk_ns*1n}}", ""]
-    previous = ["", "* the same one period later, for bench_input"]
     for pin in PINS:
         ordered = sorted(events[pin], key=lambda event: (_evaluate(event[0], 0), _evaluate(event[0], 3)))
-        source = _pwl(pin, ordered, _initial(pin))
-        lines.extend(source)
-        previous.append(source[0].replace(f"vs_{pin} s_{pin} ", f"vp_{pin} p_{pin} ", 1))
-        previous.extend(source[1:-1] + ["+ ) td={tclk_ns*1n}"])
-    lines += previous
-    lines += ["", "* bench_input's reference flops, for the first edge of the clock, which is odd"]
-    lines += names.reference_state()
+        lines.extend(_pwl(pin, ordered, _initial(pin)))
+    lines += ["", "* launch flops at the first level"]
+    for pin in PINS:
+        lines += names.launch_state(pin, _initial(pin))
     return "\n".join(lines) + "\n"
 
 

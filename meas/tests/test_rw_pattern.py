@@ -8,14 +8,13 @@ TIME = re.compile(r"^\{(\d+)\*tclk_ns\*1n\+clk_duty\*tclk_ns\*1n(?:\+([0-9.]+)n)
 DUTY = 0.3
 
 
-def parse_sources(text: str, prefix: str = "vs_") -> dict[str, list[tuple[str, str]]]:
-    """PWL points of every source in the include whose name starts with the prefix, as written."""
+def parse_sources(text: str) -> dict[str, list[tuple[str, str]]]:
+    """PWL points of every source in the include, as written."""
     sources, name = {}, None
-    node_prefix = {"vs_": "s_", "vp_": "p_"}[prefix]
     for line in text.splitlines():
-        if line.startswith(prefix):
+        if line.startswith("vs_"):
             name, node, ground, rest = line.split(None, 3)
-            assert node == node_prefix + name[3:] and ground == "0"
+            assert node == "s_" + name[3:] and ground == "0"
             assert rest.startswith("pwl(")
             fields = rest[4:].split()
             sources[name] = []
@@ -157,29 +156,11 @@ def test_inputs_change_after_hold_time():
     assert values[1:3] == [0.0, 1.8]
 
 
-def test_previous_sources_repeat_the_sources_one_period_later():
-    text = pattern.render_include()
-    sources = parse_sources(text)
-    previous = parse_sources(text, "vp_")
-    assert sorted(previous) == sorted(pattern.previous_source_name(pin) for pin in pattern.input_names())
-    for pin in pattern.input_names():
-        assert previous[pattern.previous_source_name(pin)] == sources[pattern.source_name(pin)]
-    closing = [line for line in text.splitlines() if line.startswith("+ )")]
-    assert closing.count("+ ) td={tclk_ns*1n}") == len(pattern.input_names())
-
-
-def test_reference_flops_start_opposite():
-    text = pattern.render_include()
-    assert not [line for line in text.splitlines() if line.startswith("xpreset_xin_")]
-    lines = [line for line in text.splitlines() if line.startswith("xpreset_xref")]
-    assert lines == [
-        "xpreset_xref0_xflop_a_634_159_ xref0.xflop.a_634_159# 0 bench_preset",
-        "xpreset_xref0_xflop_a_891_413_ xref0.xflop.a_891_413# 0 bench_preset",
-        "xpreset_xref1_xflop_a_634_159_ xref1.xflop.a_634_159# vddb bench_preset",
-        "xpreset_xref1_xflop_a_891_413_ xref1.xflop.a_891_413# vddb bench_preset"]
-
-
-def test_launch_flop_presets():
+def test_launch_flops_start_at_the_first_level():
+    lines = [line for line in pattern.render_include().splitlines() if line.startswith("xpreset_xin_")]
+    assert len(lines) == 2 * len(pattern.input_names())
+    assert set(pattern.launch_state("we", 0)) <= set(lines)
+    assert not set(pattern.launch_state("we", 1)) & set(lines)
     assert pattern.launch_state("en", 1) == [
         "xpreset_xin_en_xflop_a_634_159_ xin_en.xflop.a_634_159# vddb bench_preset",
         "xpreset_xin_en_xflop_a_891_413_ xin_en.xflop.a_891_413# vddb bench_preset"]
