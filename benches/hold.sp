@@ -120,7 +120,9 @@ cwl14 wl14 0 45f
 
 * At ss every operating point failed its direct Newton iterations and ended in gmin stepping,
 * so it starts there. KLU is left out: it took a fifth longer a time point than the default here.
-.options noopiter
+* Device bypass took 10 to 15 % off the transients, with every figure within 0.02 ps and the
+* glitch within 0.1 mV at tt_025C_1v80 and ss_000C_1v62 (design notes, cost of the testbenches).
+.options noopiter bypass=1
 
 .control
 set num_threads=1

@@ -172,8 +172,10 @@ csob sob 0 2f
 .ic v(xout.x)=0
 
 * Run side by side, KLU took 21 s where the default solver took 31 s at tt_025C_1v80, and 28 s
-* against 38 s at ss_000C_1v62, with the same figures.
-.options klu
+* against 38 s at ss_000C_1v62, with the same figures. Device bypass then took a third off the
+* transient, with the margin within 0.3 mV and the access time within 1.5 ps at tt and ss (design
+* notes, cost of the testbenches).
+.options klu bypass=1
 
 * The figures are not converged at this 250 ps largest step. SAE gets two or three time points on
 * its rise, so its half-supply crossing lands late, where the data lines have split further. With
