@@ -1,6 +1,12 @@
 # holdsense build and checks
 
 PYTHON ?= python3
+
+# Transparent huge pages for the simulators' heaps: the whole-macro ngspice runs are bound by
+# memory traffic, and seven 30-cycle rw runs side by side took 7 % less CPU time with them, with
+# the same raw files (design notes, cost of the testbenches). The kernel gives them only on
+# request (madvise), which glibc's allocator makes with this tunable.
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 PDK_ROOT ?= /opt/pdk
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))

@@ -32,10 +32,14 @@ xflop clk node vss vss vddb vddb pin sky130_fd_sc_hd__dfxtp_1
 .ends
 
 * Start state of a bistable node: a pull to the level (vddb or 0) through 1 kohm in the operating
-* point, let go over the first 10 ps. We use this in place of .ic and .nodeset, because ngspice
-* clears a matrix row over all of the macro's 18,000 nodes for each of those in every iteration
-* of the operating point, which took 75 to 110 s with one node for each of the 256 cells
-* (design notes, cost of the testbenches).
+* point, let go 10 ps into the transient. We use this in place of .ic and .nodeset, because
+* ngspice clears a matrix row over all of the macro's 18,000 nodes for each of those in every
+* iteration of the operating point, which took 75 to 110 s with one node for each of the 256
+* cells (design notes, cost of the testbenches). A switch opened by its own source lets go: a
+* behavioural source that faded the pull out did the same but was evaluated in every iteration
+* of the run, 5 % of rw's time (design notes, cost of the testbenches).
 .subckt bench_preset node level
-bpull level node i = (v(level) - v(node)) / 1k * max(0, 1 - time / 10p)
+srelease node level release 0 bench_release
+vrelease release 0 pwl(0 1 10p 1 11p 0)
+.model bench_release sw vt=0.5 vh=0 ron=1k roff=1e15
 .ends

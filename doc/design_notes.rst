@@ -511,8 +511,9 @@ an iteration, and the operating point needed 200 to 270 iterations. ``.nodeset``
 until the first convergence, and gmin stepping ignores nodesets: in a trial where the direct
 Newton iterations gave up, 134 of 261 preset nodes came out on the wrong side and some cells sat
 at 0.69 V on both nodes. The whole-macro testbenches now start every bistable node from
-``bench_preset`` (``benches/bench_io.spice``), a 1 kohm pull to its level that is let go over the
-first 10 ps, which costs nothing in the matrix. The direct Newton iterations never converge
+``bench_preset`` (``benches/bench_io.spice``), a 1 kohm pull to its level that is let go 10 ps
+into the transient, which costs nothing in the matrix (first a behavioural source that faded the
+pull out, now a switch; see "Breakpoints and device bypass" below). The direct Newton iterations never converge
 within their limit of 100 on the whole macro, because the control's gate chains settle one stage
 at a time, so ``noopiter`` starts in gmin stepping, which converges in 70 to 270 iterations and 1
 to 5 s. The measurement scripts of rw, wake and leak fail when the log shows a fallback to a
@@ -713,13 +714,80 @@ to 20.1 minutes each, so rw's budget of 12 and the whole of 240 CPU-minutes are 
 so are wake's (3.8 to 4.6 minutes a run) and hold's (173 to 203 s); all are listed in
 ``signoff/pending``. The README gives the cost of every testbench in that run.
 
-After that CI run, device bypass was tried on whole rw runs at tt and ss, four runs side by side
-on commit e2e3664: it took 976 and 978 s against 1,148 and 1,181 s without it, 15 to 17 % less,
-with no errors, the access time equal at ss and 2.9 ps shorter at tt, and the sense margin, the
-gap from wordline to precharge and the droop within 1.5 mV, 2.1 ps and 0.1 mV. That would bring
-the ten rw runs to about 160 CPU-minutes and the whole to about 245. It is not taken yet, because
-bypass once lost the output latch's flip (kit notes) and it would need a CI run at every corner
-first.
+Breakpoints and device bypass
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After that CI run, the time points of rw at tt_025C_1v80 in that run were counted by their
+place in the 5 ns cycle. The 100 ps bins from 1.0 to 1.2 ns held about 1,600 points against
+about 330 in their neighbours, some 950 of the run's 13,264: the input sources changed there, 1
+ns after the edge, and each ramp's breakpoints cut the step. The sources of rw and wake now
+change as CLK falls, on the clock's own breakpoints, when the launch flop's master opens and
+3.5 ns (rw) or 2.5 ns (wake) before the edge that launches them; the flop and the pins' timing
+are unchanged. That took 5 % of rw's iterations off. The model and pending testbenches keep the
+old source times (``FIXED_INPUT_RAMP`` in ``meas/rw_pattern.py``).
+
+Device bypass, left out before, was then measured bench by bench. Its one failure here, the
+output latch that never flipped, was on a one-bit deck with the first sense chain and a
+truncation-error factor of 20 (section "Output latch window too short"); the latch now has a
+strong path for both values (RV-2). rw with bypass and the new source times was run at tt, ss
+and ff on commit 876246d (scratch configuration) with no errors and figures within 6 ps and
+2.1 mV of the CI run of commit 4022d5f. In seven 30-cycle rw runs at tt_025C_1v80 side by side, three
+of commit 876246d and four with both changes, a run took 279 to 286 s against 222 to 230 s,
+20 % less: 5 % fewer iterations and 16 % less time an iteration. The same 30-cycle run took
+197 s alone and 215 to 231 s as one of seven copies side by side, so seven whole-macro runs at
+once cost about 13 % more CPU time than one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench, corner
+     - without bypass
+     - with bypass
+   * - rw, tt_025C_1v80, new source times (full runs of commit 876246d side by side, scratch)
+     - 1,245 s, 84,239 iterations, 1.7339 ns, 167.97 mV, 0.1912 ns, 77.91 mV
+     - 1,063 s, 84,657 iterations, 1.7333 ns, 167.96 mV, 0.1911 ns, 78.03 mV
+   * - hold, tt_025C_1v80 and ss_000C_1v62 (four runs side by side)
+     - 168 and 188 s; hold 0.009055 and 0.029581 ns, set-up 0.29589 and 0.51252 ns
+     - 150 and 160 s; 0.009052 and 0.029577 ns, 0.29588 and 0.51250 ns
+   * - read, tt and ss (four runs side by side)
+     - 21.2 and 20.7 s; margin 150.57 and 126.40 mV, access 1.6709 and 2.6625 ns
+     - 14.1 and 13.2 s; 150.41 and 126.72 mV, 1.6721 and 2.6640 ns
+   * - offset, tt and ss, no mismatch
+     - 4.1 and 4.0 s; 1.021 and 0.468 mV
+     - 3.5 and 3.2 s; 1.019 and 0.422 mV
+
+rw, wake, hold, read and offset now run with device bypass; leak and the model's decks, a
+minute of CPU together, are left as they were.
+
+The CI run of commit 97d12ce (both changes above, on a clean clone with an empty HOME, 8 cores)
+took 37.8 minutes and 251 CPU-minutes, still over the 240: rw 976 to 1,072 s a run (168.8
+CPU-minutes for the ten), wake 192 to 255 s (40.1 for the eleven), hold 179 to 208 s, all with
+the figures of every row met and both configurations signed off. rw's runs took 11.7 to 12.9 ms
+an iteration there, against 10.5 ms for one run alone, so two more changes went after the cost
+of an iteration, each measured on seven 30-cycle rw runs at tt_025C_1v80 side by side:
+
+* ``bench_preset`` let go of its node through a behavioural source, ``i = (v(level) - v(node))
+  / 1k * max(0, 1 - time / 10p)``, which ngspice evaluated in every iteration of the run for each
+  of the 285 presets. A switch opened by a source at 10 ps does the same and costs next to
+  nothing afterwards: 222 to 230 s against 237 to 243 s, 5 % less, with the same iterations
+  within 0.2 %, every edge of Q, SAE and PRE_N within 1 ps apart from one cycle whose step
+  pattern moved them by up to 19 ps (the step scatter below), and the same final contents of
+  all 256 cells.
+* The whole-macro runs are bound by memory traffic: each of the about 3,300 transistors carries a
+  model of its own, and a run holds 2.4 GB. The kernel here gives transparent huge pages only to
+  memory that asks for them, and glibc's allocator asks when ``GLIBC_TUNABLES`` holds
+  ``glibc.malloc.hugetlb=1``, which the Makefile now exports. Four runs with it took 220 to 224
+  s against 237 to 240 s for three without, 7 % less, with raw files equal apart from their date
+  line and the same program size.
+
+A leaner launch was tried and not taken. Each input got the output inverter of a kit
+``dfxtp_1`` whose gate followed the node that drives it in one of two kit flops that toggle in
+turn on the bench clock, 6 transistors a pin in place of 24 (commit 948885b). Once each pin kept a flop's clock
+buffer on CLK (without it CLK rose 49 ps sooner at tt and 71 ps sooner at ss, and the pins
+with it), the pins changed within 3 ps of the kit flops at tt and within the step scatter at ss
+(14-cycle runs). But the reference flops toggle in every cycle, and rw took 5 to 7 % and wake
+11 to 12 % more iterations, with no gain in the time of an iteration; without bypass the
+operating point of that deck failed at tt. The inputs stay on their own kit flops.
 
 Runs kept out of CI
 -------------------
