@@ -170,8 +170,8 @@ power-down flop. An access launched at the edge that PD follows finishes first. 
 the sequencer at once, like PD, and must be released after a rising edge of CLK.
 
 READY rises at the (WK+1)-th rising edge that samples PD low. That edge must come after the
-wordline clamps release, which was 1.38 to 2.49 ns after PD fell in the wake runs at the five
-corners and up to 2.78 ns at the crossing sf_000C_1v62 (design notes). Since the clamp release
+wordline clamps release, which was 1.37 to 2.49 ns after PD fell in the wake runs at the five
+corners (CI run of commit 506a6f1) and up to 2.78 ns at the crossing sf_000C_1v62 (design notes). Since the clamp release
 passes a latch that is open only while CLK is low (DR-10), it must also reach that latch before
 the edge. PD falls 0.5 ns after an
 edge, so the least WK is the smallest one with (WK+1) periods of 3.3 ns or more:

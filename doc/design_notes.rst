@@ -780,6 +780,76 @@ of an iteration, each measured on seven 30-cycle rw runs at tt_025C_1v80 side by
   s against 237 to 240 s for three without, 7 % less, with raw files equal apart from their date
   line and the same program size.
 
+The CI run of commit 506a6f1 (clean clone, empty HOME, 8 cores, ``/usr/bin/time -v``) then took
+35.0 minutes and 231 CPU-minutes, within the 45 minutes and 240 CPU-minutes, with both
+configurations signed off. In CI the two changes gave less than side by side: rw took 11.0 to
+11.5 ms an iteration at 5 ns (11.7 to 12.2 ms in the run of commit 97d12ce), 14.0 to 16.4
+minutes a run, still over its 12; wake 2.7 to 3.7 minutes, within its 4; hold 163 to 205 s,
+still over its 120. rw and hold stay listed in ``signoff/pending``. The README gives the cost of
+every testbench in that run.
+
+The figures of that run against commit 66ca8e0, the reference of the first table above, at tt
+and ss (error counts were 0 in every run of both):
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench, corner
+     - commit 66ca8e0
+     - CI run of commit 506a6f1
+     - within the tolerance
+   * - rw, tt_025C_1v80
+     - 1.7291 ns, 1.1090 mW, 166.52 mV, 0.1946 ns, 76.58 mV
+     - 1.7387 ns, 1.1126 mW, 167.95 mV, 0.1908 ns, 78.01 mV
+     - yes (+9.6 ps, +0.32 %, +1.43 mV, -3.8 ps, +1.43 mV)
+   * - rw, ss_000C_1v62
+     - 2.7754 ns, 0.8732 mW, 153.14 mV, 0.3765 ns, 73.36 mV
+     - 2.7770 ns, 0.8758 mW, 157.12 mV, 0.3761 ns, 72.70 mV
+     - all but the sense margin, +3.98 mV
+   * - wake, tt_025C_1v80
+     - 11.4849 ns, clamp release 1.8658 ns, VDDP at 95 % 1.0632 ns
+     - 11.5017 ns, 1.8792 ns, 1.0669 ns
+     - the VDDP ramp; the wake time +16.8 ps and the clamp release +13.4 ps are not
+   * - wake, ss_000C_1v62
+     - 12.3029 ns, 2.4733 ns, 1.4159 ns
+     - 12.3406 ns, 2.4701 ns, 1.4194 ns
+     - all but the wake time, +37.7 ps (+41 ps in the CI run of commit 4022d5f)
+   * - leak, ff_100C_1v98
+     - 4.1254 uA
+     - 4.1170 uA
+     - yes (-0.20 %)
+   * - read, tt_025C_1v80
+     - 145.79 mV, 97.66 %, 1.6742 ns
+     - 150.41 mV, 97.67 %, 1.6721 ns
+     - all but the margin, +4.6 mV (+4.8 mV in the CI run of commit 4022d5f)
+   * - read, ss_000C_1v62
+     - 126.47 mV, 98.15 %, 2.6617 ns
+     - 126.72 mV, 98.10 %, 2.6640 ns
+     - yes
+   * - offset, tt and ss
+     - 0.961 and 0.485 mV
+     - 1.019 and 0.422 mV
+     - yes
+   * - hold, tt_025C_1v80
+     - hold 0.00330 ns, flop 0.17095 ns, margin 0.16765 ns, set-up 0.29589 ns
+     - 0.00905, 0.17194, 0.16288, 0.29588 ns
+     - yes
+   * - hold, ss_000C_1v62
+     - 0.02359, 0.28825, 0.26467, 0.50968 ns
+     - 0.02958, 0.28784, 0.25826, 0.51250 ns
+     - yes
+   * - model, tt_025C_1v80
+     - macro 1.7245 ns, model 1.766 ns, 2.41 %
+     - model 1.762 ns, 2.12 %
+     - yes
+
+The four figures outside the tolerance are read where a step of a few ps moves them: the sense
+margins where the data lines slew at 2 to 3 V/ns, and the wake time and the clamp release from
+PD's fall, which the runs resolve with points up to 150 ps apart. A 30-cycle rw at tt with the
+preset switch in place of the behavioural source kept every edge of Q, SAE and PRE_N within 1 ps
+of the run without it, except in one cycle whose step pattern moved them by up to 19 ps, so
+single figures move by that much between runs of one circuit whatever the options.
+
 A leaner launch was tried and not taken. Each input got the output inverter of a kit
 ``dfxtp_1`` whose gate followed the node that drives it in one of two kit flops that toggle in
 turn on the bench clock, 6 transistors a pin in place of 24 (commit 948885b). Once each pin kept a flop's clock

@@ -251,12 +251,14 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - CI took 103 minutes and 647 CPU-minutes on 8 cores, near the 120 minutes at which CI is
        stopped, and more than five hours on a 2-core machine.
      - Every whole-macro testbench runs KLU from a preset start (RV-15); the offset, read and
-       hold testbenches avoid a reparse and an operating point per bisection step. Budgets of
-       240 CPU-minutes and 45 minutes, and per run: rw 12, wake 4, read 0.5, offset 0.2 and
-       hold 2 CPU-minutes.
-     - The CI run timed with ``/usr/bin/time -v`` in the README. The budgets still missed (rw,
-       wake, hold, read and the whole) are listed in ``signoff/pending`` with their best
-       figures and the attempts in the design notes (cost of the testbenches).
+       hold testbenches avoid a reparse and an operating point per bisection step; rw, wake,
+       hold, read and offset run with device bypass, and the simulators' heaps get transparent
+       huge pages. Budgets of 240 CPU-minutes and 45 minutes, and per run: rw 12, wake 4, read
+       0.5, offset 0.2 and hold 2 CPU-minutes.
+     - The CI run of commit 506a6f1, timed with ``/usr/bin/time -v`` in the README: 35.0 minutes
+       and 231 CPU-minutes. The budgets a run still missed (rw, hold) are listed in
+       ``signoff/pending`` with their best figures and the attempts in the design notes (cost of
+       the testbenches).
    * - RV-15
      - low
      - The read testbench preset only row 0, so rows 1 to 15 of the read column started at 0.57
@@ -270,10 +272,13 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
    * - RV-18
      - high
      - With KLU one rw run is about 24 CPU-minutes, so ten rw runs would take the whole 240.
-     - The operating point of rw fell from about 390 s to 4 s and the transient by half; the
-       truncation tolerance, Newton tolerances and device bypass were tried and not taken.
-     - rw at tt and ss before and after in the design notes: about 21.7 CPU-minutes a run, over
-       its budget, listed in ``signoff/pending``.
+     - The operating point of rw fell from about 390 s to 4 s and the transient by half; its
+       sources change on the clock's breakpoints, it runs with device bypass, its presets let
+       go through a switch, and its heap is on huge pages. The truncation tolerance, Newton
+       tolerances and inputs from two toggling reference flops were tried and not taken.
+     - rw at tt and ss before and after in the design notes; 14.0 to 16.4 CPU-minutes a run in
+       the CI run of commit 506a6f1 (ten runs 155 of its 231 CPU-minutes), over its budget of
+       12, listed in ``signoff/pending``.
 
 Model and logic
 ---------------

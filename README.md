@@ -47,7 +47,7 @@ signoff/hs_slice.toml`; the slice has not changed since the CI run of commit 0c5
 
 ## Results
 
-The table gives the worst figure at each corner, all from the CI run of commit 4022d5f
+The table gives the worst figure at each corner, all from the CI run of commit 506a6f1
 (`.ci/run` on a clean clone with an empty HOME, 8 cores; run time below). Every whole-macro
 testbench (rw, wake, leak, read, offset, model) simulates the drawn slice as extracted by Magic:
 each run's `cells.spice` holds `hs_slice, extracted by Magic`, although signoff's `values.csv`
@@ -59,7 +59,7 @@ datasheet gives every row with its margin (`doc/datasheet.rst`).
 | row | limit | tt_025C_1v80 | ss_000C_1v62 | ff_100C_1v98 | sf_100C_1v62 | fs_000C_1v62 |
 |---|---|---|---|---|---|---|
 | bit errors, rw at 200 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
-| access time, CLK to Q (ns) | 4.0 | 1.74 | 2.78 | 1.34 | 2.15 | 2.16 |
+| access time, CLK to Q (ns) | 4.0 | 1.74 | 2.78 | 1.34 | 2.16 | 2.16 |
 | active power at 200 MHz (mW) | 2.5 | 1.11 |  |  |  |  |
 | SA offset sigma, 40 seeds (mV) | 15 | 7.94 |  |  |  |  |
 | read SNM (mV) | 150 min | 357 | 375 | 282 | 241 | 402 |
@@ -69,20 +69,20 @@ datasheet gives every row with its margin (`doc/datasheet.rst`).
 | model access time against the transistors (%) | 15 | 2.12 |  |  |  |  |
 | logic testbench failures, reset unknowns | 0, 0 | 0, 0 |  |  |  |  |
 | flow: violations, setup and hold slack (ns) | 0, 0 min, 0 min | 0, 1.782, 0.068 |  |  |  |  |
-| sense margin at SAE (mV) | 80 min | 167.6 | 154.6 | 236.9 | 170.2 | 95.8 |
-| wordline low to precharge (ns) | 0 min | 0.192 | 0.377 | 0.100 | 0.290 | 0.206 |
+| sense margin at SAE (mV) | 80 min | 167.9 | 157.1 | 243.2 | 171.4 | 97.0 |
+| wordline low to precharge (ns) | 0 min | 0.191 | 0.376 | 0.098 | 0.284 | 0.205 |
 | wordlines high at once, accesses and idle | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
-| unwritten bitline droop (mV) | 100 | 77.5 | 73.3 | 83.8 | 67.7 | 75.6 |
+| unwritten bitline droop (mV) | 100 | 78.0 | 72.7 | 83.2 | 68.1 | 75.4 |
 | wake errors at the corner's own temperature | 0 | 0 | 0 | 0 | 0 | 0 |
 | wake-up and errors with WK = 1 (ns, bits) | 20, 0 | 16.5, 0 |  |  |  |  |
-| systematic SA offset (mV) | -5 to 5 | 1.02 | 0.47 | 1.38 | 0.68 | 0.67 |
-| weak-cell sense margin (mV) | 80 min | 150.6 | 126.4 | 153.8 | 107.1 | 82.8 |
+| systematic SA offset (mV) | -5 to 5 | 1.02 | 0.42 | 1.38 | 0.68 | 0.67 |
+| weak-cell sense margin (mV) | 80 min | 150.4 | 126.7 | 153.8 | 107.1 | 82.9 |
 | read disturb, lowest high node (% of VDD) | 70 min | 97.7 | 98.1 | 97.4 | 97.5 | 97.9 |
-| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 125.1 |  |  |  |  |
+| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 124.7 |  |  |  |  |
 | hold margin, kit flop CLK to Q less hold (ns) | 0 min | 0.163 | 0.258 | 0.125 | 0.178 | 0.235 |
 | READY edge errors of the sequencer in d_cosim | 0 | 0 | 0 |  |  |  |
 | model access time at typical (ns) | 1.575 to 1.925 | 1.762 |  |  |  |  |
-| stretch: access time (ns) | 3.0 | 1.74 | 2.78 | 1.34 | 2.15 | 2.16 |
+| stretch: access time (ns) | 3.0 | 1.74 | 2.78 | 1.34 | 2.16 | 2.16 |
 | stretch: bit errors, rw at 250 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
 
 `signoff run signoff/holdsense.toml` ended in SIGNOFF PASS: all 31 rows were met and its three
@@ -91,20 +91,20 @@ planted faults were caught, the sense-enable chain started from CLK
 (`tests/faults/ready_one_edge_early.patch`) by `logic_bench`, and the BUSY buffer placed as a
 `buf_1` (`tests/faults/busy_buffer_small.patch`) by `model_access_tt`. `signoff run
 signoff/hs_slice.toml` ended in SIGNOFF PASS: DRC in KLayout and Magic, LVS with netgen,
-extraction, the offset sigma of 7.95 mV over 40 seeds on the extracted slice, and its planted
+extraction, the offset sigma of 7.94 mV over 40 seeds on the extracted slice, and its planted
 fault (a via left off the write data line) caught by lvs. The items still open, none of them a
 row, are in `signoff/pending`.
 
 The weak-cell margin is lower than in the CI run of commit 0c57c0c (141.6 mV at fs_000C_1v62),
 because the read testbench carries the other slices' wiring on the shared control lines as the
-macro does (design notes). It holds at every corner, by 2.8 mV at fs_000C_1v62, but the read
+macro does (design notes). It holds at every corner, by 2.9 mV at fs_000C_1v62, but the read
 testbench's figures are not converged at its largest step, and with a step of 25 ps the margin at
 that corner is 76.2 mV (design notes, listed in `signoff/pending`). No circuit changed since the
-CI run of commit 5e123ab, only the testbenches' solver, start state and output loads. The access
-time at tt moved by 14.7 ps, since the worst of its 256 reads changed, the sense margins by up to
-1.9 mV,
-the weak-cell margin at tt by 4.8 mV and the least of the 20 seeds by 9.4 mV, which the read
-testbench's start state and time steps move (design notes, cost of the testbenches).
+CI run of commit 5e123ab, only the testbenches' solver, start state, output loads, source times
+and device bypass. Against commit 66ca8e0, the last before those changes, the access time at tt
+moved by 9.6 ps, the sense margin at ss by 4.0 mV, the wake time at ss by 38 ps, the weak-cell
+margin at tt by 4.6 mV and the least of the 20 seeds by 9.0 mV, which the testbenches' time
+steps move (design notes, cost of the testbenches).
 
 ## Pins
 
@@ -206,7 +206,7 @@ Longer runs are named targets:
 
 | target | what it runs |
 |---|---|
-| `make rw` | the whole-macro write-read testbench at tt_025C_1v80 (at 5 ns and 4 ns, about 13,000 time points and 19 minutes each) |
+| `make rw` | the whole-macro write-read testbench at tt_025C_1v80 (at 5 ns and 4 ns, about 12,000 time points and 16 minutes each) |
 | `make read-seeds-fs` | the read testbench with 20 mismatch seeds at fs_000C_1v62 |
 | `make duty45` | rw with a 45 % CLK high phase |
 | `make crossings` | snm, offset, hold, read, leak and wake at the crossings of the supply, temperature and passives ranges |
@@ -225,43 +225,45 @@ failed is on the list of open items in `signoff/pending`.
 
 ### Run time
 
-The CI run of commit 4022d5f (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff run
--j 7`) took 41.6 minutes of wall time and 276 CPU-minutes (user and system time of `.ci/run` and
-its children, from `/usr/bin/time -v`), with nothing else running. The wall time is within the
-45 minutes that CI must keep to, but the CPU time is over its 240 CPU-minutes, which matter on a
-machine with fewer cores, and it stays listed in `signoff/pending`, as do the budgets a run of
-rw, wake and hold below. The CI run of commit 5e123ab took 103.0 minutes and 647 CPU-minutes.
+The CI run of commit 506a6f1 (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff run
+-j 7`) took 35.0 minutes of wall time and 231 CPU-minutes (user and system time of `.ci/run` and
+its children, from `/usr/bin/time -v`), with nothing else running: within the 45 minutes and 240
+CPU-minutes that CI must keep to. The CI run of commit 4022d5f took 41.6 minutes and 276
+CPU-minutes, and that of commit 5e123ab 103.0 minutes and 647 CPU-minutes. rw's and hold's
+budgets a run are still missed and stay listed in `signoff/pending`.
 
-Every whole-macro testbench runs the KLU solver and starts from presets of its cells, latches
-and launch flops that cost nothing in the operating point, which took rw's operating point from
+Every whole-macro testbench runs the KLU solver and starts from presets of its cells, latches and
+launch flops that cost nothing in the operating point, which took rw's operating point from
 about 390 s to 4 s and halved its transient. The offset, read and hold testbenches no longer
-parse the deck again for each bisection step. The design notes ("Cost of the testbenches") give
-what was tried, the figures before and after at tt and ss, and the trials that were not taken
-because they moved the figures.
+parse the deck again for each bisection step. rw and wake change their input sources as CLK
+falls, on the clock's own breakpoints; rw, wake, hold, read and offset run with device bypass;
+and the Makefile gives the simulators' heaps transparent huge pages (`GLIBC_TUNABLES`). The
+design notes ("Cost of the testbenches") give what was tried, the figures before and after at tt
+and ss, and the trials that were not taken because they moved the figures or cost more.
 
 The table is from ngspice's `rusage all` in each run's log of that CI run: the analysis time in
-wall seconds beside up to six other runs (operating point and transient), the time points and
-the largest program size. The runs of the planted faults are counted with their testbench.
+seconds beside up to six other runs (operating point and transient), the time points and the
+largest program size. The runs of the planted faults are counted with their testbench.
 
 | testbench | runs | budget a run | time a run | operating point, transient | points accepted, rejected | memory |
 |---|---|---|---|---|---|---|
-| rw, 5 ns period | 5 | 12 min | 18.4 to 19.8 min | 1.9 to 3.9 s, 1,091 to 1,173 s | 12,253 to 13,264, 3,187 to 3,473 | 2.52 GB |
-| rw, 4 ns period (stretch row) | 5 | 12 min | 18.0 to 20.1 min | 1.7 to 4.0 s, 1,072 to 1,191 s | 11,247 to 12,821, 2,741 to 3,420 | 2.52 GB |
-| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 4 min | 3.8 to 4.6 min | 1.0 to 1.3 s, 219 to 266 s | 2,749 to 3,222, 527 to 728 | 2.50 GB |
-| leak (ff_100C_1v98) | 1 | | 29 s | 1.5 s, 19 s | 334, 14 | 2.43 GB |
-| model (tt, three decks side by side), and its fault | 2 | | 76 s of wall time | | | 2.5 GB a deck |
-| hold | 5 | 2 min | 173 to 203 s | 12.1 to 13.7 s, 158 to 188 s over its 30 transients | 14,134 to 14,210, 0 to 11 | 0.69 GB |
-| read, 5 corners, 20 seeds and the fault at 5 corners | 30 | 0.5 min | 16 to 30 s | 0.9 to 4.0 s, 13 to 26 s | 743 to 817, 87 to 120 | 0.94 GB |
-| offset, 40 seeds and 5 corners (and 40 seeds of the slice alone) | 85 | 0.2 min | 4.5 to 6.5 s | 0.7 to 1.2 s, 3.0 to 4.0 s | 1,440 to 1,464, 0 to 36 | 0.33 GB |
+| rw, 5 ns period | 5 | 12 min | 15.3 to 16.4 min | 1.4 to 5.5 s, 904 to 971 s | 11,217 to 12,134, 3,241 to 3,555 | 2.52 GB |
+| rw, 4 ns period (stretch row) | 5 | 12 min | 14.0 to 16.4 min | 1.8 to 5.3 s, 829 to 975 s | 10,354 to 11,647, 2,740 to 3,480 | 2.52 GB |
+| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 4 min | 2.7 to 3.7 min | 0.8 to 1.2 s, 154 to 212 s | 2,618 to 3,088, 548 to 729 | 2.51 GB |
+| leak (ff_100C_1v98) | 1 | | 28 s | 1.2 s, 20 s | 350, 14 | 2.43 GB |
+| model (tt, three decks side by side), and its fault | 2 | | 76 and 75 s of wall time | | | 2.5 GB a deck |
+| hold | 5 | 2 min | 163 to 205 s | 10.5 to 11.5 s, 151 to 193 s over its 30 transients | 14,134 to 14,210, 0 to 10 | 0.69 GB |
+| read, 5 corners, 20 seeds and the fault at 5 corners | 30 | 0.5 min | 11 to 24 s | 0.6 to 2.8 s, 8 to 20 s | 743 to 817, 90 to 121 | 0.94 GB |
+| offset, 40 seeds and 5 corners (and 40 seeds of the slice alone) | 85 | 0.2 min | 4.0 to 11.4 s | 0.5 to 5.9 s, 2.6 to 5.8 s | 1,440 to 1,464, 0 to 36 | 0.33 GB |
 | snm | 5 | | about 1 s | | | |
 | seq | 2 | | about 10 s | | | |
-| flow (OpenROAD, two threads) | 1 | | 56 s | | | |
-| logic (Verilator and Icarus) | 1 | | 6 s | | | |
+| flow (OpenROAD, two threads) | 1 | | 70 s | | | |
+| logic (Verilator and Icarus) | 1 | | 8 s | | | |
 
-The spec check of `signoff/holdsense.toml` took 39.7 minutes, its planted faults 70 s and
-`signoff/hs_slice.toml` 39 s. The five rw runs at 5 ns start first, the wake runs take the two
-other slots, and the five rw runs at 4 ns of the stretch row start about 19 minutes in and set
-the end of the spec check. The whole-macro runs use 2.5 GB each, so no more than seven run at
+The spec check of `signoff/holdsense.toml` took 32.6 minutes, its planted faults 78 s and
+`signoff/hs_slice.toml` about 50 s. The five rw runs at 5 ns start first, the wake runs take the
+two other slots, and the five rw runs at 4 ns of the stretch row start about 16 minutes in and
+set the end of the spec check. The whole-macro runs use 2.5 GB each, so no more than seven run at
 once on this 23 GB machine.
 
 ## Files
