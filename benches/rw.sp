@@ -61,8 +61,9 @@ xload_ready ready clk vddb 0 bench_load
 * chains settle a stage at a time, so noopiter starts in gmin stepping, which converges in 70 to
 * 270 iterations (design notes, cost of the testbenches).
 * Device bypass (a device whose terminal voltages moved less than the tolerances keeps its last
-* evaluation) took 15 % off the time of each iteration in runs side by side, with the figures at
-* tt, ss and ff within 6 ps and 2 mV of a run without it (design notes, cost of the testbenches).
+* evaluation) took 15 % off the time of each iteration in runs side by side, and moved the
+* figures of a whole run at tt_025C_1v80 by 0.6 ps and 0.12 mV or less against a run without it
+* (design notes, cost of the testbenches).
 .options chgtol=2.5e-14 klu noopiter bypass=1
 
 .control

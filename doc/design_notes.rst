@@ -730,8 +730,12 @@ Device bypass, left out before, was then measured bench by bench. Its one failur
 output latch that never flipped, was on a one-bit deck with the first sense chain and a
 truncation-error factor of 20 (section "Output latch window too short"); the latch now has a
 strong path for both values (RV-2). rw with bypass and the new source times was run at tt, ss
-and ff on commit 876246d (scratch configuration) with no errors and figures within 6 ps and
-2.1 mV of the CI run of commit 4022d5f. In seven 30-cycle rw runs at tt_025C_1v80 side by side, three
+and ff on commit 876246d (scratch configuration) with no errors. Against the same run without
+bypass at tt, its figures moved by 0.6 ps and 0.12 mV or less (table below). Against the CI run
+of commit 4022d5f, with the old source times and no bypass, the access time moved by -10.5,
++3.5 and +3.8 ps at tt, ss and ff, the sense margin by +0.4, +0.6 and +6.2 mV (243 mV at ff,
+against 80), the gap from wordline to precharge by 2.2 ps or less and the droop by 0.6 mV or
+less: the step scatter described above. In seven 30-cycle rw runs at tt_025C_1v80 side by side, three
 of commit 876246d and four with both changes, a run took 279 to 286 s against 222 to 230 s,
 20 % less: 5 % fewer iterations and 16 % less time an iteration. The same 30-cycle run took
 197 s alone and 215 to 231 s as one of seven copies side by side, so seven whole-macro runs at
