@@ -60,7 +60,7 @@ csob sob vss 2f
 .csparam drop = {vdrop}
 
 * Run side by side, KLU took 5.4 s where the default solver took 7.3 s at tt_025C_1v80, mostly
-* in the operating points, whose .ic rows it finds faster. Device bypass took 15 % off the
+* in the operating points, whose .ic rows it finds faster. Device bypass took 15 to 20 % off the
 * analysis and moved the offset by 0.002 mV at tt_025C_1v80 and 0.046 mV at ss_000C_1v62, under
 * the search's last interval of 0.055 mV (design notes, cost of the testbenches).
 .options klu bypass=1

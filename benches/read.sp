@@ -173,7 +173,7 @@ csob sob 0 2f
 
 * Run side by side, KLU took 21 s where the default solver took 31 s at tt_025C_1v80, and 28 s
 * against 38 s at ss_000C_1v62, with the same figures. Device bypass then took a third off the
-* transient, with the margin within 0.3 mV and the access time within 1.5 ps at tt and ss (design
+* transient, with the margin within 0.4 mV and the access time within 1.5 ps at tt and ss (design
 * notes, cost of the testbenches).
 .options klu bypass=1
 
