@@ -858,8 +858,7 @@ The rw runs at 4 ns, which the stretch row ``write_read_250mhz_stretch`` judges 
 alone (none), print the other figures too. In the CI run of commit 506a6f1 the unwritten bitline
 drooped 125.5 mV at ss_000C_1v62 and 4 ns, against 72.7 mV at 5 ns and 70 to 83 mV at 4 ns at
 the other corners; ``unwritten_bitline_droop`` (100 mV) is judged at 5 ns only. The cause is
-not traced yet: a shorter low phase leaves less time before the write pulse, which is where to
-look first.
+not traced yet.
 
 A leaner launch was tried and not taken. Each input got the output inverter of a kit
 ``dfxtp_1`` whose gate followed the node that drives it in one of two kit flops that toggle in
