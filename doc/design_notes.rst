@@ -763,7 +763,17 @@ once cost about 13 % more CPU time than one.
 rw, wake, hold, read and offset now run with device bypass; leak and the model's decks, a
 minute of CPU together, are left as they were.
 
-The CI run of commit 97d12ce (both changes above, on a clean clone with an empty HOME, 8 cores)
+A leaner launch was tried and not taken. Each input got the output inverter of a kit
+``dfxtp_1`` whose gate followed the node that drives it in one of two kit flops that toggle in
+turn on the bench clock, 6 transistors a pin in place of 24 (commit 948885b). Once each pin kept a flop's clock
+buffer on CLK (without it CLK rose 49 ps sooner at tt and 71 ps sooner at ss, and the pins
+with it), the pins changed within 3 ps of the kit flops at tt and within the step scatter at ss
+(14-cycle runs). But the reference flops toggle in every cycle, and rw took 5 to 7 % and wake
+11 to 12 % more iterations, with no gain in the time of an iteration; without bypass the
+operating point of that deck failed at tt. The inputs stay on their own kit flops.
+
+The CI run of commit 97d12ce (the new source times and device bypass, on a clean clone with an
+empty HOME, 8 cores)
 took 37.8 minutes and 251 CPU-minutes, still over the 240: rw 976 to 1,072 s a run (168.8
 CPU-minutes for the ten), wake 192 to 255 s (40.1 for the eleven), hold 179 to 208 s, all with
 the figures of every row met and both configurations signed off. rw's runs took 11.7 to 12.9 ms
@@ -859,15 +869,6 @@ alone (none), print the other figures too. In the CI run of commit 506a6f1 the u
 drooped 125.5 mV at ss_000C_1v62 and 4 ns, against 72.7 mV at 5 ns and 70 to 83 mV at 4 ns at
 the other corners; ``unwritten_bitline_droop`` (100 mV) is judged at 5 ns only. The cause is
 not traced yet.
-
-A leaner launch was tried and not taken. Each input got the output inverter of a kit
-``dfxtp_1`` whose gate followed the node that drives it in one of two kit flops that toggle in
-turn on the bench clock, 6 transistors a pin in place of 24 (commit 948885b). Once each pin kept a flop's clock
-buffer on CLK (without it CLK rose 49 ps sooner at tt and 71 ps sooner at ss, and the pins
-with it), the pins changed within 3 ps of the kit flops at tt and within the step scatter at ss
-(14-cycle runs). But the reference flops toggle in every cycle, and rw took 5 to 7 % and wake
-11 to 12 % more iterations, with no gain in the time of an iteration; without bypass the
-operating point of that deck failed at tt. The inputs stay on their own kit flops.
 
 Runs kept out of CI
 -------------------
