@@ -857,7 +857,7 @@ and ss (error counts were 0 in every run of both):
      - model 1.762 ns, 2.12 %
      - yes
 
-The four figures outside the tolerance are read where a step of a few ps moves them: the sense
+The five figures outside the tolerance are read where a step of a few ps moves them: the sense
 margins where the data lines slew at 2 to 3 V/ns, and the wake time and the clamp release from
 PD's fall, which the runs resolve with points up to 150 ps apart. A 30-cycle rw at tt with the
 preset switch in place of the behavioural source kept every edge of Q, SAE and PRE_N within 1 ps
