@@ -800,7 +800,8 @@ configurations signed off. In CI the two changes gave less than side by side: rw
 11.5 ms an iteration at 5 ns (11.7 to 12.2 ms in the run of commit 97d12ce), 14.0 to 16.4
 minutes a run, still over its 12; wake 2.7 to 3.7 minutes, within its 4; hold 163 to 205 s,
 still over its 120. rw and hold stay listed in ``signoff/pending``. The README gives the cost of
-every testbench in that run.
+every testbench in that run. A second CI run, of commit c1a6bad (the same testbenches, later
+documents), gave the same figures in 32.6 minutes and 215 CPU-minutes.
 
 The figures of that run against commit 66ca8e0, the reference of the first table above, at tt
 and ss (error counts were 0 in every run of both):

@@ -229,8 +229,11 @@ The CI run of commit 506a6f1 (`.ci/run` on a clean clone, 8 cores, an empty HOME
 -j 7`) took 35.0 minutes of wall time and 231 CPU-minutes (user and system time of `.ci/run` and
 its children, from `/usr/bin/time -v`), with nothing else running: within the 45 minutes and 240
 CPU-minutes that CI must keep to. The CI run of commit 4022d5f took 41.6 minutes and 276
-CPU-minutes, and that of commit 5e123ab 103.0 minutes and 647 CPU-minutes. rw's and hold's
-budgets a run are still missed and stay listed in `signoff/pending`.
+CPU-minutes, and that of commit 5e123ab 103.0 minutes and 647 CPU-minutes. A second CI run, of
+commit c1a6bad, whose testbenches are those of 506a6f1, gave the same figures in 32.6 minutes and
+215 CPU-minutes, so a run's cost moves by about 7 % from one CI run to the next; the table below
+is from the first. rw's and hold's budgets a run are still missed and stay listed in
+`signoff/pending`.
 
 Every whole-macro testbench runs the KLU solver and starts from presets of its cells, latches and
 launch flops that cost nothing in the operating point, which took rw's operating point from
