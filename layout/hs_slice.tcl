@@ -67,19 +67,26 @@ for {set c 0} {$c < 4} {incr c} {
     lappend write_pass [list mux${c}_m4 nfet_01v8 1.0 0.15 WDLB WSEL$c BLB$c]
 }
 
-# load pair and input pair ABBA, with a dummy at each end
+# Latch pairs ABBA with a dummy at each end. The isolation pair sits ABBA around the load pair in
+# the same row, so the two pairs share one centroid (RV-20).
 set pmos {
     {sa_md1 pfet_01v8 0.5 0.5 VDDP VDDP VDDP}
-    {sa_m1a pfet_01v8 0.5 0.5 RDL RDLB VDDP}
-    {sa_m2a pfet_01v8 0.5 0.5 VDDP RDL RDLB}
-    {sa_m2b pfet_01v8 0.5 0.5 RDLB RDL VDDP}
-    {sa_m1b pfet_01v8 0.5 0.5 VDDP RDLB RDL}
+    {sa_mi1a pfet_01v8 1.0 0.25 RDL ISO SL}
+    {sa_m1a pfet_01v8 0.5 0.5 SL SLB VDDP}
+    {sa_m2a pfet_01v8 0.5 0.5 VDDP SL SLB}
+    {sa_mi2a pfet_01v8 1.0 0.25 SLB ISO RDLB}
+    {sa_mi2b pfet_01v8 1.0 0.25 RDLB ISO SLB}
+    {sa_m2b pfet_01v8 0.5 0.5 SLB SL VDDP}
+    {sa_m1b pfet_01v8 0.5 0.5 VDDP SLB SL}
+    {sa_mi1b pfet_01v8 1.0 0.25 SL ISO RDL}
     {sa_md2 pfet_01v8 0.5 0.5 VDDP VDDP VDDP}
-    {sa_m9 pfet_01v8 0.84 0.15 SOB RDL VDDP}
+    {sa_m9 pfet_01v8 0.84 0.15 SOB SL VDDP}
     {sa_m11 pfet_01v8 0.84 0.15 VDDP PRE_N RDL}
     {sa_m6 pfet_01v8 0.42 0.3 RDL SAE RDLB}
     {sa_m12 pfet_01v8 0.84 0.15 RDLB PRE_N VDDP}
-    {sa_m7 pfet_01v8 0.84 0.15 VDDP RDLB SO}
+    {sa_m7 pfet_01v8 0.84 0.15 VDDP SLB SO}
+    {sa_mi3 pfet_01v8 0.42 0.15 ISO_N SAE VDDP}
+    {sa_mi5 pfet_01v8 0.84 0.15 VDDP ISO_N ISO}
     {spacer 1.5}
     {wd_m1 pfet_01v8 0.84 0.15 DN D VDDP}
     {wd_m7 pfet_01v8 1.0 0.15 WDL WDEN VDDP}
@@ -89,14 +96,16 @@ set pmos {
 }
 set nmos {
     {sa_md3 nfet_01v8 1.0 0.3 VSS VSS VSS}
-    {sa_m3a nfet_01v8 1.0 0.3 RDL RDLB TAIL}
-    {sa_m4a nfet_01v8 1.0 0.3 TAIL RDL RDLB}
-    {sa_m4b nfet_01v8 1.0 0.3 RDLB RDL TAIL}
-    {sa_m3b nfet_01v8 1.0 0.3 TAIL RDLB RDL}
+    {sa_m3a nfet_01v8 1.0 0.3 SL SLB TAIL}
+    {sa_m4a nfet_01v8 1.0 0.3 TAIL SL SLB}
+    {sa_m4b nfet_01v8 1.0 0.3 SLB SL TAIL}
+    {sa_m3b nfet_01v8 1.0 0.3 TAIL SLB SL}
     {sa_md4 nfet_01v8 1.0 0.3 VSS VSS VSS}
-    {sa_m10 nfet_01v8 0.42 0.15 SOB RDL VSS}
+    {sa_m10 nfet_01v8 0.42 0.15 SOB SL VSS}
     {sa_m5 nfet_01v8 2.0 0.15 TAIL SAE VSS}
-    {sa_m8 nfet_01v8 0.42 0.15 VSS RDLB SO}
+    {sa_m8 nfet_01v8 0.42 0.15 VSS SLB SO}
+    {sa_mi4 nfet_01v8 0.42 0.15 ISO_N SAE VSS}
+    {sa_mi6 nfet_01v8 0.42 0.15 VSS ISO_N ISO}
     {spacer 1.5}
     {wd_m2 nfet_01v8 0.42 0.15 DN D VSS}
     {wd_m3 nfet_01v8 2.0 0.15 WDL WDEN NL}
@@ -200,7 +209,7 @@ dict for {key xs} $spans {
     if {[dict exists $vertical $net]} {lappend xs [dict get $vertical $net]}
     dict set spans $key $xs
 }
-foreach pair {{RDL RDLB}} {
+foreach pair {{RDL RDLB} {SL SLB}} {
     lassign $pair a b
     foreach ya [dict get $track_ys $a] yb [dict get $track_ys $b] {
         set xs [concat [dict get $spans "$a $ya"] [dict get $spans "$b $yb"]]
@@ -243,7 +252,7 @@ dict for {net xv} $vertical {
 }
 
 # internal net names
-foreach net {BL0 BLB0 RDL RDLB WDL WDLB TAIL DN NL NLB} {
+foreach net {BL0 BLB0 RDL RDLB SL SLB ISO ISO_N WDL WDLB TAIL DN NL NLB} {
     set yt [lindex [dict get $track_ys $net] 0]
     set xs [dict get $spans "$net $yt"]
     set xl [tcl::mathfunc::min {*}$xs]
