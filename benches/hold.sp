@@ -56,7 +56,7 @@ xflop clk flop_d 0 0 vddb vddb a3 sky130_fd_sc_hd__dfxtp_1
 
 * control, predecode and wordline drivers, as wired in holdsense
 xtiming clk en we a1 a0 d3 d2 d1 d0 clamp_n lck busy wlen_n pre_n rsel_n0 rsel_n1 rsel_n2
-+ rsel_n3 wsel0 wsel1 wsel2 wsel3 wden sae ole dl3 dl2 dl1 dl0 vdd 0 hs_timing
++ rsel_n3 wsel0 wsel1 wsel2 wsel3 wden sae ole dl3 dl2 dl1 dl0 0 0 vdd 0 hs_timing
 xpa a5 a4 lck pa0_n pa1_n pa2_n pa3_n vdd 0 hs_predec
 xpb a3 a2 lck pb0_n pb1_n pb2_n pb3_n vdd 0 hs_predec
 xwl0 pa0_n pb0_n wlen_n clamp wl0 vdd 0 hs_wldrv

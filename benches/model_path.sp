@@ -49,7 +49,7 @@ xhdr hdr_g vddp vdd hs_header
 
 * control, sense chain, predecode and the row 0 wordline driver
 xtiming clk en we a1 a0 d d d d clamp_n lck busy wlen_n pre_n rsel_n0 rsel_n1 rsel_n2
-+ rsel_n3 wsel0 wsel1 wsel2 wsel3 wden sae ole dl3 dl2 dl1 dl0 vddp 0 hs_timing
++ rsel_n3 wsel0 wsel1 wsel2 wsel3 wden sae ole dl3 dl2 dl1 dl0 so sob vddp 0 hs_timing
 xpa a5 a4 lck pa0_n pa1_n pa2_n pa3_n vddp 0 hs_predec
 xpb a3 a2 lck pb0_n pb1_n pb2_n pb3_n vddp 0 hs_predec
 xwl0 pa0_n pb0_n wlen_n clamp wl0 vddp 0 hs_wldrv

@@ -58,7 +58,7 @@ xin_hold_n s_low hold_n vddb 0 bench_driver
 
 * control and sense chain
 xtiming clk en we a1 a0 d d d d clamp_n lck busy wlen_n pre_n rsel_n0 rsel_n1 rsel_n2
-+ rsel_n3 wsel0 wsel1 wsel2 wsel3 wden sae ole dl3 dl2 dl1 dl0 vdd 0 hs_timing
++ rsel_n3 wsel0 wsel1 wsel2 wsel3 wden sae ole dl3 dl2 dl1 dl0 so sob vdd 0 hs_timing
 
 * row predecode and the row 0 wordline driver; the other rows stay low
 xpa a5 a4 lck pa0_n pa1_n pa2_n pa3_n vdd 0 hs_predec

@@ -80,13 +80,13 @@ set pmos {
     {sa_m1b pfet_01v8 0.5 0.5 VDDP SLB SL}
     {sa_mi1b pfet_01v8 1.0 0.25 SL ISO RDL}
     {sa_md2 pfet_01v8 0.5 0.5 VDDP VDDP VDDP}
-    {sa_m9 pfet_01v8 0.84 0.15 SOB SL VDDP}
+    {sa_m9 pfet_01v8 2.0 0.15 SOB SL VDDP}
+    {sa_m7 pfet_01v8 2.0 0.15 VDDP SLB SO}
+    {sa_mi3 pfet_01v8 0.84 0.15 ISO_N SAE VDDP}
+    {sa_mi5 pfet_01v8 3 0.15 VDDP ISO_N ISO}
     {sa_m11 pfet_01v8 0.84 0.15 VDDP PRE_N RDL}
     {sa_m6 pfet_01v8 0.42 0.3 RDL SAE RDLB}
     {sa_m12 pfet_01v8 0.84 0.15 RDLB PRE_N VDDP}
-    {sa_m7 pfet_01v8 0.84 0.15 VDDP SLB SO}
-    {sa_mi3 pfet_01v8 0.42 0.15 ISO_N SAE VDDP}
-    {sa_mi5 pfet_01v8 0.84 0.15 VDDP ISO_N ISO}
     {spacer 1.5}
     {wd_m1 pfet_01v8 0.84 0.15 DN D VDDP}
     {wd_m7 pfet_01v8 1.0 0.15 WDL WDEN VDDP}
@@ -96,16 +96,16 @@ set pmos {
 }
 set nmos {
     {sa_md3 nfet_01v8 1.0 0.3 VSS VSS VSS}
-    {sa_m3a nfet_01v8 1.0 0.3 SL SLB TAIL}
-    {sa_m4a nfet_01v8 1.0 0.3 TAIL SL SLB}
-    {sa_m4b nfet_01v8 1.0 0.3 SLB SL TAIL}
-    {sa_m3b nfet_01v8 1.0 0.3 TAIL SLB SL}
+    {sa_m3a nfet_01v8 2 0.15 SL SLB TAIL}
+    {sa_m4a nfet_01v8 2 0.15 TAIL SL SLB}
+    {sa_m4b nfet_01v8 2 0.15 SLB SL TAIL}
+    {sa_m3b nfet_01v8 2 0.15 TAIL SLB SL}
     {sa_md4 nfet_01v8 1.0 0.3 VSS VSS VSS}
-    {sa_m10 nfet_01v8 0.42 0.15 SOB SL VSS}
     {sa_m5 nfet_01v8 2.0 0.15 TAIL SAE VSS}
-    {sa_m8 nfet_01v8 0.42 0.15 VSS SLB SO}
-    {sa_mi4 nfet_01v8 0.42 0.15 ISO_N SAE VSS}
-    {sa_mi6 nfet_01v8 0.42 0.15 VSS ISO_N ISO}
+    {sa_m10 nfet_01v8 0.84 0.15 SOB SL VSS}
+    {sa_m8 nfet_01v8 0.84 0.15 VSS SLB SO}
+    {sa_mi4 nfet_01v8 1.68 0.15 ISO_N SAE VSS}
+    {sa_mi6 nfet_01v8 0.84 0.15 VSS ISO_N ISO}
     {spacer 1.5}
     {wd_m2 nfet_01v8 0.42 0.15 DN D VSS}
     {wd_m3 nfet_01v8 2.0 0.15 WDL WDEN NL}
@@ -166,7 +166,8 @@ dict for {key xs} $spans {
     lassign $key net yt
     dict lappend track_ys $net $yt
 }
-# The data lines' verticals sit over the amplifier's ABBA rows and the other columns' bitlines
+# The verticals of the data lines, the latch's nodes, the isolation gate and the amplifier's outputs
+# sit over the amplifier's ABBA rows and the other columns' bitlines
 # leave on the left, which keeps their tracks short.
 set vertical [dict create]
 proc clear_of_stubs {net x} {
@@ -180,7 +181,7 @@ proc clear_of_stubs {net x} {
     return 1
 }
 set x 4.5
-foreach net {RDL RDLB} {
+foreach net {RDL RDLB SL SLB ISO ISO_N SO SOB} {
     while {![clear_of_stubs $net $x]} {set x [expr {$x + 0.05}]}
     dict set vertical $net $x
     set x [expr {$x + $vertical_pitch}]

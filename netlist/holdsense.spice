@@ -6,9 +6,9 @@ xpdctl CLK PD VDDP HDR_G CLAMP CLAMP_N HOLD_N SCLK VDD VSS hs_pdctl
 xhdr HDR_G VDDP VDD hs_header
 xseq SCLK PD RST_N WK1 WK0 READY VDD VSS hs_wake_seq
 
-* control and sense timing
+* control and sense timing; bit 0's amplifier outputs end a read's wordline and read select
 xtiming CLK EN WE A1 A0 D3 D2 D1 D0 CLAMP_N LCK BUSY WLEN_N PRE_N RSEL_N0 RSEL_N1 RSEL_N2
-+ RSEL_N3 WSEL0 WSEL1 WSEL2 WSEL3 WDEN SAE OLE DL3 DL2 DL1 DL0 VDDP VSS hs_timing
++ RSEL_N3 WSEL0 WSEL1 WSEL2 WSEL3 WDEN SAE OLE DL3 DL2 DL1 DL0 SO0 SOB0 VDDP VSS hs_timing
 
 * row predecode, A[5:4] and A[3:2]
 xpa A5 A4 LCK PA0_N PA1_N PA2_N PA3_N VDDP VSS hs_predec

@@ -16,6 +16,9 @@ C {devices/ipin.sym} -500 10 0 0 {name=p8 lab=D1}
 C {devices/ipin.sym} -500 40 0 0 {name=p9 lab=D0}
 C {devices/ipin.sym} -500 70 0 0 {name=p10 lab=CLAMP_N}
 C {devices/ipin.sym} -500 100 0 0 {name=p11 lab=CHAIN}
+C {devices/ipin.sym} -500 760 0 0 {name=p33 lab=RSO}
+C {devices/ipin.sym} -500 790 0 0 {name=p34 lab=RSOB}
+C {devices/opin.sym} -500 820 0 0 {name=p35 lab=CST}
 C {devices/opin.sym} -500 130 0 0 {name=p12 lab=LCK}
 C {devices/opin.sym} -500 160 0 0 {name=p13 lab=BUSY}
 C {devices/opin.sym} -500 190 0 0 {name=p14 lab=WLEN_N}
@@ -112,12 +115,6 @@ C {devices/lab_pin.sym} 1240 450 0 1 {name=l122 lab=BUSY}
 T {size 4: BUSY drives fourteen inputs, the latch itself stays small} 1100 490 0 0 0.2 0.2 {}
 T {the clamp clears a cycle that VDDP came up in} 1000 670 0 0 0.2 0.2 {}
 T {wordline enable and precharge} 1500 -150 0 0 0.3 0.3 {}
-C {sky130_stdcells/o21ai_4.sym} 1600 0 0 0 {name=x19 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1520 -40 0 0 {name=l52 lab=WE_LN}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l320 lab=BUSY_W}
-C {devices/lab_pin.sym} 1520 40 0 0 {name=l321 lab=BUSY}
-C {devices/lab_pin.sym} 1680 0 0 1 {name=l53 lab=WLEN_N}
-T {size 4: sixteen NOR inputs and 50 um of wire} 1600 60 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand4_1.sym} 1400 -100 0 0 {name=x60 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1340 -160 0 0 {name=l322 lab=WSEL_N0}
 C {devices/lab_pin.sym} 1340 -120 0 0 {name=l334 lab=WSEL_N1}
@@ -135,39 +132,10 @@ C {sky130_stdcells/dlygate4sd1_1.sym} 1800 200 0 0 {name=x21 VGND=VSS VNB=VSS VP
 C {devices/lab_pin.sym} 1760 200 0 0 {name=l56 lab=PD1}
 C {devices/lab_pin.sym} 1840 200 0 1 {name=l57 lab=PD2}
 T {two delay gates hold precharge off until the wordline is below 10 % at the fast corner} 1600 240 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_2.sym} 1600 400 0 0 {name=x22 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1540 380 0 0 {name=l58 lab=BUSY}
-C {devices/lab_pin.sym} 1540 420 0 0 {name=l59 lab=PD2}
-C {devices/lab_pin.sym} 1660 400 0 1 {name=l60 lab=ACT_N}
 C {sky130_stdcells/inv_8.sym} 1600 600 0 0 {name=x23 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1560 600 0 0 {name=l61 lab=ACT_N}
 C {devices/lab_pin.sym} 1640 600 0 1 {name=l62 lab=PRE_N}
 T {size 8: 48 precharge gates and 64 um of wire} 1600 640 0 0 0.2 0.2 {}
-T {read and write column selects, size 2 and a NAND-inverter pair for 8 pass gates and 70 um of wire} 2200 -150 0 0 0.3 0.3 {}
-C {sky130_stdcells/nand4_2.sym} 2300 0 0 0 {name=x24 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2240 -60 0 0 {name=l63 lab=BUSY}
-C {devices/lab_pin.sym} 2240 -20 0 0 {name=l64 lab=WE_LN}
-C {devices/lab_pin.sym} 2240 20 0 0 {name=l65 lab=A1_LN}
-C {devices/lab_pin.sym} 2240 60 0 0 {name=l66 lab=A0_LN}
-C {devices/lab_pin.sym} 2360 0 0 1 {name=l67 lab=RSEL_N0}
-C {sky130_stdcells/nand4_2.sym} 2300 200 0 0 {name=x25 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2240 140 0 0 {name=l68 lab=BUSY}
-C {devices/lab_pin.sym} 2240 180 0 0 {name=l69 lab=WE_LN}
-C {devices/lab_pin.sym} 2240 220 0 0 {name=l70 lab=A1_LN}
-C {devices/lab_pin.sym} 2240 260 0 0 {name=l71 lab=A0_L}
-C {devices/lab_pin.sym} 2360 200 0 1 {name=l72 lab=RSEL_N1}
-C {sky130_stdcells/nand4_2.sym} 2300 400 0 0 {name=x26 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2240 340 0 0 {name=l73 lab=BUSY}
-C {devices/lab_pin.sym} 2240 380 0 0 {name=l74 lab=WE_LN}
-C {devices/lab_pin.sym} 2240 420 0 0 {name=l75 lab=A1_L}
-C {devices/lab_pin.sym} 2240 460 0 0 {name=l76 lab=A0_LN}
-C {devices/lab_pin.sym} 2360 400 0 1 {name=l77 lab=RSEL_N2}
-C {sky130_stdcells/nand4_2.sym} 2300 600 0 0 {name=x27 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2240 540 0 0 {name=l78 lab=BUSY}
-C {devices/lab_pin.sym} 2240 580 0 0 {name=l79 lab=WE_LN}
-C {devices/lab_pin.sym} 2240 620 0 0 {name=l80 lab=A1_L}
-C {devices/lab_pin.sym} 2240 660 0 0 {name=l81 lab=A0_L}
-C {devices/lab_pin.sym} 2360 600 0 1 {name=l82 lab=RSEL_N3}
 C {sky130_stdcells/nand4_1.sym} 2300 800 0 0 {name=x28 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2240 740 0 0 {name=l200 lab=PRE_N}
 C {devices/lab_pin.sym} 2240 780 0 0 {name=l201 lab=WE_L}
@@ -211,16 +179,16 @@ C {devices/lab_pin.sym} 2940 -20 0 0 {name=l103 lab=BUSY}
 C {devices/lab_pin.sym} 2940 20 0 0 {name=l104 lab=WE_L}
 C {devices/lab_pin.sym} 3060 0 0 1 {name=l105 lab=WDEN}
 T {size 4: four write drivers, 24 um of gate} 3000 40 0 0 0.2 0.2 {}
-C {sky130_stdcells/and3_1.sym} 3000 200 0 0 {name=x33 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/and3_4.sym} 3000 200 0 0 {name=x33 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2940 160 0 0 {name=l106 lab=CHAIN}
 C {devices/lab_pin.sym} 2940 200 0 0 {name=l107 lab=BUSY}
 C {devices/lab_pin.sym} 2940 240 0 0 {name=l108 lab=WE_LN}
 C {devices/lab_pin.sym} 3060 200 0 1 {name=l109 lab=OLE}
-T {OLE is taken ahead of the SAE buffer, so the output latches close before the amplifiers equalize} 3000 240 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_4.sym} 3000 400 0 0 {name=x34 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+T {OLE is taken ahead of the SAE buffer, so the output latches close before the amplifiers equalize; size 4 for the buf_8 and four output latches} 3000 240 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_8.sym} 3000 400 0 0 {name=x34 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2960 400 0 0 {name=l110 lab=OLE}
 C {devices/lab_pin.sym} 3040 400 0 1 {name=l111 lab=SAE}
-T {size 4: four tails and equalizers} 3000 440 0 0 0.2 0.2 {}
+T {size 8: four tails, equalizers and isolation inverters, and 50 fF of wire over the four slices; a sharp edge fires the latch at its 50 % point} 3000 440 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_1.sym} 3000 600 0 0 {name=x35 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2960 600 0 0 {name=l112 lab=CHAIN}
 C {devices/lab_pin.sym} 3040 600 0 1 {name=l113 lab=CD1}
@@ -280,3 +248,85 @@ C {devices/lab_pin.sym} 510 250 0 0 {name=l341 lab=CLK}
 C {devices/lab_pin.sym} 510 270 0 0 {name=l343 lab=CLAMP_N}
 C {devices/lab_pin.sym} 690 230 0 1 {name=l342 lab=CLAMP_L}
 T {The clamp release is latched while CLK is low, so a release that comes while CLK is high starts nothing before the next edge (DR-10). CLAMP_N alone let a release inside the start pulse begin a write with the bitlines still low. CLAMP_N also resets the latch, which comes up with VDDP in any state.} 450 300 0 0 0.2 0.2 {}
+T {read start: a read latched while CLK is low (RD_L) lets the start pulse open the wordline, release precharge and the data lines' idle level and turn on the read select, each in one gate from CLK, on its own branch; the cycle latch holds each branch after the pulse, until the resolved latch of bit 0 (RSO or RSOB high) ends the wordline and the read select (RV-16, RV-17, RV-20)} 800 1000 0 0 0.3 0.3 {}
+C {sky130_stdcells/and3_1.sym} 900 1200 0 0 {name=x70 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 840 1160 0 0 {name=l2001 lab=EN_L}
+C {devices/lab_pin.sym} 840 1200 0 0 {name=l2002 lab=WE_LN}
+C {devices/lab_pin.sym} 840 1240 0 0 {name=l2003 lab=CLAMP_L}
+C {devices/lab_pin.sym} 960 1200 0 1 {name=l2004 lab=RD_L}
+T {RD_L: a read is latched and the clamps are off; set while CLK is low, off the access path} 900 1260 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 900 1400 0 0 {name=x71 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 840 1380 0 0 {name=l2005 lab=RSO}
+C {devices/lab_pin.sym} 840 1420 0 0 {name=l2006 lab=RSOB}
+C {devices/lab_pin.sym} 960 1400 0 1 {name=l2007 lab=RDONE_N}
+T {RDONE_N falls once bit 0's latch has resolved either way; the amplifier's outputs stay low until then} 900 1440 0 0 0.2 0.2 {}
+C {sky130_stdcells/and3_1.sym} 900 1600 0 0 {name=x72 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 840 1560 0 0 {name=l2008 lab=BUSY_I}
+C {devices/lab_pin.sym} 840 1600 0 0 {name=l2009 lab=RD_L}
+C {devices/lab_pin.sym} 840 1640 0 0 {name=l2010 lab=RDONE_N}
+C {devices/lab_pin.sym} 960 1600 0 1 {name=l2011 lab=RH}
+T {RH: the cycle latch holds a read's wordline and read select until the data is taken; taken from BUSY_I ahead of its buffer, so it takes over within the start pulse at ff_100C_1v98} 900 1660 0 0 0.2 0.2 {}
+C {sky130_stdcells/a21o_1.sym} 900 1800 0 0 {name=x73 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 820 1760 0 0 {name=l2012 lab=BUSY}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l2013 lab=BUSY_W}
+C {devices/lab_pin.sym} 820 1840 0 0 {name=l2014 lab=RH}
+C {devices/lab_pin.sym} 980 1800 0 1 {name=l2015 lab=WHOLD}
+T {WHOLD: a write holds its wordline from the write select (BUSY_W), a read from RH} 900 1860 0 0 0.2 0.2 {}
+C {sky130_stdcells/a31oi_4.sym} 1600 0 0 0 {name=x19 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1520 -60 0 0 {name=l2016 lab=CLK}
+C {devices/lab_pin.sym} 1520 -20 0 0 {name=l2017 lab=CKD_N}
+C {devices/lab_pin.sym} 1520 20 0 0 {name=l2018 lab=RD_L}
+C {devices/lab_pin.sym} 1520 60 0 0 {name=l2019 lab=WHOLD}
+C {devices/lab_pin.sym} 1680 0 0 1 {name=l2020 lab=WLEN_N}
+T {size 4: sixteen NOR inputs and 50 um of wire, one gate from CLK in a read; a write's wordline comes through WHOLD alone} 1600 80 0 0 0.2 0.2 {}
+C {sky130_stdcells/a311oi_2.sym} 1600 400 0 0 {name=x22 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1520 320 0 0 {name=l2021 lab=CLK}
+C {devices/lab_pin.sym} 1520 360 0 0 {name=l2022 lab=CKD_N}
+C {devices/lab_pin.sym} 1520 400 0 0 {name=l2023 lab=RD_L}
+C {devices/lab_pin.sym} 1520 440 0 0 {name=l2024 lab=BUSY}
+C {devices/lab_pin.sym} 1520 480 0 0 {name=l2025 lab=PD2}
+C {devices/lab_pin.sym} 1680 400 0 1 {name=l2026 lab=ACT_N}
+T {precharge and the data lines' idle level off from the start pulse in a read, from BUSY in a write, and on again two delay gates after BUSY falls; size 2 for the inv_8} 1600 500 0 0 0.2 0.2 {}
+C {sky130_stdcells/a31oi_1.sym} 2000 -300 0 0 {name=x74 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1920 -360 0 0 {name=l2027 lab=CLK}
+C {devices/lab_pin.sym} 1920 -320 0 0 {name=l2028 lab=CKD_N}
+C {devices/lab_pin.sym} 1920 -280 0 0 {name=l2029 lab=RD_L}
+C {devices/lab_pin.sym} 1920 -240 0 0 {name=l2030 lab=RH}
+C {devices/lab_pin.sym} 2080 -300 0 1 {name=l2031 lab=RACT_N}
+T {read select's own branch from the start pulse, held by RH} 2000 -220 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_2.sym} 2200 -300 0 0 {name=x75 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2160 -300 0 0 {name=l2032 lab=RACT_N}
+C {devices/lab_pin.sym} 2240 -300 0 1 {name=l2033 lab=RACT}
+T {size 2: four nand3_2 inputs and 70 um of wire} 2200 -260 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand3_2.sym} 2300 0 0 0 {name=x24 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 -40 0 0 {name=l2034 lab=RACT}
+C {devices/lab_pin.sym} 2240 0 0 0 {name=l2035 lab=A1_LN}
+C {devices/lab_pin.sym} 2240 40 0 0 {name=l2036 lab=A0_LN}
+C {devices/lab_pin.sym} 2360 0 0 1 {name=l2037 lab=RSEL_N0}
+T {size 2: eight read pass gates in four bits and 70 um of wire} 2300 60 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand3_2.sym} 2300 200 0 0 {name=x25 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 160 0 0 {name=l2038 lab=RACT}
+C {devices/lab_pin.sym} 2240 200 0 0 {name=l2039 lab=A1_LN}
+C {devices/lab_pin.sym} 2240 240 0 0 {name=l2040 lab=A0_L}
+C {devices/lab_pin.sym} 2360 200 0 1 {name=l2041 lab=RSEL_N1}
+C {sky130_stdcells/nand3_2.sym} 2300 400 0 0 {name=x26 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 360 0 0 {name=l2042 lab=RACT}
+C {devices/lab_pin.sym} 2240 400 0 0 {name=l2043 lab=A1_L}
+C {devices/lab_pin.sym} 2240 440 0 0 {name=l2044 lab=A0_LN}
+C {devices/lab_pin.sym} 2360 400 0 1 {name=l2045 lab=RSEL_N2}
+C {sky130_stdcells/nand3_2.sym} 2300 600 0 0 {name=x27 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 560 0 0 {name=l2046 lab=RACT}
+C {devices/lab_pin.sym} 2240 600 0 0 {name=l2047 lab=A1_L}
+C {devices/lab_pin.sym} 2240 640 0 0 {name=l2048 lab=A0_L}
+C {devices/lab_pin.sym} 2360 600 0 1 {name=l2049 lab=RSEL_N3}
+C {sky130_stdcells/a31oi_1.sym} 3000 1000 0 0 {name=x76 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2920 940 0 0 {name=l2050 lab=CLK}
+C {devices/lab_pin.sym} 2920 980 0 0 {name=l2051 lab=CKD_N}
+C {devices/lab_pin.sym} 2920 1020 0 0 {name=l2052 lab=RD_L}
+C {devices/lab_pin.sym} 2920 1060 0 0 {name=l2053 lab=BUSY}
+C {devices/lab_pin.sym} 3080 1000 0 1 {name=l2054 lab=CST_N}
+T {the chain starts from the start pulse in a read, in the same gate depth as the wordline enable, and from BUSY in a write; held by BUSY until the cycle ends} 3000 1080 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 3200 1000 0 0 {name=x77 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3160 1000 0 0 {name=l2055 lab=CST_N}
+C {devices/lab_pin.sym} 3240 1000 0 1 {name=l2056 lab=CST}
+T {CST: into hs_saechain} 3200 1040 0 0 0.2 0.2 {}

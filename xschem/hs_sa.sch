@@ -25,13 +25,13 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l6 lab=VDDP}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l7 lab=VDDP}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l8 lab=SLB}
 T {W/L 1.0/0.5: matches M1} 440 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M3 W=2.0 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M3 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l9 lab=SLB}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l10 lab=SL}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l12 lab=TAIL}
 T {W/L 2.0/0.3: input pair, 0.6 um2 for offset} 40 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M4 W=2.0 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M4 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l13 lab=SL}
 C {devices/lab_pin.sym} 420 120 0 1 {name=l14 lab=SLB}
 C {devices/lab_pin.sym} 420 150 0 1 {name=l15 lab=VSS}
@@ -49,30 +49,30 @@ C {devices/lab_pin.sym} 220 -180 0 1 {name=l22 lab=RDL}
 C {devices/lab_pin.sym} 220 -150 0 1 {name=l23 lab=VDDP}
 C {devices/lab_pin.sym} 220 -120 0 1 {name=l24 lab=RDLB}
 T {W/L 0.42/0.3: equalizer, weak so the current difference shows as voltage} 240 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M7 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l25 lab=SLB}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l26 lab=VDDP}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l27 lab=VDDP}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l28 lab=SO}
-T {W 0.84: output inverter, low until SLB falls} 840 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 2.0: output inverter, low until SLB falls; drives the output latch's set stack and 15 fF of wire within 0.1 ns} 840 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l29 lab=SLB}
 C {devices/lab_pin.sym} 820 120 0 1 {name=l30 lab=SO}
 C {devices/lab_pin.sym} 820 150 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 820 180 0 1 {name=l32 lab=VSS}
-T {W 0.42: output inverter} 840 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M9 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W 0.84: output inverter} 840 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M9 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l33 lab=SL}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l34 lab=VDDP}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l35 lab=VDDP}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l36 lab=SOB}
-T {W 0.84: mirror of M7, loads SL as M7 loads SLB} 1240 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 2.0: mirror of M7, loads SL as M7 loads SLB} 1240 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M10 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 150 0 0 {name=l37 lab=SL}
 C {devices/lab_pin.sym} 1220 120 0 1 {name=l38 lab=SOB}
 C {devices/lab_pin.sym} 1220 150 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1220 180 0 1 {name=l40 lab=VSS}
-T {W 0.42: mirror of M8} 1240 170 0 0 0.2 0.2 {}
+T {W 0.84: mirror of M8} 1240 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=M11 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l41 lab=PRE_N}
 C {devices/lab_pin.sym} 620 -180 0 1 {name=l42 lab=VDDP}
@@ -120,25 +120,25 @@ C {devices/lab_pin.sym} 420 620 0 1 {name=l1006 lab=RDLB}
 C {devices/lab_pin.sym} 420 650 0 1 {name=l1007 lab=VDDP}
 C {devices/lab_pin.sym} 420 680 0 1 {name=l1008 lab=SLB}
 T {W/L 2.0/0.25: matches MI1} 440 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 650 0 0 {name=MI3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 650 0 0 {name=MI3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 650 0 0 {name=l1009 lab=SAE}
 C {devices/lab_pin.sym} 820 620 0 1 {name=l1010 lab=VDDP}
 C {devices/lab_pin.sym} 820 650 0 1 {name=l1011 lab=VDDP}
 C {devices/lab_pin.sym} 820 680 0 1 {name=l1012 lab=ISO_N}
-T {W 0.42: first inverter of the isolation delay} 840 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MI4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 0.84: first inverter of the isolation delay} 840 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MI4 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l1013 lab=SAE}
 C {devices/lab_pin.sym} 820 770 0 1 {name=l1014 lab=ISO_N}
 C {devices/lab_pin.sym} 820 800 0 1 {name=l1015 lab=VSS}
 C {devices/lab_pin.sym} 820 830 0 1 {name=l1016 lab=VSS}
-T {W 0.42: least width} 840 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 650 0 0 {name=MI5 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W 0.84: ISO_N falls as SAE rises} 840 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 650 0 0 {name=MI5 W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 650 0 0 {name=l1017 lab=ISO_N}
 C {devices/lab_pin.sym} 1220 620 0 1 {name=l1018 lab=VDDP}
 C {devices/lab_pin.sym} 1220 650 0 1 {name=l1019 lab=VDDP}
 C {devices/lab_pin.sym} 1220 680 0 1 {name=l1020 lab=ISO}
-T {W 0.84: drives the two isolation gates} 1240 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MI6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 1.68: raises the isolation gates, 4 um and 9 fF of wire, about 80 ps after SAE at typical} 1240 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MI6 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l1021 lab=ISO_N}
 C {devices/lab_pin.sym} 1220 770 0 1 {name=l1022 lab=ISO}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l1023 lab=VSS}
