@@ -179,16 +179,18 @@ C {devices/lab_pin.sym} 2940 -20 0 0 {name=l103 lab=BUSY}
 C {devices/lab_pin.sym} 2940 20 0 0 {name=l104 lab=WE_L}
 C {devices/lab_pin.sym} 3060 0 0 1 {name=l105 lab=WDEN}
 T {size 4: four write drivers, 24 um of gate} 3000 40 0 0 0.2 0.2 {}
-C {sky130_stdcells/and3_4.sym} 3000 200 0 0 {name=x33 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2940 160 0 0 {name=l106 lab=CHAIN}
-C {devices/lab_pin.sym} 2940 200 0 0 {name=l107 lab=BUSY}
-C {devices/lab_pin.sym} 2940 240 0 0 {name=l108 lab=WE_LN}
-C {devices/lab_pin.sym} 3060 200 0 1 {name=l109 lab=OLE}
-T {OLE is taken ahead of the SAE buffer, so the output latches close before the amplifiers equalize; size 4 for the buf_8 and four output latches} 3000 240 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_8.sym} 3000 400 0 0 {name=x34 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2960 400 0 0 {name=l110 lab=OLE}
-C {devices/lab_pin.sym} 3040 400 0 1 {name=l111 lab=SAE}
-T {size 8: four tails, equalizers and isolation inverters, and 50 fF of wire over the four slices; a sharp edge fires the latch at its 50 % point} 3000 440 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand3_2.sym} 3000 200 0 0 {name=x33 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2940 160 0 0 {name=l3001 lab=CHAIN}
+C {devices/lab_pin.sym} 2940 200 0 0 {name=l3002 lab=BUSY}
+C {devices/lab_pin.sym} 2940 240 0 0 {name=l3003 lab=WE_LN}
+C {devices/lab_pin.sym} 3060 200 0 1 {name=l3004 lab=OLE_N}
+C {sky130_stdcells/inv_2.sym} 3200 200 0 0 {name=x78 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3160 200 0 0 {name=l3005 lab=OLE_N}
+C {devices/lab_pin.sym} 3240 200 0 1 {name=l3006 lab=OLE}
+C {sky130_stdcells/inv_8.sym} 3000 400 0 0 {name=x34 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2960 400 0 0 {name=l3007 lab=OLE_N}
+C {devices/lab_pin.sym} 3040 400 0 1 {name=l3008 lab=SAE}
+T {SAE and OLE come from one NAND in a single stage each. SAE's inverter carries the four tails, equalizers and isolation inverters and 50 fF of wire over the four slices, OLE's only the output latches, so OLE falls first and the output latches close before the amplifiers equalize.} 3000 460 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_1.sym} 3000 600 0 0 {name=x35 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2960 600 0 0 {name=l112 lab=CHAIN}
 C {devices/lab_pin.sym} 3040 600 0 1 {name=l113 lab=CD1}
@@ -260,24 +262,24 @@ C {devices/lab_pin.sym} 840 1380 0 0 {name=l2005 lab=RSO}
 C {devices/lab_pin.sym} 840 1420 0 0 {name=l2006 lab=RSOB}
 C {devices/lab_pin.sym} 960 1400 0 1 {name=l2007 lab=RDONE_N}
 T {RDONE_N falls once bit 0's latch has resolved either way; the amplifier's outputs stay low until then} 900 1440 0 0 0.2 0.2 {}
-C {sky130_stdcells/and3_1.sym} 900 1600 0 0 {name=x72 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 840 1560 0 0 {name=l2008 lab=BUSY_I}
-C {devices/lab_pin.sym} 840 1600 0 0 {name=l2009 lab=RD_L}
-C {devices/lab_pin.sym} 840 1640 0 0 {name=l2010 lab=RDONE_N}
-C {devices/lab_pin.sym} 960 1600 0 1 {name=l2011 lab=RH}
+C {sky130_stdcells/and3_2.sym} 900 1600 0 0 {name=x72 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 840 1560 0 0 {name=l4004 lab=BUSY_I}
+C {devices/lab_pin.sym} 840 1600 0 0 {name=l4005 lab=RD_L}
+C {devices/lab_pin.sym} 840 1640 0 0 {name=l4006 lab=RDONE_N}
+C {devices/lab_pin.sym} 960 1600 0 1 {name=l4007 lab=RH}
 T {RH: the cycle latch holds a read's wordline and read select until the data is taken; taken from BUSY_I ahead of its buffer, so it takes over within the start pulse at ff_100C_1v98} 900 1660 0 0 0.2 0.2 {}
-C {sky130_stdcells/a21o_1.sym} 900 1800 0 0 {name=x73 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 820 1760 0 0 {name=l2012 lab=BUSY}
-C {devices/lab_pin.sym} 820 1800 0 0 {name=l2013 lab=BUSY_W}
-C {devices/lab_pin.sym} 820 1840 0 0 {name=l2014 lab=RH}
-C {devices/lab_pin.sym} 980 1800 0 1 {name=l2015 lab=WHOLD}
-T {WHOLD: a write holds its wordline from the write select (BUSY_W), a read from RH} 900 1860 0 0 0.2 0.2 {}
+C {sky130_stdcells/a21o_2.sym} 900 1800 0 0 {name=x73 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 820 1760 0 0 {name=l4101 lab=BUSY}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l4102 lab=BUSY_W}
+C {devices/lab_pin.sym} 820 1840 0 0 {name=l4103 lab=RH}
+C {devices/lab_pin.sym} 980 1800 0 1 {name=l4104 lab=WHOLD}
+T {WHOLD: a write holds its wordline from the write select (BUSY_W), a read from RH; size 2 for the a31oi_4's input} 900 1860 0 0 0.2 0.2 {}
 C {sky130_stdcells/a31oi_4.sym} 1600 0 0 0 {name=x19 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1520 -60 0 0 {name=l2016 lab=CLK}
-C {devices/lab_pin.sym} 1520 -20 0 0 {name=l2017 lab=CKD_N}
-C {devices/lab_pin.sym} 1520 20 0 0 {name=l2018 lab=RD_L}
-C {devices/lab_pin.sym} 1520 60 0 0 {name=l2019 lab=WHOLD}
-C {devices/lab_pin.sym} 1680 0 0 1 {name=l2020 lab=WLEN_N}
+C {devices/lab_pin.sym} 1520 -60 0 0 {name=l4105 lab=CLK}
+C {devices/lab_pin.sym} 1520 -20 0 0 {name=l4106 lab=CKD_N}
+C {devices/lab_pin.sym} 1520 20 0 0 {name=l4107 lab=RD_L}
+C {devices/lab_pin.sym} 1520 60 0 0 {name=l4108 lab=WHOLD}
+C {devices/lab_pin.sym} 1680 0 0 1 {name=l4109 lab=WLEN_N}
 T {size 4: sixteen NOR inputs and 50 um of wire, one gate from CLK in a read; a write's wordline comes through WHOLD alone} 1600 80 0 0 0.2 0.2 {}
 C {sky130_stdcells/a311oi_2.sym} 1600 400 0 0 {name=x22 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1520 320 0 0 {name=l2021 lab=CLK}
@@ -287,34 +289,34 @@ C {devices/lab_pin.sym} 1520 440 0 0 {name=l2024 lab=BUSY}
 C {devices/lab_pin.sym} 1520 480 0 0 {name=l2025 lab=PD2}
 C {devices/lab_pin.sym} 1680 400 0 1 {name=l2026 lab=ACT_N}
 T {precharge and the data lines' idle level off from the start pulse in a read, from BUSY in a write, and on again two delay gates after BUSY falls; size 2 for the inv_8} 1600 500 0 0 0.2 0.2 {}
-C {sky130_stdcells/a31oi_1.sym} 2000 -300 0 0 {name=x74 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/a31oi_2.sym} 2000 -300 0 0 {name=x74 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1920 -360 0 0 {name=l2027 lab=CLK}
 C {devices/lab_pin.sym} 1920 -320 0 0 {name=l2028 lab=CKD_N}
 C {devices/lab_pin.sym} 1920 -280 0 0 {name=l2029 lab=RD_L}
 C {devices/lab_pin.sym} 1920 -240 0 0 {name=l2030 lab=RH}
 C {devices/lab_pin.sym} 2080 -300 0 1 {name=l2031 lab=RACT_N}
 T {read select's own branch from the start pulse, held by RH} 2000 -220 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_2.sym} 2200 -300 0 0 {name=x75 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_4.sym} 2200 -300 0 0 {name=x75 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2160 -300 0 0 {name=l2032 lab=RACT_N}
 C {devices/lab_pin.sym} 2240 -300 0 1 {name=l2033 lab=RACT}
-T {size 2: four nand3_2 inputs and 70 um of wire} 2200 -260 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand3_2.sym} 2300 0 0 0 {name=x24 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+T {size 4: four nand3_4 inputs} 2200 -260 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand3_4.sym} 2300 0 0 0 {name=x24 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2240 -40 0 0 {name=l2034 lab=RACT}
 C {devices/lab_pin.sym} 2240 0 0 0 {name=l2035 lab=A1_LN}
 C {devices/lab_pin.sym} 2240 40 0 0 {name=l2036 lab=A0_LN}
 C {devices/lab_pin.sym} 2360 0 0 1 {name=l2037 lab=RSEL_N0}
-T {size 2: eight read pass gates in four bits and 70 um of wire} 2300 60 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand3_2.sym} 2300 200 0 0 {name=x25 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+T {size 4: eight read pass gates in four bits, 70 um of wire and the slices' own; the read select is the last of the three edges to arrive} 2300 60 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand3_4.sym} 2300 200 0 0 {name=x25 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2240 160 0 0 {name=l2038 lab=RACT}
 C {devices/lab_pin.sym} 2240 200 0 0 {name=l2039 lab=A1_LN}
 C {devices/lab_pin.sym} 2240 240 0 0 {name=l2040 lab=A0_L}
 C {devices/lab_pin.sym} 2360 200 0 1 {name=l2041 lab=RSEL_N1}
-C {sky130_stdcells/nand3_2.sym} 2300 400 0 0 {name=x26 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand3_4.sym} 2300 400 0 0 {name=x26 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2240 360 0 0 {name=l2042 lab=RACT}
 C {devices/lab_pin.sym} 2240 400 0 0 {name=l2043 lab=A1_L}
 C {devices/lab_pin.sym} 2240 440 0 0 {name=l2044 lab=A0_LN}
 C {devices/lab_pin.sym} 2360 400 0 1 {name=l2045 lab=RSEL_N2}
-C {sky130_stdcells/nand3_2.sym} 2300 600 0 0 {name=x27 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand3_4.sym} 2300 600 0 0 {name=x27 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2240 560 0 0 {name=l2046 lab=RACT}
 C {devices/lab_pin.sym} 2240 600 0 0 {name=l2047 lab=A1_L}
 C {devices/lab_pin.sym} 2240 640 0 0 {name=l2048 lab=A0_L}

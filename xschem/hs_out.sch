@@ -125,24 +125,24 @@ C {devices/lab_pin.sym} 420 1170 0 1 {name=l206 lab=VDD}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l207 lab=VDD}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l208 lab=RN}
 T {W 0.84: as M17} 440 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1350 0 0 {name=M19 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1350 0 0 {name=M19 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1350 0 0 {name=l209 lab=SOB}
 C {devices/lab_pin.sym} 20 1320 0 1 {name=l210 lab=RN}
 C {devices/lab_pin.sym} 20 1350 0 1 {name=l211 lab=VSS}
 C {devices/lab_pin.sym} 20 1380 0 1 {name=l212 lab=NRN}
-T {W 0.84: stack of two} 40 1370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M20 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 1.68: stack of two, pulls RN down within 40 ps at typical} 40 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M20 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l213 lab=EN}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l214 lab=NRN}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l215 lab=VSS}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l216 lab=VSS}
-T {W 0.84: EN in series with the floating input} 40 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M21 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W 1.68: EN in series with the floating input} 40 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M21 W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l217 lab=RN}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l218 lab=VDD}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l219 lab=VDD}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l220 lab=XB}
-T {W 2.0: pulls XB high against the keeper, as M7 and M8 pull it low} 840 1220 0 0 0.2 0.2 {}
+T {W 3.0: pulls XB high against the keeper and the Q driver's gates, as fast as M7 and M8 pull it low} 840 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=M22 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1700 0 0 {name=l221 lab=SO}
 C {devices/lab_pin.sym} 20 1670 0 1 {name=l222 lab=VDD}
@@ -155,21 +155,21 @@ C {devices/lab_pin.sym} 420 1670 0 1 {name=l226 lab=VDD}
 C {devices/lab_pin.sym} 420 1700 0 1 {name=l227 lab=VDD}
 C {devices/lab_pin.sym} 420 1730 0 1 {name=l228 lab=SN}
 T {W 0.84: as M22} 440 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1850 0 0 {name=M24 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1850 0 0 {name=M24 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1850 0 0 {name=l229 lab=SO}
 C {devices/lab_pin.sym} 20 1820 0 1 {name=l230 lab=SN}
 C {devices/lab_pin.sym} 20 1850 0 1 {name=l231 lab=VSS}
 C {devices/lab_pin.sym} 20 1880 0 1 {name=l232 lab=NSN}
-T {W 0.84: stack of two} 40 1870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M25 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 1.68: as M19} 40 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M25 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l233 lab=EN}
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l234 lab=NSN}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l235 lab=VSS}
 C {devices/lab_pin.sym} 20 2030 0 1 {name=l236 lab=VSS}
-T {W 0.84: EN in series with the floating input} 40 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1700 0 0 {name=M26 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W 1.68: EN in series with the floating input} 40 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1700 0 0 {name=M26 W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1700 0 0 {name=l237 lab=SN}
 C {devices/lab_pin.sym} 820 1670 0 1 {name=l238 lab=VDD}
 C {devices/lab_pin.sym} 820 1700 0 1 {name=l239 lab=VDD}
 C {devices/lab_pin.sym} 820 1730 0 1 {name=l240 lab=X}
-T {W 2.0: as M21, for X} 840 1720 0 0 0.2 0.2 {}
+T {W 3.0: as M21, for X} 840 1720 0 0 0.2 0.2 {}

@@ -4,47 +4,47 @@ K {}
 V {}
 S {}
 E {}
-T {hs_saechain: inverter delay chain from the wordline enable to SAE} -100 -250 0 0 0.4 0.4 {}
+T {hs_saechain: delay chain from the read's start to SAE} -100 -250 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -300 -100 0 0 {name=p1 lab=IN}
 C {devices/opin.sym} -300 -70 0 0 {name=p2 lab=OUT}
 C {devices/iopin.sym} -300 -40 0 0 {name=p3 lab=VDDP}
 C {devices/iopin.sym} -300 -10 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=IN}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDDP}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=VDDP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l4 lab=S1}
-T {W 0.84, L 0.35: about 100 ps a stage at typical, set by the weak cell at fs and 100 C} 40 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M2 W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 0.84: short, so the rising edges take little of the delay} 40 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M2 W=0.42 L=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l5 lab=IN}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l6 lab=S1}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l8 lab=VSS}
-T {W 0.42 L 0.35} 40 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W/L 0.42/1.3: long NMOS sets the delay, so the chain slows with the NMOS corner as the cell current does; sized at fs_000C_1v62 for the weak cell} 40 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l9 lab=S1}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l10 lab=VDDP}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l11 lab=VDDP}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l12 lab=S2}
-T {W 0.84, L 0.35: about 100 ps a stage at typical, set by the weak cell at fs and 100 C} 440 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M4 W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 0.84: short} 440 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l13 lab=S1}
 C {devices/lab_pin.sym} 420 120 0 1 {name=l14 lab=S2}
 C {devices/lab_pin.sym} 420 150 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 420 180 0 1 {name=l16 lab=VSS}
-T {W 0.42 L 0.35} 440 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M5 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W 0.42: least width} 440 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M5 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l17 lab=S2}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l18 lab=VDDP}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l19 lab=VDDP}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l20 lab=S3}
-T {W 0.84, L 0.35: about 100 ps a stage at typical, set by the weak cell at fs and 100 C} 840 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M6 W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 0.84: short} 840 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M6 W=0.42 L=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l21 lab=S2}
 C {devices/lab_pin.sym} 820 120 0 1 {name=l22 lab=S3}
 C {devices/lab_pin.sym} 820 150 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 820 180 0 1 {name=l24 lab=VSS}
-T {W 0.42 L 0.35} 840 170 0 0 0.2 0.2 {}
+T {W/L 0.42/1.3: as M2} 840 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M7 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l25 lab=S3}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l26 lab=VDDP}
