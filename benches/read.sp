@@ -186,7 +186,7 @@ csob sob 0 2f
 
 .control
 set num_threads=1
-save v(clk) v(vdd) v(q) v(wl0) v(sae) v(pre_n)
+save v(clk) v(vdd) v(q) v(wl0) v(sae) v(pre_n) v(rsel_n1)
 save v(xbit.xslice.rdl) v(xbit.xslice.rdlb)
 save v(xbit.xcol1.xc0.q) v(xbit.xcol1.xc0.qb)
 run

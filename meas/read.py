@@ -31,6 +31,9 @@ CLOCK = "clk"
 SUPPLY = "vdd"
 OUTPUT = "q"
 SENSE_ENABLE = "sae"
+WORDLINE = "wl0"
+PRECHARGE_N = "pre_n"
+READ_SELECT_N = "rsel_n1"
 DATA_LINE = "xbit.xslice.rdl"
 DATA_LINE_BAR = "xbit.xslice.rdlb"
 CELL_Q = "xbit.xcol1.xc0.q"
@@ -41,6 +44,12 @@ FIGURES = (
     ("disturb_min_pct", "{:.2f}"),
     ("errors", "{:d}"),
     ("t_access_ns", "{:.4f}"),
+    ("t_wl_ns", "{:.4f}"),
+    ("t_pre_ns", "{:.4f}"),
+    ("t_rsel_ns", "{:.4f}"),
+    ("t_window_ns", "{:.4f}"),
+    ("t_sae_ns", "{:.4f}"),
+    ("t_sae_q_ns", "{:.4f}"),
 )
 
 
@@ -53,6 +62,9 @@ class Waveforms:
     supply: np.ndarray
     output: np.ndarray
     sense_enable: np.ndarray
+    wordline: np.ndarray
+    precharge_n: np.ndarray
+    read_select_n: np.ndarray
     data_line: np.ndarray
     data_line_bar: np.ndarray
     cell_q: np.ndarray
@@ -78,6 +90,9 @@ def load_waveforms(plot: spice_raw.RawPlot) -> Waveforms:
         supply=get(SUPPLY),
         output=get(OUTPUT),
         sense_enable=get(SENSE_ENABLE),
+        wordline=get(WORDLINE),
+        precharge_n=get(PRECHARGE_N),
+        read_select_n=get(READ_SELECT_N),
         data_line=get(DATA_LINE),
         data_line_bar=get(DATA_LINE_BAR),
         cell_q=get(CELL_Q),
@@ -120,6 +135,23 @@ class Read:
     high_node_min_pct: float
     wrong: bool
     delay_ns: float | None
+    wordline_ns: float
+    precharge_ns: float
+    select_ns: float
+    sense_ns: float
+
+    @property
+    def window_ns(self) -> float:
+        return self.sense_ns - max(self.wordline_ns, self.precharge_ns, self.select_ns)
+
+
+def half_supply_crossing(wave: Waveforms, values, direction, edges, edge, vdd, name) -> float:
+    """First 50 % crossing in the read at the given edge, counted from its CLK edge."""
+    start, end = edges[edge - 1], edges[edge]
+    found = crossings(wave.time, values, vdd / 2, direction, start, end)
+    if not len(found):
+        raise MeasurementError(f"{name} does not {direction} through VDD/2 in the read at edge {edge}")
+    return float(found[0] - start)
 
 
 def measure_reads(wave: Waveforms, edges: np.ndarray, vdd: float) -> list[Read]:
@@ -135,6 +167,11 @@ def measure_reads(wave: Waveforms, edges: np.ndarray, vdd: float) -> list[Read]:
         difference = value_at(wave.time, wave.data_line - wave.data_line_bar, fired[0])
         margin = 1000.0 * difference * (1 if value else -1)
 
+        # read path edges from CLK
+        wordline = half_supply_crossing(wave, wave.wordline, "rise", edges, edge, vdd, WORDLINE)
+        precharge = half_supply_crossing(wave, wave.precharge_n, "rise", edges, edge, vdd, PRECHARGE_N)
+        select = half_supply_crossing(wave, wave.read_select_n, "fall", edges, edge, vdd, READ_SELECT_N)
+
         high = wave.cell_q if value else wave.cell_qb
         lowest = float(np.min(window_values(wave.time, high, start, end)))
 
@@ -147,7 +184,8 @@ def measure_reads(wave: Waveforms, edges: np.ndarray, vdd: float) -> list[Read]:
                 delay = float(found[-1] - start)
             else:
                 wrong = True
-        results.append(Read(edge, value, margin, 100.0 * lowest / vdd, wrong, delay))
+        results.append(Read(edge, value, margin, 100.0 * lowest / vdd, wrong, delay,
+                            wordline, precharge, select, float(fired[0] - start)))
         held = shown
     return results
 
@@ -160,12 +198,18 @@ def measure(wave: Waveforms, tclk_ns: float | None = None, vdd: float | None = N
         raise MeasurementError(f"v({SUPPLY}) peaks at {peak:.4f} V, vdd of the run is {vdd:.4f} V")
     edges, tclk_ns = clock_edges(wave, tclk_ns, vdd)
     reads = measure_reads(wave, edges, vdd)
-    delays = [read.delay_ns for read in reads if read.delay_ns is not None]
+    changed = [read for read in reads if read.delay_ns is not None]
     return {
         "margin_mv": min(read.margin_mv for read in reads),
         "disturb_min_pct": min(read.high_node_min_pct for read in reads),
         "errors": sum(read.wrong for read in reads),
-        "t_access_ns": max(delays) if delays else math.nan,
+        "t_access_ns": max(read.delay_ns for read in changed) if changed else math.nan,
+        "t_wl_ns": max(read.wordline_ns for read in reads),
+        "t_pre_ns": max(read.precharge_ns for read in reads),
+        "t_rsel_ns": max(read.select_ns for read in reads),
+        "t_window_ns": min(read.window_ns for read in reads),
+        "t_sae_ns": max(read.sense_ns for read in reads),
+        "t_sae_q_ns": max(read.delay_ns - read.sense_ns for read in changed) if changed else math.nan,
     }
 
 

@@ -39,6 +39,9 @@ FIGURES = (
     ("wl_high_max", "{:d}"),
     ("wl_high_idle", "{:d}"),
     ("bl_droop_mv", "{:.2f}"),
+    ("wr_bl_lead_min_ns", "{:.4f}"),
+    ("rd_bl_min_v", "{:.4f}"),
+    ("rd_dl_min_v", "{:.4f}"),
 )
 
 
@@ -368,6 +371,41 @@ def bitline_droop(wave, sequence, edges, tclk_ns) -> float:
     return largest
 
 
+def write_bitline_lead(wave, sequence, edges, vdd) -> float:
+    least = math.inf
+    for k, cycle in enumerate(sequence):
+        if cycle.kind != "write":
+            continue
+        start, end = edges[k], edges[k + 1]
+        rises = crossings(wave.time, wave.wordlines[cycle.row], vdd / 2, "rise", start, end)
+        if not len(rises):
+            raise MeasurementError(f"wl{cycle.row} does not rise in the write of cycle {k}")
+        for bit in range(BITS):
+            bl, blb = wave.bitlines[(bit, cycle.column)]
+            driven, name = (blb, "blb") if cycle.data[bit] else (bl, "bl")
+            falls = crossings(wave.time, driven, vdd / 2, "fall", start, end)
+            if not len(falls):
+                raise MeasurementError(f"{name}{cycle.column} of bit {bit} does not fall in the write of cycle {k}")
+            least = min(least, float(rises[0] - falls[0]))
+    if least == math.inf:
+        raise MeasurementError("the sequence holds no write")
+    return least
+
+
+def read_low(wave, sequence, edges, lines) -> float:
+    """Lowest voltage of lines(bit, cycle) over every read and bit, edge to next edge."""
+    lowest = math.inf
+    for k, cycle in enumerate(sequence):
+        if cycle.kind != "read":
+            continue
+        for bit in range(BITS):
+            for values in lines(bit, cycle):
+                lowest = min(lowest, float(np.min(window_values(wave.time, values, edges[k], edges[k + 1]))))
+    if lowest == math.inf:
+        raise MeasurementError("the sequence holds no read")
+    return lowest
+
+
 def measure(wave: Waveforms, sequence: list[Cycle], tclk_ns: float | None = None,
             vdd: float | None = None) -> dict[str, float]:
     wave.validate()
@@ -388,6 +426,9 @@ def measure(wave: Waveforms, sequence: list[Cycle], tclk_ns: float | None = None
         "wl_high_max": high_most,
         "wl_high_idle": high_idle,
         "bl_droop_mv": bitline_droop(wave, sequence, edges, tclk_ns),
+        "wr_bl_lead_min_ns": write_bitline_lead(wave, sequence, edges, vdd),
+        "rd_bl_min_v": read_low(wave, sequence, edges, lambda bit, cycle: wave.bitlines[(bit, cycle.column)]),
+        "rd_dl_min_v": read_low(wave, sequence, edges, lambda bit, cycle: wave.data_lines[bit]),
     }
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -55,6 +55,9 @@ class Bench:
         self.difference = {}
         self.gap = {}
         self.droop = {}
+        self.bitline_fall = {}
+        self.undriven = set()
+        self.read_dip = {}
         self.no_sae = set()
         self.unwritten = set()
         self.extra_high = []
@@ -103,6 +106,10 @@ class Bench:
                     rdlb.go(edge + 1.0, vdd - 0.3 - difference / 2)
                     rdl.go(edge + 3.0, vdd)
                     rdlb.go(edge + 3.0, vdd)
+                    bl, blb = bitlines[(b, cycle.column)]
+                    discharged = blb if word[b] else bl
+                    discharged.go(edge + 1.0, vdd - self.read_dip.get((k, b), 0.1))
+                    discharged.go(edge + 3.0, vdd)
                     shown = word[b] ^ ((k, b) in self.wrong)
                     outputs[b].go(edge + self.delay.get((k, b), 1.2), vdd * shown)
                 if k not in self.no_sae:
@@ -113,7 +120,8 @@ class Bench:
                 for b in range(BITS):
                     bl, blb = bitlines[(b, cycle.column)]
                     pulled, kept = (blb, bl) if cycle.data[b] else (bl, blb)
-                    pulled.go(edge + 0.8, 0.0)
+                    if (k, b) not in self.undriven:
+                        pulled.go(edge + self.bitline_fall.get((k, b), 0.8), 0.0)
                     kept.go(edge + 1.0, vdd - self.droop.get((k, b), 0.05))
                     kept.go(edge + 2.0, vdd)
                     pulled.go(edge + 2.8, vdd)
@@ -196,6 +204,9 @@ def test_clean_run():
     assert figures["wl_high_max"] == 1
     assert figures["wl_high_idle"] == 0
     assert figures["bl_droop_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert figures["wr_bl_lead_min_ns"] == pytest.approx(-0.3, abs=1e-6)
+    assert figures["rd_bl_min_v"] == pytest.approx(1.7, abs=1e-6)
+    assert figures["rd_dl_min_v"] == pytest.approx(1.4, abs=1e-6)
 
 
 def test_parameters_from_waveforms():
@@ -251,6 +262,43 @@ def test_droop_largest(first, second):
     assert bench.measure()["bl_droop_mv"] == pytest.approx(90.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("first, second", [(1.0, 1.2), (1.2, 1.0)])
+def test_bitline_lead_least(first, second):
+    bench = Bench(tiny())
+    bench.bitline_fall = {(1, 2): first, (3, 0): second}
+    assert bench.measure()["wr_bl_lead_min_ns"] == pytest.approx(0.5 - 1.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.5), (0.5, 0.3)])
+def test_read_bitline_lowest(first, second):
+    bench = Bench(tiny())
+    bench.read_dip = {(2, 1): first, (4, 3): second}
+    assert bench.measure()["rd_bl_min_v"] == pytest.approx(1.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.6, 0.4), (0.4, 0.6)])
+def test_read_data_line_lowest(first, second):
+    bench = Bench(tiny())
+    bench.difference = {(2, 1): first, (4, 0): second}
+    assert bench.measure()["rd_dl_min_v"] == pytest.approx(1.8 - 0.3 - 0.3, abs=1e-6)
+
+
+def test_read_lows_count_the_selected_column_inside_reads_only():
+    bench = Bench(tiny())
+    wave = bench.waveforms()
+    inside = (wave.time > bench.edge(2) + 1.0) & (wave.time < bench.edge(2) + 2.0)
+    wave.bitlines[(1, 2)][0][inside] = 0.2
+    wave.data_lines[1][0][wave.time < bench.edge(2) - 1.0] = 0.3
+    figures = rw.measure(wave, tiny())
+    assert figures["rd_bl_min_v"] == pytest.approx(1.7, abs=1e-6)
+    assert figures["rd_dl_min_v"] == pytest.approx(1.4, abs=1e-6)
+    wave.bitlines[(1, 0)][1][inside] = 0.2
+    wave.data_lines[1][1][inside] = 0.3
+    figures = rw.measure(wave, tiny())
+    assert figures["rd_bl_min_v"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["rd_dl_min_v"] == pytest.approx(0.3, abs=1e-6)
+
+
 # signs
 
 @pytest.mark.parametrize("bit, expected", [(0, 0), (1, 1)])
@@ -265,6 +313,14 @@ def test_precharge_before_wordline_fall_is_negative():
     bench = Bench(tiny())
     bench.gap = {3: -0.4}
     assert bench.measure()["wl_pre_gap_min_ns"] == pytest.approx(-0.4, abs=1e-6)
+
+
+def test_bitline_after_wordline_is_negative_and_before_positive():
+    bench = Bench(tiny())
+    bench.bitline_fall = {(k, b): 0.3 for k in (1, 3) for b in range(BITS)}
+    assert bench.measure()["wr_bl_lead_min_ns"] == pytest.approx(0.2, abs=1e-6)
+    bench.bitline_fall[(3, 2)] = 0.9
+    assert bench.measure()["wr_bl_lead_min_ns"] == pytest.approx(-0.4, abs=1e-6)
 
 
 # errors
@@ -338,6 +394,33 @@ def test_nothing_timed_fails():
     bench.q_start = (0, 1, 0, 1)
     with pytest.raises(rw.MeasurementError, match="timed"):
         bench.measure()
+
+
+@pytest.mark.parametrize("k, bit, name", [(1, 0, "bl0 of bit 0"), (3, 0, "blb0 of bit 0"), (3, 3, "bl0 of bit 3")])
+def test_undriven_bitline_fails(k, bit, name):
+    bench = Bench(tiny())
+    bench.undriven = {(k, bit)}
+    with pytest.raises(rw.MeasurementError, match=f"{name} does not fall in the write of cycle {k}"):
+        bench.measure()
+
+
+def test_write_without_wordline_fails():
+    bench = Bench(tiny())
+    wave = bench.waveforms()
+    edges = rw.clock_edges(wave, tiny(), PERIOD, VDD)
+    wave.wordlines[1][(wave.time > edges[3]) & (wave.time < edges[4])] = 0.0
+    with pytest.raises(rw.MeasurementError, match="wl1 does not rise in the write of cycle 3"):
+        rw.write_bitline_lead(wave, tiny(), edges, VDD)
+
+
+def test_sequence_without_writes_or_reads_fails():
+    wave = Bench(tiny()).waveforms()
+    edges = rw.clock_edges(wave, tiny(), PERIOD, VDD)
+    idle = [Cycle("idle")] * len(tiny())
+    with pytest.raises(rw.MeasurementError, match="no write"):
+        rw.write_bitline_lead(wave, idle, edges, VDD)
+    with pytest.raises(rw.MeasurementError, match="no read"):
+        rw.read_low(wave, idle, edges, lambda bit, cycle: wave.data_lines[bit])
 
 
 def test_wrong_period_fails():
