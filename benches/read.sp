@@ -177,12 +177,10 @@ csob sob 0 2f
 * notes, cost of the testbenches).
 .options klu bypass=1
 
-* The figures are not converged at this 250 ps largest step. SAE gets two or three time points on
-* its rise, so its half-supply crossing lands late, where the data lines have split further. With
-* 25 ps the margin was 110 mV at tt_025C_1v80 and 76 mV at fs_000C_1v62 (146 and 83 mV here) and
-* t_access_ns 40 to 110 ps shorter. A larger step is no better (1 ns moved t_access_ns by 32 ps at
-* ss_000C_1v62).
-.tran 50p {14*tclk_ns*1n} 0 250p
+* A 50 ps largest step gives SAE enough points on its rise. Against 25 ps at fs_000C_1v62 the
+* weak-cell margin moved by 0.7 mV and the access time by 7 ps, where 100 ps moved the margin by
+* up to 16 mV and 250 ps by 8 mV.
+.tran 10p {14*tclk_ns*1n} 0 50p
 
 .control
 set num_threads=1
