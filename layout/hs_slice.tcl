@@ -181,7 +181,7 @@ proc clear_of_stubs {net x} {
     return 1
 }
 set x 4.5
-foreach net {RDL RDLB SL SLB ISO ISO_N SO SOB} {
+foreach net {RDL RDLB SL SLB ISO ISO_N SO SOB SAE} {
     while {![clear_of_stubs $net $x]} {set x [expr {$x + 0.05}]}
     dict set vertical $net $x
     set x [expr {$x + $vertical_pitch}]

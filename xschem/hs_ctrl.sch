@@ -126,12 +126,15 @@ C {devices/lab_pin.sym} 1360 -250 0 0 {name=l330 lab=WSA}
 C {devices/lab_pin.sym} 1440 -250 0 1 {name=l331 lab=BUSY_W}
 T {In a write the wordline waits until a write select has opened (WSA: any of WSEL_N0 to WSEL_N3 low) and a dlygate4sd3_1 more, so the written bitline is near 0 V before the cell's access devices turn on: the wordline tracks the select path at every corner instead of a fixed delay from BUSY, and the old cell cannot pull the unwritten bitline down. With a dlygate4sd1_1 the wordline came while the written bitline was still at mid-rail, and the old cell pulled the unwritten bitline 23 mV further down at ff_100C_1v98.} 1300 -330 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd1_1.sym} 1600 200 0 0 {name=x20 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1560 200 0 0 {name=l54 lab=BUSY}
+C {devices/lab_pin.sym} 1560 200 0 0 {name=l54 lab=WLA}
 C {devices/lab_pin.sym} 1640 200 0 1 {name=l55 lab=PD1}
 C {sky130_stdcells/dlygate4sd1_1.sym} 1800 200 0 0 {name=x21 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1760 200 0 0 {name=l56 lab=PD1}
 C {devices/lab_pin.sym} 1840 200 0 1 {name=l57 lab=PD2}
-T {two delay gates hold precharge off until the wordline is below 10 % at the fast corner} 1600 240 0 0 0.2 0.2 {}
+T {two delay gates hold precharge off until the wordline is below 10 % at the fast corner. They follow the wordline enable, not BUSY, because a read's wordline is held by RH and ends two gates after BUSY_I falls.} 1600 240 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1400 200 0 0 {name=x79 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1360 200 0 0 {name=l4201 lab=WLEN_N}
+C {devices/lab_pin.sym} 1440 200 0 1 {name=l4202 lab=WLA}
 C {sky130_stdcells/inv_8.sym} 1600 600 0 0 {name=x23 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1560 600 0 0 {name=l61 lab=ACT_N}
 C {devices/lab_pin.sym} 1640 600 0 1 {name=l62 lab=PRE_N}

@@ -14,13 +14,13 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=IN}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDDP}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=VDDP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l4 lab=S1}
-T {W 0.84: short, so the rising edges take little of the delay} 40 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M2 W=0.42 L=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 0.84: restores S1 between reads} 40 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M2 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l5 lab=IN}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l6 lab=S1}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l8 lab=VSS}
-T {W/L 0.42/1.3: long NMOS sets the delay, so the chain slows with the NMOS corner as the cell current does; sized at fs_000C_1v62 for the weak cell} 40 170 0 0 0.2 0.2 {}
+T {W/L 1.0/0.15: discharges MC1 like a cell's access device, so the delay follows the NMOS corner, supply and temperature as the cell current does; 1.0 um for matching} 40 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l9 lab=S1}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l10 lab=VDDP}
@@ -38,13 +38,13 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l17 lab=S2}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l18 lab=VDDP}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l19 lab=VDDP}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l20 lab=S3}
-T {W 0.84: short} 840 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M6 W=0.42 L=1.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 0.84: restores S3} 840 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M6 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l21 lab=S2}
 C {devices/lab_pin.sym} 820 120 0 1 {name=l22 lab=S3}
 C {devices/lab_pin.sym} 820 150 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 820 180 0 1 {name=l24 lab=VSS}
-T {W/L 0.42/1.3: as M2} 840 170 0 0 0.2 0.2 {}
+T {W/L 1.0/0.15: as M2, into MC3} 840 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M7 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l25 lab=S3}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l26 lab=VDDP}
@@ -57,3 +57,15 @@ C {devices/lab_pin.sym} 1220 120 0 1 {name=l30 lab=OUT}
 C {devices/lab_pin.sym} 1220 150 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1220 180 0 1 {name=l32 lab=VSS}
 T {W 0.5 L 0.15} 1240 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 350 0 0 {name=MC1 W=3.2 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 350 0 0 {name=l5001 lab=S1}
+C {devices/lab_pin.sym} 20 320 0 1 {name=l5002 lab=VSS}
+C {devices/lab_pin.sym} 20 350 0 1 {name=l5003 lab=VSS}
+C {devices/lab_pin.sym} 20 380 0 1 {name=l5004 lab=VSS}
+T {W/L 3.2/2.0: gate capacitor, about 55 fF, sized with MC3 for the weak cell at fs_000C_1v62} 40 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 350 0 0 {name=MC3 W=3.2 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 350 0 0 {name=l5005 lab=S3}
+C {devices/lab_pin.sym} 820 320 0 1 {name=l5006 lab=VSS}
+C {devices/lab_pin.sym} 820 350 0 1 {name=l5007 lab=VSS}
+C {devices/lab_pin.sym} 820 380 0 1 {name=l5008 lab=VSS}
+T {W/L 3.2/2.0: as MC1} 840 370 0 0 0.2 0.2 {}
