@@ -181,7 +181,11 @@ proc clear_of_stubs {net x} {
     return 1
 }
 set x 4.5
-foreach net {RDL RDLB SL SLB ISO ISO_N SO SOB SAE} {
+foreach net {RDL SL SLB RDLB - ISO ISO_N SO SOB SAE} {
+    if {$net eq "-"} {
+        set x [expr {$x + $vertical_pitch}]
+        continue
+    }
     while {![clear_of_stubs $net $x]} {set x [expr {$x + 0.05}]}
     dict set vertical $net $x
     set x [expr {$x + $vertical_pitch}]

@@ -64,8 +64,11 @@ proc place_row {devices x0 y} {
 }
 
 # net order across a channel, top to bottom, and of the verticals, left to right
-set net_order {BL0 BLB0 VDDP RDL RDLB VSS PRE_N HOLD_N BL1 BLB1 BL2 BLB2 BL3 BLB3
-    RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3 WSEL0 WSEL1 WSEL2 WSEL3 SO SOB TAIL WDL WDLB DN NL NLB D WDEN SAE}
+# Each latch node sits between its data line and the other node, and the isolation gate far from
+# them, so an edge at the decision couples into both nodes alike.
+set net_order {BL0 BLB0 VDDP RDL SL SLB RDLB VSS PRE_N HOLD_N BL1 BLB1 BL2 BLB2 BL3 BLB3
+    RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3 WSEL0 WSEL1 WSEL2 WSEL3 SO SOB TAIL WDL WDLB DN NL NLB D WDEN SAE
+    ISO ISO_N}
 
 proc net_rank {net} {
     global net_order
