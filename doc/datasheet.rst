@@ -10,15 +10,29 @@ again.
 How it senses
 -------------
 
-The bitlines are never discharged to develop a voltage. Weak hold PMOS keep them near VDD, and
-during a read the selected column's PMOS pass pair connects BL and BLB to the data lines RDL and
-RDLB and on into a cross-coupled latch that sits equalized at its idle level. The cell sinks
-current from one bitline, so less current reaches that side of the latch, and a difference of
-100 mV or more builds up across the latch within about half a nanosecond. SAE, timed by an
-inverter chain from the wordline enable, then releases the equalizer and turns on the latch's
-tail, and the latch resolves to full swing and sets the output latch that drives Q. Because the
-decision is taken on a current difference, a read does not wait for a bitline to fall, and the
-column keeps its bitlines high, so a read barely disturbs the cell it reads.
+Between accesses weak hold PMOS keep the bitlines near VDD and the data lines RDL and RDLB sit at
+VDDP. A read latched while CLK is low starts from the clock edge itself: the start pulse drives
+the wordline enable, the release of precharge and of the data lines' idle level, and the read
+select, each one gate from CLK, and the cycle latch holds them once the pulse ends. The selected
+column's PMOS pass pair connects BL and BLB to RDL and RDLB, and a PMOS isolation pair connects
+those to the two nodes of a cross-coupled latch, whose PMOS loads feed the cell current. The cell
+sinks current from one bitline, so less current reaches that side of the latch, and a difference
+of 100 mV or more builds up across the data lines within about 0.4 ns.
+
+SAE comes from a chain whose two slow stages discharge gate capacitors through short NMOS, so
+the time it leaves before SAE grows and shrinks with the cell current over corners. SAE turns
+on the latch's tail while the latch is still joined to the data lines, so the decision is taken
+on their current difference. Two inverter delays later (about 0.1 ns at tt_025C_1v80) the
+isolation pair opens and the latch finishes on its own small nodes. It no longer pulls a data
+line to 0 V: the lowest data line in any read stays at 0.82 to 0.95 V. The latch's outputs set
+or reset the output latch that drives Q, and those of bit 0 also end the read's wordline and
+read select.
+
+The wordline stays up for about 1.3 ns at tt_025C_1v80, until the cycle ends shortly after the
+latch has resolved, and the open cells keep discharging their bitlines. The selected bitline
+falls to 0.02 to 0.07 V in every read (rw, CI run of commit 0b19378), so the bitlines are not
+kept high. The decision does not wait for that fall, since it is taken on the current difference
+when SAE fires, and precharge restores the bitlines after each read.
 
 Operating conditions
 --------------------
@@ -158,9 +172,82 @@ less than the table's.
      - 0.238
 
 The access time t\ :sub:`A` (CLK at 50 % to Q at 50 %, whole macro with the extracted slice) is
-1.73 ns at tt_025C_1v80 and 2.78 ns at the slowest corner, ss_000C_1v62, against 4.0 ns (CI run
-of commit 5e123ab). Every
-corner is in the table of rows below and in the plot at the end.
+1.23 ns at tt_025C_1v80 and 1.85 ns at the slowest corner, ss_000C_1v62, against 4.0 ns (rw, CI
+run of commit 0b19378). The table splits the slower read of the read testbench (one bit, with the
+periphery on VDD and no header) into its stages, in ns from CLK, beside rw's access time and the
+access time of the open generator SRAM22's 64x4 macro with the same 4:1 mux, simulated on this
+kit's models as a schematic with no wire loads. The window is SAE less the latest of the
+wordline, the precharge release and the read select. rw is slower than the read testbench by
+0.05 to 0.15 ns, mostly from the header's droop on VDDP (up to 0.15 V at ff_100C_1v98).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CLK to WL
+     - CLK to precharge off
+     - CLK to read select
+     - CLK to SAE
+     - window before SAE
+     - SAE to Q
+     - read testbench access
+     - rw access
+     - SRAM22 peer
+   * - tt_025C_1v80
+     - 0.44
+     - 0.37
+     - 0.39
+     - 0.83
+     - 0.39
+     - 0.32
+     - 1.15
+     - 1.23
+     - 1.31
+   * - ss_000C_1v62
+     - 0.65
+     - 0.56
+     - 0.58
+     - 1.18
+     - 0.52
+     - 0.48
+     - 1.66
+     - 1.85
+     - 2.56
+   * - ff_100C_1v98
+     - 0.35
+     - 0.30
+     - 0.33
+     - 0.66
+     - 0.31
+     - 0.25
+     - 0.91
+     - 0.96
+     - 0.89
+   * - sf_100C_1v62
+     - 0.51
+     - 0.45
+     - 0.47
+     - 0.98
+     - 0.47
+     - 0.39
+     - 1.37
+     - 1.48
+     - 1.80
+   * - fs_000C_1v62
+     - 0.56
+     - 0.44
+     - 0.51
+     - 0.99
+     - 0.43
+     - 0.40
+     - 1.38
+     - 1.52
+     - 1.68
+
+The macro reads faster than the peer at four corners. At ff_100C_1v98 it takes 0.96 ns against
+0.89 ns: SAE to Q (0.25 ns) and the header's droop set it there, and the chain still leaves more
+time before SAE than the cell needs at that corner (118 mV of weak-cell margin against the
+80 mV asked). Every corner of rw is also in the table of rows below and in the plot at the end.
 
 Power-down and wake-up
 ----------------------

@@ -871,6 +871,140 @@ drooped 125.5 mV at ss_000C_1v62 and 4 ns, against 72.7 mV at 5 ns and 70 to 83 
 the other corners; ``unwritten_bitline_droop`` (100 mV) is judged at 5 ns only. The cause is
 not traced yet.
 
+Second read path
+----------------
+
+The signed-off macro read slower than the voltage-sensing peer at every corner (RV-14). The
+read path was rebuilt in three steps, each run through the read testbench with a largest step of
+25 ps. rw ran after the second and after the third.
+
+The first step started a read from the start pulse instead of from BUSY. A read latched while
+CLK is low (``RD_L``, EN and not WE and the clamps off) lets the pulse drive the wordline enable
+(``a31oi_4``), precharge and the data lines' idle level (``a311oi_2`` into the ``inv_8``) and
+the read select (``a31oi_1``, an inverter and a ``nand3_2`` a column), each one gate from CLK and each held by
+the cycle latch afterwards. ``hs_sa`` got its latch on its own nodes SL and SLB behind a PMOS
+isolation pair that opens two inverter delays after SAE, and bit 0's amplifier outputs end the
+read's wordline and read select. CLK to WL fell from 0.65 to 0.42 ns at tt_025C_1v80 (read
+testbench, extracted slice), and the data lines no longer fall to 0 V: their least level in
+reads is 0.85 to 1.0 V.
+
+Three things held the first version back, and each was met as a failure:
+
+* SAE to the amplifier's output took 0.45 ns at tt_025C_1v80 on the extracted slice against
+  0.15 ns on the schematic. The router had run SL and SLB over four channels to verticals at the
+  far right of the rows, 27 fF of wiring on each latch node. Their verticals now sit over the
+  amplifier's rows beside the data lines', and the output inverters and the isolation gate's
+  inverters are placed next to the latch, which brought the nodes to about 16 fF.
+* From the chain's output to SAE took 0.45 ns through the ``and3`` and the ``buf_4`` (0.24 and
+  0.23 ns at tt_025C_1v80): the ``and3``'s inner NAND is small and its output did not move
+  until 0.12 ns after the chain's. SAE and OLE now come from one ``nand3_2``, SAE through an
+  ``inv_8`` and OLE through an ``inv_2``, so OLE still falls first.
+* The latch pair of W/L 2.0/0.3 resolved slowly once isolated, because its high node recovered
+  only through the weak loads. A pair of W/L 4.0/0.15 has the same gate area, so the same
+  mismatch from the kit's area law, and took SAE to Q at tt_025C_1v80 from 0.43 to 0.33 ns.
+
+The second step (commit 9ae8cf3) took the output latch's set and reset NANDs and their
+pull-ups to twice their width, so Q falls through three stages after the amplifier's output and
+rises through two, gave the read select an ``a31oi_2``, an ``inv_4`` and ``nand3_4`` gates so
+that the wordline is the last of the three edges, and replaced the chain's inverters by stages
+whose NMOS alone is slow (W/L 0.42/1.3). Ending the wordline through an ``a311oi_4`` in place of
+the ``a31oi_4`` and ``a21o`` was tried and dropped: its three series PMOS took WLEN_N 0.37 ns to
+rise.
+
+The third step (commit b67ef5f) made the chain follow the cell. A chain of long-channel stages
+puts about the same delay after the wordline at every corner in units of gate delay, but the
+cell's current changes much more: the window that gave 94 mV at fs_000C_1v62 gave 113 mV at
+ff_100C_1v98 and 116 mV at tt_025C_1v80. A long channel is set by mobility, which is low at
+100 C, so it slows the chain exactly where the cell is fast. Two stages now discharge gate
+capacitors (W/L 3.2/2.0, about 55 fF) through W/L 1.0/0.15 NMOS, which follow the NMOS corner,
+the supply and the temperature as the access device does. With the margin at fs_000C_1v62 held
+at 94 mV, the read testbench's access time at ff_100C_1v98 fell from 0.923 to 0.902 ns (scratch
+runs with a largest step of 25 ps).
+
+Three attempts were recorded for ff_100C_1v98, where the peer reads in 0.89 ns: rw took
+1.005 ns after the first two steps with a long-channel chain (scratch run of commit 8085d8d),
+0.979 ns with precharge following the wordline enable and SAE's vertical beside the amplifier
+(scratch run of the same commit with those changes), and 0.963 ns after the cell-following chain
+(CI run of commit 0b19378). SAE to Q (0.25 ns
+in the read testbench) and the header's droop on VDDP (0.15 V in rw at that corner, where the
+read testbench has no header) set the rest. The weak cell still has 118 mV at ff_100C_1v98
+against 104 mV at fs_000C_1v62, so a sense timer that follows the cell more closely (the
+replica bitline planned after this revision) is the next step there.
+
+Precharge before the wordline was low at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+rw at ff_100C_1v98 (scratch run of commit 8085d8d) gave a wordline-to-precharge gap of
+-0.034 ns, under the 0 ns of ``precharge_after_wordline``. Precharge still came back two delay
+gates after BUSY fell, but a read's wordline is now held by RH and ends through the ``a21o`` and
+the ``a31oi_4`` after BUSY_I falls, later than before. The two delay gates now follow the
+wordline enable (WLEN_N through an inverter), so precharge waits for the wordline whatever
+ended it: 0.21 to 0.70 ns in the CI run of commit 0b19378.
+
+Systematic offset from the latch's wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the latch sits on its own nodes, their wiring sets its systematic offset. With the first
+placement of the isolation pair and its inverters the offset testbench gave 9.8 to 16.1 mV on
+the extracted slice against -2.2 mV on the schematic (tt_025C_1v80), outside the 5 mV of
+``sa_offset_systematic``. Before SAE the tail pulls SL and SLB down together while they are
+still joined to the data lines, and at the isolation a difference of their capacitance turns
+that common drop into a difference: 1 fF of the 16 fF moved the offset by about 20 mV in
+scratch layouts, and the isolation gate's edge couples into whichever node runs beside it. Four
+track orders were tried (offsets at ff_100C_1v98 of 6.8, -18.2, 20.0 and 5.0 mV). In the one
+kept, each latch node runs between its own data line and the other node, and the isolation
+gate and its inverter at the far end of each channel, which gave -0.35 to 4.98 mV over the five
+corners. The margin at ff_100C_1v98 is thin, and the offset follows any change of the slice's
+routing, so the amplifier's rows must be checked with the offset testbench after every change.
+
+Isolation gate on SAE, tried and dropped
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Driving the isolation pair's gates from SAE itself would save the two inverters (about 0.1 ns).
+In the read testbench the weak-cell margin then rose by 24 mV at fs_000C_1v62, and SAE to Q did
+not fall at all. The pair starts to turn off while SAE rises to its half-supply point, so the
+data lines lose their load and split further by the time the margin is read, while the latch's
+own nodes see no more than before. That margin would have overstated what the latch gets, so
+the two inverters stay.
+
+Write cycles longer than 4 ns at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run of commit 0b19378 rw at 4.0 ns and ss_000C_1v62 read no word at all, where the
+signed-off macro read every one. A write's wordline rises 2.3 ns after CLK at that corner and
+ends at CD4, which now follows the longer, cell-following chain and starts two gates later
+(through the chain's start gate); at 5.0 ns the write's wordline ends 4.0 ns after CLK and
+precharge returns 4.8 to 4.9 ns after it. At 4.0 ns the write's cycle still runs when the next
+edge comes, so the following read starts with precharge off and no SAE rises. The two rows at
+4.0 ns are stretch rows and gate nothing. The fix is to end a write a fixed delay after its
+write select opens instead of from the read chain; it is not made yet and is listed in
+``signoff/pending``.
+
+Cost of the second read path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of commit 0b19378 took far longer than the budget of 45 minutes and 240
+CPU-minutes (README). To separate the design from the machine, the first 24 cycles of rw at
+tt_025C_1v80 were run with the netlists of commit 4f0f235 and of that CI run side by side:
+15,136 against 18,262 Newton iterations and 275 against 370 s, 21 % more iterations and 12 %
+more time an iteration. Swapping single blocks back gave: the old chain instead of the one with
+gate capacitors 16,304 iterations, the old ``hs_out`` 18,271, the old slice 17,814. The chain's
+slow, capacitor-loaded nodes thus cost about 11 % more iterations, and the added control cells
+(the ``nand3_4`` read selects alone are 96 transistors, ``hs_ctrl`` grew from 572 to 706) most
+of the rest. A chain with long-channel inverters, ``nand3_2`` read selects and a write end of its
+own are the first changes to make for the budget. The same old netlist ran at 18 ms an
+iteration beside the CI run, against 12 ms in the CI runs of the sign-off cost work, so the
+machine was also slower during this run.
+
+Read testbench step
+~~~~~~~~~~~~~~~~~~~
+
+The read testbench's largest step of 250 ps left its figures unconverged. With the second read
+path at fs_000C_1v62 (scratch runs of commit 8085d8d), a largest step
+of 25 ps gave a weak-cell margin of 93.7 mV, 50 ps 94.4 mV, 100 ps up to 110.1 mV and 250 ps
+102.0 mV, and the access time moved by 7 ps between 25 and 50 ps. The testbench now runs at
+50 ps, which took 51 s against 37 s a run at 250 ps side by side.
+
 Runs kept out of CI
 -------------------
 
@@ -892,6 +1026,9 @@ the extracted slice unless it says otherwise.
   fs_000C_1v62 with mismatch is therefore short of the margin rule, though it read right; the
   case stays listed in ``signoff/pending``. A later sense enable at the slow corners, or stronger
   PRE_N and RSEL_N drivers, are the fixes to try.
+  With the second read path (commit 8b1bdfe, read testbench at a largest step of 50 ps): no
+  errors, and a weak-cell margin of 92.9 to 118.8 mV against 104.4 mV with no mismatch, so
+  every seed holds the 80 mV and the case left ``signoff/pending``.
 * ``make crossings``, at ss_000C_1v98, ff_100C_1v62, ss_000C_1v62 with low res and cap,
   ff_100C_1v98 with high res and cap, sf_000C_1v62 and fs_100C_1v62:
 

@@ -6,7 +6,8 @@ specification and the plan. Each finding below came with a worked failing case. 
 fixed for every one of them, and the last column names the testbench, row or run that covers it
 in this project. A second reading of the plan added four cases (R-1 to R-4). The first cut was
 then reviewed from its netlists, its plots and a CI run, which added RV-1 to RV-12 at the end,
-and the signed-off macro's cost of sign-off added RV-13, RV-15 and RV-18.
+the signed-off macro's cost of sign-off added RV-13, RV-15 and RV-18, and its speed against a
+voltage-sensing peer added RV-14, RV-16, RV-17, RV-19 and RV-20.
 
 Rows named in the last column are in ``signoff/holdsense.toml``. Where a case is not covered
 yet, the column says so, and the part is listed in ``signoff/pending``.
@@ -259,6 +260,21 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        and 231 CPU-minutes. The budgets a run still missed (rw, hold) are listed in
        ``signoff/pending`` with their best figures and the attempts in the design notes (cost of
        the testbenches).
+   * - RV-14
+     - high
+     - The macro read slower than the voltage-sensing peer at every corner (1.73 against 1.31 ns
+       at tt, 2.78 against 2.56 at ss). CLK reached the wordline through seven gates, and the
+       latch pulled a data line to 0 V and the selected bitline to 0.34 to 0.39 V through the
+       read pass pair, which the datasheet's account of sensing denied.
+     - Second revision of the read path with a stage budget of 1.12 ns at tt and 1.92 at ss:
+       RV-16, RV-17 and RV-20 below, SAE and OLE one stage from the chain's NAND, a latch pair of
+       the same area with a shorter channel, and the output latch's set and reset doubled.
+     - rw's access time at every corner against the peer's, and the read testbench's stages, in
+       the datasheet (CI run of commit 0b19378): 1.23, 1.85, 0.96, 1.48 and 1.52 ns at tt, ss,
+       ff, sf and fs against 1.31, 2.56, 0.89, 1.80 and 1.68. ff_100C_1v98 is still slower
+       than the peer and is listed in ``signoff/pending`` after three recorded attempts (design
+       notes, second read path). The datasheet's account of sensing now says that the bitlines
+       fall in a read.
    * - RV-15
      - low
      - The read testbench preset only row 0, so rows 1 to 15 of the read column started at 0.57
@@ -269,6 +285,27 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - rw, wake and leak fail on a transient operating point (``meas/ngspice_log.py``).
        Scratch operating points of rw at tt, ff, sf and fs and of wake at ff, sf and fs left no
        preset node on the wrong side and no node near mid-rail.
+   * - RV-16
+     - high
+     - The start gate fires for writes too, so a wordline driven from it would rise 0.3 to
+       0.4 ns before the write select opens at ff_100C_1v98, and the old cell would pull down
+       the bitline that the write leaves high.
+     - Only a read latched while CLK is low (``RD_L``) lets the start pulse drive the wordline
+       enable. A write's wordline still comes through BUSY and the write select (WSA and a
+       delay gate).
+     - ``unwritten_bitline_droop`` at every corner (68.5 to 79.2 mV against 100 mV) and rw's
+       ``wr_bl_lead_min_ns``, the written bitline's least lead over the wordline, 0.30 to
+       0.55 ns (CI run of commit 0b19378).
+   * - RV-17
+     - high
+     - With precharge release and the read select left behind BUSY, moving only the wordline
+       earlier would shorten the time the cell has before SAE from about 0.45 to 0.15 to 0.2 ns.
+     - The start pulse also releases precharge and the data lines' idle level and turns on the
+       read select, each on its own branch, and the chain is sized from the latest of the three
+       edges.
+     - The read testbench prints the three edges, SAE and the window between (0.31 to 0.52 ns,
+       datasheet); ``weak_cell_margin`` at every corner (104.4 to 125.5 mV) and ``make
+       read-seeds-fs``, 20 seeds at fs_000C_1v62 with 92.9 to 118.8 mV (commit 8b1bdfe).
    * - RV-18
      - high
      - With KLU one rw run is about 24 CPU-minutes, so ten rw runs would take the whole 240.
@@ -279,6 +316,30 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - rw at tt and ss before and after in the design notes; 14.0 to 16.4 CPU-minutes a run in
        the CI run of commit 506a6f1 (ten runs 155 of its 231 CPU-minutes), over its budget of
        12, listed in ``signoff/pending``.
+   * - RV-19
+     - medium
+     - ``model_access_tt`` held the model to 10 % about the datasheet's 1.75 ns, which a faster
+       macro fails, and its planted fault (a small BUSY buffer) leaves the access path once the
+       start pulse drives the read.
+     - The row is now 1.143 to 1.397 ns, 10 % about the datasheet's 1.27 ns at typical, and the
+       fault places SAE's ``inv_8`` as an ``inv_2``. An ``inv_1`` there was tried first: SAE then
+       rose so slowly that no amplifier output moved and the model could not be fitted.
+     - A scratch model run with the fault gave 1.462 ns against 1.268 ns without it (commit
+       8085d8d); the CI run of commit 0b19378 catches it by ``model_access_tt``.
+   * - RV-20
+     - medium
+     - An isolation pair that opens at SAE leaves the wordline up, so the cell keeps taking
+       charge from the bitline and data line, and a latch cut off at SAE resolves a voltage, not
+       the data-line current difference.
+     - The latch stays joined to the data lines as SAE fires, the isolation pair opens two
+       inverter delays later, and bit 0's outputs end the wordline and the read select. The
+       pair is W/L 2.0/0.25 like the latch's pairs in area, drawn ABBA around the load pair in
+       ``layout/hs_slice.tcl``.
+     - rw prints the lowest selected bitline and data line in reads: the data lines stay at
+       0.82 V or more, but the bitlines still fall to 0.02 to 0.07 V, because the cycle ends
+       only shortly after the latch resolves and the wordline's end takes about 0.7 ns. Active
+       power at tt is 1.32 mW, over the 0.8 mW aimed at, listed in ``signoff/pending``. The
+       offset rows on the extracted slice: systematic -0.35 to 4.98 mV, sigma in the README.
 
 Model and logic
 ---------------

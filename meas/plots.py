@@ -38,7 +38,7 @@ def read_cycles(run: Path, first_cycle: int = 5, cycles: int = 2) -> None:
     period = float(time[-1]) / 132
     start, end = (first_cycle + 1) * period - 0.5, (first_cycle + 1 + cycles) * period - 0.5
     shown = (time >= start) & (time <= end)
-    figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
+    figure, axes = plt.subplots(4, 1, figsize=(7, 8), sharex=True)
     axes[0].plot(time[shown], plot.vector(names.CLOCK)[shown], label="CLK")
     axes[0].plot(time[shown], plot.vector(names.SENSE_ENABLE)[shown], label="SAE")
     axes[0].plot(time[shown], plot.vector(names.PRECHARGE_N)[shown], label="PRE_N")
@@ -46,11 +46,18 @@ def read_cycles(run: Path, first_cycle: int = 5, cycles: int = 2) -> None:
         wordline = plot.vector(names.wordline_node(row))[shown]
         if wordline.max() > 0.5:
             axes[0].plot(time[shown], wordline, label=f"WL{row}")
+
+    # bit 0's bitlines of every column accessed in the window
+    columns = sorted({cycle.column for cycle in names.cycles()[first_cycle:first_cycle + cycles]})
+    for column in columns:
+        bl, blb = names.bitline_nodes(0, column)
+        axes[1].plot(time[shown], plot.vector(bl)[shown], label=f"BL{column}, bit 0")
+        axes[1].plot(time[shown], plot.vector(blb)[shown], label=f"BLB{column}, bit 0")
     rdl, rdlb = names.data_line_nodes(0)
-    axes[1].plot(time[shown], plot.vector(rdl)[shown], label="RDL, bit 0")
-    axes[1].plot(time[shown], plot.vector(rdlb)[shown], label="RDLB, bit 0")
+    axes[2].plot(time[shown], plot.vector(rdl)[shown], label="RDL, bit 0")
+    axes[2].plot(time[shown], plot.vector(rdlb)[shown], label="RDLB, bit 0")
     for bit in range(names.BITS):
-        axes[2].plot(time[shown], plot.vector(names.output_node(bit))[shown], label=f"Q{bit}")
+        axes[3].plot(time[shown], plot.vector(names.output_node(bit))[shown], label=f"Q{bit}")
     finish(figure, axes, "time (ns)", "rw testbench, write then read, tt_025C_1v80, extracted slice",
            "rw_read_tt.png", 3)
 
@@ -109,6 +116,12 @@ def offset_histogram(spec: Path) -> None:
     figure.savefig(DOC / "offset_histogram.png", dpi=90)
 
 
+# the voltage-sensing peer, SRAM22's 64x4 macro with a 4:1 mux, on this kit's models as a
+# schematic with no wire loads (architecture, budgets)
+PEER_ACCESS_NS = {"tt_025C_1v80": 1.31, "ss_000C_1v62": 2.56, "ff_100C_1v98": 0.89,
+                  "sf_100C_1v62": 1.80, "fs_000C_1v62": 1.68}
+
+
 def access_over_corners(spec: Path) -> None:
     corners = datasheet_rows.CORNERS
     figure, axis = plt.subplots(figsize=(6, 3.5))
@@ -116,13 +129,15 @@ def access_over_corners(spec: Path) -> None:
         times = [printed(spec / f"rw/{corner}_tclk_ns_{period}/post.log", "t_access_ns") for corner in corners]
         places = [index + 0.2 * (2 * offset - 1) for index in range(len(corners))]
         axis.bar(places, times, width=0.4, color=colour, label=f"rw at {period} ns")
-    axis.axhline(4.0, color="tab:red", linestyle="--", label="limit 4.0 ns")
+    axis.plot(range(len(corners)), [PEER_ACCESS_NS[corner] for corner in corners], "k_",
+              markersize=22, markeredgewidth=2, label="SRAM22 64x4, schematic")
     axis.axhline(3.0, color="tab:grey", linestyle=":", label="stretch 3.0 ns")
     axis.set_xticks(range(len(corners)), corners, fontsize=7)
     axis.set_ylabel("CLK to Q (ns)")
+    axis.set_ylim(0, 3.2)
     axis.grid(alpha=0.3, axis="y")
-    axis.legend(fontsize=7, loc="upper right")
-    axis.set_title("access time over corners, whole macro, extracted slice", fontsize=9)
+    axis.legend(fontsize=7, loc="upper left")
+    axis.set_title("access time over corners, whole macro, extracted slice; limit 4.0 ns", fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / "access_corners.png", dpi=90)
 

@@ -2,9 +2,11 @@
 
 holdsense is a 64-word by 4-bit single-port SRAM hard macro on SKY130 at 1.8 V for the
 flow-lookup and descriptor tables of a network switch chip. It reads with hybrid current-mode
-sensing: weak hold PMOS keep the bitlines near VDD, the selected column's PMOS pass pair feeds
-the cell current into an equalized cross-coupled latch, and SAE from an inverter chain releases
-the equalizer and fires the latch. A pfet header gates the periphery in power-down, while the
+sensing: the selected column's PMOS pass pair and a PMOS isolation pair feed the cell current
+into an equalized cross-coupled latch, SAE from a chain that follows the cell current fires the
+latch while it is still joined to the data lines, and the isolation pair then lets it finish on
+its own nodes. A read is started by the clock edge itself: the wordline, the release of
+precharge and the read select are each one gate from CLK. A pfet header gates the periphery in power-down, while the
 array, the wordline clamps and the output latches stay on VDD, and a wake-up sequencer raises
 READY a pin-set number of clock edges after PD falls.
 
@@ -26,12 +28,12 @@ signoff/hs_slice.toml`; the slice has not changed since the CI run of commit 0c5
             CLK EN WE A[1:0] D[3:0]          A[5:4]     A[3:2]
                      |                         |          |
      +---------------v--------------+    +-----v----+ +---v------+
-     | hs_ctrl: input latches,      |LCK | hs_predec| | hs_predec|
-     | self-timed cycle (BUSY),     |--->| PA_N[3:0]| | PB_N[3:0]|
-     | RSEL_N, WSEL, WDEN, PRE_N,   |    +-----+----+ +----+-----+
-     | SAE, OLE                     |          |           |
+     | hs_ctrl: input latches, read |LCK | hs_predec| | hs_predec|
+     | start from the CLK pulse,    |--->| PA_N[3:0]| | PB_N[3:0]|
+     | cycle latch (BUSY), RSEL_N,  |    +-----+----+ +----+-----+
+     | WSEL, WDEN, PRE_N, SAE, OLE  |<-- SO0, SOB0    |           |
      +--+-----------+---------------+    +-----v-----------v-----+
-        | BUSY      ^ CHAIN               | 16 x hs_wldrv, clamp  |--- WL[15:0]
+        | CST       ^ CHAIN    WLEN_N --> | 16 x hs_wldrv, clamp  |--- WL[15:0]
      +--v-----------+--+                  +-----------------------+      |
      |  hs_saechain    |                                                 v
      +-----------------+   +---------------------------------------------------+
@@ -47,8 +49,10 @@ signoff/hs_slice.toml`; the slice has not changed since the CI run of commit 0c5
 
 ## Results
 
-The table gives the worst figure at each corner, all from the CI run of commit 506a6f1
-(`.ci/run` on a clean clone with an empty HOME, 8 cores; run time below). Every whole-macro
+The table gives the worst figure at each corner, all from the CI run of commit FINALCOMMIT
+(`.ci/run` on a clean clone with an empty HOME, 8 cores; run time below), whose figures equal
+those of the CI run of commit 0b19378 (same circuits and testbenches; only the planted faults
+differ). Every whole-macro
 testbench (rw, wake, leak, read, offset, model) simulates the drawn slice as extracted by Magic:
 each run's `cells.spice` holds `hs_slice, extracted by Magic`, although signoff's `values.csv`
 names the netlist "schematic" for every row. The sense-amplifier offset sigma is also measured
@@ -59,52 +63,53 @@ datasheet gives every row with its margin (`doc/datasheet.rst`).
 | row | limit | tt_025C_1v80 | ss_000C_1v62 | ff_100C_1v98 | sf_100C_1v62 | fs_000C_1v62 |
 |---|---|---|---|---|---|---|
 | bit errors, rw at 200 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
-| access time, CLK to Q (ns) | 4.0 | 1.74 | 2.78 | 1.34 | 2.16 | 2.16 |
-| active power at 200 MHz (mW) | 2.5 | 1.11 |  |  |  |  |
-| SA offset sigma, 40 seeds (mV) | 15 | 7.94 |  |  |  |  |
+| access time, CLK to Q (ns) | 4.0 | 1.23 | 1.85 | 0.96 | 1.48 | 1.52 |
+| SRAM22 64x4 peer, schematic (ns) | | 1.31 | 2.56 | 0.89 | 1.80 | 1.68 |
+| active power at 200 MHz (mW) | 2.5 | 1.32 |  |  |  |  |
+| SA offset sigma, 40 seeds (mV) | 15 | 12.35 |  |  |  |  |
 | read SNM (mV) | 150 min | 357 | 375 | 282 | 241 | 402 |
-| wake-up, PD to first correct read (ns) | 20 | 11.5 | 12.3 | 11.2 | 11.9 | 11.8 |
+| wake-up, PD to first correct read (ns) | 20 | 11.0 | 11.3 | 10.8 | 11.3 | 11.2 |
 | retention, bit errors after 1 us at 100 C | 0 | 0 | 0 | 0 | 0 | 0 |
-| power-down current at 200 MHz CLK (uA) | 5 |  |  | 4.12 |  |  |
-| model access time against the transistors (%) | 15 | 2.12 |  |  |  |  |
+| power-down current at 200 MHz CLK (uA) | 5 |  |  | 4.47 |  |  |
+| model access time against the transistors (%) | 15 | 1.43 |  |  |  |  |
 | logic testbench failures, reset unknowns | 0, 0 | 0, 0 |  |  |  |  |
 | flow: violations, setup and hold slack (ns) | 0, 0 min, 0 min | 0, 1.782, 0.068 |  |  |  |  |
-| sense margin at SAE (mV) | 80 min | 167.9 | 157.1 | 243.2 | 171.4 | 97.0 |
-| wordline low to precharge (ns) | 0 min | 0.191 | 0.376 | 0.098 | 0.284 | 0.205 |
+| sense margin at SAE (mV) | 80 min | 198.3 | 141.9 | 249.2 | 198.8 | 149.5 |
+| wordline low to precharge (ns) | 0 min | 0.364 | 0.702 | 0.210 | 0.503 | 0.423 |
 | wordlines high at once, accesses and idle | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
-| unwritten bitline droop (mV) | 100 | 78.0 | 72.7 | 83.2 | 68.1 | 75.4 |
+| unwritten bitline droop (mV) | 100 | 79.2 | 74.1 | 75.7 | 68.5 | 69.2 |
 | wake errors at the corner's own temperature | 0 | 0 | 0 | 0 | 0 | 0 |
-| wake-up and errors with WK = 1 (ns, bits) | 20, 0 | 16.5, 0 |  |  |  |  |
-| systematic SA offset (mV) | -5 to 5 | 1.02 | 0.42 | 1.38 | 0.68 | 0.67 |
-| weak-cell sense margin (mV) | 80 min | 150.4 | 126.7 | 153.8 | 107.1 | 82.9 |
-| read disturb, lowest high node (% of VDD) | 70 min | 97.7 | 98.1 | 97.4 | 97.5 | 97.9 |
-| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 124.7 |  |  |  |  |
-| hold margin, kit flop CLK to Q less hold (ns) | 0 min | 0.163 | 0.258 | 0.125 | 0.178 | 0.235 |
+| wake-up and errors with WK = 1 (ns, bits) | 20, 0 | 16.0, 0 |  |  |  |  |
+| systematic SA offset (mV) | -5 to 5 | 2.353 | -0.351 | 4.975 | 2.787 | 1.477 |
+| weak-cell sense margin (mV) | 80 min | 125.5 | 116.3 | 117.9 | 104.9 | 104.4 |
+| read disturb, lowest high node (% of VDD) | 70 min | 98.0 | 98.4 | 97.5 | 97.8 | 98.0 |
+| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 112.9 |  |  |  |  |
+| hold margin, kit flop CLK to Q less hold (ns) | 0 min | 0.151 | 0.236 | 0.114 | 0.166 | 0.220 |
 | READY edge errors of the sequencer in d_cosim | 0 | 0 | 0 |  |  |  |
-| model access time at typical (ns) | 1.575 to 1.925 | 1.762 |  |  |  |  |
-| stretch: access time (ns) | 3.0 | 1.74 | 2.78 | 1.34 | 2.16 | 2.16 |
-| stretch: bit errors, rw at 250 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
+| model access time at typical (ns) | 1.143 to 1.397 | 1.219 |  |  |  |  |
+| stretch: access time (ns) | 3.0 | 1.23 | 1.85 | 0.96 | 1.48 | 1.52 |
+| stretch: bit errors, rw at 250 MHz | 0 | 0 | no read | 0 | stopped | 258 |
 
 `signoff run signoff/holdsense.toml` ended in SIGNOFF PASS: all 31 rows were met and its three
-planted faults were caught, the sense-enable chain started from CLK
-(`tests/faults/sae_before_wordline.patch`) by `weak_cell_margin`, READY one edge early
-(`tests/faults/ready_one_edge_early.patch`) by `logic_bench`, and the BUSY buffer placed as a
-`buf_1` (`tests/faults/busy_buffer_small.patch`) by `model_access_tt`. `signoff run
-signoff/hs_slice.toml` ended in SIGNOFF PASS: DRC in KLayout and Magic, LVS with netgen,
-extraction, the offset sigma of 7.94 mV over 40 seeds on the extracted slice, and its planted
-fault (a via left off the write data line) caught by lvs. The items still open, none of them a
-row, are in `signoff/pending`.
+planted faults were caught, the chain's capacitors cut off
+(`tests/faults/chain_capacitors_open.patch`) by `weak_cell_margin`, READY one edge early
+(`tests/faults/ready_one_edge_early.patch`) by `logic_bench`, and the chain's capacitors drawn
+2.5 times too wide (`tests/faults/chain_capacitors_large.patch`) by `model_access_tt`. `signoff
+run signoff/hs_slice.toml` ended in SIGNOFF PASS: DRC in KLayout and Magic, LVS with netgen,
+extraction, its offset row and its planted fault (a via left off the write data line) caught by
+lvs. The two stretch rows gate nothing: rw at 4.0 ns fails at the three 1.62 V corners, where a
+write's cycle runs past the next edge (design notes). The items still open are in
+`signoff/pending`.
 
-The weak-cell margin is lower than in the CI run of commit 0c57c0c (141.6 mV at fs_000C_1v62),
-because the read testbench carries the other slices' wiring on the shared control lines as the
-macro does (design notes). It holds at every corner, by 2.9 mV at fs_000C_1v62, but the read
-testbench's figures are not converged at its largest step, and with a step of 25 ps the margin at
-that corner is 76.2 mV (design notes, listed in `signoff/pending`). No circuit changed since the
-CI run of commit 5e123ab, only the testbenches' solver, start state, output loads, source times
-and device bypass. Against commit 66ca8e0, the last before those changes, the access time at tt
-moved by 9.6 ps, the sense margin at ss by 4.0 mV, the wake time at ss by 38 ps, the weak-cell
-margin at tt by 4.6 mV and the least of the 20 seeds by 9.0 mV, which the testbenches' time
-steps move (design notes, cost of the testbenches).
+The read path was rebuilt for speed against the voltage-sensing peer (design notes, second read
+path). The macro now reads faster than the peer at four corners and is 0.07 ns slower at
+ff_100C_1v98. Against the signed-off macro (CI run of commit 506a6f1) the access time fell from
+1.74 to 1.23 ns at tt_025C_1v80 and from 2.78 to 1.85 ns at ss_000C_1v62. The weak-cell margin at
+fs_000C_1v62 rose from 82.9 to 104.4 mV with the read testbench now at a largest step of 50 ps,
+and every one of 20 seeds there holds 80 mV (`make read-seeds-fs`, commit 8b1bdfe: 92.9 to
+118.8 mV). The price is active power (1.32 against 1.11 mW), the offset sigma (12.35 against
+7.94 mV, still under 15), the power-down current (4.47 against 4.12 uA), the stretch rows at 1.62 V
+and the run time of CI, all listed in `signoff/pending` where they miss a goal.
 
 ## Pins
 
@@ -144,16 +149,23 @@ macro's CLK, so no input gets more hold than such a flop gives.
 
 ## Operation
 
-A read starts at the rising edge of CLK with EN high and WE low. The start pulse sets the cycle
-latch (BUSY), which turns precharge off, enables the wordline drivers and opens the read pass pair
-of the selected column in every bit. Between accesses `hs_sa` holds RDL and RDLB at VDDP, so
-every read starts from the same data-line level. The cell pulls current from one bitline, so less current
-reaches that side of the equalized latch in `hs_sa`. BUSY also runs down `hs_saechain`. The
-chain's output fires SAE, which releases the equalizer and turns on the latch's tail, and the
-latch resolves to full swing. Its two buffered outputs set or reset the latch in `hs_out`, which
-drives Q. Three buffers after the chain, DONE_N clears BUSY, so the wordline, the read pass pair
-and SAE fall together. Precharge comes back on two buffer delays after BUSY falls, once the
-wordline is low.
+A read starts at the rising edge of CLK with EN high and WE low, both latched while CLK was low,
+so the read is known and the address decoded before the edge. The start pulse (CLK high until the
+delayed CLK falls) drives three branches in `hs_ctrl`, each one gate from CLK: the wordline
+enable, the release of precharge and of the data lines' idle level, and the read select. The
+cycle latch (BUSY) holds each branch once the pulse ends. The cell pulls current from one
+bitline, and through the selected column's PMOS pass pair and the PMOS isolation pair in `hs_sa`
+less current reaches that side of the equalized latch. The start pulse also runs down
+`hs_saechain`, whose two slow stages discharge gate capacitors through short NMOS as a cell
+does, so the window before SAE grows and shrinks with the cell current over corners. SAE turns on
+the latch's tail with the latch still joined to the data lines, and two inverter delays later the
+isolation pair opens and the latch finishes on its own nodes. Its two outputs set or reset the
+latch in `hs_out`, which drives Q. The outputs of bit 0 also end the wordline and the read select.
+Three buffers after the chain, DONE_N clears BUSY and SAE falls. Precharge comes back on two
+delay gates after the wordline enable is released, once the wordline is low.
+
+Writes keep the path through BUSY: a write's wordline waits for its write select (WSA and a delay
+gate), so the written bitline is low before the cell opens.
 
 A write opens only the NMOS write pass pair of the selected column. `hs_wd` pulls WDL or WDLB low
 for the write pulse and holds the other line high, and the cross-coupled keeper in `hs_colfe`
