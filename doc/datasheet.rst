@@ -123,8 +123,10 @@ Inputs are held by transparent-low latches that close at the rising edge of CLK 
 CLK is low and the internal cycle has ended. Each input passes a delay gate ahead of its latch,
 so the macro needs less hold than a kit ``dfxtp_1`` clocked by the same edge gives. The
 testbenches launch every input from such a flop on the macro's CLK. The table gives the set-up
-and hold that the hold testbench measured (commit b15870e, schematic), found by moving one group
-of inputs against the edge until the access goes wrong. A negative hold means the input may
+and hold that the hold testbench measured (CI run of commit 6e5d0c0, schematic), found by
+moving one group of inputs against the edge until the access goes wrong. The set-up of EN, WE and
+A[1:0] about doubled with the second read path, because a read is started by the edge itself and
+needs them decoded into the read start and the read select before it. A negative hold means the input may
 change before the edge. Note that the hold testbench's CLK carries less load than the CLK of a
 whole macro with its launch flops, and a slower CLK edge needs more hold: inputs changed 0.075 ns
 after CLK at ss_000C_1v62 in a whole-macro trial lost a read. A kit flop gives 0.28 ns there,
@@ -283,7 +285,7 @@ edge, so the least WK is the smallest one with (WK+1) periods of 3.3 ns or more:
      - outside the rated clock range
 
 The wake testbench measured these times after PD falls, with WK = 0 and a 5 ns period (CI run
-of commit 5e123ab, extracted slice):
+of commit 6e5d0c0, extracted slice):
 
 .. list-table::
    :header-rows: 1
@@ -320,22 +322,24 @@ only where a longer wake is wanted.
 Power
 -----
 
-Active power at 200 MHz and tt_025C_1v80 is 1.11 mW on the rw sequence of alternating writes and
-reads (rw testbench), against 2.5 mW. The model bench gives 5.65 pJ a read, 4.97 pJ a write and
-0.32 pJ an idle cycle at tt, so a stream of reads at 200 MHz draws about 1.13 mW. Power-down
-current at ff_100C_1v98 with CLK still running at 200 MHz is 4.13 uA against 5 uA (leak
-testbench, with the sequencer as its routed kit cells in transistors). Figures are from the CI run
-of commit 5e123ab.
+Active power at 200 MHz and tt_025C_1v80 is 1.32 mW on the rw sequence of alternating writes and
+reads (rw testbench), against 2.5 mW, up from 1.11 mW with the first read path: the bitlines of
+the open row still fall in every read, and the read-start, SAE and output drivers and the chain's
+capacitors are larger. The model bench gives E_READ_PJ pJ a read, E_WRITE_PJ pJ a write and
+E_IDLE_PJ pJ an idle cycle at tt. Power-down current at ff_100C_1v98 with CLK still running at
+200 MHz is 4.47 uA against 5 uA (leak testbench, with the sequencer as its routed kit cells in
+transistors). Figures are from the CI run of commit 6e5d0c0.
 
 Area
 ----
 
-The drawn column slice is 48.61 um by 120.81 um, 5,873 um2 (``signoff run
+The drawn column slice is 53.39 um by 126.17 um, 6,736 um2 (``signoff run
 signoff/hs_slice.toml``). Its 16 cells fill one column 5.0 um wide at the top, and the other
 three columns of a bit fit in the free width beside it. We estimate the macro at about
-26,000 um2 (0.026 mm2): four slices (23,490 um2) and 1,740 um2 of row drivers, control, output
+29,000 um2 (0.029 mm2): four slices (26,944 um2) and 1,740 um2 of row drivers, control, output
 latches, header and sequencer, counted from the kit cells' Liberty areas and from each drawn
-device's W plus 1 um by L plus 1 um, at 70 % utilisation. Only the slice is drawn.
+device's W plus 1 um by L plus 1 um, at 70 % utilisation, for the first read path. The second
+read path's extra control cells were not counted. Only the slice is drawn.
 
 Model
 -----
@@ -394,10 +398,14 @@ it runs the model and compares its access time with that whole-macro read.
      - 2.41
      - 0.32
 
-The tt column is from the CI run of commit 5e123ab and the ss column from ``make model`` at
-commit 650fdb8, before the clamp latch of DR-10 was added to ``hs_ctrl`` (it is not on the read
-path). The row ``model_access_tt`` holds the model's access time at tt between 1.575 and 1.925 ns,
-10 % about the 1.75 ns of the first fit, so a change that moves it is seen in CI.
+The tt column is from the CI run of commit 6e5d0c0, with the second read path. The ss column
+is from ``make model`` at commit 650fdb8, with the first read path, and has not been fitted again.
+With the second read path the stages no longer follow one another: SAE is timed from the start
+pulse, not from the wordline, so T_WL_SAE_NS is SAE less the wordline and the sum still gives the
+access time. For chip-level timing the model's access time at typical is stated as 1.27 ns, from
+the model bench at commit 8085d8d (1.268 ns). The row ``model_access_tt`` holds it between 1.143
+and 1.397 ns, 10 % about that figure, so a change that moves it is seen in CI. The CI run of
+commit 6e5d0c0 gave 1.219 ns, after the chain was changed to follow the cell.
 
 Cell
 ----
@@ -455,9 +463,10 @@ Plots
 -----
 
 ``make plots RUN=<signoff run folder>`` makes the plots from the run folders of one ``signoff
-run signoff/holdsense.toml``. Those below are from the CI run of commit 5e123ab: rw and wake at
+run signoff/holdsense.toml``. Those below are from the CI run of commit 6e5d0c0: rw and wake at
 tt_025C_1v80 with the extracted slice, snm at sf_100C_1v62 (the corner of the least read SNM),
-the 40 offset seeds at tt_025C_1v80, and rw's access time at every corner. The layout picture is
+the 40 offset seeds at tt_025C_1v80, and rw's access time at every corner beside the peer's. The
+read waveform shows a write and then a read, with bit 0's bitlines and data lines. The layout picture is
 made from the GDS that ``make layout`` writes.
 
 .. image:: rw_read_tt.png

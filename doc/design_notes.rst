@@ -996,6 +996,18 @@ own are the first changes to make for the budget. The same old netlist ran at 18
 iteration beside the CI run, against 12 ms in the CI runs of the sign-off cost work, so the
 machine was also slower during this run.
 
+Planted faults after the change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of commit 0b19378 met every row but ended in SIGNOFF FAIL on two planted faults. The
+patch of ``sae_before_wordline`` no longer applied to ``hs_timing``, whose chain instance had
+changed, and starting the chain from CLK would no longer move SAE much, since the chain starts
+one gate from CLK anyway. ``sae_driver_small`` (SAE's ``inv_8`` as an ``inv_2``) left the read
+with no amplifier output at all, so ``model_access_tt`` gave no value instead of failing. Both
+faults now sit in the chain, which is on the access path: its capacitors cut off fail
+``weak_cell_margin`` (5.4 mV at fs_000C_1v62), and its capacitors drawn too wide move the model
+to 1.625 ns, beyond ``model_access_tt`` (scratch runs of commit 0b19378 with each patch).
+
 Read testbench step
 ~~~~~~~~~~~~~~~~~~~
 

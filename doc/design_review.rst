@@ -215,10 +215,12 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - high
      - A chain two stages short still leaves about 200 mV for the weak cell, so that planted
        fault would not be caught.
-     - The planted sense-timing fault starts the chain at CLK instead of BUSY, a wiring slip in
-       ``hs_timing``. Note that SAE is gated by BUSY in ``hs_ctrl``, so the slip moves SAE to
-       just after the wordline rather than before it.
-     - Fault ``sae_before_wordline`` on ``weak_cell_margin``.
+     - The planted sense-timing fault started the chain at CLK instead of BUSY, a wiring slip in
+       ``hs_timing``. The second read path starts the chain one gate from CLK anyway, so the
+       fault now ties the gates of the chain's two capacitors to VSS, a wiring slip in
+       ``hs_saechain`` that fires SAE about 0.3 ns early.
+     - Fault ``chain_capacitors_open`` on ``weak_cell_margin`` (5.4 and 12.1 mV at fs_000C_1v62
+       and tt_025C_1v80 in a scratch run of commit 0b19378 with the fault).
    * - RV-9
      - high
      - Ideal capacitors in ``hs_column`` and ``hs_slice`` would fail LVS of the drawn slice.
@@ -322,10 +324,13 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        macro fails, and its planted fault (a small BUSY buffer) leaves the access path once the
        start pulse drives the read.
      - The row is now 1.143 to 1.397 ns, 10 % about the datasheet's 1.27 ns at typical, and the
-       fault places SAE's ``inv_8`` as an ``inv_2``. An ``inv_1`` there was tried first: SAE then
-       rose so slowly that no amplifier output moved and the model could not be fitted.
-     - A scratch model run with the fault gave 1.462 ns against 1.268 ns without it (commit
-       8085d8d); the CI run of commit 0b19378 catches it by ``model_access_tt``.
+       fault draws the chain's two gate capacitors 2.5 times too wide, which moves SAE and Q
+       later. SAE's ``inv_8`` placed as an ``inv_1`` or an ``inv_2`` was tried first: the first
+       broke the read in a scratch model run, and the second shifted the model by 15 % with the
+       long-channel chain (commit 8085d8d) but broke the read with the capacitor chain in the CI
+       run of commit 0b19378, where no amplifier output moved and the model could not be fitted.
+     - A scratch model run of commit 0b19378 with the fault gave 1.625 ns against 1.219 ns in
+       CI; the CI run of commit 6e5d0c0 catches it by ``model_access_tt``.
    * - RV-20
      - medium
      - An isolation pair that opens at SAE leaves the wordline up, so the cell keeps taking

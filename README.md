@@ -19,8 +19,9 @@ schematics carrying wire loads taken from that extraction.
 ![Drawn column slice](doc/hs_slice_layout.png)
 
 The picture is made by `layout/plot_slice.py` from the GDS that `make layout` writes. The slice
-is 48.61 um by 120.81 um, 5,873 um2, with 384 fF of wiring (`signoff run
-signoff/hs_slice.toml`; the slice has not changed since the CI run of commit 0c57c0c).
+is 53.39 um by 126.17 um, 6,736 um2 (commit 8b1bdfe). The sense amplifier's latch sits behind a
+PMOS isolation pair drawn ABBA around its load pair, and the latch's nodes run between their data
+lines so that edges couple into both alike.
 
 ## Block diagram
 
@@ -49,7 +50,7 @@ signoff/hs_slice.toml`; the slice has not changed since the CI run of commit 0c5
 
 ## Results
 
-The table gives the worst figure at each corner, all from the CI run of commit FINALCOMMIT
+The table gives the worst figure at each corner, all from the CI run of commit 6e5d0c0
 (`.ci/run` on a clean clone with an empty HOME, 8 cores; run time below), whose figures equal
 those of the CI run of commit 0b19378 (same circuits and testbenches; only the planted faults
 differ). Every whole-macro
@@ -130,11 +131,11 @@ and the run time of CI, all listed in `signoff/pending` where they miss a goal.
 Address, data and control are latched by transparent-low latches, which close at the rising
 edge of CLK and open again only when CLK is low and the internal cycle has finished. Each input
 passes a delay gate ahead of its latch, so a kit `dfxtp_1` on the same clock edge can drive it
-directly. The hold testbench measured these set-up and hold times (commit b15870e, schematic of
-the control). The CI run of commit 4022d5f, with the clamp latch of DR-10 on CLK and the hold
-testbench's searches sharing their runs, gave hold margins within 5 ps of these (0.163, 0.258,
-0.125, 0.178 and 0.235 ns). The hold testbench's CLK carries less load than the macro's in the
-other testbenches, so its hold at ss_000C_1v62 is short (design notes):
+directly. The hold testbench measured these set-up and hold times (CI run of commit 6e5d0c0,
+schematic of the control). The set-up of EN, WE and A[1:0] about doubled with the second read
+path, since a read is started by the edge itself and needs them decoded before it. The hold
+testbench's CLK carries less load than the macro's in the other testbenches, so its hold at
+ss_000C_1v62 is short (design notes):
 
 | corner | set-up A[5:2] (ns) | set-up EN, WE, A[1:0], D (ns) | hold (ns) | kit flop CLK to Q (ns) | hold margin (ns) |
 |---|---|---|---|---|---|
@@ -218,7 +219,7 @@ Longer runs are named targets:
 
 | target | what it runs |
 |---|---|
-| `make rw` | the whole-macro write-read testbench at tt_025C_1v80 (at 5 ns and 4 ns, about 12,000 time points and 16 minutes each) |
+| `make rw` | the whole-macro write-read testbench at tt_025C_1v80 (at 5 ns and 4 ns, about 14,000 time points and 30 minutes each) |
 | `make read-seeds-fs` | the read testbench with 20 mismatch seeds at fs_000C_1v62 |
 | `make duty45` | rw with a 45 % CLK high phase |
 | `make crossings` | snm, offset, hold, read, leak and wake at the crossings of the supply, temperature and passives ranges |
@@ -237,15 +238,17 @@ failed is on the list of open items in `signoff/pending`.
 
 ### Run time
 
-The CI run of commit 506a6f1 (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff run
--j 7`) took 35.0 minutes of wall time and 231 CPU-minutes (user and system time of `.ci/run` and
-its children, from `/usr/bin/time -v`), with nothing else running: within the 45 minutes and 240
-CPU-minutes that CI must keep to. The CI run of commit 4022d5f took 41.6 minutes and 276
-CPU-minutes, and that of commit 5e123ab 103.0 minutes and 647 CPU-minutes. A second CI run, of
-commit c1a6bad, whose testbenches are those of 506a6f1, gave the same figures in 32.6 minutes and
-215 CPU-minutes, so a run's cost moves by about 7 % from one CI run to the next; the table below
-is from the first. rw's and hold's budgets a run are still missed and stay listed in
-`signoff/pending`.
+The CI run of commit 6e5d0c0 (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff
+run -j 7`) took FINALMIN minutes of wall time and FINALCPU CPU-minutes (user and system time of
+`.ci/run` and its children, from `/usr/bin/time -v`), with nothing else running, far over the 45
+minutes and 240 CPU-minutes that CI must keep to. The CI run of commit 0b19378, with the same
+circuits and testbenches, took 72.7 minutes and 453 CPU-minutes. The signed-off macro's CI run of
+commit 506a6f1 had taken 35.0 minutes and 231 CPU-minutes. Run side by side on the first 24
+cycles of rw at tt_025C_1v80, the netlist of the second read path took 21 % more Newton
+iterations and 12 % more time an iteration than that of commit 4f0f235, and the same old netlist
+ran about 1.5 times slower an iteration than in the CI runs of the sign-off cost work, so both the
+design and the machine made this run slower (design notes, cost of the second read path). The
+run time is listed in `signoff/pending`, with rw's and hold's budgets a run.
 
 Every whole-macro testbench runs the KLU solver and starts from presets of its cells, latches and
 launch flops that cost nothing in the operating point, which took rw's operating point from
@@ -256,7 +259,7 @@ and the Makefile gives the simulators' heaps transparent huge pages (`GLIBC_TUNA
 design notes ("Cost of the testbenches") give what was tried, the figures before and after at tt
 and ss, and the trials that were not taken because they moved the figures or cost more.
 
-The table is from ngspice's `rusage all` in each run's log of that CI run: the analysis time in
+The table is from ngspice's `rusage all` in each run's log of the CI run of commit 6e5d0c0: the analysis time in
 seconds beside up to six other runs (operating point and transient), the time points and the
 largest program size. The runs of the planted faults are counted with their testbench.
 
