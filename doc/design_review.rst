@@ -259,7 +259,8 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        huge pages. Budgets of 240 CPU-minutes and 45 minutes, and per run: rw 12, wake 4, read
        0.5, offset 0.2 and hold 2 CPU-minutes.
      - The CI run of commit 506a6f1, timed with ``/usr/bin/time -v`` in the README: 35.0 minutes
-       and 231 CPU-minutes. The budgets a run still missed (rw, hold) are listed in
+       and 231 CPU-minutes. With the second read path (RV-14) the CI run of commit 0b19378 took
+       72.7 minutes and 453 CPU-minutes, over both, listed in ``signoff/pending`` (ci-time). The budgets a run still missed (rw, hold) are listed in
        ``signoff/pending`` with their best figures and the attempts in the design notes (cost of
        the testbenches).
    * - RV-14
