@@ -263,25 +263,18 @@ The table is from ngspice's `rusage all` in each run's log of the CI run of comm
 seconds beside up to six other runs (operating point and transient), the time points and the
 largest program size. The runs of the planted faults are counted with their testbench.
 
-| testbench | runs | budget a run | time a run | operating point, transient | points accepted, rejected | memory |
-|---|---|---|---|---|---|---|
-| rw, 5 ns period | 5 | 12 min | 15.3 to 16.4 min | 1.4 to 5.5 s, 904 to 971 s | 11,217 to 12,134, 3,241 to 3,555 | 2.52 GB |
-| rw, 4 ns period (stretch row) | 5 | 12 min | 14.0 to 16.4 min | 1.8 to 5.3 s, 829 to 975 s | 10,354 to 11,647, 2,740 to 3,480 | 2.52 GB |
-| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 4 min | 2.7 to 3.7 min | 0.8 to 1.2 s, 154 to 212 s | 2,618 to 3,088, 548 to 729 | 2.51 GB |
-| leak (ff_100C_1v98) | 1 | | 28 s | 1.2 s, 20 s | 350, 14 | 2.43 GB |
-| model (tt, three decks side by side), and its fault | 2 | | 76 and 75 s of wall time | | | 2.5 GB a deck |
-| hold | 5 | 2 min | 163 to 205 s | 10.5 to 11.5 s, 151 to 193 s over its 30 transients | 14,134 to 14,210, 0 to 10 | 0.69 GB |
-| read, 5 corners, 20 seeds and the fault at 5 corners | 30 | 0.5 min | 11 to 24 s | 0.6 to 2.8 s, 8 to 20 s | 743 to 817, 90 to 121 | 0.94 GB |
-| offset, 40 seeds and 5 corners (and 40 seeds of the slice alone) | 85 | 0.2 min | 4.0 to 11.4 s | 0.5 to 5.9 s, 2.6 to 5.8 s | 1,440 to 1,464, 0 to 36 | 0.33 GB |
-| snm | 5 | | about 1 s | | | |
-| seq | 2 | | about 10 s | | | |
-| flow (OpenROAD, two threads) | 1 | | 70 s | | | |
-| logic (Verilator and Icarus) | 1 | | 8 s | | | |
+| testbench | runs | budget a run | time a run | points accepted, rejected |
+|---|---|---|---|---|
+| rw, 5 ns period | 5 | 12 min | 30.4 to 33.7 min | 12,978 to 14,305, 4,053 to 4,576 |
+| rw, 4 ns period (stretch row) | 1 | 12 min | 26.9 to 26.9 min | 10,459 to 10,459, 2,758 to 2,758 |
+| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 4 min | 5.2 to 7.3 min | 2,731 to 3,249, 598 to 806 |
+| hold | 1 | 2 min | 486 to 486 s | 14,199 to 14,199, 26 to 26 |
+| read, 5 corners and 20 seeds | 25 | 0.5 min | 53 to 69 s | 1,619 to 1,646, 10 to 36 |
+| offset, 40 seeds and 5 corners | 45 | 0.2 min | 3.7 to 10.6 s | 1,440 to 1,500, 0 to 48 |
 
-The spec check of `signoff/holdsense.toml` took 32.6 minutes, its planted faults 78 s and
-`signoff/hs_slice.toml` about 50 s. The five rw runs at 5 ns start first, the wake runs take the
-two other slots, and the five rw runs at 4 ns of the stretch row start about 16 minutes in and
-set the end of the spec check. The whole-macro runs use 2.5 GB each, so no more than seven run at
+In the CI run of commit 0b19378 the spec check of `signoff/holdsense.toml` took 70.4 minutes.
+The five rw runs at 5 ns start first, the wake runs take the two other slots, and the five rw
+runs at 4 ns of the stretch row start about 36 minutes in and set the end of the spec check. The whole-macro runs use 2.5 GB each, so no more than seven run at
 once on this 23 GB machine.
 
 ## Files
