@@ -143,35 +143,35 @@ less than the table's.
      - kit flop CLK to Q (ns)
      - hold margin (ns)
    * - tt_025C_1v80
-     - 0.162
-     - 0.298
-     - 0.001
-     - 0.168
-     - 0.167
+     - 0.340
+     - 0.658
+     - 0.039
+     - 0.189
+     - 0.151
    * - ss_000C_1v62
-     - 0.268
-     - 0.513
-     - 0.018
-     - 0.281
-     - 0.262
+     - 0.553
+     - 1.099
+     - 0.084
+     - 0.320
+     - 0.236
    * - ff_100C_1v98
-     - 0.106
-     - 0.221
-     - 0.004
-     - 0.130
-     - 0.126
+     - 0.236
+     - 0.516
+     - 0.026
+     - 0.140
+     - 0.114
    * - sf_100C_1v62
-     - 0.215
-     - 0.397
-     - 0.015
-     - 0.195
-     - 0.180
+     - 0.441
+     - 0.827
+     - 0.047
+     - 0.213
+     - 0.166
    * - fs_000C_1v62
-     - 0.171
-     - 0.360
-     - -0.021
-     - 0.217
-     - 0.238
+     - 0.399
+     - 0.814
+     - 0.034
+     - 0.254
+     - 0.220
 
 The access time t\ :sub:`A` (CLK at 50 % to Q at 50 %, whole macro with the extracted slice) is
 1.23 ns at tt_025C_1v80 and 1.85 ns at the slowest corner, ss_000C_1v62, against 4.0 ns (rw, CI
@@ -295,25 +295,25 @@ of commit 6e5d0c0, extracted slice):
      - clamp released (ns)
      - first correct Q (ns)
    * - tt_025C_1v80
-     - 1.06
-     - 1.87
-     - 11.48
+     - 1.33
+     - 1.89
+     - 11.02
    * - ss_000C_1v62
-     - 1.42
-     - 2.47
-     - 12.30
+     - 1.63
+     - 2.51
+     - 11.34
    * - ff_100C_1v98
-     - 0.71
-     - 1.38
-     - 11.17
+     - 0.80
+     - 1.35
+     - 10.81
    * - sf_100C_1v62
-     - 1.32
-     - 2.49
-     - 11.88
+     - 1.63
+     - 2.52
+     - 11.27
    * - fs_000C_1v62
-     - 1.47
-     - 2.19
-     - 11.82
+     - 1.62
+     - 2.17
+     - 11.17
 
 The wake time is (WK+2) periods less 0.5 ns plus t\ :sub:`A`. At 200 MHz WK = 1 gives 16.5 ns at
 tt_025C_1v80 (wake testbench), so WK of 2 or 3 exceeds the 20 ns of the specification and serves
@@ -325,8 +325,8 @@ Power
 Active power at 200 MHz and tt_025C_1v80 is 1.32 mW on the rw sequence of alternating writes and
 reads (rw testbench), against 2.5 mW, up from 1.11 mW with the first read path: the bitlines of
 the open row still fall in every read, and the read-start, SAE and output drivers and the chain's
-capacitors are larger. The model bench gives E_READ_PJ pJ a read, E_WRITE_PJ pJ a write and
-E_IDLE_PJ pJ an idle cycle at tt. Power-down current at ff_100C_1v98 with CLK still running at
+capacitors are larger. The model bench gives 7.15 pJ a read, 5.56 pJ a write and
+0.36 pJ an idle cycle at tt. Power-down current at ff_100C_1v98 with CLK still running at
 200 MHz is 4.47 uA against 5 uA (leak testbench, with the sequencer as its routed kit cells in
 transistors). Figures are from the CI run of commit 6e5d0c0.
 
@@ -368,34 +368,34 @@ it runs the model and compares its access time with that whole-macro read.
      - tt_025C_1v80
      - ss_000C_1v62
    * - T_CLK_WL_NS
-     - 0.728
+     - 0.469
      - 1.077
    * - T_WL_SAE_NS
-     - 0.493
+     - 0.394
      - 0.786
    * - T_RESOLVE_NS
-     - 0.362
+     - 0.212
      - 0.583
    * - T_OUT_RISE_NS, T_OUT_FALL_NS
-     - 0.137, 0.183
+     - 0.127, 0.144
      - 0.228, 0.269
    * - T_RAMP_NS
-     - 1.206
+     - 1.320
      - 2.017
    * - E_READ_PJ, E_WRITE_PJ, E_IDLE_PJ
-     - 5.65, 4.97, 0.32
+     - 7.15, 5.56, 0.36
      - 4.53, 3.81, 0.25
    * - I_PD_UA
-     - 0.016
+     - 0.020
      - 0.353
    * - model access time (ns)
-     - 1.766
+     - 1.219
      - 2.715
    * - transistor access time, same read (ns)
-     - 1.725
+     - 1.237
      - 2.724
    * - error (%)
-     - 2.41
+     - 1.43
      - 0.32
 
 The tt column is from the CI run of commit 6e5d0c0, with the second read path. The ss column

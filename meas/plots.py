@@ -126,9 +126,12 @@ def access_over_corners(spec: Path) -> None:
     corners = datasheet_rows.CORNERS
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for offset, (period, colour) in enumerate((("5.0", "tab:blue"), ("4.0", "tab:orange"))):
-        times = [printed(spec / f"rw/{corner}_tclk_ns_{period}/post.log", "t_access_ns") for corner in corners]
-        places = [index + 0.2 * (2 * offset - 1) for index in range(len(corners))]
-        axis.bar(places, times, width=0.4, color=colour, label=f"rw at {period} ns")
+        # a run whose reads failed prints no access time, and its bar is left out
+        logs = [spec / f"rw/{corner}_tclk_ns_{period}/post.log" for corner in corners]
+        shown = [(index, printed(log, "t_access_ns")) for index, log in enumerate(logs)
+                 if re.search(r"^t_access_ns\s*=", log.read_text(), re.M)]
+        places = [index + 0.2 * (2 * offset - 1) for index, _ in shown]
+        axis.bar(places, [time for _, time in shown], width=0.4, color=colour, label=f"rw at {period} ns")
     axis.plot(range(len(corners)), [PEER_ACCESS_NS[corner] for corner in corners], "k_",
               markersize=22, markeredgewidth=2, label="SRAM22 64x4, schematic")
     axis.axhline(3.0, color="tab:grey", linestyle=":", label="stretch 3.0 ns")

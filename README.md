@@ -139,11 +139,11 @@ ss_000C_1v62 is short (design notes):
 
 | corner | set-up A[5:2] (ns) | set-up EN, WE, A[1:0], D (ns) | hold (ns) | kit flop CLK to Q (ns) | hold margin (ns) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 0.162 | 0.298 | 0.001 | 0.168 | 0.167 |
-| ss_000C_1v62 | 0.268 | 0.513 | 0.018 | 0.281 | 0.262 |
-| ff_100C_1v98 | 0.106 | 0.221 | 0.004 | 0.130 | 0.126 |
-| sf_100C_1v62 | 0.215 | 0.397 | 0.015 | 0.195 | 0.180 |
-| fs_000C_1v62 | 0.171 | 0.360 | -0.021 | 0.217 | 0.238 |
+| tt_025C_1v80 | 0.340 | 0.658 | 0.039 | 0.189 | 0.151 |
+| ss_000C_1v62 | 0.553 | 1.099 | 0.084 | 0.320 | 0.236 |
+| ff_100C_1v98 | 0.236 | 0.516 | 0.026 | 0.140 | 0.114 |
+| sf_100C_1v62 | 0.441 | 0.827 | 0.047 | 0.213 | 0.166 |
+| fs_000C_1v62 | 0.399 | 0.814 | 0.034 | 0.254 | 0.220 |
 
 Every whole-macro testbench launches EN, WE, A, D and PD from kit `dfxtp_1` flops on the
 macro's CLK, so no input gets more hold than such a flop gives.
@@ -266,9 +266,9 @@ largest program size. The runs of the planted faults are counted with their test
 | testbench | runs | budget a run | time a run | points accepted, rejected |
 |---|---|---|---|---|
 | rw, 5 ns period | 5 | 12 min | 30.4 to 33.7 min | 12,978 to 14,305, 4,053 to 4,576 |
-| rw, 4 ns period (stretch row) | 1 | 12 min | 26.9 to 26.9 min | 10,459 to 10,459, 2,758 to 2,758 |
+| rw, 4 ns period (stretch row) | 5 | 12 min | 26.9 to 35.6 min | 10,459 to 13,650, 2,758 to 4,474 |
 | wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 4 min | 5.2 to 7.3 min | 2,731 to 3,249, 598 to 806 |
-| hold | 1 | 2 min | 486 to 486 s | 14,199 to 14,199, 26 to 26 |
+| hold | 5 | 2 min | 392 to 559 s | 14,140 to 14,216, 0 to 28 |
 | read, 5 corners and 20 seeds | 25 | 0.5 min | 53 to 69 s | 1,619 to 1,646, 10 to 36 |
 | offset, 40 seeds and 5 corners | 45 | 0.2 min | 3.7 to 10.6 s | 1,440 to 1,500, 0 to 48 |
 
