@@ -239,10 +239,11 @@ failed is on the list of open items in `signoff/pending`.
 ### Run time
 
 The CI run of commit 6e5d0c0 (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff
-run -j 7`) gave every figure of the CI run of commit 0b19378, with the same circuits and
-testbenches, which took 72.7 minutes of wall time and 453 CPU-minutes (user and system time of
-`.ci/run` and its children, from `/usr/bin/time -v`), with nothing else running, far over the 45
-minutes and 240 CPU-minutes that CI must keep to. The signed-off macro's CI run of
+run -j 7`) ended in SIGNOFF PASS for both configurations and took 72.4 minutes of wall time and
+480 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time -v`),
+with nothing else running, far over the 45 minutes and 240 CPU-minutes that CI must keep to.
+The CI run of commit 0b19378, with the same circuits and testbenches, gave the same figures in
+72.7 minutes and 453 CPU-minutes. The signed-off macro's CI run of
 commit 506a6f1 had taken 35.0 minutes and 231 CPU-minutes. Run side by side on the first 24
 cycles of rw at tt_025C_1v80, the netlist of the second read path took 21 % more Newton
 iterations and 12 % more time an iteration than that of commit 4f0f235, and the same old netlist
