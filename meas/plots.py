@@ -91,8 +91,12 @@ def butterfly(run: Path) -> None:
     figure.savefig(DOC / "snm_read_butterfly.png", dpi=90)
 
 
+def printed_values(path: Path, name: str) -> list[str]:
+    return re.findall(rf"^{name}\s*=\s*(\S+)", path.read_text(), re.M)
+
+
 def printed(path: Path, name: str) -> float:
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", path.read_text(), re.M)
+    found = printed_values(path, name)
     if len(found) != 1:
         raise SystemExit(f"{path} prints {name} {len(found)} times, not once")
     return float(found[0])
@@ -129,7 +133,7 @@ def access_over_corners(spec: Path) -> None:
         # a run whose reads failed prints no access time, and its bar is left out
         logs = [spec / f"rw/{corner}_tclk_ns_{period}/post.log" for corner in corners]
         shown = [(index, printed(log, "t_access_ns")) for index, log in enumerate(logs)
-                 if re.search(r"^t_access_ns\s*=", log.read_text(), re.M)]
+                 if printed_values(log, "t_access_ns")]
         places = [index + 0.2 * (2 * offset - 1) for index, _ in shown]
         axis.bar(places, [time for _, time in shown], width=0.4, color=colour, label=f"rw at {period} ns")
     axis.plot(range(len(corners)), [PEER_ACCESS_NS[corner] for corner in corners], "k_",
