@@ -42,6 +42,9 @@ FIGURES = (
     ("wr_bl_lead_min_ns", "{:.4f}"),
     ("rd_bl_min_v", "{:.4f}"),
     ("rd_dl_min_v", "{:.4f}"),
+    ("wr_wl_up_max_ns", "{:.4f}"),
+    ("wr_wl_low_max_ns", "{:.4f}"),
+    ("wr_pre_max_ns", "{:.4f}"),
 )
 
 
@@ -313,8 +316,18 @@ def data_line_difference(wave, sequence, edges, vdd) -> float:
     return least
 
 
-def wordline_precharge_gap(wave, sequence, edges, vdd) -> float:
-    least = math.inf
+@dataclass
+class AccessEdges:
+    cycle: int
+    kind: str
+    wordline_up: float
+    wordline_low: float
+    precharge_on: float
+
+
+def access_edges(wave, sequence, edges, vdd) -> list[AccessEdges]:
+    """Wordline up (50 %), wordline low (10 %) and precharge on, in ns, for every access."""
+    found = []
     for k, cycle in enumerate(sequence):
         if not cycle.is_access:
             continue
@@ -337,10 +350,23 @@ def wordline_precharge_gap(wave, sequence, edges, vdd) -> float:
             if not len(later):
                 raise MeasurementError(f"precharge does not come on after the {cycle.kind} of cycle {k}")
             precharge_on = later[0]
-        least = min(least, precharge_on - wordline_off)
-    if least == math.inf:
+        found.append(AccessEdges(k, cycle.kind, float(rises[0]), float(wordline_off), float(precharge_on)))
+    if not found:
         raise MeasurementError("the sequence holds no access")
-    return float(least)
+    return found
+
+
+def wordline_precharge_gap(accesses: list[AccessEdges]) -> float:
+    return min(access.precharge_on - access.wordline_low for access in accesses)
+
+
+def write_timing(accesses: list[AccessEdges], edges) -> tuple[float, float, float]:
+    """Latest wordline up, wordline low and precharge on after CLK over the writes, in ns."""
+    writes = [access for access in accesses if access.kind == "write"]
+    if not writes:
+        raise MeasurementError("the sequence holds no write")
+    return tuple(max(getattr(access, name) - edges[access.cycle] for access in writes)
+                 for name in ("wordline_up", "wordline_low", "precharge_on"))
 
 
 def wordlines_high(wave, edges, vdd) -> tuple[int, int]:
@@ -417,18 +443,23 @@ def measure(wave: Waveforms, sequence: list[Cycle], tclk_ns: float | None = None
 
     results = read_bits(wave, sequence, edges, vdd)
     high_most, high_idle = wordlines_high(wave, edges, vdd)
+    accesses = access_edges(wave, sequence, edges, vdd)
+    write_up, write_low, write_precharge = write_timing(accesses, edges)
     figures = {
         "errors": sum(result.wrong for result in results) + cell_errors(wave, sequence, vdd),
         "t_access_ns": access_time(results),
         "p_active_mw": active_power(wave, sequence, tclk_ns, vdd),
         "dl_diff_min_mv": data_line_difference(wave, sequence, edges, vdd),
-        "wl_pre_gap_min_ns": wordline_precharge_gap(wave, sequence, edges, vdd),
+        "wl_pre_gap_min_ns": wordline_precharge_gap(accesses),
         "wl_high_max": high_most,
         "wl_high_idle": high_idle,
         "bl_droop_mv": bitline_droop(wave, sequence, edges, tclk_ns),
         "wr_bl_lead_min_ns": write_bitline_lead(wave, sequence, edges, vdd),
         "rd_bl_min_v": read_low(wave, sequence, edges, lambda bit, cycle: wave.bitlines[(bit, cycle.column)]),
         "rd_dl_min_v": read_low(wave, sequence, edges, lambda bit, cycle: wave.data_lines[bit]),
+        "wr_wl_up_max_ns": write_up,
+        "wr_wl_low_max_ns": write_low,
+        "wr_pre_max_ns": write_precharge,
     }
     for name, value in figures.items():
         if not math.isfinite(value):

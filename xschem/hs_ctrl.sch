@@ -204,18 +204,21 @@ C {sky130_stdcells/dlygate4sd1_1.sym} 3400 600 0 0 {name=x37 VGND=VSS VNB=VSS VP
 C {devices/lab_pin.sym} 3360 600 0 0 {name=l116 lab=CD2}
 C {devices/lab_pin.sym} 3440 600 0 1 {name=l117 lab=CD3}
 T {a buffer and two delay gates keep OLE open until the output latches have flipped at the slow corner} 3000 640 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 3600 600 0 0 {name=x61 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 3560 600 0 0 {name=l324 lab=CD3}
-C {devices/lab_pin.sym} 3640 600 0 1 {name=l325 lab=CD3_D}
-C {sky130_stdcells/dlygate4sd3_1.sym} 3800 600 0 0 {name=x64 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 3760 600 0 0 {name=l332 lab=CD3_D}
-C {devices/lab_pin.sym} 3840 600 0 1 {name=l333 lab=CD4}
-C {sky130_stdcells/o21ai_2.sym} 3000 800 0 0 {name=x62 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2920 760 0 0 {name=l326 lab=WE_LN}
-C {devices/lab_pin.sym} 2920 800 0 0 {name=l327 lab=CD4}
-C {devices/lab_pin.sym} 2920 840 0 0 {name=l118 lab=CD3}
+C {sky130_stdcells/dlygate4sd1_1.sym} 3600 400 0 0 {name=x61 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3560 400 0 0 {name=l324 lab=WHOLD}
+C {devices/lab_pin.sym} 3640 400 0 1 {name=l325 lab=WD1}
+C {sky130_stdcells/dlygate4sd3_1.sym} 3800 400 0 0 {name=x64 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3760 400 0 0 {name=l332 lab=WD1}
+C {devices/lab_pin.sym} 3840 400 0 1 {name=l333 lab=WD2}
+T {write wordline length: WHOLD raises it, WD2 ends it} 3560 320 0 0 0.2 0.2 {}
+C {sky130_stdcells/a32oi_1.sym} 3000 800 0 0 {name=x62 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2920 720 0 0 {name=l326 lab=WE_L}
+C {devices/lab_pin.sym} 2920 760 0 0 {name=l327 lab=WD1}
+C {devices/lab_pin.sym} 2920 800 0 0 {name=l334 lab=WD2}
+C {devices/lab_pin.sym} 2920 840 0 0 {name=l335 lab=WE_LN}
+C {devices/lab_pin.sym} 2920 880 0 0 {name=l118 lab=CD3}
 C {devices/lab_pin.sym} 3080 800 0 1 {name=l328 lab=END_N}
-T {a write ends at CD4, as much later as its wordline was held back} 3000 860 0 0 0.2 0.2 {}
+T {A write ends a delay gate pair after its wordline rises, not from the read chain. WD1 takes part in the AND so that END_N lets go one sd1 after WHOLD falls, well before a following write can raise BUSY.} 2700 900 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2b_1.sym} 3300 800 0 0 {name=x38 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3240 780 0 0 {name=l329 lab=END_N}
 C {devices/lab_pin.sym} 3240 820 0 0 {name=l119 lab=BUSY}
@@ -324,14 +327,15 @@ C {devices/lab_pin.sym} 2240 560 0 0 {name=l2046 lab=RACT}
 C {devices/lab_pin.sym} 2240 600 0 0 {name=l2047 lab=A1_L}
 C {devices/lab_pin.sym} 2240 640 0 0 {name=l2048 lab=A0_L}
 C {devices/lab_pin.sym} 2360 600 0 1 {name=l2049 lab=RSEL_N3}
-C {sky130_stdcells/a31oi_1.sym} 3000 1000 0 0 {name=x76 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2920 940 0 0 {name=l2050 lab=CLK}
-C {devices/lab_pin.sym} 2920 980 0 0 {name=l2051 lab=CKD_N}
-C {devices/lab_pin.sym} 2920 1020 0 0 {name=l2052 lab=RD_L}
-C {devices/lab_pin.sym} 2920 1060 0 0 {name=l2053 lab=BUSY}
-C {devices/lab_pin.sym} 3080 1000 0 1 {name=l2054 lab=CST_N}
-T {the chain starts from the start pulse in a read, in the same gate depth as the wordline enable, and from BUSY in a write; held by BUSY until the cycle ends} 3000 1080 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 3200 1000 0 0 {name=x77 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 3160 1000 0 0 {name=l2055 lab=CST_N}
-C {devices/lab_pin.sym} 3240 1000 0 1 {name=l2056 lab=CST}
-T {CST: into hs_saechain} 3200 1040 0 0 0.2 0.2 {}
+C {sky130_stdcells/a32oi_1.sym} 3000 1040 0 0 {name=x76 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2920 960 0 0 {name=l2050 lab=CLK}
+C {devices/lab_pin.sym} 2920 1000 0 0 {name=l2051 lab=CKD_N}
+C {devices/lab_pin.sym} 2920 1040 0 0 {name=l2052 lab=RD_L}
+C {devices/lab_pin.sym} 2920 1080 0 0 {name=l2053 lab=BUSY}
+C {devices/lab_pin.sym} 2920 1120 0 0 {name=l2057 lab=RD_L}
+C {devices/lab_pin.sym} 3080 1040 0 1 {name=l2054 lab=CST_N}
+T {the chain runs in reads only: it starts from the start pulse, in the same gate depth as the wordline enable, and is held by BUSY until the cycle ends} 3000 1140 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 3200 1040 0 0 {name=x77 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3160 1040 0 0 {name=l2055 lab=CST_N}
+C {devices/lab_pin.sym} 3240 1040 0 1 {name=l2056 lab=CST}
+T {CST: into hs_saechain} 3200 1080 0 0 0.2 0.2 {}

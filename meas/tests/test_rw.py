@@ -207,6 +207,9 @@ def test_clean_run():
     assert figures["wr_bl_lead_min_ns"] == pytest.approx(-0.3, abs=1e-6)
     assert figures["rd_bl_min_v"] == pytest.approx(1.7, abs=1e-6)
     assert figures["rd_dl_min_v"] == pytest.approx(1.4, abs=1e-6)
+    assert figures["wr_wl_up_max_ns"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["wr_wl_low_max_ns"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["wr_pre_max_ns"] == pytest.approx(2.7, abs=1e-6)
 
 
 def test_parameters_from_waveforms():
@@ -253,6 +256,15 @@ def test_gap_least(first, second):
     bench = Bench(tiny())
     bench.gap = {1: 0.3, 2: first, 3: 0.3, 4: second}
     assert bench.measure()["wl_pre_gap_min_ns"] == pytest.approx(0.05, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.6), (0.6, 0.2)])
+def test_write_precharge_latest(first, second):
+    bench = Bench(tiny())
+    bench.gap = {1: first, 2: 0.9, 3: second}
+    figures = bench.measure()
+    assert figures["wr_pre_max_ns"] == pytest.approx(2.5 + 0.6, abs=1e-6)
+    assert figures["wr_wl_low_max_ns"] == pytest.approx(2.5, abs=1e-6)
 
 
 @pytest.mark.parametrize("first, second", [(0.02, 0.09), (0.09, 0.02)])
@@ -419,6 +431,11 @@ def test_sequence_without_writes_or_reads_fails():
     idle = [Cycle("idle")] * len(tiny())
     with pytest.raises(rw.MeasurementError, match="no write"):
         rw.write_bitline_lead(wave, idle, edges, VDD)
+    reads = [cycle if cycle.kind != "write" else Cycle("idle") for cycle in tiny()]
+    with pytest.raises(rw.MeasurementError, match="no write"):
+        rw.write_timing(rw.access_edges(wave, reads, edges, VDD), edges)
+    with pytest.raises(rw.MeasurementError, match="no access"):
+        rw.access_edges(wave, idle, edges, VDD)
     with pytest.raises(rw.MeasurementError, match="no read"):
         rw.read_low(wave, idle, edges, lambda bit, cycle: wave.data_lines[bit])
 
