@@ -207,7 +207,7 @@ T {a buffer and two delay gates keep OLE open until the output latches have flip
 C {sky130_stdcells/dlygate4sd1_1.sym} 3600 400 0 0 {name=x61 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3560 400 0 0 {name=l324 lab=WHOLD}
 C {devices/lab_pin.sym} 3640 400 0 1 {name=l325 lab=WD1}
-C {sky130_stdcells/dlygate4sd3_1.sym} 3800 400 0 0 {name=x64 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlygate4sd1_1.sym} 3800 400 0 0 {name=x64 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3760 400 0 0 {name=l332 lab=WD1}
 C {devices/lab_pin.sym} 3840 400 0 1 {name=l333 lab=WD2}
 T {write wordline length: WHOLD raises it, WD2 ends it} 3560 320 0 0 0.2 0.2 {}
@@ -274,12 +274,13 @@ C {devices/lab_pin.sym} 840 1600 0 0 {name=l4005 lab=RD_L}
 C {devices/lab_pin.sym} 840 1640 0 0 {name=l4006 lab=RDONE_N}
 C {devices/lab_pin.sym} 960 1600 0 1 {name=l4007 lab=RH}
 T {RH: the cycle latch holds a read's wordline and read select until the data is taken; taken from BUSY_I ahead of its buffer, so it takes over within the start pulse at ff_100C_1v98} 900 1660 0 0 0.2 0.2 {}
-C {sky130_stdcells/a21o_2.sym} 900 1800 0 0 {name=x73 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 820 1760 0 0 {name=l4101 lab=BUSY}
-C {devices/lab_pin.sym} 820 1800 0 0 {name=l4102 lab=BUSY_W}
-C {devices/lab_pin.sym} 820 1840 0 0 {name=l4103 lab=RH}
+C {sky130_stdcells/a22o_2.sym} 900 1800 0 0 {name=x73 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 820 1740 0 0 {name=l4101 lab=BUSY}
+C {devices/lab_pin.sym} 820 1780 0 0 {name=l4102 lab=BUSY_W}
+C {devices/lab_pin.sym} 820 1820 0 0 {name=l4103 lab=RH}
+C {devices/lab_pin.sym} 820 1860 0 0 {name=l4105 lab=OLE_N}
 C {devices/lab_pin.sym} 980 1800 0 1 {name=l4104 lab=WHOLD}
-T {WHOLD: a write holds its wordline from the write select (BUSY_W), a read from RH; size 2 for the a31oi_4's input} 900 1860 0 0 0.2 0.2 {}
+T {WHOLD: a write holds its wordline from the write select (BUSY_W), a read from RH until SAE fires (OLE_N falls with SAE's rise), so the cell stops pulling its bitline once the latch has it; the read select stays on RH; size 2 for the a31oi_4's input} 900 1900 0 0 0.2 0.2 {}
 C {sky130_stdcells/a31oi_4.sym} 1600 0 0 0 {name=x19 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1520 -60 0 0 {name=l4105 lab=CLK}
 C {devices/lab_pin.sym} 1520 -20 0 0 {name=l4106 lab=CKD_N}
