@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 3640 400 0 1 {name=l325 lab=WD1}
 C {sky130_stdcells/dlygate4sd1_1.sym} 3800 400 0 0 {name=x64 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3760 400 0 0 {name=l332 lab=WD1}
 C {devices/lab_pin.sym} 3840 400 0 1 {name=l333 lab=WD2}
-T {write wordline length: WHOLD raises it, WD2 ends it} 3560 320 0 0 0.2 0.2 {}
+T {two sd1: a write's wordline lasts 1.14 ns at fs_000C_1v62, five times the 0.23 ns the read testbench's weak cell takes to flip} 3560 320 0 0 0.2 0.2 {}
 C {sky130_stdcells/a32oi_1.sym} 3000 800 0 0 {name=x62 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2920 720 0 0 {name=l326 lab=WE_L}
 C {devices/lab_pin.sym} 2920 760 0 0 {name=l327 lab=WD1}
@@ -256,7 +256,7 @@ C {devices/lab_pin.sym} 510 250 0 0 {name=l341 lab=CLK}
 C {devices/lab_pin.sym} 510 270 0 0 {name=l343 lab=CLAMP_N}
 C {devices/lab_pin.sym} 690 230 0 1 {name=l342 lab=CLAMP_L}
 T {The clamp release is latched while CLK is low, so a release that comes while CLK is high starts nothing before the next edge (DR-10). CLAMP_N alone let a release inside the start pulse begin a write with the bitlines still low. CLAMP_N also resets the latch, which comes up with VDDP in any state.} 450 300 0 0 0.2 0.2 {}
-T {read start: a read latched while CLK is low (RD_L) lets the start pulse open the wordline, release precharge and the data lines' idle level and turn on the read select, each in one gate from CLK, on its own branch; the cycle latch holds each branch after the pulse, until the resolved latch of bit 0 (RSO or RSOB high) ends the wordline and the read select (RV-16, RV-17, RV-20)} 800 1000 0 0 0.3 0.3 {}
+T {read start: a read latched while CLK is low (RD_L) lets the start pulse open the wordline, release precharge and the data lines' idle level and turn on the read select, each in one gate from CLK, on its own branch; the cycle latch holds each branch after the pulse, the wordline until SAE fires and the read select until the resolved latch of bit 0 (RSO or RSOB high) takes it away (RV-16, RV-17, RV-20)} 800 1000 0 0 0.3 0.3 {}
 C {sky130_stdcells/and3_1.sym} 900 1200 0 0 {name=x70 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 840 1160 0 0 {name=l2001 lab=EN_L}
 C {devices/lab_pin.sym} 840 1200 0 0 {name=l2002 lab=WE_LN}
@@ -273,7 +273,7 @@ C {devices/lab_pin.sym} 840 1560 0 0 {name=l4004 lab=BUSY_I}
 C {devices/lab_pin.sym} 840 1600 0 0 {name=l4005 lab=RD_L}
 C {devices/lab_pin.sym} 840 1640 0 0 {name=l4006 lab=RDONE_N}
 C {devices/lab_pin.sym} 960 1600 0 1 {name=l4007 lab=RH}
-T {RH: the cycle latch holds a read's wordline and read select until the data is taken; taken from BUSY_I ahead of its buffer, so it takes over within the start pulse at ff_100C_1v98} 900 1660 0 0 0.2 0.2 {}
+T {RH: the cycle latch holds a read's read select until the data is taken, and its wordline until SAE; taken from BUSY_I ahead of its buffer, so it takes over within the start pulse at ff_100C_1v98} 900 1660 0 0 0.2 0.2 {}
 C {sky130_stdcells/a22o_2.sym} 900 1800 0 0 {name=x73 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 820 1740 0 0 {name=l4101 lab=BUSY}
 C {devices/lab_pin.sym} 820 1780 0 0 {name=l4102 lab=BUSY_W}
