@@ -1017,6 +1017,131 @@ of 25 ps gave a weak-cell margin of 93.7 mV, 50 ps 94.4 mV, 100 ps up to 110.1 m
 102.0 mV, and the access time moved by 7 ps between 25 and 50 ps. The testbench now runs at
 50 ps, which took 51 s against 37 s a run at 250 ps side by side.
 
+Power by supply branch
+----------------------
+
+Active power at tt_025C_1v80 rose from 1.11 mW in the signed-off macro to 1.32 mW with the second
+read path, against an aim of 0.8 mW. To see where it goes, a scratch copy of rw (commit 9e6e667,
+tt_025C_1v80, the first 41 cycles) had a 0 V source in series with the supply pin of each group
+of blocks. The charge through each source over cycles 2 to 41, times 1.8 V, gives its energy a
+cycle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply branch
+     - energy a cycle (pJ)
+     - power at 200 MHz (mW)
+   * - column periphery and amplifiers (VDDP of the four bits)
+     - 3.13
+     - 0.627
+   * - control (``hs_ctrl``)
+     - 2.49
+     - 0.498
+   * - sense chain (``hs_saechain``)
+     - 0.32
+     - 0.064
+   * - output latches (``hs_out``, VDD)
+     - 0.25
+     - 0.049
+   * - wordline drivers
+     - 0.18
+     - 0.036
+   * - predecoders
+     - 0.17
+     - 0.035
+   * - always-on control and sequencer (VDD)
+     - 0.06
+     - 0.013
+   * - array cells (VDD)
+     - 0.03
+     - 0.005
+   * - whole macro, from the supply source
+     - 6.64
+     - 1.327
+
+Sources inside one bit (13 cycles) split the column branch. Each of the three schematic columns
+takes 0.12 pJ a cycle: the recharge of one bitline from near 0 V after every access (about
+32 fF with the keeper's gate), plus the hold PMOS while the cell holds that bitline low. Every
+access opens a whole row, so the 16 columns take about 1.9 pJ, and the slice's amplifier, write
+driver and data lines another 0.29 pJ a bit. With a source on every cell of the control, the
+precharge driver (``inv_8`` on PRE_N) takes 0.53 pJ, the write enable and write select drivers
+0.32 pJ, the wordline enable 0.14 pJ, the read select 0.13 pJ and SAE's driver 0.12 pJ, and no
+other cell more than 0.09 pJ.
+
+0.8 mW allows 4.0 pJ a cycle, and the bitlines of the open row take about half of that. Three
+attempts were made on the largest branches, each measured with the same 13-cycle run:
+
+1. Smaller drivers for the control's largest loads, one at a time: precharge PMOS of W 0.6
+   instead of 1.0 in the twelve schematic columns (-0.036 pJ), ``nand3_2`` read selects behind an
+   ``inv_2`` (-0.030 pJ), SAE from an ``inv_4`` (-0.016 pJ), and WDEN from an ``and2_2`` with
+   ``inv_2`` write selects (-0.030 pJ). Each bought about 0.5 %, since a driver's energy is
+   mostly the charge of the gates and wire that it drives, and each slows an edge that the
+   timing relies on, so none was taken.
+2. The sense chain runs in reads only, and a write ends on a delay of its own (next section):
+   -0.25 pJ a cycle, 3.8 %. Taken.
+3. A read's wordline ends as SAE fires instead of after the latch has resolved (section after
+   next): -0.08 pJ a cycle, 1.3 %, since the open row's bitlines are already low by SAE. Taken.
+
+With both, rw at tt_025C_1v80 gives 1.249 mW against 1.324 mW (scratch runs of commits 8df8d4c and 9e6e667, whole rw at 5 ns). Reaching 0.8 mW needs the bitline swing of
+the twelve unselected columns in every access cut, for example by wordlines that open only the
+selected column's cells, which changes the array's architecture. The figure stays listed in
+``signoff/pending``.
+
+Write ended by its own delay
+----------------------------
+
+A write used to end at CD4, the end of the read chain with two more ``dlygate4sd3_1``, so the
+chain and its capacitor-loaded stages ran in every write although SAE stays off in writes. The
+chain now starts in reads only (its start gate is an ``a32oi_1`` whose hold term is BUSY and
+RD_L), and a write ends on its own delay from WHOLD, the write's wordline hold: WD1 and WD2, two
+``dlygate4sd1_1``, and END_N falls when WE_L, WD1 and WD2 are all high. WD1 takes part in that
+AND so that END_N lets go one delay gate after WHOLD falls; with WD2 alone, a write that ended
+late would still hold END_N when a following write raised BUSY, and that write would end at once.
+
+The first version took a ``dlygate4sd1_1`` and a ``dlygate4sd3_1``. rw at ss_000C_1v62 (scratch
+run of commit 2ae47c9) then gave 12 errors and a sense margin of 6.8 mV: the write's wordline
+lasted 1.76 ns there against 1.6 ns before, precharge came back 4.99 ns after CLK, and the read
+that followed started with its bitlines still low. With two ``dlygate4sd1_1`` the write's
+wordline lasts 1.14 ns at fs_000C_1v62 and 0.74 ns at ff_100C_1v98 in the read testbench, where
+the weak cell flips 0.23 and 0.18 ns after the wordline rises, so the wordline is at least four
+times as long as the flip needs. In whole rw runs at 5 ns (scratch runs of commit 8df8d4c) every
+word was written and read back with no error at the five corners, and the latest write had
+precharge back 3.17 ns after CLK at tt_025C_1v80 and 4.87 ns at ss_000C_1v62. That is no earlier
+than before at ss, where the write's wordline still rises 2.50 ns after CLK behind the write
+select and its delay gate, so rw at 4 ns still fails at ss_000C_1v62 (194 errors) and
+sf_100C_1v62 (128 errors). A write started as a read is, by the start pulse, is the change that
+would move it.
+
+Read wordline ended as SAE fires
+--------------------------------
+
+A read's wordline was held by RH until bit 0's latch had resolved, through RDONE_N, RH, WHOLD and
+the ``a31oi_4``, and fell 0.99 ns after SAE at tt_025C_1v80, 1.60 ns at ss_000C_1v62 and 0.78 ns
+at ff_100C_1v98 (read testbench of commit 9e6e667). WHOLD is now an ``a22o_2`` whose read term
+is RH and OLE_N, the NAND that fires SAE, so the hold ends as SAE rises. In rw the wordline now
+falls 0.56 ns after SAE at tt_025C_1v80, 0.82 to 0.84 ns at ss_000C_1v62 and 0.39 ns at
+ff_100C_1v98 (scratch runs of commit 8df8d4c). The read select keeps RH, so the joined latch
+still takes the cell current until the isolation pair opens (RV-34). The extra input on OLE_N
+put SAE 10 ps later, which raised the weak-cell margin by 3.5 to 8 mV and the read testbench's
+access time by 7 to 17 ps (scratch runs of commit 8df8d4c against 2ae47c9).
+
+Cost of the read path changes
+-----------------------------
+
+Side by side on the first 24 cycles of rw at tt_025C_1v80, three runs at a time (scratch
+copies), the netlist of commit 4f0f235 took 15,512 Newton iterations and 201 s, and that of
+commit 9e6e667 18,753 iterations and 255 s: 21 % more iterations as before, but only 5 to 10 %
+more time an iteration, against 12 % beside the CI run of commit 0b19378. Changes tried on
+commit 9e6e667:
+
+* 55 fF linear capacitors in place of the chain's MOS gate capacitors (a diagnostic, not a
+  design): 17,972 iterations, the same time.
+* ``nand3_2`` read selects: 18,937 iterations, no saving.
+* The chain in reads only with the write's own delay: 17,757 iterations (-5.3 %) and 5.6 % less
+  time. Over whole rw runs at 5 ns (scratch runs of commit 2ae47c9) the iterations fell 10 % at
+  tt_025C_1v80 against the full run of commit 9e6e667 (92,764 against 103,550).
+
 Runs kept out of CI
 -------------------
 

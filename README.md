@@ -161,12 +161,16 @@ less current reaches that side of the equalized latch. The start pulse also runs
 does, so the window before SAE grows and shrinks with the cell current over corners. SAE turns on
 the latch's tail with the latch still joined to the data lines, and two inverter delays later the
 isolation pair opens and the latch finishes on its own nodes. Its two outputs set or reset the
-latch in `hs_out`, which drives Q. The outputs of bit 0 also end the wordline and the read select.
-Three buffers after the chain, DONE_N clears BUSY and SAE falls. Precharge comes back on two
-delay gates after the wordline enable is released, once the wordline is low.
+latch in `hs_out`, which drives Q. The gate that fires SAE also ends the wordline's hold, so the
+cell stops pulling its bitline about 0.6 ns after SAE at tt_025C_1v80, while the read select
+stays on until the outputs of bit 0 show that the latch has resolved. Three buffers after the
+chain, DONE_N clears BUSY and SAE falls. Precharge comes back on two delay gates after the
+wordline enable is released, once the wordline is low.
 
 Writes keep the path through BUSY: a write's wordline waits for its write select (WSA and a delay
-gate), so the written bitline is low before the cell opens.
+gate), so the written bitline is low before the cell opens. The sense chain runs in reads only.
+A write ends two delay gates after its wordline hold rises, which keeps the wordline up for
+1.14 ns at fs_000C_1v62, five times the 0.23 ns the weak cell of the read testbench takes to flip.
 
 A write opens only the NMOS write pass pair of the selected column. `hs_wd` pulls WDL or WDLB low
 for the write pulse and holds the other line high, and the cross-coupled keeper in `hs_colfe`
