@@ -105,6 +105,7 @@ crossings: netlist rtl layout
 # datasheet plots from the run folders of one `signoff run signoff/holdsense.toml`
 RUN ?= build/signoff/holdsense
 plots: layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib
 	$(PYTHON) meas/plots.py $(RUN)
 	$${PYTHON_EXE:-python3} layout/plot_slice.py build/layout/hs_slice.gds doc/hs_slice_layout.png
 

@@ -232,7 +232,7 @@ Longer runs are named targets:
 | `make model` | the model bench at tt_025C_1v80 and ss_000C_1v62: block runs, the fitted model and a short whole-macro read |
 | `make logic` | the sequencer's testbench around the model in Verilator and the reset test in Icarus |
 | `make flow` | the sequencer through the kit's OpenROAD flow at the slow and fast libraries, and its kit-cell netlist |
-| `make plots RUN=...` | the datasheet's plots from the run folders of one `signoff run signoff/holdsense.toml` |
+| `make plots RUN=...` | the datasheet's plots from the run folders of one `signoff run signoff/holdsense.toml`, after installing numpy and matplotlib with pip |
 
 Their results are in `doc/design_notes.rst`, under "Runs kept out of CI".
 
