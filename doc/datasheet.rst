@@ -24,15 +24,16 @@ the time it leaves before SAE grows and shrinks with the cell current over corne
 on the latch's tail while the latch is still joined to the data lines, so the decision is taken
 on their current difference. Two inverter delays later (about 0.1 ns at tt_025C_1v80) the
 isolation pair opens and the latch finishes on its own small nodes. It no longer pulls a data
-line to 0 V: the lowest data line in any read stays at 0.82 to 0.95 V. The latch's outputs set
-or reset the output latch that drives Q, and those of bit 0 also end the read's wordline and
-read select.
+line to 0 V: the lowest data line in any read stays at 0.83 to 0.96 V. The latch's outputs set
+or reset the output latch that drives Q, and those of bit 0 end the read select.
 
-The wordline stays up for about 1.3 ns at tt_025C_1v80, until the cycle ends shortly after the
-latch has resolved, and the open cells keep discharging their bitlines. The selected bitline
-falls to 0.02 to 0.07 V in every read (rw, CI run of commit 0b19378), so the bitlines are not
-kept high. The decision does not wait for that fall, since it is taken on the current difference
-when SAE fires, and precharge restores the bitlines after each read.
+The gate that fires SAE also ends the wordline's hold, so the wordline falls 0.56 ns after SAE at
+tt_025C_1v80, 0.39 ns at ff_100C_1v98 and 0.84 ns at ss_000C_1v62, and the open cells discharge
+their bitlines until then. The selected bitline falls to 0.06 to 0.21 V in a read, so the
+bitlines are not kept high (rw, CI run of commit 1fed14a, and for the wordline scratch runs of
+commit 8df8d4c with the same circuits). The decision does not wait for that fall, since it is
+taken on the current difference when SAE fires, and precharge restores the bitlines after each
+read.
 
 Operating conditions
 --------------------
@@ -174,8 +175,8 @@ less than the table's.
      - 0.220
 
 The access time t\ :sub:`A` (CLK at 50 % to Q at 50 %, whole macro with the extracted slice) is
-1.23 ns at tt_025C_1v80 and 1.85 ns at the slowest corner, ss_000C_1v62, against 4.0 ns (rw, CI
-run of commit 0b19378). The table splits the slower read of the read testbench (one bit, with the
+1.25 ns at tt_025C_1v80 and 1.90 ns at the slowest corner, ss_000C_1v62, against 4.0 ns (rw, CI
+run of commit 1fed14a, as is every figure of the table). The table splits the slower read of the read testbench (one bit, with the
 periphery on VDD and no header) into its stages, in ns from CLK, beside rw's access time and the
 access time of the open generator SRAM22's 64x4 macro with the same 4:1 mux, simulated on this
 kit's models as a schematic with no wire loads. The window is SAE less the latest of the
@@ -199,57 +200,60 @@ wordline, the precharge release and the read select. rw is slower than the read 
      - 0.44
      - 0.37
      - 0.39
-     - 0.83
-     - 0.39
+     - 0.85
+     - 0.40
      - 0.32
-     - 1.15
-     - 1.23
+     - 1.16
+     - 1.25
      - 1.31
    * - ss_000C_1v62
      - 0.65
      - 0.56
      - 0.58
-     - 1.18
-     - 0.52
+     - 1.21
+     - 0.55
      - 0.48
-     - 1.66
-     - 1.85
+     - 1.69
+     - 1.90
      - 2.56
    * - ff_100C_1v98
      - 0.35
      - 0.30
      - 0.33
-     - 0.66
-     - 0.31
+     - 0.67
+     - 0.32
      - 0.25
-     - 0.91
-     - 0.96
+     - 0.92
+     - 0.98
      - 0.89
    * - sf_100C_1v62
      - 0.51
      - 0.45
      - 0.47
-     - 0.98
-     - 0.47
+     - 1.00
+     - 0.49
      - 0.39
-     - 1.37
-     - 1.48
+     - 1.39
+     - 1.49
      - 1.80
    * - fs_000C_1v62
      - 0.56
      - 0.44
      - 0.51
-     - 0.99
-     - 0.43
+     - 1.01
+     - 0.45
      - 0.40
-     - 1.38
-     - 1.52
+     - 1.41
+     - 1.55
      - 1.68
 
-The macro reads faster than the peer at four corners. At ff_100C_1v98 it takes 0.96 ns against
+The macro reads faster than the peer at four corners. At ff_100C_1v98 it takes 0.98 ns against
 0.89 ns: SAE to Q (0.25 ns) and the header's droop set it there, and the chain still leaves more
-time before SAE than the cell needs at that corner (118 mV of weak-cell margin against the
-80 mV asked). Every corner of rw is also in the table of rows below and in the plot at the end.
+time before SAE than the cell needs at that corner (128 mV of weak-cell margin against the
+80 mV asked). The peer registers its inputs in flops, whose set-up the kit's Liberty gives as
+about 0.05 ns at tt and 0.12 ns at ss, while the set-up of EN, WE, A[1:0] and D here is 0.66 ns
+at tt and 1.10 ns at ss (set-up table above), so set-up plus access is 1.91 ns at tt and 3.00 ns at ss
+here against about 1.36 and 2.68 ns for the peer. Every corner of rw is also in the table of rows below and in the plot at the end.
 
 Power-down and wake-up
 ----------------------
@@ -368,44 +372,44 @@ it runs the model and compares its access time with that whole-macro read.
      - tt_025C_1v80
      - ss_000C_1v62
    * - T_CLK_WL_NS
-     - 0.469
-     - 1.077
+     - 0.465
+     - 0.699
    * - T_WL_SAE_NS
-     - 0.394
-     - 0.786
+     - 0.412
+     - 0.570
    * - T_RESOLVE_NS
-     - 0.212
-     - 0.583
+     - 0.216
+     - 0.324
    * - T_OUT_RISE_NS, T_OUT_FALL_NS
-     - 0.127, 0.144
-     - 0.228, 0.269
+     - 0.123, 0.140
+     - 0.186, 0.234
    * - T_RAMP_NS
-     - 1.320
-     - 2.017
+     - 1.318
+     - 2.227
    * - E_READ_PJ, E_WRITE_PJ, E_IDLE_PJ
-     - 7.15, 5.56, 0.36
-     - 4.53, 3.81, 0.25
+     - 6.96, 5.01, 0.36
+     - 5.53, 3.45, 0.59
    * - I_PD_UA
      - 0.020
-     - 0.353
+     - 0.355
    * - model access time (ns)
-     - 1.219
-     - 2.715
+     - 1.233
+     - 1.826
    * - transistor access time, same read (ns)
-     - 1.237
-     - 2.724
+     - 1.253
+     - 1.877
    * - error (%)
-     - 1.43
-     - 0.32
+     - 1.63
+     - 2.72
 
-The tt column is from the CI run of commit 6e5d0c0, with the second read path. The ss column
-is from ``make model`` at commit 650fdb8, with the first read path, and has not been fitted again.
-With the second read path the stages no longer follow one another: SAE is timed from the start
-pulse, not from the wordline, so T_WL_SAE_NS is SAE less the wordline and the sum still gives the
-access time. For chip-level timing the model's access time at typical is stated as 1.27 ns, from
-the model bench at commit 8085d8d (1.268 ns). The row ``model_access_tt`` holds it between 1.143
-and 1.397 ns, 10 % about that figure, so a change that moves it is seen in CI. The CI run of
-commit 6e5d0c0 gave 1.219 ns, after the chain was changed to follow the cell.
+The tt column is from the CI run of commit 1fed14a, and ``make model`` at commit a9732d5 (the same
+circuits) gave it to the last digit together with the ss column. That target names both corners,
+so signoff also holds ``model_access_tt`` at ss_000C_1v62 there and reports it missed (1.826 ns),
+which the row does not ask. SAE is timed from the start pulse, not from the wordline, so
+T_WL_SAE_NS is SAE less the wordline and the sum still gives the access time. For chip-level
+timing the model's access time at typical is stated as 1.27 ns, from the model bench at commit
+8085d8d (1.268 ns). The row ``model_access_tt`` holds it between 1.143 and 1.397 ns, 10 % about
+that figure, so a change that moves it is seen in CI. The CI run of commit 1fed14a gave 1.233 ns.
 
 Cell
 ----

@@ -1094,7 +1094,7 @@ Write ended by its own delay
 A write used to end at CD4, the end of the read chain with two more ``dlygate4sd3_1``, so the
 chain and its capacitor-loaded stages ran in every write although SAE stays off in writes. The
 chain now starts in reads only (its start gate is an ``a32oi_1`` whose hold term is BUSY and
-RD_L), and a write ends on its own delay from WHOLD, the write's wordline hold: WD1 and WD2, two
+WE_LN), and a write ends on its own delay from WHOLD, the write's wordline hold: WD1 and WD2, two
 ``dlygate4sd1_1``, and END_N falls when WE_L, WD1 and WD2 are all high. WD1 takes part in that
 AND so that END_N lets go one delay gate after WHOLD falls; with WD2 alone, a write that ended
 late would still hold END_N when a following write raised BUSY, and that write would end at once.
@@ -1113,6 +1113,19 @@ select and its delay gate, so rw at 4 ns still fails at ss_000C_1v62 (194 errors
 sf_100C_1v62 (128 errors). A write started as a read is, by the start pulse, is the change that
 would move it.
 
+A cycle that could not end
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first version held the chain by BUSY and RD_L. ``make read-seeds-fs`` on commit 1fed14a then
+stopped in seed 10 with no SAE at all: the testbench's start had left BUSY set with no access
+latched, so neither the chain nor the write delay ran, nothing ended the cycle, and precharge
+stayed off for the whole run. Before the change the chain ran whenever BUSY was high, so such a
+cycle ended by itself. The hold term is now BUSY and WE_LN, so a cycle with no write latched
+runs the chain and ends, as does one with a write, through its delay; a real read has WE_LN
+high as RD_L is, so its timing is the same. The 20 seeds then gave no errors and a weak-cell
+margin of 100.6 to 125.2 mV (commit of this note). In the macro the clamps clear BUSY at power-up
+and after power-down, so only the read testbench's start reached the case.
+
 Read wordline ended as SAE fires
 --------------------------------
 
@@ -1130,10 +1143,10 @@ Cost of the read path changes
 -----------------------------
 
 Side by side on the first 24 cycles of rw at tt_025C_1v80, three runs at a time (scratch
-copies), the netlist of commit 4f0f235 took 15,512 Newton iterations and 201 s, and that of
-commit 9e6e667 18,753 iterations and 255 s: 21 % more iterations as before, but only 5 to 10 %
-more time an iteration, against 12 % beside the CI run of commit 0b19378. Changes tried on
-commit 9e6e667:
+copies), the netlist of commit 4f0f235 took 15,512 Newton iterations and 201 s (13.0 ms an
+iteration, against 18 ms beside the CI run of commit 0b19378), and that of commit 9e6e667 18,753
+iterations and 255 s: 21 % more iterations as before, but only 5 to 10 % more time an
+iteration, against 12 % then. Changes tried on commit 9e6e667:
 
 * 55 fF linear capacitors in place of the chain's MOS gate capacitors (a diagnostic, not a
   design): 17,972 iterations, the same time.
@@ -1141,6 +1154,14 @@ commit 9e6e667:
 * The chain in reads only with the write's own delay: 17,757 iterations (-5.3 %) and 5.6 % less
   time. Over whole rw runs at 5 ns (scratch runs of commit 2ae47c9) the iterations fell 10 % at
   tt_025C_1v80 against the full run of commit 9e6e667 (92,764 against 103,550).
+
+The CI run of commit 1fed14a, with both changes, took 52.6 minutes and 345 CPU-minutes against
+72.4 minutes and 480 CPU-minutes for commit 6e5d0c0 (README, run time). rw took 81,662 to 91,701
+iterations a run at 5 ns and 22.1 to 24.5 minutes, against 30.4 to 33.7 minutes before. The run
+is still over the 45 minutes and 240 CPU-minutes, and rw over its 12 minutes a run; the chain's
+slow nodes, which still run in every read, and the control cells the second read path added are
+what remains of its growth, and neither has a cheaper form yet that keeps the chain following
+the cell.
 
 Runs kept out of CI
 -------------------

@@ -333,9 +333,9 @@ C {devices/lab_pin.sym} 2920 960 0 0 {name=l2050 lab=CLK}
 C {devices/lab_pin.sym} 2920 1000 0 0 {name=l2051 lab=CKD_N}
 C {devices/lab_pin.sym} 2920 1040 0 0 {name=l2052 lab=RD_L}
 C {devices/lab_pin.sym} 2920 1080 0 0 {name=l2053 lab=BUSY}
-C {devices/lab_pin.sym} 2920 1120 0 0 {name=l2057 lab=RD_L}
+C {devices/lab_pin.sym} 2920 1120 0 0 {name=l2057 lab=WE_LN}
 C {devices/lab_pin.sym} 3080 1040 0 1 {name=l2054 lab=CST_N}
-T {the chain runs in reads only: it starts from the start pulse, in the same gate depth as the wordline enable, and is held by BUSY until the cycle ends} 3000 1140 0 0 0.2 0.2 {}
+T {the chain runs in reads only: it starts from the start pulse, in the same gate depth as the wordline enable, and is held by BUSY until the cycle ends. The hold takes WE_LN, not RD_L, so a cycle with nothing latched still runs the chain and ends.} 3000 1140 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 3200 1040 0 0 {name=x77 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3160 1040 0 0 {name=l2055 lab=CST_N}
 C {devices/lab_pin.sym} 3240 1040 0 1 {name=l2056 lab=CST}

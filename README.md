@@ -50,10 +50,8 @@ lines so that edges couple into both alike.
 
 ## Results
 
-The table gives the worst figure at each corner, all from the CI run of commit 6e5d0c0
-(`.ci/run` on a clean clone with an empty HOME, 8 cores; run time below), whose figures equal
-those of the CI run of commit 0b19378 (same circuits and testbenches; only the planted faults
-differ). Every whole-macro
+The table gives the worst figure at each corner, all from the CI run of commit 1fed14a
+(`.ci/run` on a clean clone with an empty HOME, 8 cores; run time below). Every whole-macro
 testbench (rw, wake, leak, read, offset, model) simulates the drawn slice as extracted by Magic:
 each run's `cells.spice` holds `hs_slice, extracted by Magic`, although signoff's `values.csv`
 names the netlist "schematic" for every row. The sense-amplifier offset sigma is also measured
@@ -64,32 +62,32 @@ datasheet gives every row with its margin (`doc/datasheet.rst`).
 | row | limit | tt_025C_1v80 | ss_000C_1v62 | ff_100C_1v98 | sf_100C_1v62 | fs_000C_1v62 |
 |---|---|---|---|---|---|---|
 | bit errors, rw at 200 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
-| access time, CLK to Q (ns) | 4.0 | 1.23 | 1.85 | 0.96 | 1.48 | 1.52 |
+| access time, CLK to Q (ns) | 4.0 | 1.25 | 1.90 | 0.98 | 1.49 | 1.55 |
 | SRAM22 64x4 peer, schematic (ns) | | 1.31 | 2.56 | 0.89 | 1.80 | 1.68 |
-| active power at 200 MHz (mW) | 2.5 | 1.32 |  |  |  |  |
+| active power at 200 MHz (mW) | 2.5 | 1.25 |  |  |  |  |
 | SA offset sigma, 40 seeds (mV) | 15 | 12.35 |  |  |  |  |
 | read SNM (mV) | 150 min | 357 | 375 | 282 | 241 | 402 |
-| wake-up, PD to first correct read (ns) | 20 | 11.0 | 11.3 | 10.8 | 11.3 | 11.2 |
+| wake-up, PD to first correct read (ns) | 20 | 11.0 | 11.4 | 10.8 | 11.3 | 11.2 |
 | retention, bit errors after 1 us at 100 C | 0 | 0 | 0 | 0 | 0 | 0 |
 | power-down current at 200 MHz CLK (uA) | 5 |  |  | 4.47 |  |  |
-| model access time against the transistors (%) | 15 | 1.43 |  |  |  |  |
+| model access time against the transistors (%) | 15 | 1.63 |  |  |  |  |
 | logic testbench failures, reset unknowns | 0, 0 | 0, 0 |  |  |  |  |
 | flow: violations, setup and hold slack (ns) | 0, 0 min, 0 min | 0, 1.782, 0.068 |  |  |  |  |
-| sense margin at SAE (mV) | 80 min | 198.3 | 141.9 | 249.2 | 198.8 | 149.5 |
-| wordline low to precharge (ns) | 0 min | 0.364 | 0.702 | 0.210 | 0.503 | 0.423 |
+| sense margin at SAE (mV) | 80 min | 212.4 | 123.5 | 261.6 | 206.1 | 164.7 |
+| wordline low to precharge (ns) | 0 min | 0.345 | 0.695 | 0.227 | 0.505 | 0.417 |
 | wordlines high at once, accesses and idle | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
-| unwritten bitline droop (mV) | 100 | 79.2 | 74.1 | 75.7 | 68.5 | 69.2 |
+| unwritten bitline droop (mV) | 100 | 77.9 | 73.5 | 75.1 | 65.8 | 69.1 |
 | wake errors at the corner's own temperature | 0 | 0 | 0 | 0 | 0 | 0 |
 | wake-up and errors with WK = 1 (ns, bits) | 20, 0 | 16.0, 0 |  |  |  |  |
 | systematic SA offset (mV) | -5 to 5 | 2.353 | -0.351 | 4.975 | 2.787 | 1.477 |
-| weak-cell sense margin (mV) | 80 min | 125.5 | 116.3 | 117.9 | 104.9 | 104.4 |
-| read disturb, lowest high node (% of VDD) | 70 min | 98.0 | 98.4 | 97.5 | 97.8 | 98.0 |
-| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 112.9 |  |  |  |  |
+| weak-cell sense margin (mV) | 80 min | 131.0 | 125.1 | 128.3 | 111.6 | 111.4 |
+| read disturb, lowest high node (% of VDD) | 70 min | 97.5 | 97.8 | 97.2 | 97.3 | 97.7 |
+| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 120.2 |  |  |  |  |
 | hold margin, kit flop CLK to Q less hold (ns) | 0 min | 0.151 | 0.236 | 0.114 | 0.166 | 0.220 |
 | READY edge errors of the sequencer in d_cosim | 0 | 0 | 0 |  |  |  |
-| model access time at typical (ns) | 1.143 to 1.397 | 1.219 |  |  |  |  |
-| stretch: access time (ns) | 3.0 | 1.23 | 1.85 | 0.96 | 1.48 | 1.52 |
-| stretch: bit errors, rw at 250 MHz | 0 | 0 | no read | 0 | stopped | 258 |
+| model access time at typical (ns) | 1.143 to 1.397 | 1.233 |  |  |  |  |
+| stretch: access time (ns) | 3.0 | 1.25 | 1.90 | 0.98 | 1.49 | 1.55 |
+| stretch: bit errors, rw at 250 MHz | 0 | 0 | 194 | 0 | 128 | 0 |
 
 `signoff run signoff/holdsense.toml` ended in SIGNOFF PASS: all 31 rows were met and its three
 planted faults were caught, the chain's capacitors cut off
@@ -98,19 +96,21 @@ planted faults were caught, the chain's capacitors cut off
 2.5 times too wide (`tests/faults/chain_capacitors_large.patch`) by `model_access_tt`. `signoff
 run signoff/hs_slice.toml` ended in SIGNOFF PASS: DRC in KLayout and Magic, LVS with netgen,
 extraction, its offset row and its planted fault (a via left off the write data line) caught by
-lvs. The two stretch rows gate nothing: rw at 4.0 ns fails at the three 1.62 V corners, where a
-write's cycle runs past the next edge (design notes). The items still open are in
+lvs. The two stretch rows gate nothing: rw at 4.0 ns fails at ss_000C_1v62 and sf_100C_1v62, where
+a write's cycle runs past the next edge (design notes). The items still open are in
 `signoff/pending`.
 
 The read path was rebuilt for speed against the voltage-sensing peer (design notes, second read
-path). The macro now reads faster than the peer at four corners and is 0.07 ns slower at
+path). The macro reads faster than the peer at four corners and is 0.09 ns slower at
 ff_100C_1v98. Against the signed-off macro (CI run of commit 506a6f1) the access time fell from
-1.74 to 1.23 ns at tt_025C_1v80 and from 2.78 to 1.85 ns at ss_000C_1v62. The weak-cell margin at
-fs_000C_1v62 rose from 82.9 to 104.4 mV with the read testbench now at a largest step of 50 ps,
-and every one of 20 seeds there holds 80 mV (`make read-seeds-fs`, commit 8b1bdfe: 92.9 to
-118.8 mV). The price is active power (1.32 against 1.11 mW), the offset sigma (12.35 against
-7.94 mV, still under 15), the power-down current (4.47 against 4.12 uA), the stretch rows at 1.62 V
-and the run time of CI, all listed in `signoff/pending` where they miss a goal.
+1.74 to 1.25 ns at tt_025C_1v80 and from 2.78 to 1.90 ns at ss_000C_1v62. The weak-cell margin at
+fs_000C_1v62 rose from 82.9 to 111.4 mV. A read's wordline now ends as SAE fires, and the sense
+chain runs in reads only while a write ends on its own delay, which took active power from 1.32
+to 1.25 mW (design notes, power by supply branch) and rw's time points by about 10 %. The price
+of the new read path is active power (1.25 against 1.11 mW), the offset sigma (12.35 against
+7.94 mV, still under 15), the power-down current (4.47 against 4.12 uA), the stretch rows at
+ss_000C_1v62 and sf_100C_1v62 and the run time of CI, all listed in `signoff/pending` where they
+miss a goal.
 
 ## Pins
 
@@ -242,18 +242,17 @@ failed is on the list of open items in `signoff/pending`.
 
 ### Run time
 
-The CI run of commit 6e5d0c0 (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff
-run -j 7`) ended in SIGNOFF PASS for both configurations and took 72.4 minutes of wall time and
-480 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time -v`),
-with nothing else running, far over the 45 minutes and 240 CPU-minutes that CI must keep to.
-The CI run of commit 0b19378, with the same circuits and testbenches, gave the same figures in
-72.7 minutes and 453 CPU-minutes. The signed-off macro's CI run of
-commit 506a6f1 had taken 35.0 minutes and 231 CPU-minutes. Run side by side on the first 24
-cycles of rw at tt_025C_1v80, the netlist of the second read path took 21 % more Newton
-iterations and 12 % more time an iteration than that of commit 4f0f235, and the same old netlist
-ran about 1.5 times slower an iteration than in the CI runs of the sign-off cost work, so both the
-design and the machine made this run slower (design notes, cost of the second read path). The
-run time is listed in `signoff/pending`, with rw's and hold's budgets a run.
+The CI run of commit 1fed14a (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff
+run -j 7`) ended in SIGNOFF PASS for both configurations and took 52.6 minutes of wall time and
+345 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time -v`),
+with nothing else running, over the 45 minutes and 240 CPU-minutes that CI must keep to. The CI
+run of commit 6e5d0c0, with the second read path as first built, had taken 72.4 minutes and 480
+CPU-minutes, and the signed-off macro's CI run of commit 506a6f1 35.0 minutes and 231
+CPU-minutes. Running the sense chain in reads only took about 10 % of rw's time points
+away, and the machine ran faster than during the CI run of commit 6e5d0c0: the first 24 cycles
+of rw with the netlist of commit 4f0f235 took 13.0 ms an iteration beside two other runs, where
+they had taken 18 ms beside that CI run (design notes, cost of the read path changes). The run
+time is listed in `signoff/pending`, with rw's and hold's budgets a run.
 
 Every whole-macro testbench runs the KLU solver and starts from presets of its cells, latches and
 launch flops that cost nothing in the operating point, which took rw's operating point from
@@ -264,23 +263,24 @@ and the Makefile gives the simulators' heaps transparent huge pages (`GLIBC_TUNA
 design notes ("Cost of the testbenches") give what was tried, the figures before and after at tt
 and ss, and the trials that were not taken because they moved the figures or cost more.
 
-The table is from ngspice's `rusage all` in each run's log of the CI run of commit 6e5d0c0: the analysis time in
-seconds beside up to six other runs (operating point and transient), the time points and the
-largest program size. The runs of the planted faults are counted with their testbench.
+The table is from ngspice's `rusage all` in each run's log of the CI run of commit 1fed14a: the
+analysis time beside up to six other runs (operating point and transient) and the time points.
+It counts the runs of the spec check, not those of the planted faults.
 
 | testbench | runs | budget a run | time a run | points accepted, rejected |
 |---|---|---|---|---|
-| rw, 5 ns period | 5 | 12 min | 30.4 to 33.7 min | 12,978 to 14,305, 4,053 to 4,576 |
-| rw, 4 ns period (stretch row) | 5 | 12 min | 26.9 to 35.6 min | 10,459 to 13,650, 2,758 to 4,474 |
-| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 4 min | 5.2 to 7.3 min | 2,731 to 3,249, 598 to 806 |
-| hold | 5 | 2 min | 392 to 559 s | 14,140 to 14,216, 0 to 28 |
-| read, 5 corners and 20 seeds | 25 | 0.5 min | 53 to 69 s | 1,619 to 1,646, 10 to 36 |
-| offset, 40 seeds and 5 corners | 45 | 0.2 min | 3.7 to 10.6 s | 1,440 to 1,500, 0 to 48 |
+| rw, 5 ns period | 5 | 12 min | 22.1 to 24.5 min | 11,628 to 12,613, 3,359 to 3,889 |
+| rw, 4 ns period (stretch row) | 5 | 12 min | 19.1 to 22.5 min | 10,628 to 12,257, 3,205 to 4,096 |
+| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 4 min | 4.1 to 6.1 min | 2,689 to 3,147, 603 to 769 |
+| hold | 5 | 2 min | 307 to 341 s | 14,140 to 14,216, 0 to 63 |
+| read, 5 corners and 20 seeds | 25 | 0.5 min | 29 to 47 s | 1,615 to 1,644, 4 to 39 |
+| offset, 40 seeds and 5 corners | 45 | 0.2 min | 4 to 7 s | 1,440 to 1,500, 0 to 48 |
 
-In the CI run of commit 0b19378 the spec check of `signoff/holdsense.toml` took 70.4 minutes.
-The five rw runs at 5 ns start first, the wake runs take the two other slots, and the five rw
-runs at 4 ns of the stretch row start about 36 minutes in and set the end of the spec check. The whole-macro runs use 2.5 GB each, so no more than seven run at
-once on this 23 GB machine.
+The spec check of `signoff/holdsense.toml` took 49.4 minutes. The five rw runs at 5 ns start
+first and the wake runs take the two other slots; the five rw runs at 4 ns of the stretch row
+start as those end, about 24 minutes in, and the hold runs, which get their slots only after
+them, set the end. The whole-macro runs use 2.6 GB each, so no more than seven run at once on
+this 23 GB machine.
 
 ## Files
 
