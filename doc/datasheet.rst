@@ -326,13 +326,45 @@ only where a longer wake is wanted.
 Power
 -----
 
-Active power at 200 MHz and tt_025C_1v80 is 1.32 mW on the rw sequence of alternating writes and
-reads (rw testbench), against 2.5 mW, up from 1.11 mW with the first read path: the bitlines of
-the open row still fall in every read, and the read-start, SAE and output drivers and the chain's
-capacitors are larger. The model bench gives 7.15 pJ a read, 5.56 pJ a write and
-0.36 pJ an idle cycle at tt. Power-down current at ff_100C_1v98 with CLK still running at
-200 MHz is 4.47 uA against 5 uA (leak testbench, with the sequencer as its routed kit cells in
-transistors). Figures are from the CI run of commit 6e5d0c0.
+Active power at 200 MHz and tt_025C_1v80 is 1.25 mW on the rw sequence of alternating writes and
+reads (rw testbench, CI run of commit 1fed14a), against 2.5 mW and an aim of 0.8 mW. The table
+splits it by supply branch, from a scratch copy of rw with the same circuits (commit 8df8d4c,
+its first 41 cycles) and a 0 V source in series with each branch's supply pin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply branch
+     - energy a cycle (pJ)
+     - power at 200 MHz (mW)
+   * - column periphery and amplifiers (precharge, hold, keepers, amplifiers, write drivers)
+     - 2.99
+     - 0.598
+   * - control (``hs_ctrl``)
+     - 2.42
+     - 0.484
+   * - wordline drivers
+     - 0.18
+     - 0.036
+   * - predecoders
+     - 0.17
+     - 0.035
+   * - sense chain
+     - 0.16
+     - 0.031
+   * - blocks on VDD (output latches, always-on control, sequencer, array)
+     - 0.34
+     - 0.067
+   * - whole macro
+     - 6.26
+     - 1.251
+
+Every access opens a whole row, so each of the 16 columns recharges one bitline from near 0 V
+after it, about 1.9 pJ a cycle of the column branch. In the control the precharge driver takes
+0.53 pJ and no other cell more than 0.18 pJ. The model bench gives 6.96 pJ a read, 5.01 pJ a
+write and 0.36 pJ an idle cycle at tt (CI run of commit 1fed14a). Power-down current at
+ff_100C_1v98 with CLK still running at 200 MHz is 4.47 uA against 5 uA (leak testbench, with the
+sequencer as its routed kit cells in transistors, same CI run).
 
 Area
 ----

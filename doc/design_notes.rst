@@ -1083,7 +1083,9 @@ attempts were made on the largest branches, each measured with the same 13-cycle
 3. A read's wordline ends as SAE fires instead of after the latch has resolved (section after
    next): -0.08 pJ a cycle, 1.3 %, since the open row's bitlines are already low by SAE. Taken.
 
-With both, rw at tt_025C_1v80 gives 1.249 mW against 1.324 mW (scratch runs of commits 8df8d4c and 9e6e667, whole rw at 5 ns). Reaching 0.8 mW needs the bitline swing of
+With both, rw at tt_025C_1v80 gives 1.249 mW against 1.324 mW (CI runs of commits 1fed14a and
+6e5d0c0). The same 41-cycle breakdown with the circuits of commit 8df8d4c gives 2.99 pJ for the
+column branch, 2.42 pJ for the control and 0.16 pJ for the chain, 6.26 pJ in all. Reaching 0.8 mW needs the bitline swing of
 the twelve unselected columns in every access cut, for example by wordlines that open only the
 selected column's cells, which changes the array's architecture. The figure stays listed in
 ``signoff/pending``.
@@ -1187,6 +1189,9 @@ the extracted slice unless it says otherwise.
   With the second read path (commit 8b1bdfe, read testbench at a largest step of 50 ps): no
   errors, and a weak-cell margin of 92.9 to 118.8 mV against 104.4 mV with no mismatch, so
   every seed holds the 80 mV and the case left ``signoff/pending``.
+  With the chain in reads only and the read's wordline ended as SAE fires: on commit 1fed14a
+  seed 10 stalled with no SAE (see "A cycle that could not end"); on commit 917d1e6 no errors
+  and 100.6 to 125.2 mV in the 20 seeds.
 * ``make crossings``, at ss_000C_1v98, ff_100C_1v62, ss_000C_1v62 with low res and cap,
   ff_100C_1v98 with high res and cap, sf_000C_1v62 and fs_100C_1v62:
 
