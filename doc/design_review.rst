@@ -338,14 +338,15 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        charge from the bitline and data line, and a latch cut off at SAE resolves a voltage, not
        the data-line current difference.
      - The latch stays joined to the data lines as SAE fires, the isolation pair opens two
-       inverter delays later, and bit 0's outputs end the wordline and the read select. The
-       pair is W/L 2.0/0.25 like the latch's pairs in area, drawn ABBA around the load pair in
-       ``layout/hs_slice.tcl``.
-     - rw prints the lowest selected bitline and data line in reads: the data lines stay at
-       0.82 V or more, but the bitlines still fall to 0.02 to 0.07 V, because the cycle ends
-       only shortly after the latch resolves and the wordline's end takes about 0.7 ns. Active
-       power at tt is 1.32 mW, over the 0.8 mW aimed at, listed in ``signoff/pending``. The
-       offset rows on the extracted slice: systematic -0.35 to 4.98 mV, sigma in the README.
+       inverter delays later, and bit 0's outputs end the read select. The gate that fires SAE
+       ends the wordline's hold. The pair is W/L 2.0/0.25 like the latch's pairs in area, drawn
+       ABBA around the load pair in ``layout/hs_slice.tcl``.
+     - rw prints the lowest selected bitline and data line in reads: in the CI run of commit
+       1fed14a the data lines stay at 0.83 V or more and the bitlines fall to 0.06 to 0.21 V,
+       the wordline ending 0.39 to 0.84 ns after SAE. Active power at tt is 1.25 mW, over the
+       0.8 mW aimed at, listed in ``signoff/pending`` after three recorded attempts (design
+       notes, power by supply branch). The offset rows on the extracted slice: systematic -0.35
+       to 4.98 mV, sigma in the README.
 
 Model and logic
 ---------------
