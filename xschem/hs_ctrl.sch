@@ -214,8 +214,8 @@ T {two sd1: a write's wordline lasts 1.14 ns at fs_000C_1v62, five times the 0.2
 C {sky130_stdcells/a32oi_1.sym} 3000 800 0 0 {name=x62 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2920 720 0 0 {name=l326 lab=WE_L}
 C {devices/lab_pin.sym} 2920 760 0 0 {name=l327 lab=WD1}
-C {devices/lab_pin.sym} 2920 800 0 0 {name=l334 lab=WD2}
-C {devices/lab_pin.sym} 2920 840 0 0 {name=l335 lab=WE_LN}
+C {devices/lab_pin.sym} 2920 800 0 0 {name=l4203 lab=WD2}
+C {devices/lab_pin.sym} 2920 840 0 0 {name=l4204 lab=WE_LN}
 C {devices/lab_pin.sym} 2920 880 0 0 {name=l118 lab=CD3}
 C {devices/lab_pin.sym} 3080 800 0 1 {name=l328 lab=END_N}
 T {A write ends a delay gate pair after its wordline rises, not from the read chain. WD1 takes part in the AND so that END_N lets go one sd1 after WHOLD falls, well before a following write can raise BUSY.} 2700 900 0 0 0.2 0.2 {}
@@ -278,7 +278,7 @@ C {sky130_stdcells/a22o_2.sym} 900 1800 0 0 {name=x73 VGND=VSS VNB=VSS VPB=VDDP 
 C {devices/lab_pin.sym} 820 1740 0 0 {name=l4101 lab=BUSY}
 C {devices/lab_pin.sym} 820 1780 0 0 {name=l4102 lab=BUSY_W}
 C {devices/lab_pin.sym} 820 1820 0 0 {name=l4103 lab=RH}
-C {devices/lab_pin.sym} 820 1860 0 0 {name=l4105 lab=OLE_N}
+C {devices/lab_pin.sym} 820 1860 0 0 {name=l4205 lab=OLE_N}
 C {devices/lab_pin.sym} 980 1800 0 1 {name=l4104 lab=WHOLD}
 T {WHOLD: a write holds its wordline from the write select (BUSY_W), a read from RH until SAE fires (OLE_N falls with SAE's rise), so the cell stops pulling its bitline once the latch has it; the read select stays on RH; size 2 for the a31oi_4's input} 900 1900 0 0 0.2 0.2 {}
 C {sky130_stdcells/a31oi_4.sym} 1600 0 0 0 {name=x19 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
