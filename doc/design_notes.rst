@@ -1085,10 +1085,10 @@ attempts were made on the largest branches, each measured with the same 13-cycle
 
 With both, rw at tt_025C_1v80 gives 1.249 mW against 1.324 mW (CI runs of commits 1fed14a and
 6e5d0c0). The same 41-cycle breakdown with the circuits of commit 8df8d4c gives 2.99 pJ for the
-column branch, 2.42 pJ for the control and 0.16 pJ for the chain, 6.26 pJ in all. Reaching 0.8 mW needs the bitline swing of
-the twelve unselected columns in every access cut, for example by wordlines that open only the
-selected column's cells, which changes the array's architecture. The figure stays listed in
-``signoff/pending``.
+column branch, 2.42 pJ for the control and 0.16 pJ for the chain, 6.26 pJ in all. Reaching
+0.8 mW needs the bitline swing of the twelve unselected columns in every access cut, for example
+by wordlines that open only the selected column's cells, which changes the array's architecture.
+The figure stays listed in ``signoff/pending``.
 
 Write ended by its own delay
 ----------------------------
@@ -1125,8 +1125,9 @@ stayed off for the whole run. Before the change the chain ran whenever BUSY was 
 cycle ended by itself. The hold term is now BUSY and WE_LN, so a cycle with no write latched
 runs the chain and ends, as does one with a write, through its delay; a real read has WE_LN
 high as RD_L is, so its timing is the same. The 20 seeds then gave no errors and a weak-cell
-margin of 100.6 to 125.2 mV (commit of this note). In the macro the clamps clear BUSY at power-up
-and after power-down, so only the read testbench's start reached the case.
+margin of 100.6 to 125.2 mV (commit 917d1e6). In the macro CLAMP_N clears BUSY at power-up and
+after power-down (it forces BUSYB high and, through CLAMP_L, the start gate off), so the case
+needs a start that the clamps do not cover, as the read testbench's is.
 
 Read wordline ended as SAE fires
 --------------------------------
