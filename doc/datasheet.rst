@@ -30,7 +30,7 @@ or reset the output latch that drives Q, and those of bit 0 end the read select.
 The gate that fires SAE also ends the wordline's hold, so the wordline falls 0.56 ns after SAE at
 tt_025C_1v80, 0.39 ns at ff_100C_1v98 and 0.84 ns at ss_000C_1v62, and the open cells discharge
 their bitlines until then. The selected bitline falls to 0.06 to 0.21 V in a read, so the
-bitlines are not kept high (rw, CI run of commit 1fed14a, and for the wordline scratch runs of
+bitlines are not kept high (rw, CI run of commit 917d1e6, and for the wordline scratch runs of
 commit 8df8d4c with the same circuits). The decision does not wait for that fall, since it is
 taken on the current difference when SAE fires, and precharge restores the bitlines after each
 read.
@@ -175,8 +175,8 @@ less than the table's.
      - 0.220
 
 The access time t\ :sub:`A` (CLK at 50 % to Q at 50 %, whole macro with the extracted slice) is
-1.25 ns at tt_025C_1v80 and 1.90 ns at the slowest corner, ss_000C_1v62, against 4.0 ns (rw, CI
-run of commit 1fed14a, as is every figure of the table). The table splits the slower read of the read testbench (one bit, with the
+1.25 ns at tt_025C_1v80 and 1.92 ns at the slowest corner, ss_000C_1v62, against 4.0 ns (rw, CI
+run of commit 917d1e6, as is every figure of the table). The table splits the slower read of the read testbench (one bit, with the
 periphery on VDD and no header) into its stages, in ns from CLK, beside rw's access time and the
 access time of the open generator SRAM22's 64x4 macro with the same 4:1 mux, simulated on this
 kit's models as a schematic with no wire loads. The window is SAE less the latest of the
@@ -214,7 +214,7 @@ wordline, the precharge release and the read select. rw is slower than the read 
      - 0.55
      - 0.48
      - 1.69
-     - 1.90
+     - 1.92
      - 2.56
    * - ff_100C_1v98
      - 0.35
@@ -252,7 +252,7 @@ The macro reads faster than the peer at four corners. At ff_100C_1v98 it takes 0
 time before SAE than the cell needs at that corner (128 mV of weak-cell margin against the
 80 mV asked). The peer registers its inputs in flops, whose set-up the kit's Liberty gives as
 about 0.05 ns at tt and 0.12 ns at ss, while the set-up of EN, WE, A[1:0] and D here is 0.66 ns
-at tt and 1.10 ns at ss (set-up table above), so set-up plus access is 1.91 ns at tt and 3.00 ns at ss
+at tt and 1.10 ns at ss (set-up table above), so set-up plus access is 1.91 ns at tt and 3.02 ns at ss
 here against about 1.36 and 2.68 ns for the peer. Every corner of rw is also in the table of rows below and in the plot at the end.
 
 Power-down and wake-up
@@ -289,7 +289,7 @@ edge, so the least WK is the smallest one with (WK+1) periods of 3.3 ns or more:
      - outside the rated clock range
 
 The wake testbench measured these times after PD falls, with WK = 0 and a 5 ns period (CI run
-of commit 6e5d0c0, extracted slice):
+of commit 917d1e6, extracted slice):
 
 .. list-table::
    :header-rows: 1
@@ -299,27 +299,27 @@ of commit 6e5d0c0, extracted slice):
      - clamp released (ns)
      - first correct Q (ns)
    * - tt_025C_1v80
-     - 1.33
-     - 1.89
-     - 11.02
+     - 1.32
+     - 1.90
+     - 11.04
    * - ss_000C_1v62
-     - 1.63
+     - 1.61
      - 2.51
-     - 11.34
+     - 11.37
    * - ff_100C_1v98
-     - 0.80
+     - 0.79
      - 1.35
-     - 10.81
+     - 10.83
    * - sf_100C_1v62
      - 1.63
      - 2.52
-     - 11.27
+     - 11.30
    * - fs_000C_1v62
-     - 1.62
-     - 2.17
-     - 11.17
+     - 1.61
+     - 2.18
+     - 11.19
 
-The wake time is (WK+2) periods less 0.5 ns plus t\ :sub:`A`. At 200 MHz WK = 1 gives 16.5 ns at
+The wake time is (WK+2) periods less 0.5 ns plus t\ :sub:`A`. At 200 MHz WK = 1 gives 16.0 ns at
 tt_025C_1v80 (wake testbench), so WK of 2 or 3 exceeds the 20 ns of the specification and serves
 only where a longer wake is wanted.
 
@@ -327,7 +327,7 @@ Power
 -----
 
 Active power at 200 MHz and tt_025C_1v80 is 1.25 mW on the rw sequence of alternating writes and
-reads (rw testbench, CI run of commit 1fed14a), against 2.5 mW and an aim of 0.8 mW. The table
+reads (rw testbench, CI run of commit 917d1e6), against 2.5 mW and an aim of 0.8 mW. The table
 splits it by supply branch, from a scratch copy of rw with the same circuits (commit 8df8d4c,
 its first 41 cycles) and a 0 V source in series with each branch's supply pin:
 
@@ -362,7 +362,7 @@ its first 41 cycles) and a 0 V source in series with each branch's supply pin:
 Every access opens a whole row, so each of the 16 columns recharges one bitline from near 0 V
 after it, about 1.9 pJ a cycle of the column branch. In the control the precharge driver takes
 0.53 pJ and no other cell more than 0.18 pJ. The model bench gives 6.96 pJ a read, 5.01 pJ a
-write and 0.36 pJ an idle cycle at tt (CI run of commit 1fed14a). Power-down current at
+write and 0.36 pJ an idle cycle at tt (CI run of commit 917d1e6). Power-down current at
 ff_100C_1v98 with CLK still running at 200 MHz is 4.47 uA against 5 uA (leak testbench, with the
 sequencer as its routed kit cells in transistors, same CI run).
 
@@ -434,14 +434,15 @@ it runs the model and compares its access time with that whole-macro read.
      - 1.63
      - 2.72
 
-The tt column is from the CI run of commit 1fed14a, and ``make model`` at commit a9732d5 (the same
-circuits) gave it to the last digit together with the ss column. That target names both corners,
+The tt column is from the CI run of commit 917d1e6, and ``make model`` at commit a9732d5 (whose
+circuits differ only in the chain's hold input) gave it to the last digit together with the ss
+column. That target names both corners,
 so signoff also holds ``model_access_tt`` at ss_000C_1v62 there and reports it missed (1.826 ns),
 which the row does not ask. SAE is timed from the start pulse, not from the wordline, so
 T_WL_SAE_NS is SAE less the wordline and the sum still gives the access time. For chip-level
 timing the model's access time at typical is stated as 1.27 ns, from the model bench at commit
 8085d8d (1.268 ns). The row ``model_access_tt`` holds it between 1.143 and 1.397 ns, 10 % about
-that figure, so a change that moves it is seen in CI. The CI run of commit 1fed14a gave 1.233 ns.
+that figure, so a change that moves it is seen in CI. The CI run of commit 917d1e6 gave 1.233 ns.
 
 Cell
 ----
@@ -499,9 +500,10 @@ Plots
 -----
 
 ``make plots RUN=<signoff run folder>`` makes the plots from the run folders of one ``signoff
-run signoff/holdsense.toml``. Those below are from the CI run of commit 6e5d0c0: rw and wake at
+run signoff/holdsense.toml``. Those below are from the CI run of commit 917d1e6: rw and wake at
 tt_025C_1v80 with the extracted slice, snm at sf_100C_1v62 (the corner of the least read SNM),
-the 40 offset seeds at tt_025C_1v80, and rw's access time at every corner beside the peer's. The
+the 40 offset seeds at tt_025C_1v80, and rw's access time at every corner beside the peer's, less
+the runs with bit errors (rw at 4 ns at ss_000C_1v62 and sf_100C_1v62). The
 read waveform shows a write and then a read, with bit 0's bitlines and data lines. The layout picture is
 made from the GDS that ``make layout`` writes.
 

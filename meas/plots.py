@@ -130,10 +130,11 @@ def access_over_corners(spec: Path) -> None:
     corners = datasheet_rows.CORNERS
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for offset, (period, colour) in enumerate((("5.0", "tab:blue"), ("4.0", "tab:orange"))):
-        # a run whose reads failed prints no access time, and its bar is left out
+        # a run whose reads failed prints no access time, or prints bit errors beside it, and its
+        # bar is left out
         logs = [spec / f"rw/{corner}_tclk_ns_{period}/post.log" for corner in corners]
         shown = [(index, printed(log, "t_access_ns")) for index, log in enumerate(logs)
-                 if printed_values(log, "t_access_ns")]
+                 if printed_values(log, "t_access_ns") and printed(log, "errors") == 0]
         places = [index + 0.2 * (2 * offset - 1) for index, _ in shown]
         axis.bar(places, [time for _, time in shown], width=0.4, color=colour, label=f"rw at {period} ns")
     axis.plot(range(len(corners)), [PEER_ACCESS_NS[corner] for corner in corners], "k_",

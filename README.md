@@ -50,7 +50,7 @@ lines so that edges couple into both alike.
 
 ## Results
 
-The table gives the worst figure at each corner, all from the CI run of commit 1fed14a
+The table gives the worst figure at each corner, all from the CI run of commit 917d1e6
 (`.ci/run` on a clean clone with an empty HOME, 8 cores; run time below). Every whole-macro
 testbench (rw, wake, leak, read, offset, model) simulates the drawn slice as extracted by Magic:
 each run's `cells.spice` holds `hs_slice, extracted by Magic`, although signoff's `values.csv`
@@ -62,7 +62,7 @@ datasheet gives every row with its margin (`doc/datasheet.rst`).
 | row | limit | tt_025C_1v80 | ss_000C_1v62 | ff_100C_1v98 | sf_100C_1v62 | fs_000C_1v62 |
 |---|---|---|---|---|---|---|
 | bit errors, rw at 200 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
-| access time, CLK to Q (ns) | 4.0 | 1.25 | 1.90 | 0.98 | 1.49 | 1.55 |
+| access time, CLK to Q (ns) | 4.0 | 1.25 | 1.92 | 0.98 | 1.49 | 1.55 |
 | SRAM22 64x4 peer, schematic (ns) | | 1.31 | 2.56 | 0.89 | 1.80 | 1.68 |
 | active power at 200 MHz (mW) | 2.5 | 1.25 |  |  |  |  |
 | SA offset sigma, 40 seeds (mV) | 15 | 12.35 |  |  |  |  |
@@ -73,21 +73,21 @@ datasheet gives every row with its margin (`doc/datasheet.rst`).
 | model access time against the transistors (%) | 15 | 1.63 |  |  |  |  |
 | logic testbench failures, reset unknowns | 0, 0 | 0, 0 |  |  |  |  |
 | flow: violations, setup and hold slack (ns) | 0, 0 min, 0 min | 0, 1.782, 0.068 |  |  |  |  |
-| sense margin at SAE (mV) | 80 min | 212.4 | 123.5 | 261.6 | 206.1 | 164.7 |
-| wordline low to precharge (ns) | 0 min | 0.345 | 0.695 | 0.227 | 0.505 | 0.417 |
+| sense margin at SAE (mV) | 80 min | 210.1 | 83.3 | 261.7 | 206.0 | 164.7 |
+| wordline low to precharge (ns) | 0 min | 0.346 | 0.692 | 0.227 | 0.500 | 0.418 |
 | wordlines high at once, accesses and idle | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
-| unwritten bitline droop (mV) | 100 | 77.9 | 73.5 | 75.1 | 65.8 | 69.1 |
+| unwritten bitline droop (mV) | 100 | 78.1 | 73.7 | 75.1 | 65.9 | 69.0 |
 | wake errors at the corner's own temperature | 0 | 0 | 0 | 0 | 0 | 0 |
 | wake-up and errors with WK = 1 (ns, bits) | 20, 0 | 16.0, 0 |  |  |  |  |
 | systematic SA offset (mV) | -5 to 5 | 2.353 | -0.351 | 4.975 | 2.787 | 1.477 |
 | weak-cell sense margin (mV) | 80 min | 131.0 | 125.1 | 128.3 | 111.6 | 111.4 |
 | read disturb, lowest high node (% of VDD) | 70 min | 97.5 | 97.8 | 97.2 | 97.3 | 97.7 |
-| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 120.2 |  |  |  |  |
+| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 120.3 |  |  |  |  |
 | hold margin, kit flop CLK to Q less hold (ns) | 0 min | 0.151 | 0.236 | 0.114 | 0.166 | 0.220 |
 | READY edge errors of the sequencer in d_cosim | 0 | 0 | 0 |  |  |  |
 | model access time at typical (ns) | 1.143 to 1.397 | 1.233 |  |  |  |  |
-| stretch: access time (ns) | 3.0 | 1.25 | 1.90 | 0.98 | 1.49 | 1.55 |
-| stretch: bit errors, rw at 250 MHz | 0 | 0 | 194 | 0 | 128 | 0 |
+| stretch: access time (ns) | 3.0 | 1.25 | 1.92 | 0.98 | 1.49 | 1.55 |
+| stretch: bit errors, rw at 250 MHz | 0 | 0 | 236 | 0 | 128 | 0 |
 
 `signoff run signoff/holdsense.toml` ended in SIGNOFF PASS: all 31 rows were met and its three
 planted faults were caught, the chain's capacitors cut off
@@ -97,13 +97,15 @@ planted faults were caught, the chain's capacitors cut off
 run signoff/hs_slice.toml` ended in SIGNOFF PASS: DRC in KLayout and Magic, LVS with netgen,
 extraction, its offset row and its planted fault (a via left off the write data line) caught by
 lvs. The two stretch rows gate nothing: rw at 4.0 ns fails at ss_000C_1v62 and sf_100C_1v62, where
-a write's cycle runs past the next edge (design notes). The items still open are in
-`signoff/pending`.
+a write's cycle runs past the next edge (design notes). At 5 ns the same long write cycle sets the
+sense margin at ss_000C_1v62: the one read that follows the latest write starts with its written
+bitline at 0.76 V and keeps 83.3 mV, 3.3 mV above the row, where every other read keeps 150 mV
+or more. The items still open are in `signoff/pending`.
 
 The read path was rebuilt for speed against the voltage-sensing peer (design notes, second read
 path). The macro reads faster than the peer at four corners and is 0.09 ns slower at
 ff_100C_1v98. Against the signed-off macro (CI run of commit 506a6f1) the access time fell from
-1.74 to 1.25 ns at tt_025C_1v80 and from 2.78 to 1.90 ns at ss_000C_1v62. The weak-cell margin at
+1.74 to 1.25 ns at tt_025C_1v80 and from 2.78 to 1.92 ns at ss_000C_1v62. The weak-cell margin at
 fs_000C_1v62 rose from 82.9 to 111.4 mV, and every one of 20 seeds there holds 80 mV
 (`make read-seeds-fs`, commit 917d1e6: 100.6 to 125.2 mV). A read's wordline now ends as SAE fires, and the sense
 chain runs in reads only while a write ends on its own delay, which took active power from 1.32
@@ -243,17 +245,17 @@ failed is on the list of open items in `signoff/pending`.
 
 ### Run time
 
-The CI run of commit 1fed14a (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff
-run -j 7`) ended in SIGNOFF PASS for both configurations and took 52.6 minutes of wall time and
-345 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time -v`),
-with nothing else running, over the 45 minutes and 240 CPU-minutes that CI must keep to. The CI
-run of commit 6e5d0c0, with the second read path as first built, had taken 72.4 minutes and 480
-CPU-minutes, and the signed-off macro's CI run of commit 506a6f1 35.0 minutes and 231
-CPU-minutes. Running the sense chain in reads only took about 10 % of rw's time points
-away, and the machine ran faster than during the CI run of commit 6e5d0c0: the first 24 cycles
-of rw with the netlist of commit 4f0f235 took 13.0 ms an iteration beside two other runs, where
-they had taken 18 ms beside that CI run (design notes, cost of the read path changes). The run
-time is listed in `signoff/pending`, with rw's and hold's budgets a run.
+The CI run of commit 917d1e6 (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff
+run -j 7`) ended in SIGNOFF PASS for both configurations and took 42.1 minutes of wall time and
+276 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time -v`),
+with nothing else running for all but its first minute: within the 45 minutes, over the 240
+CPU-minutes that CI must keep to. The CI run of commit 1fed14a an hour earlier, whose netlist
+differs only in the chain's hold input, took 52.6 minutes and 345 CPU-minutes with the same
+iterations, so the machine's speed alone moved it by a quarter. The CI run of commit 6e5d0c0,
+with the second read path as first built, had taken 72.4 minutes and 480 CPU-minutes, and the
+signed-off macro's CI run of commit 506a6f1 35.0 minutes and 231 CPU-minutes. Running the sense
+chain in reads only took about 10 % of rw's time points away (design notes, cost of the read
+path changes). The CPU time is listed in `signoff/pending`, with rw's and hold's budgets a run.
 
 Every whole-macro testbench runs the KLU solver and starts from presets of its cells, latches and
 launch flops that cost nothing in the operating point, which took rw's operating point from
@@ -264,22 +266,22 @@ and the Makefile gives the simulators' heaps transparent huge pages (`GLIBC_TUNA
 design notes ("Cost of the testbenches") give what was tried, the figures before and after at tt
 and ss, and the trials that were not taken because they moved the figures or cost more.
 
-The table is from ngspice's `rusage all` in each run's log of the CI run of commit 1fed14a: the
+The table is from ngspice's `rusage all` in each run's log of the CI run of commit 917d1e6: the
 analysis time beside up to six other runs (operating point and transient) and the time points.
 It counts the runs of the spec check, not those of the planted faults.
 
 | testbench | runs | budget a run | time a run | points accepted, rejected |
 |---|---|---|---|---|
-| rw, 5 ns period | 5 | 12 min | 22.1 to 24.5 min | 11,628 to 12,613, 3,359 to 3,889 |
-| rw, 4 ns period (stretch row) | 5 | 12 min | 19.1 to 22.5 min | 10,628 to 12,257, 3,205 to 4,096 |
-| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 4 min | 4.1 to 6.1 min | 2,689 to 3,147, 603 to 769 |
-| hold | 5 | 2 min | 307 to 341 s | 14,140 to 14,216, 0 to 63 |
-| read, 5 corners and 20 seeds | 25 | 0.5 min | 29 to 47 s | 1,615 to 1,644, 4 to 39 |
-| offset, 40 seeds and 5 corners | 45 | 0.2 min | 4 to 7 s | 1,440 to 1,500, 0 to 48 |
+| rw, 5 ns period | 5 | 12 min | 18.6 to 20.3 min | 11,610 to 12,614, 3,359 to 3,945 |
+| rw, 4 ns period (stretch row) | 5 | 12 min | 15.2 to 17.8 min | 10,323 to 12,227, 3,007 to 4,043 |
+| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 4 min | 3.3 to 4.6 min | 2,692 to 3,151, 598 to 787 |
+| hold | 5 | 2 min | 194 to 260 s | 14,140 to 14,216, 0 to 69 |
+| read, 5 corners and 20 seeds | 25 | 0.5 min | 26 to 42 s | 1,615 to 1,642, 4 to 38 |
+| offset, 40 seeds and 5 corners | 45 | 0.2 min | 4 to 8 s | 1,440 to 1,500, 0 to 48 |
 
-The spec check of `signoff/holdsense.toml` took 49.4 minutes. The five rw runs at 5 ns start
+The spec check of `signoff/holdsense.toml` took 39.7 minutes. The five rw runs at 5 ns start
 first and the wake runs take the two other slots; the five rw runs at 4 ns of the stretch row
-start as those end, about 24 minutes in, and the hold runs, which get their slots only after
+start as those end, about 20 minutes in, and the hold runs, which get their slots only after
 them, set the end. The whole-macro runs use 2.6 GB each, so no more than seven run at once on
 this 23 GB machine.
 
