@@ -1159,12 +1159,29 @@ iteration, against 12 % then. Changes tried on commit 9e6e667:
   tt_025C_1v80 against the full run of commit 9e6e667 (92,764 against 103,550).
 
 The CI run of commit 1fed14a, with both changes, took 52.6 minutes and 345 CPU-minutes against
-72.4 minutes and 480 CPU-minutes for commit 6e5d0c0 (README, run time). rw took 81,662 to 91,701
-iterations a run at 5 ns and 22.1 to 24.5 minutes, against 30.4 to 33.7 minutes before. The run
-is still over the 45 minutes and 240 CPU-minutes, and rw over its 12 minutes a run; the chain's
-slow nodes, which still run in every read, and the control cells the second read path added are
-what remains of its growth, and neither has a cheaper form yet that keeps the chain following
-the cell.
+72.4 minutes and 480 CPU-minutes for commit 6e5d0c0. rw took 81,662 to 91,701 iterations a run
+at 5 ns and 22.1 to 24.5 minutes, against 30.4 to 33.7 minutes before. The CI run of commit
+917d1e6 an hour later, whose netlist differs only in the chain's hold input, took about the same
+iterations (81,582 to 91,289 at 5 ns) in 18.6 to 20.3 minutes a run, and 42.1 minutes and 276
+CPU-minutes in all (README, run time), so the machine's speed alone moved the total by a quarter.
+That is within the 45 minutes but over the 240 CPU-minutes, and rw is still over its 12 minutes a
+run. What remains of the growth is the chain's slow nodes, which still run in every read, and
+the control cells the second read path added; neither has a cheaper form yet that keeps the
+chain following the cell.
+
+Sense margin at ss set by the read after a write
+------------------------------------------------
+
+``sense_margin`` at ss_000C_1v62 came out at 123.5 mV in the CI run of commit 1fed14a and
+83.3 mV in that of commit 917d1e6, although the two netlists differ only in which static net
+holds the chain. In both runs one read sets it, a read that follows the latest write to its
+column: that write's precharge comes back 4.87 to 4.90 ns after CLK, 0.1 ns before the next
+edge, so the read starts with its written bitline at 0.76 to 0.79 V and develops less difference
+by SAE. Every other read at that corner keeps 150 mV or more. The figure thus hangs on how far
+the bitline recovered in the last 0.1 ns, which a few ps of step pattern move. The write's
+wordline rises 2.50 ns after CLK at that corner, behind the write select and its delay gate, so
+a write started by the start pulse as a read is would move the whole write cycle earlier. The
+case is listed in ``signoff/pending``.
 
 Runs kept out of CI
 -------------------
