@@ -107,9 +107,10 @@ path). The macro reads faster than the peer at four corners and is 0.09 ns slowe
 ff_100C_1v98. Against the signed-off macro (CI run of commit 506a6f1) the access time fell from
 1.74 to 1.25 ns at tt_025C_1v80 and from 2.78 to 1.92 ns at ss_000C_1v62. The weak-cell margin at
 fs_000C_1v62 rose from 82.9 to 111.4 mV, and every one of 20 seeds there holds 80 mV
-(`make read-seeds-fs`, commit 917d1e6: 100.6 to 125.2 mV). A read's wordline now ends as SAE fires, and the sense
-chain runs in reads only while a write ends on its own delay, which took active power from 1.32
-to 1.25 mW (design notes, power by supply branch) and rw's time points by about 10 %. The price
+(`make read-seeds-fs`, commit 917d1e6: 100.6 to 125.2 mV). A read's wordline now ends as SAE
+fires, and the sense chain runs in reads only while a write ends on its own delay, which took
+active power from 1.32 to 1.25 mW (design notes, power by supply branch) and rw's time points
+by about 10 %. The price
 of the new read path is active power (1.25 against 1.11 mW), the offset sigma (12.35 against
 7.94 mV, still under 15), the power-down current (4.47 against 4.12 uA), the stretch rows at
 ss_000C_1v62 and sf_100C_1v62 and the run time of CI, all listed in `signoff/pending` where they
