@@ -246,17 +246,18 @@ failed is on the list of open items in `signoff/pending`.
 
 ### Run time
 
-The CI run of commit 917d1e6 (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff
-run -j 7`) ended in SIGNOFF PASS for both configurations and took 42.1 minutes of wall time and
-276 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time -v`),
-with nothing else running for all but its first minute: within the 45 minutes, over the 240
-CPU-minutes that CI must keep to. The CI run of commit 1fed14a an hour earlier, whose netlist
-differs only in the chain's hold input, took 52.6 minutes and 345 CPU-minutes with the same
-iterations, so the machine's speed alone moved it by a quarter. The CI run of commit 6e5d0c0,
-with the second read path as first built, had taken 72.4 minutes and 480 CPU-minutes, and the
-signed-off macro's CI run of commit 506a6f1 35.0 minutes and 231 CPU-minutes. Running the sense
-chain in reads only took about 10 % of rw's time points away (design notes, cost of the read
-path changes). The CPU time is listed in `signoff/pending`, with rw's and hold's budgets a run.
+The CI run of commit 7cc2516 (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff
+run -j 7`) ended in SIGNOFF PASS for both configurations with every figure equal to that of
+commit 917d1e6, and took 33.8 minutes of wall time and 225 CPU-minutes (user and system time of
+`.ci/run` and its children, from `/usr/bin/time -v`), within the 45 minutes and 240 CPU-minutes
+that CI must keep to. The same work took 42.1 minutes and 276 CPU-minutes in the CI run of commit
+917d1e6 an hour earlier, and 52.6 minutes and 345 CPU-minutes in that of commit 1fed14a (same
+iterations), so the machine's speed at the time decides whether the budget holds, and the run
+time stays listed in `signoff/pending` with rw's and hold's budgets a run. The CI run of commit
+6e5d0c0, with the second read path as first built, had taken 72.4 minutes and 480 CPU-minutes,
+and the signed-off macro's CI run of commit 506a6f1 35.0 minutes and 231 CPU-minutes. Running the
+sense chain in reads only took about 10 % of rw's time points away (design notes, cost of the
+read path changes).
 
 Every whole-macro testbench runs the KLU solver and starts from presets of its cells, latches and
 launch flops that cost nothing in the operating point, which took rw's operating point from
@@ -267,7 +268,8 @@ and the Makefile gives the simulators' heaps transparent huge pages (`GLIBC_TUNA
 design notes ("Cost of the testbenches") give what was tried, the figures before and after at tt
 and ss, and the trials that were not taken because they moved the figures or cost more.
 
-The table is from ngspice's `rusage all` in each run's log of the CI run of commit 917d1e6: the
+The table is from ngspice's `rusage all` in each run's log of the CI run of commit 917d1e6 (in
+that of commit 7cc2516 every run took 20 to 40 % less): the
 analysis time beside up to six other runs (operating point and transient) and the time points.
 It counts the runs of the spec check, not those of the planted faults.
 
