@@ -269,7 +269,7 @@ design notes ("Cost of the testbenches") give what was tried, the figures before
 and ss, and the trials that were not taken because they moved the figures or cost more.
 
 The table is from ngspice's `rusage all` in each run's log of the CI run of commit 917d1e6 (in
-that of commit 7cc2516 every run took 20 to 40 % less): the
+that of commit 7cc2516 every testbench took 15 to 30 % less a run): the
 analysis time beside up to six other runs (operating point and transient) and the time points.
 It counts the runs of the spec check, not those of the planted faults.
 
