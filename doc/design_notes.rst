@@ -1163,9 +1163,10 @@ The CI run of commit 1fed14a, with both changes, took 52.6 minutes and 345 CPU-m
 at 5 ns and 22.1 to 24.5 minutes, against 30.4 to 33.7 minutes before. The CI run of commit
 917d1e6 an hour later, whose netlist differs only in the chain's hold input, took about the same
 iterations (81,582 to 91,289 at 5 ns) in 18.6 to 20.3 minutes a run, and 42.1 minutes and 276
-CPU-minutes in all (README, run time), so the machine's speed alone moved the total by a quarter.
-That is within the 45 minutes but over the 240 CPU-minutes, and rw is still over its 12 minutes a
-run. What remains of the growth is the chain's slow nodes, which still run in every read, and
+CPU-minutes in all (README, run time), and the run of commit 7cc2516 after it, with the same
+figures, 33.8 minutes and 225 CPU-minutes, within the budget. The machine's speed alone moved the
+total by half between the first and the last of these runs, so the budget holds only on a fast
+hour, and rw is over its 12 minutes a run in all three (14.5 to 24.5 minutes at 5 ns). What remains of the growth is the chain's slow nodes, which still run in every read, and
 the control cells the second read path added; neither has a cheaper form yet that keeps the
 chain following the cell.
 
