@@ -397,22 +397,20 @@ def bitline_droop(wave, sequence, edges, tclk_ns) -> float:
     return largest
 
 
-def write_bitline_lead(wave, sequence, edges, vdd) -> float:
+def write_bitline_lead(wave, sequence, edges, vdd, accesses: list[AccessEdges]) -> float:
+    wordline_up = {access.cycle: access.wordline_up for access in accesses}
     least = math.inf
     for k, cycle in enumerate(sequence):
         if cycle.kind != "write":
             continue
         start, end = edges[k], edges[k + 1]
-        rises = crossings(wave.time, wave.wordlines[cycle.row], vdd / 2, "rise", start, end)
-        if not len(rises):
-            raise MeasurementError(f"wl{cycle.row} does not rise in the write of cycle {k}")
         for bit in range(BITS):
             bl, blb = wave.bitlines[(bit, cycle.column)]
             driven, name = (blb, "blb") if cycle.data[bit] else (bl, "bl")
             falls = crossings(wave.time, driven, vdd / 2, "fall", start, end)
             if not len(falls):
                 raise MeasurementError(f"{name}{cycle.column} of bit {bit} does not fall in the write of cycle {k}")
-            least = min(least, float(rises[0] - falls[0]))
+            least = min(least, float(wordline_up[k] - falls[0]))
     if least == math.inf:
         raise MeasurementError("the sequence holds no write")
     return least
@@ -454,7 +452,7 @@ def measure(wave: Waveforms, sequence: list[Cycle], tclk_ns: float | None = None
         "wl_high_max": high_most,
         "wl_high_idle": high_idle,
         "bl_droop_mv": bitline_droop(wave, sequence, edges, tclk_ns),
-        "wr_bl_lead_min_ns": write_bitline_lead(wave, sequence, edges, vdd),
+        "wr_bl_lead_min_ns": write_bitline_lead(wave, sequence, edges, vdd, accesses),
         "rd_bl_min_v": read_low(wave, sequence, edges, lambda bit, cycle: wave.bitlines[(bit, cycle.column)]),
         "rd_dl_min_v": read_low(wave, sequence, edges, lambda bit, cycle: wave.data_lines[bit]),
         "wr_wl_up_max_ns": write_up,

@@ -422,7 +422,7 @@ def test_write_without_wordline_fails():
     edges = rw.clock_edges(wave, tiny(), PERIOD, VDD)
     wave.wordlines[1][(wave.time > edges[3]) & (wave.time < edges[4])] = 0.0
     with pytest.raises(rw.MeasurementError, match="wl1 does not rise in the write of cycle 3"):
-        rw.write_bitline_lead(wave, tiny(), edges, VDD)
+        rw.write_bitline_lead(wave, tiny(), edges, VDD, rw.access_edges(wave, tiny(), edges, VDD))
 
 
 def test_sequence_without_writes_or_reads_fails():
@@ -430,7 +430,7 @@ def test_sequence_without_writes_or_reads_fails():
     edges = rw.clock_edges(wave, tiny(), PERIOD, VDD)
     idle = [Cycle("idle")] * len(tiny())
     with pytest.raises(rw.MeasurementError, match="no write"):
-        rw.write_bitline_lead(wave, idle, edges, VDD)
+        rw.write_bitline_lead(wave, idle, edges, VDD, [])
     reads = [cycle if cycle.kind != "write" else Cycle("idle") for cycle in tiny()]
     with pytest.raises(rw.MeasurementError, match="no write"):
         rw.write_timing(rw.access_edges(wave, reads, edges, VDD), edges)
