@@ -38,6 +38,10 @@ DATA_LINE = "xbit.xslice.rdl"
 DATA_LINE_BAR = "xbit.xslice.rdlb"
 CELL_Q = "xbit.xcol1.xc0.q"
 CELL_QB = "xbit.xcol1.xc0.qb"
+BITLINE = "xbit.bl1"
+BITLINE_BAR = "xbit.blb1"
+# the extracted slice names the amplifier's nets by their instance path
+ISOLATION = "xbit.xslice.xsa_iso"
 
 FIGURES = (
     ("margin_mv", "{:.2f}"),
@@ -50,6 +54,10 @@ FIGURES = (
     ("t_window_ns", "{:.4f}"),
     ("t_sae_ns", "{:.4f}"),
     ("t_sae_q_ns", "{:.4f}"),
+    ("t_sae_wl_ns", "{:.4f}"),
+    ("t_rsel_iso_ns", "{:.4f}"),
+    ("t_pre_back_ns", "{:.4f}"),
+    ("bl_min_v", "{:.4f}"),
 )
 
 
@@ -69,6 +77,9 @@ class Waveforms:
     data_line_bar: np.ndarray
     cell_q: np.ndarray
     cell_qb: np.ndarray
+    bitline: np.ndarray
+    bitline_bar: np.ndarray
+    isolation: np.ndarray
 
     def validate(self) -> None:
         if len(self.time) < 2:
@@ -97,6 +108,9 @@ def load_waveforms(plot: spice_raw.RawPlot) -> Waveforms:
         data_line_bar=get(DATA_LINE_BAR),
         cell_q=get(CELL_Q),
         cell_qb=get(CELL_QB),
+        bitline=get(BITLINE),
+        bitline_bar=get(BITLINE_BAR),
+        isolation=get(ISOLATION),
     )
     get.check()
     wave.validate()
@@ -139,16 +153,21 @@ class Read:
     precharge_ns: float
     select_ns: float
     sense_ns: float
+    wordline_low_ns: float
+    select_off_ns: float
+    isolation_ns: float
+    precharge_back_ns: float
+    bitline_min_v: float
 
     @property
     def window_ns(self) -> float:
         return self.sense_ns - max(self.wordline_ns, self.precharge_ns, self.select_ns)
 
 
-def half_supply_crossing(wave: Waveforms, values, direction, edges, edge, vdd, name) -> float:
+def half_supply_crossing(wave: Waveforms, values, direction, edges, edge, vdd, name, after=0.0) -> float:
     """First 50 % crossing in the read at the given edge, counted from its CLK edge."""
     start, end = edges[edge - 1], edges[edge]
-    found = crossings(wave.time, values, vdd / 2, direction, start, end)
+    found = crossings(wave.time, values, vdd / 2, direction, start + after, end)
     if not len(found):
         raise MeasurementError(f"{name} does not {direction} through VDD/2 in the read at edge {edge}")
     return float(found[0] - start)
@@ -172,6 +191,15 @@ def measure_reads(wave: Waveforms, edges: np.ndarray, vdd: float) -> list[Read]:
         precharge = half_supply_crossing(wave, wave.precharge_n, "rise", edges, edge, vdd, PRECHARGE_N)
         select = half_supply_crossing(wave, wave.read_select_n, "fall", edges, edge, vdd, READ_SELECT_N)
 
+        # where the read ends: wordline, pass pair against isolation, precharge back
+        sense = float(fired[0] - start)
+        wordline_low = half_supply_crossing(wave, wave.wordline, "fall", edges, edge, vdd, WORDLINE, wordline)
+        select_off = half_supply_crossing(wave, wave.read_select_n, "rise", edges, edge, vdd, READ_SELECT_N, select)
+        isolation = half_supply_crossing(wave, wave.isolation, "rise", edges, edge, vdd, ISOLATION, sense)
+        precharge_back = half_supply_crossing(wave, wave.precharge_n, "fall", edges, edge, vdd, PRECHARGE_N, precharge)
+        bitline_min = float(min(np.min(window_values(wave.time, wave.bitline, start, end)),
+                                np.min(window_values(wave.time, wave.bitline_bar, start, end))))
+
         high = wave.cell_q if value else wave.cell_qb
         lowest = float(np.min(window_values(wave.time, high, start, end)))
 
@@ -185,7 +213,8 @@ def measure_reads(wave: Waveforms, edges: np.ndarray, vdd: float) -> list[Read]:
             else:
                 wrong = True
         results.append(Read(edge, value, margin, 100.0 * lowest / vdd, wrong, delay,
-                            wordline, precharge, select, float(fired[0] - start)))
+                            wordline, precharge, select, sense, wordline_low, select_off,
+                            isolation, precharge_back, bitline_min))
         held = shown
     return results
 
@@ -210,6 +239,10 @@ def measure(wave: Waveforms, tclk_ns: float | None = None, vdd: float | None = N
         "t_window_ns": min(read.window_ns for read in reads),
         "t_sae_ns": max(read.sense_ns for read in reads),
         "t_sae_q_ns": max(read.delay_ns - read.sense_ns for read in changed) if changed else math.nan,
+        "t_sae_wl_ns": max(read.wordline_low_ns - read.sense_ns for read in reads),
+        "t_rsel_iso_ns": min(read.select_off_ns - read.isolation_ns for read in reads),
+        "t_pre_back_ns": max(read.precharge_back_ns for read in reads),
+        "bl_min_v": min(read.bitline_min_v for read in reads),
     }
 
 

@@ -21,7 +21,13 @@ C {devices/ipin.sym} -500 790 0 0 {name=p34 lab=RSOB}
 C {devices/opin.sym} -500 820 0 0 {name=p35 lab=CST}
 C {devices/opin.sym} -500 130 0 0 {name=p12 lab=LCK}
 C {devices/opin.sym} -500 160 0 0 {name=p13 lab=BUSY}
-C {devices/opin.sym} -500 190 0 0 {name=p14 lab=WLEN_N}
+C {devices/opin.sym} -500 190 0 0 {name=p14 lab=PK}
+C {devices/opin.sym} -500 850 0 0 {name=p36 lab=RH}
+C {devices/opin.sym} -500 880 0 0 {name=p37 lab=TRIG_N}
+C {devices/opin.sym} -500 910 0 0 {name=p38 lab=WSA}
+C {devices/ipin.sym} -500 940 0 0 {name=p39 lab=WRDY}
+C {devices/ipin.sym} -500 1000 0 0 {name=p41 lab=DWL}
+C {devices/ipin.sym} -500 1030 0 0 {name=p42 lab=DWL_LOW}
 C {devices/opin.sym} -500 220 0 0 {name=p15 lab=PRE_N}
 C {devices/opin.sym} -500 250 0 0 {name=p16 lab=RSEL_N0}
 C {devices/opin.sym} -500 280 0 0 {name=p17 lab=RSEL_N1}
@@ -121,26 +127,13 @@ C {devices/lab_pin.sym} 1340 -120 0 0 {name=l334 lab=WSEL_N1}
 C {devices/lab_pin.sym} 1340 -80 0 0 {name=l335 lab=WSEL_N2}
 C {devices/lab_pin.sym} 1340 -40 0 0 {name=l336 lab=WSEL_N3}
 C {devices/lab_pin.sym} 1460 -100 0 1 {name=l323 lab=WSA}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1400 -250 0 0 {name=x63 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1360 -250 0 0 {name=l330 lab=WSA}
-C {devices/lab_pin.sym} 1440 -250 0 1 {name=l331 lab=BUSY_W}
-T {In a write the wordline waits until a write select has opened (WSA: any of WSEL_N0 to WSEL_N3 low) and a dlygate4sd3_1 more, so the written bitline is near 0 V before the cell's access devices turn on: the wordline tracks the select path at every corner instead of a fixed delay from BUSY, and the old cell cannot pull the unwritten bitline down. With a dlygate4sd1_1 the wordline came while the written bitline was still at mid-rail, and the old cell pulled the unwritten bitline 23 mV further down at ff_100C_1v98.} 1300 -330 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd1_1.sym} 1600 200 0 0 {name=x20 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1560 200 0 0 {name=l54 lab=WLA}
-C {devices/lab_pin.sym} 1640 200 0 1 {name=l55 lab=PD1}
-C {sky130_stdcells/dlygate4sd1_1.sym} 1800 200 0 0 {name=x21 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1760 200 0 0 {name=l56 lab=PD1}
-C {devices/lab_pin.sym} 1840 200 0 1 {name=l57 lab=PD2}
-T {two delay gates hold precharge off until the wordline is below 10 % at the fast corner. They follow the wordline enable, not BUSY, because a read's wordline is held by RH and ends two gates after BUSY_I falls.} 1600 240 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1400 200 0 0 {name=x79 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1360 200 0 0 {name=l4201 lab=WLEN_N}
-C {devices/lab_pin.sym} 1440 200 0 1 {name=l4202 lab=WLA}
-C {sky130_stdcells/inv_8.sym} 1600 600 0 0 {name=x23 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1560 600 0 0 {name=l61 lab=ACT_N}
-C {devices/lab_pin.sym} 1640 600 0 1 {name=l62 lab=PRE_N}
-T {size 8: 48 precharge gates and 64 um of wire} 1600 640 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand4_1.sym} 2300 800 0 0 {name=x28 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2240 740 0 0 {name=l200 lab=PRE_N}
+C {sky130_stdcells/nand2_8.sym} 1600 600 0 0 {name=x23 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1540 580 0 0 {name=l61 lab=ACT_N}
+C {devices/lab_pin.sym} 1540 620 0 0 {name=l4318 lab=DWL_LOW}
+C {devices/lab_pin.sym} 1660 600 0 1 {name=l62 lab=PRE_N}
+T {precharge off while the access term is on or the dummy wordline is not yet detected low (DWL_LOW); its two NMOS in series return precharge one gate after the detector; size 8: 48 precharge gates and 64 um of wire} 1600 640 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand4_2.sym} 2300 800 0 0 {name=x28 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 740 0 0 {name=l200 lab=ACT}
 C {devices/lab_pin.sym} 2240 780 0 0 {name=l201 lab=WE_L}
 C {devices/lab_pin.sym} 2240 820 0 0 {name=l202 lab=A1_LN}
 C {devices/lab_pin.sym} 2240 860 0 0 {name=l203 lab=A0_LN}
@@ -148,9 +141,9 @@ C {devices/lab_pin.sym} 2360 800 0 1 {name=l204 lab=WSEL_N0}
 C {sky130_stdcells/inv_4.sym} 2600 800 0 0 {name=x40 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2560 800 0 0 {name=l205 lab=WSEL_N0}
 C {devices/lab_pin.sym} 2640 800 0 1 {name=l206 lab=WSEL0}
-T {write selects open with PRE_N high and stay open until precharge returns, so the restored WDL reaches the bitline; inv_4: each WSEL drives eight 1 um pass gates in four bits and 14 fF of wire} 2700 820 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand4_1.sym} 2300 1000 0 0 {name=x29 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2240 940 0 0 {name=l207 lab=PRE_N}
+T {write selects open with ACT, as precharge lets go, and stay open until precharge returns, so the restored WDL reaches the bitline; inv_4: each WSEL drives eight 1 um pass gates in four bits and 14 fF of wire} 2700 820 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand4_2.sym} 2300 1000 0 0 {name=x29 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 940 0 0 {name=l207 lab=ACT}
 C {devices/lab_pin.sym} 2240 980 0 0 {name=l208 lab=WE_L}
 C {devices/lab_pin.sym} 2240 1020 0 0 {name=l209 lab=A1_LN}
 C {devices/lab_pin.sym} 2240 1060 0 0 {name=l210 lab=A0_L}
@@ -158,8 +151,8 @@ C {devices/lab_pin.sym} 2360 1000 0 1 {name=l211 lab=WSEL_N1}
 C {sky130_stdcells/inv_4.sym} 2600 1000 0 0 {name=x41 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2560 1000 0 0 {name=l212 lab=WSEL_N1}
 C {devices/lab_pin.sym} 2640 1000 0 1 {name=l213 lab=WSEL1}
-C {sky130_stdcells/nand4_1.sym} 2300 1200 0 0 {name=x30 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2240 1140 0 0 {name=l214 lab=PRE_N}
+C {sky130_stdcells/nand4_2.sym} 2300 1200 0 0 {name=x30 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 1140 0 0 {name=l214 lab=ACT}
 C {devices/lab_pin.sym} 2240 1180 0 0 {name=l215 lab=WE_L}
 C {devices/lab_pin.sym} 2240 1220 0 0 {name=l216 lab=A1_L}
 C {devices/lab_pin.sym} 2240 1260 0 0 {name=l217 lab=A0_LN}
@@ -167,8 +160,8 @@ C {devices/lab_pin.sym} 2360 1200 0 1 {name=l218 lab=WSEL_N2}
 C {sky130_stdcells/inv_4.sym} 2600 1200 0 0 {name=x42 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2560 1200 0 0 {name=l219 lab=WSEL_N2}
 C {devices/lab_pin.sym} 2640 1200 0 1 {name=l220 lab=WSEL2}
-C {sky130_stdcells/nand4_1.sym} 2300 1400 0 0 {name=x31 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2240 1340 0 0 {name=l221 lab=PRE_N}
+C {sky130_stdcells/nand4_2.sym} 2300 1400 0 0 {name=x31 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 1340 0 0 {name=l221 lab=ACT}
 C {devices/lab_pin.sym} 2240 1380 0 0 {name=l222 lab=WE_L}
 C {devices/lab_pin.sym} 2240 1420 0 0 {name=l223 lab=A1_L}
 C {devices/lab_pin.sym} 2240 1460 0 0 {name=l224 lab=A0_L}
@@ -178,10 +171,10 @@ C {devices/lab_pin.sym} 2560 1400 0 0 {name=l226 lab=WSEL_N3}
 C {devices/lab_pin.sym} 2640 1400 0 1 {name=l227 lab=WSEL3}
 T {write pulse, sense enable and cycle end} 2900 -150 0 0 0.3 0.3 {}
 C {sky130_stdcells/and2_4.sym} 3000 0 0 0 {name=x32 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2940 -20 0 0 {name=l103 lab=BUSY}
+C {devices/lab_pin.sym} 2940 -20 0 0 {name=l103 lab=ACT}
 C {devices/lab_pin.sym} 2940 20 0 0 {name=l104 lab=WE_L}
 C {devices/lab_pin.sym} 3060 0 0 1 {name=l105 lab=WDEN}
-T {size 4: four write drivers, 24 um of gate} 3000 40 0 0 0.2 0.2 {}
+T {the write drivers turn on as precharge lets go and off as it returns, after the wordline; size 4: four write drivers, 24 um of gate} 3000 40 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand3_2.sym} 3000 200 0 0 {name=x33 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2940 160 0 0 {name=l3001 lab=CHAIN}
 C {devices/lab_pin.sym} 2940 200 0 0 {name=l3002 lab=BUSY}
@@ -204,21 +197,17 @@ C {sky130_stdcells/dlygate4sd1_1.sym} 3400 600 0 0 {name=x37 VGND=VSS VNB=VSS VP
 C {devices/lab_pin.sym} 3360 600 0 0 {name=l116 lab=CD2}
 C {devices/lab_pin.sym} 3440 600 0 1 {name=l117 lab=CD3}
 T {a buffer and two delay gates keep OLE open until the output latches have flipped at the slow corner} 3000 640 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd1_1.sym} 3600 400 0 0 {name=x61 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 3560 400 0 0 {name=l324 lab=WHOLD}
+C {sky130_stdcells/buf_1.sym} 3600 400 0 0 {name=x61 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3560 400 0 0 {name=l324 lab=DWL}
 C {devices/lab_pin.sym} 3640 400 0 1 {name=l325 lab=WD1}
-C {sky130_stdcells/dlygate4sd1_1.sym} 3800 400 0 0 {name=x64 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 3760 400 0 0 {name=l332 lab=WD1}
-C {devices/lab_pin.sym} 3840 400 0 1 {name=l333 lab=WD2}
-T {two sd1: a write's wordline lasts 1.14 ns at fs_000C_1v62, five times the 0.23 ns the read testbench's weak cell takes to flip} 3560 320 0 0 0.2 0.2 {}
-C {sky130_stdcells/a32oi_1.sym} 3000 800 0 0 {name=x62 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2920 720 0 0 {name=l326 lab=WE_L}
-C {devices/lab_pin.sym} 2920 760 0 0 {name=l327 lab=WD1}
-C {devices/lab_pin.sym} 2920 800 0 0 {name=l4203 lab=WD2}
-C {devices/lab_pin.sym} 2920 840 0 0 {name=l4204 lab=WE_LN}
-C {devices/lab_pin.sym} 2920 880 0 0 {name=l118 lab=CD3}
+T {WD1: a buffer on the dummy wordline, so a write's wordline lasts the buffer and the trigger path after it rises through half the supply} 3560 320 0 0 0.2 0.2 {}
+C {sky130_stdcells/a22oi_1.sym} 3000 800 0 0 {name=x62 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2920 740 0 0 {name=l326 lab=WE_L}
+C {devices/lab_pin.sym} 2920 780 0 0 {name=l4203 lab=WD1}
+C {devices/lab_pin.sym} 2920 820 0 0 {name=l4204 lab=WE_LN}
+C {devices/lab_pin.sym} 2920 860 0 0 {name=l118 lab=CD3}
 C {devices/lab_pin.sym} 3080 800 0 1 {name=l328 lab=END_N}
-T {A write ends a delay gate pair after its wordline rises, not from the read chain. WD1 takes part in the AND so that END_N lets go one sd1 after WHOLD falls, well before a following write can raise BUSY.} 2700 900 0 0 0.2 0.2 {}
+T {A write ends one delay gate after its dummy wordline rises, not from the read chain: WD1 ends the wordline through TRIG_N and BUSY through END_N at once. Both let go as the dummy wordline falls, when BUSY is already low.} 2700 900 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2b_1.sym} 3300 800 0 0 {name=x38 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3240 780 0 0 {name=l329 lab=END_N}
 C {devices/lab_pin.sym} 3240 820 0 0 {name=l119 lab=BUSY}
@@ -274,28 +263,13 @@ C {devices/lab_pin.sym} 840 1600 0 0 {name=l4005 lab=RD_L}
 C {devices/lab_pin.sym} 840 1640 0 0 {name=l4006 lab=RDONE_N}
 C {devices/lab_pin.sym} 960 1600 0 1 {name=l4007 lab=RH}
 T {RH: the cycle latch holds a read's read select until the data is taken, and its wordline until SAE; taken from BUSY_I ahead of its buffer, so it takes over within the start pulse at ff_100C_1v98} 900 1660 0 0 0.2 0.2 {}
-C {sky130_stdcells/a22o_2.sym} 900 1800 0 0 {name=x73 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 820 1740 0 0 {name=l4101 lab=BUSY}
-C {devices/lab_pin.sym} 820 1780 0 0 {name=l4102 lab=BUSY_W}
-C {devices/lab_pin.sym} 820 1820 0 0 {name=l4103 lab=RH}
-C {devices/lab_pin.sym} 820 1860 0 0 {name=l4205 lab=OLE_N}
-C {devices/lab_pin.sym} 980 1800 0 1 {name=l4104 lab=WHOLD}
-T {WHOLD: a write holds its wordline from the write select (BUSY_W), a read from RH until SAE fires (OLE_N falls with SAE's rise), so the cell stops pulling its bitline once the latch has it; the read select stays on RH; size 2 for the a31oi_4's input} 900 1900 0 0 0.2 0.2 {}
-C {sky130_stdcells/a31oi_4.sym} 1600 0 0 0 {name=x19 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1520 -60 0 0 {name=l4105 lab=CLK}
-C {devices/lab_pin.sym} 1520 -20 0 0 {name=l4106 lab=CKD_N}
-C {devices/lab_pin.sym} 1520 20 0 0 {name=l4107 lab=RD_L}
-C {devices/lab_pin.sym} 1520 60 0 0 {name=l4108 lab=WHOLD}
-C {devices/lab_pin.sym} 1680 0 0 1 {name=l4109 lab=WLEN_N}
-T {size 4: sixteen NOR inputs and 50 um of wire, one gate from CLK in a read; a write's wordline comes through WHOLD alone} 1600 80 0 0 0.2 0.2 {}
-C {sky130_stdcells/a311oi_2.sym} 1600 400 0 0 {name=x22 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1520 320 0 0 {name=l2021 lab=CLK}
-C {devices/lab_pin.sym} 1520 360 0 0 {name=l2022 lab=CKD_N}
-C {devices/lab_pin.sym} 1520 400 0 0 {name=l2023 lab=RD_L}
-C {devices/lab_pin.sym} 1520 440 0 0 {name=l2024 lab=BUSY}
-C {devices/lab_pin.sym} 1520 480 0 0 {name=l2025 lab=PD2}
+C {sky130_stdcells/a22oi_4.sym} 1600 400 0 0 {name=x22 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1520 340 0 0 {name=l2021 lab=CLK}
+C {devices/lab_pin.sym} 1520 380 0 0 {name=l2022 lab=PKA}
+C {devices/lab_pin.sym} 1520 420 0 0 {name=l2023 lab=BUSY}
+C {devices/lab_pin.sym} 1520 460 0 0 {name=l2024 lab=END_N}
 C {devices/lab_pin.sym} 1680 400 0 1 {name=l2026 lab=ACT_N}
-T {precharge and the data lines' idle level off from the start pulse in a read, from BUSY in a write, and on again two delay gates after BUSY falls; size 2 for the inv_8} 1600 500 0 0 0.2 0.2 {}
+T {access term: the start pulse of a read or a write, then BUSY until the cycle's end fires (END_N), so precharge does not wait for BUSY's latch and buffer; size 4 for the two NANDs} 1600 500 0 0 0.2 0.2 {}
 C {sky130_stdcells/a31oi_2.sym} 2000 -300 0 0 {name=x74 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1920 -360 0 0 {name=l2027 lab=CLK}
 C {devices/lab_pin.sym} 1920 -320 0 0 {name=l2028 lab=CKD_N}
@@ -340,3 +314,31 @@ C {sky130_stdcells/inv_1.sym} 3200 1040 0 0 {name=x77 VGND=VSS VNB=VSS VPB=VDDP 
 C {devices/lab_pin.sym} 3160 1040 0 0 {name=l2055 lab=CST_N}
 C {devices/lab_pin.sym} 3240 1040 0 1 {name=l2056 lab=CST}
 T {CST: into hs_saechain} 3200 1080 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_1.sym} 900 2000 0 0 {name=x80 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 840 1980 0 0 {name=l4301 lab=EN_L}
+C {devices/lab_pin.sym} 840 2020 0 0 {name=l4302 lab=CLAMP_L}
+C {devices/lab_pin.sym} 960 2000 0 1 {name=l4303 lab=AC_L}
+T {AC_L: an access of either kind is latched and the clamps are off} 900 2060 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_1.sym} 900 2200 0 0 {name=x81 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 840 2180 0 0 {name=l4304 lab=CKD_N}
+C {devices/lab_pin.sym} 840 2220 0 0 {name=l4305 lab=RD_L}
+C {devices/lab_pin.sym} 960 2200 0 1 {name=l4306 lab=PK}
+T {PK: the read's start pulse without CLK, which hs_wlen takes at its output, so CLK stays one gate from WLEN_N} 900 2260 0 0 0.2 0.2 {}
+C {sky130_stdcells/a32oi_2.sym} 3000 1300 0 0 {name=x82 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2920 1220 0 0 {name=l4307 lab=CHAIN}
+C {devices/lab_pin.sym} 2920 1260 0 0 {name=l4308 lab=BUSY}
+C {devices/lab_pin.sym} 2920 1300 0 0 {name=l4309 lab=WE_LN}
+C {devices/lab_pin.sym} 2920 1340 0 0 {name=l4310 lab=WE_L}
+C {devices/lab_pin.sym} 2920 1380 0 0 {name=l4311 lab=WD1}
+C {devices/lab_pin.sym} 3080 1300 0 1 {name=l4312 lab=TRIG_N}
+T {TRIG_N: the event that ends the wordline, the chain in a read (as SAE fires) and the end delay in a write; its own gate, so SAE's NAND stays unloaded; size 2 for hs_wlen's two trigger devices} 3000 1420 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_4.sym} 1600 800 0 0 {name=x83 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1540 780 0 0 {name=l4313 lab=ACT_N}
+C {devices/lab_pin.sym} 1540 820 0 0 {name=l4319 lab=DWL_LOW}
+C {devices/lab_pin.sym} 1660 800 0 1 {name=l4314 lab=ACT}
+T {ACT: the write selects' and write drivers' own copy of the precharge release, which PRE_N's 85 fF would delay by 0.3 ns at ss_000C_1v62; size 4 for four nand4_2 and the and2_4} 1600 840 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_1.sym} 900 2400 0 0 {name=x84 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 840 2380 0 0 {name=l4315 lab=CKD_N}
+C {devices/lab_pin.sym} 840 2420 0 0 {name=l4316 lab=AC_L}
+C {devices/lab_pin.sym} 960 2400 0 1 {name=l4317 lab=PKA}
+T {PKA: the start pulse of either access without CLK, so the precharge gate's start branch is a stack of two} 900 2460 0 0 0.2 0.2 {}

@@ -21,6 +21,13 @@ WORDLINE_NS = 0.45
 PRECHARGE_NS = 0.35
 SELECT_NS = 0.5
 SENSE_NS = SAE_NS + RAMP_NS / 2
+ISOLATION_DELAY_NS = 0.08
+
+# 50 % crossings of the read's end, as synthetic() draws them
+WORDLINE_LOW_NS = 2.5 + RAMP_NS / 2
+SELECT_OFF_NS = 2.6 + RAMP_NS / 2
+PRECHARGE_BACK_NS = 3.0 + RAMP_NS / 2
+ISOLATION_NS = SENSE_NS + ISOLATION_DELAY_NS
 
 
 def step(time, changes, initial):
@@ -37,7 +44,7 @@ def step(time, changes, initial):
 def synthetic(margins_mv=(300, 200, 150, 250), sags=(1.8, 1.8, 1.8, 1.8), shown=None,
               no_sae=None, vdd=VDD, period=TCLK, start_q=0, wordline=(WORDLINE_NS,) * 4,
               precharge=(PRECHARGE_NS,) * 4, select=(SELECT_NS,) * 4, sense=(SENSE_NS,) * 4,
-              stuck=None):
+              stuck=None, bitline_lows=(1.2, 1.1, 1.3, 1.25)):
     """Waveforms of a bench that reads READS with the given margins, high-node sags and Q values.
 
     wordline, precharge, select and sense give each read's 50 % crossings after its edge; stuck
@@ -51,6 +58,7 @@ def synthetic(margins_mv=(300, 200, 150, 250), sags=(1.8, 1.8, 1.8, 1.8), shown=
     shown = [value for _, value in read.READS] if shown is None else shown
 
     sae_changes, rdl_changes, rdlb_changes, q_changes = [], [], [], []
+    iso_changes, bl_changes, blb_changes = [], [], []
     path = {"wordline": [], "precharge": [], "select": []}
     q_level, qb_level = 0.0, vdd
     q_cell_changes, qb_cell_changes = [], []
@@ -61,6 +69,11 @@ def synthetic(margins_mv=(300, 200, 150, 250), sags=(1.8, 1.8, 1.8, 1.8), shown=
         if number != no_sae:
             fire = start + sense[number] - RAMP_NS / 2
             sae_changes += [(fire, vdd), (fire + 0.6, 0.0)]
+            iso_changes += [(fire + ISOLATION_DELAY_NS, vdd), (fire + 0.7, 0.0)]
+
+        # the cell pulls one bitline of the selected pair down, precharge restores it
+        pulled = bl_changes if value == 0 else blb_changes
+        pulled += [(start + 0.5, bitline_lows[number]), (start + 3.0, vdd)]
 
         # wordline up, precharge off and read select on, each back before the next edge
         for name, times, active, idle, back in (("wordline", wordline, vdd, 0.0, 2.5),
@@ -102,6 +115,9 @@ def synthetic(margins_mv=(300, 200, 150, 250), sags=(1.8, 1.8, 1.8, 1.8), shown=
         data_line_bar=step(time, rdlb_changes, IDLE_LEVEL),
         cell_q=step(time, q_cell_changes, vdd),
         cell_qb=step(time, qb_cell_changes, 0.0),
+        bitline=step(time, bl_changes, vdd),
+        bitline_bar=step(time, blb_changes, vdd),
+        isolation=step(time, iso_changes, 0.0),
     )
 
 
@@ -117,6 +133,10 @@ def test_known_figures():
     assert figures["t_window_ns"] == pytest.approx(SENSE_NS - SELECT_NS, abs=1e-3)
     assert figures["t_sae_ns"] == pytest.approx(SENSE_NS, abs=1e-3)
     assert figures["t_sae_q_ns"] == pytest.approx(ACCESS_NS - SENSE_NS, abs=0.02)
+    assert figures["t_sae_wl_ns"] == pytest.approx(WORDLINE_LOW_NS - SENSE_NS, abs=1e-3)
+    assert figures["t_rsel_iso_ns"] == pytest.approx(SELECT_OFF_NS - ISOLATION_NS, abs=1e-3)
+    assert figures["t_pre_back_ns"] == pytest.approx(PRECHARGE_BACK_NS, abs=1e-3)
+    assert figures["bl_min_v"] == pytest.approx(1.1, abs=1e-3)
 
 
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
@@ -235,6 +255,9 @@ def _vectors(wave):
         f"v({read.DATA_LINE_BAR})": wave.data_line_bar,
         f"v({read.CELL_Q})": wave.cell_q,
         f"v({read.CELL_QB})": wave.cell_qb,
+        f"v({read.BITLINE})": wave.bitline,
+        f"v({read.BITLINE_BAR})": wave.bitline_bar,
+        f"v({read.ISOLATION})": wave.isolation,
     }
 
 
@@ -246,7 +269,8 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["margin_mv", "disturb_min_pct", "errors", "t_access_ns",
                                                         "t_wl_ns", "t_pre_ns", "t_rsel_ns", "t_window_ns",
-                                                        "t_sae_ns", "t_sae_q_ns"]
+                                                        "t_sae_ns", "t_sae_q_ns", "t_sae_wl_ns",
+                                                        "t_rsel_iso_ns", "t_pre_back_ns", "bl_min_v"]
     assert float(lines[0].split(" = ")[1]) == pytest.approx(150, abs=0.5)
     assert float(lines[6].split(" = ")[1]) == pytest.approx(SELECT_NS, abs=1e-3)
 
@@ -285,3 +309,18 @@ def test_main_fails_on_garbled_raw(tmp_path):
 
 def test_main_fails_without_raw(tmp_path):
     assert read.main(["read.py", str(tmp_path / "none.raw")]) == 1
+
+
+def test_end_of_read_is_the_latest_wordline_and_earliest_select_off():
+    late = (SENSE_NS + 0.1, SENSE_NS + 0.3, SENSE_NS, SENSE_NS + 0.2)
+    figures = read.measure(synthetic(sense=late), TCLK, VDD)
+    assert figures["t_sae_wl_ns"] == pytest.approx(WORDLINE_LOW_NS - SENSE_NS, abs=1e-3)
+    assert figures["t_rsel_iso_ns"] == pytest.approx(SELECT_OFF_NS - ISOLATION_NS - 0.3, abs=1e-3)
+
+
+def test_missing_isolation_edge_fails():
+    wave = synthetic()
+    wave.isolation[:] = 0.0
+    with pytest.raises(MeasurementError, match="xsa_iso"):
+        read.measure(wave, TCLK, VDD)
+
