@@ -19,13 +19,20 @@ rbl s_bl bl1 2k
 rblb s_blb blb1 2k
 
 * controls: precharge off, column 1 read select, SAE through a kit buffer as in hs_ctrl
+* The read select ends as it does in the macro, once the latch has resolved either way (SO or
+* SOB high), so it stays on through the isolation and the joined latch keeps its bitlines'
+* current and capacitance until the decision.
 vs_pre s_pre 0 pwl(0 0 0.4n 0 0.5n {vdd})
-vs_rsel s_rsel 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0)
+vs_rsel s_rsel 0 pwl(0 0 0.4n 0 0.5n {vdd})
 vs_sae s_sae 0 pwl(0 0 1.4n 0 1.5n {vdd})
 xb_pre s_pre vss vss vddb vddb pre_n sky130_fd_sc_hd__buf_4
-xb_rsel s_rsel vss vss vddb vddb rsel_n1 sky130_fd_sc_hd__buf_2
+xb_done so sob vss vss vddb vddb done_n sky130_fd_sc_hd__nor2_1
+xb_rsel s_rsel done_n vss vss vddb vddb rsel_n1 sky130_fd_sc_hd__nand2_2
 xb_sae s_sae vss vss vddb vddb sae sky130_fd_sc_hd__buf_4
 vss vss 0 0
+
+* extra wiring on latch node SL for the sensitivity run, zero in the offset search
+cshift xdut.xsa_sl vss 0
 
 xcol2 bl2 blb2 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pre_n vss vdd vdd vss hs_column
 xcol3 bl3 blb3 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pre_n vss vdd vdd vss hs_column
@@ -58,6 +65,7 @@ csob sob vss 2f
 
 .csparam supply = {vdd}
 .csparam drop = {vdrop}
+.csparam mismatch = {MC_MM_SWITCH}
 
 * Run side by side, KLU took 5.4 s where the default solver took 7.3 s at tt_025C_1v80, mostly
 * in the operating points, whose .ic rows it finds faster. Device bypass took 15 to 20 % off the
@@ -72,9 +80,16 @@ save v(sae) v(so) v(sob) v(xdut.rdl) v(xdut.rdlb)
 * bisection of the bitline difference, 12 halvings of 0.6 V to 0.15 mV
 * The sources are altered in place rather than by alterparam and reset, which would parse the
 * whole deck again for every step.
+* Vectors made after a tran belong to its plot and are gone after the next one, so every vector
+* that outlives a run is made here, in the constant plot.
 let low = -0.3
 let high = 0.3
 let step = 0
+let half = supply / 2
+let offset = 0
+let centre = 0
+let shift = 0
+let bitline_shift = 0
 while step < 12
   let middle = (low + high) / 2
   let bl = supply - drop + middle / 2
@@ -101,7 +116,6 @@ let blb = supply - drop - middle / 2
 alter vbl dc = $&bl
 alter vblb dc = $&blb
 tran 5p 2.6n
-let half = supply / 2
 meas tran tsae when v(sae)=$&half rise=1
 meas tran dl find v(xdut.rdl) when v(sae)=$&half rise=1
 meas tran dlb find v(xdut.rdlb) when v(sae)=$&half rise=1
@@ -109,6 +123,48 @@ let offset = 1000 * (dl - dlb)
 let bitline_mv = 1000 * middle
 echo "bitline_offset_mv = $&bitline_mv"
 echo "offset_mv = $&offset"
+
+* shift of the bitline difference for 1 fF more on SL, searched 60 mV either side of the offset
+* Only the nominal run makes it, since the mismatch samples need the offset alone.
+if mismatch = 0
+  let centre = middle
+  let low = centre - 0.06
+  let high = centre + 0.06
+  alter cshift = 1f
+  let step = 0
+  while step < 10
+    let middle = (low + high) / 2
+    let bl = supply - drop + middle / 2
+    let blb = supply - drop - middle / 2
+    alter vbl dc = $&bl
+    alter vblb dc = $&blb
+    tran 5p 2.6n 0 50p
+    meas tran vso find v(so) at=2.5n
+    meas tran vsob find v(sob) at=2.5n
+    if vso > vsob
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let middle = (low + high) / 2
+  let bl = supply - drop + middle / 2
+  let blb = supply - drop - middle / 2
+  alter vbl dc = $&bl
+  alter vblb dc = $&blb
+  tran 5p 2.6n
+  meas tran dl find v(xdut.rdl) when v(sae)=$&half rise=1
+  meas tran dlb find v(xdut.rdlb) when v(sae)=$&half rise=1
+  let shift = 1000 * (dl - dlb) - offset
+  let bitline_shift = 1000 * (middle - centre)
+  if abs(bitline_shift) > 59
+    echo "shift_1ff_mv: the search reached the edge of its window"
+  else
+    echo "shift_1ff_mv = $&shift"
+    echo "bitline_shift_1ff_mv = $&bitline_shift"
+  end
+end
 rusage all
 .endc
 .end

@@ -120,8 +120,10 @@ set spans [dict create]
 set pending $drops
 set groups {}
 set right 0
-# RDLB takes the track nearer the read pass pairs, which evens out the two data lines' stubs
-foreach row [list $precharge $read_pass $write_pass $pmos $nmos] swap {0 1 0 0 0} {
+# RDLB takes the track nearer the read pass pairs, which evens out the two data lines' stubs.
+# BLB0 takes the track nearer the precharge row, whose five stubs on each line then balance the
+# four of the other channels, where BL0 is nearer.
+foreach row [list $precharge $read_pass $write_pass $pmos $nmos] swap {0 1 0 0 0} swap_bitlines {1 0 0 0 0} {
     # source and drain tracks of this row, then the row itself
     set sd {}
     set wmax 0
@@ -131,7 +133,7 @@ foreach row [list $precharge $read_pass $write_pass $pmos $nmos] swap {0 1 0 0 0
         lappend sd [list $left 0 0 up] [list $rt 0 0 up]
         set wmax [expr {max($wmax, $wd)}]
     }
-    set tracks [assign_tracks [concat $sd $pending] $y 1 $swap]
+    set tracks [assign_tracks [concat $sd $pending] $y 1 $swap $swap_bitlines]
     set ylow [tcl::mathfunc::min {*}[dict values $tracks]]
     set yrow [expr {$ylow - 0.6 - $wmax / 2.0}]
     lassign [place_row $row $x0 $yrow] stubs x1 ytop ytap
@@ -198,8 +200,8 @@ set x_left -0.6
 # pair leaves a free pitch between its two lines.
 foreach net [lsort -command by_rank [dict keys $track_ys]] {
     if {[dict exists $vertical $net]} continue
-    if {[regexp {^BLB?[123]$} $net] || $net eq "BL0"} {
-        if {[regexp {^BLB} $net] || $net eq "BL1"} {set x_left [expr {$x_left - $vertical_pitch}]}
+    if {[regexp {^BLB?[0123]$} $net]} {
+        if {[regexp {^BLB} $net] || [regexp {^BL[01]$} $net]} {set x_left [expr {$x_left - $vertical_pitch}]}
         dict set vertical $net $x_left
         set x_left [expr {$x_left - $vertical_pitch}]
     } elseif {[llength [dict get $track_ys $net]] > 1 || [lsearch -exact $ports $net] >= 0} {
@@ -214,7 +216,7 @@ dict for {key xs} $spans {
     if {[dict exists $vertical $net]} {lappend xs [dict get $vertical $net]}
     dict set spans $key $xs
 }
-foreach pair {{RDL RDLB} {SL SLB}} {
+foreach pair {{RDL RDLB} {SL SLB} {BL0 BLB0}} {
     lassign $pair a b
     foreach ya [dict get $track_ys $a] yb [dict get $track_ys $b] {
         set xs [concat [dict get $spans "$a $ya"] [dict get $spans "$b $yb"]]
@@ -231,6 +233,30 @@ foreach tracks $groups {
         set key "$shield [dict get $tracks $shield]"
         dict set spans $key [concat [dict get $spans $key] $data]
     }
+}
+
+# VSS shields of column 0's bitlines
+# The shield tracks on either side of BL0 and BLB0 and between them run over the pair's span and
+# meet three metal3 verticals, beside and between the pair's own, so the two lines see the same
+# neighbours on every layer and couple little into each other (DR-5). The verticals tie to VSS at
+# the top channel's VSS track.
+set x_bl0 [dict get $vertical BL0]
+set x_blb0 [dict get $vertical BLB0]
+set shield_xs [list [expr {$x_bl0 + $vertical_pitch}] [expr {$x_bl0 - $vertical_pitch}] [expr {$x_blb0 - $vertical_pitch}]]
+set x_far [tcl::mathfunc::min {*}$shield_xs]
+set x_reach 0
+dict for {key xs} $spans {
+    if {[regexp {^BLB?0 } $key]} {set x_reach [expr {max($x_reach, [tcl::mathfunc::max {*}$xs])}]}
+}
+foreach ys $shield_tracks {
+    hwire m2 $x_far $x_reach $ys 0.2
+    foreach xv $shield_xs {via2 $xv $ys}
+}
+set vss_top [dict get [lindex $groups 0] VSS]
+dict lappend spans "VSS $vss_top" $x_far
+foreach xv $shield_xs {
+    via2 $xv $vss_top
+    vwire m3 $xv $vss_top [tcl::mathfunc::min {*}$shield_tracks] 0.3
 }
 
 # tracks on metal2

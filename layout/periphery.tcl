@@ -4,6 +4,7 @@
 # below, so the two kinds of metal1 stub never share a channel.
 
 set track_pitch 0.56
+set shield_tracks {}
 set vertical_pitch 0.8
 set device_gap 0.4
 
@@ -82,7 +83,7 @@ proc by_rank {a b} {
 # Give the stubs of one group their tracks from ytop downwards; return track y by net. Source and
 # drain groups take the reverse order, so the data lines sit near the rows and the two groups of
 # a channel meet on control lines.
-proc assign_tracks {stubs ytop {reverse 0} {swap 0}} {
+proc assign_tracks {stubs ytop {reverse 0} {swap 0} {swap_bitlines 0}} {
     global track_pitch
     set nets {}
     foreach stub $stubs {
@@ -105,15 +106,34 @@ proc assign_tracks {stubs ytop {reverse 0} {swap 0}} {
         lset nets $a RDLB
         lset nets $b RDL
     }
+    if {$swap_bitlines} {
+        set a [lsearch -exact $nets BL0]
+        set b [lsearch -exact $nets BLB0]
+        lset nets $a BLB0
+        lset nets $b BL0
+    }
     # a bitline's pair takes the track after next, so a written bitline couples little into the
     # unwritten one (DR-5)
+    # Column 0's pair gets a shield track on either side and one between, so BL0 and BLB0 see the
+    # same neighbours in every channel.
+    global shield_tracks
     set last {}
     foreach net $nets {
+        set column0 [regexp {^BLB?0$} $net]
+        if {$column0 && ![regexp {^BLB?0$} $last]} {
+            lappend shield_tracks $y
+            set y [expr {$y - $track_pitch}]
+        }
         if {[regexp {^BLB?([0-3])$} $net -> n] && [regexp {^BLB?([0-3])$} $last -> m] && $n == $m} {
+            if {$column0} {lappend shield_tracks $y}
             set y [expr {$y - $track_pitch}]
         }
         dict set tracks $net $y
         set y [expr {$y - $track_pitch}]
+        if {$column0 && [regexp {^BLB?0$} $last]} {
+            lappend shield_tracks $y
+            set y [expr {$y - $track_pitch}]
+        }
         set last $net
     }
     return $tracks
