@@ -96,10 +96,10 @@ set pmos {
 }
 set nmos {
     {sa_md3 nfet_01v8 1.0 0.3 VSS VSS VSS}
-    {sa_m3a nfet_01v8 2 0.15 SL SLB TAIL}
-    {sa_m4a nfet_01v8 2 0.15 TAIL SL SLB}
-    {sa_m4b nfet_01v8 2 0.15 SLB SL TAIL}
-    {sa_m3b nfet_01v8 2 0.15 TAIL SLB SL}
+    {sa_m3a nfet_01v8 4 0.15 SL SLB TAIL}
+    {sa_m4a nfet_01v8 4 0.15 TAIL SL SLB}
+    {sa_m4b nfet_01v8 4 0.15 SLB SL TAIL}
+    {sa_m3b nfet_01v8 4 0.15 TAIL SLB SL}
     {sa_md4 nfet_01v8 1.0 0.3 VSS VSS VSS}
     {sa_m5 nfet_01v8 2.0 0.15 TAIL SAE VSS}
     {sa_m10 nfet_01v8 0.84 0.15 SOB SL VSS}

@@ -25,18 +25,18 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l6 lab=VDDP}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l7 lab=VDDP}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l8 lab=SLB}
 T {W/L 1.0/0.5: matches M1} 440 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M3 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M3 W=8.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l9 lab=SLB}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l10 lab=SL}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l12 lab=TAIL}
-T {W/L 2.0/0.3: input pair, 0.6 um2 for offset} 40 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M4 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 8.0/0.15: latch pair, 1.2 um2, since its mismatch sets nearly all of the offset sigma; the wider pair resolves as fast, its current growing with its capacitance} 40 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M4 W=8.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l13 lab=SL}
 C {devices/lab_pin.sym} 420 120 0 1 {name=l14 lab=SLB}
 C {devices/lab_pin.sym} 420 150 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 420 180 0 1 {name=l16 lab=TAIL}
-T {W/L 2.0/0.3: matches M3} 440 170 0 0 0.2 0.2 {}
+T {W/L 8.0/0.15: matches M3} 440 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M5 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l17 lab=SAE}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l18 lab=TAIL}
