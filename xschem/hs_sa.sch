@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=SLB}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDDP}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=VDDP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l4 lab=SL}
-T {W/L 1.0/0.5: load pair on the latch's nodes, 0.5 um2 for offset} 40 20 0 0 0.2 0.2 {}
+T {W/L 1.0/0.5: load pair on the latch's nodes, weak so the joined latch follows its data lines} 40 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 W=1.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l5 lab=SL}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l6 lab=VDDP}
@@ -108,18 +108,18 @@ C {devices/lab_pin.sym} 1620 150 0 1 {name=l114 lab=VSS}
 C {devices/lab_pin.sym} 1620 180 0 1 {name=l115 lab=VSS}
 T {dummies at the ends of the input pair's ABBA row} 1420 170 0 0 0.2 0.2 {}
 T {isolation: the latch is joined to the data lines as SAE fires and resolves their current difference; ISO cuts it off two inverter delays later, so it finishes on its own nodes} -100 500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=MI1 W=2.0 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=MI1 W=4.0 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 650 0 0 {name=l1001 lab=ISO}
 C {devices/lab_pin.sym} 20 620 0 1 {name=l1002 lab=RDL}
 C {devices/lab_pin.sym} 20 650 0 1 {name=l1003 lab=VDDP}
 C {devices/lab_pin.sym} 20 680 0 1 {name=l1004 lab=SL}
-T {W/L 2.0/0.25: isolation pair, 0.5 um2 for offset like the latch's pairs, 0.1 V drop at the cell current} 40 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 650 0 0 {name=MI2 W=2.0 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W/L 4.0/0.25: isolation pair, wide so the latch's nodes stay near the data lines while the tail pulls them, which halves the offset that a fF of difference in their wiring gives} 40 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 650 0 0 {name=MI2 W=4.0 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 650 0 0 {name=l1005 lab=ISO}
 C {devices/lab_pin.sym} 420 620 0 1 {name=l1006 lab=RDLB}
 C {devices/lab_pin.sym} 420 650 0 1 {name=l1007 lab=VDDP}
 C {devices/lab_pin.sym} 420 680 0 1 {name=l1008 lab=SLB}
-T {W/L 2.0/0.25: matches MI1} 440 670 0 0 0.2 0.2 {}
+T {W/L 4.0/0.25: matches MI1} 440 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 650 0 0 {name=MI3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 650 0 0 {name=l1009 lab=SAE}
 C {devices/lab_pin.sym} 820 620 0 1 {name=l1010 lab=VDDP}
@@ -131,16 +131,16 @@ C {devices/lab_pin.sym} 780 800 0 0 {name=l1013 lab=SAE}
 C {devices/lab_pin.sym} 820 770 0 1 {name=l1014 lab=ISO_N}
 C {devices/lab_pin.sym} 820 800 0 1 {name=l1015 lab=VSS}
 C {devices/lab_pin.sym} 820 830 0 1 {name=l1016 lab=VSS}
-T {W 0.84: ISO_N falls as SAE rises} 840 820 0 0 0.2 0.2 {}
+T {W 1.68: ISO_N falls as SAE rises} 840 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 650 0 0 {name=MI5 W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 650 0 0 {name=l1017 lab=ISO_N}
 C {devices/lab_pin.sym} 1220 620 0 1 {name=l1018 lab=VDDP}
 C {devices/lab_pin.sym} 1220 650 0 1 {name=l1019 lab=VDDP}
 C {devices/lab_pin.sym} 1220 680 0 1 {name=l1020 lab=ISO}
-T {W 1.68: raises the isolation gates, 4 um and 9 fF of wire, about 80 ps after SAE at typical} 1240 670 0 0 0.2 0.2 {}
+T {W 3.0: raises the isolation gates and their wire, about 80 ps after SAE at typical} 1240 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MI6 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l1021 lab=ISO_N}
 C {devices/lab_pin.sym} 1220 770 0 1 {name=l1022 lab=ISO}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l1023 lab=VSS}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l1024 lab=VSS}
-T {W 0.42: ISO falls as SAE falls, so the latch rejoins the data lines for the idle level} 1240 820 0 0 0.2 0.2 {}
+T {W 0.84: ISO falls as SAE falls, so the latch rejoins the data lines for the idle level} 1240 820 0 0 0.2 0.2 {}
