@@ -172,7 +172,7 @@ dict for {key xs} $spans {
 # sit over the amplifier's ABBA rows and the other columns' bitlines
 # leave on the left, which keeps their tracks short. The isolation gate's vertical keeps two free
 # pitches from RDLB, since its edge couples into SLB more than into SL; with one, the offset
-# with no mismatch sat 1 to 2.5 mV lower at every corner.
+# with no mismatch sat 2.3 to 2.8 mV lower at every corner.
 set vertical [dict create]
 proc clear_of_stubs {net x} {
     global spans
