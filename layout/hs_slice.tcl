@@ -71,14 +71,14 @@ for {set c 0} {$c < 4} {incr c} {
 # the same row, so the two pairs share one centroid (RV-20).
 set pmos {
     {sa_md1 pfet_01v8 0.5 0.5 VDDP VDDP VDDP}
-    {sa_mi1a pfet_01v8 2.0 0.25 RDL ISO SL}
+    {sa_mi1a pfet_01v8 1.0 0.25 RDL ISO SL}
     {sa_m1a pfet_01v8 0.5 0.5 SL SLB VDDP}
     {sa_m2a pfet_01v8 0.5 0.5 VDDP SL SLB}
-    {sa_mi2a pfet_01v8 2.0 0.25 SLB ISO RDLB}
-    {sa_mi2b pfet_01v8 2.0 0.25 RDLB ISO SLB}
+    {sa_mi2a pfet_01v8 1.0 0.25 SLB ISO RDLB}
+    {sa_mi2b pfet_01v8 1.0 0.25 RDLB ISO SLB}
     {sa_m2b pfet_01v8 0.5 0.5 SLB SL VDDP}
     {sa_m1b pfet_01v8 0.5 0.5 VDDP SLB SL}
-    {sa_mi1b pfet_01v8 2.0 0.25 SL ISO RDL}
+    {sa_mi1b pfet_01v8 1.0 0.25 SL ISO RDL}
     {sa_md2 pfet_01v8 0.5 0.5 VDDP VDDP VDDP}
     {sa_m9 pfet_01v8 2.0 0.15 SOB SL VDDP}
     {sa_m7 pfet_01v8 2.0 0.15 VDDP SLB SO}
@@ -172,7 +172,7 @@ dict for {key xs} $spans {
 # sit over the amplifier's ABBA rows and the other columns' bitlines
 # leave on the left, which keeps their tracks short. The isolation gate's vertical keeps two free
 # pitches from RDLB, since its edge couples into SLB more than into SL; with one, the offset
-# with no mismatch sat 2.3 to 2.8 mV lower at every corner.
+# with no mismatch sat 2.2 to 2.7 mV lower at every corner.
 set vertical [dict create]
 proc clear_of_stubs {net x} {
     global spans

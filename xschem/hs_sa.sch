@@ -108,18 +108,18 @@ C {devices/lab_pin.sym} 1620 150 0 1 {name=l114 lab=VSS}
 C {devices/lab_pin.sym} 1620 180 0 1 {name=l115 lab=VSS}
 T {dummies at the ends of the input pair's ABBA row} 1420 170 0 0 0.2 0.2 {}
 T {isolation: the latch is joined to the data lines as SAE fires and resolves their current difference; ISO cuts it off two inverter delays later, so it finishes on its own nodes} -100 500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=MI1 W=4.0 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=MI1 W=2.0 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 650 0 0 {name=l1001 lab=ISO}
 C {devices/lab_pin.sym} 20 620 0 1 {name=l1002 lab=RDL}
 C {devices/lab_pin.sym} 20 650 0 1 {name=l1003 lab=VDDP}
 C {devices/lab_pin.sym} 20 680 0 1 {name=l1004 lab=SL}
-T {W/L 4.0/0.25: isolation pair, wide so the latch's nodes stay near the data lines while the tail pulls them, which halves the offset that a fF of difference in their wiring gives} 40 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 650 0 0 {name=MI2 W=4.0 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W/L 2.0/0.25: isolation pair, 0.1 V drop at the cell current; twice as wide cut the offset for a fF of latch wiring by a fifth but took 15 mV of sense margin} 40 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 650 0 0 {name=MI2 W=2.0 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 650 0 0 {name=l1005 lab=ISO}
 C {devices/lab_pin.sym} 420 620 0 1 {name=l1006 lab=RDLB}
 C {devices/lab_pin.sym} 420 650 0 1 {name=l1007 lab=VDDP}
 C {devices/lab_pin.sym} 420 680 0 1 {name=l1008 lab=SLB}
-T {W/L 4.0/0.25: matches MI1} 440 670 0 0 0.2 0.2 {}
+T {W/L 2.0/0.25: matches MI1} 440 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 650 0 0 {name=MI3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 650 0 0 {name=l1009 lab=SAE}
 C {devices/lab_pin.sym} 820 620 0 1 {name=l1010 lab=VDDP}
