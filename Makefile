@@ -33,7 +33,10 @@ build/xschem/%.spice: xschem/%.sch
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICE_LEAVES := $(patsubst %,build/xschem/%.spice,hs_cell hs_colfe hs_colmux hs_sa hs_wd)
 
+# the bitline pairs' wiring, from a flat capacitance extraction, printed on every build
 layout: build/layout/hs_slice.gds build/layout/hs_slice_lvs.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/bitline_caps.tcl > hs_slice_caps.log 2>&1
+	$(PYTHON) layout/bitline_caps.py build/layout/hs_slice_caps.spice
 
 build/layout/hs_slice.gds: $(wildcard layout/*.tcl)
 	@mkdir -p build/layout
