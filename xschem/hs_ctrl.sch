@@ -170,11 +170,12 @@ C {sky130_stdcells/inv_4.sym} 2600 1400 0 0 {name=x43 VGND=VSS VNB=VSS VPB=VDDP 
 C {devices/lab_pin.sym} 2560 1400 0 0 {name=l226 lab=WSEL_N3}
 C {devices/lab_pin.sym} 2640 1400 0 1 {name=l227 lab=WSEL3}
 T {write pulse, sense enable and cycle end} 2900 -150 0 0 0.3 0.3 {}
-C {sky130_stdcells/and2_4.sym} 3000 0 0 0 {name=x32 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2940 -20 0 0 {name=l103 lab=ACT}
-C {devices/lab_pin.sym} 2940 20 0 0 {name=l104 lab=WE_L}
+C {sky130_stdcells/and3_4.sym} 3000 0 0 0 {name=x32 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2940 -40 0 0 {name=l103 lab=ACT}
+C {devices/lab_pin.sym} 2940 0 0 0 {name=l104 lab=WE_L}
+C {devices/lab_pin.sym} 2940 40 0 0 {name=l4320 lab=BUSY_I}
 C {devices/lab_pin.sym} 3060 0 0 1 {name=l105 lab=WDEN}
-T {the write drivers turn on as precharge lets go and off as it returns, after the wordline; size 4: four write drivers, 24 um of gate} 3000 40 0 0 0.2 0.2 {}
+T {the write drivers turn on as precharge lets go and off as the cycle latch falls, with the wordline. Ending with ACT instead let the input latches, open again once BUSY fell, steer the driven data into the next address's column while the old wordline was still falling (308 errors at 250 MHz, ss_000C_1v62). BUSY_I rises before ACT, so it costs the start nothing; size 4: four write drivers, 24 um of gate} 3000 40 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand3_2.sym} 3000 200 0 0 {name=x33 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2940 160 0 0 {name=l3001 lab=CHAIN}
 C {devices/lab_pin.sym} 2940 200 0 0 {name=l3002 lab=BUSY}

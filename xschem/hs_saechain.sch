@@ -45,18 +45,18 @@ C {devices/lab_pin.sym} 820 120 0 1 {name=l22 lab=S3}
 C {devices/lab_pin.sym} 820 150 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 820 180 0 1 {name=l24 lab=VSS}
 T {W/L 1.0/0.15: as M2, into MC3} 840 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M7 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M7 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l25 lab=S3}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l26 lab=VDDP}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l27 lab=VDDP}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l28 lab=OUT}
-T {W 1.0, L 0.15: sharp edge into the SAE gate} 1240 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M8 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 2.0: sharp edge into the SAE and trigger gates and the end delay's buffer} 1240 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M8 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 150 0 0 {name=l29 lab=S3}
 C {devices/lab_pin.sym} 1220 120 0 1 {name=l30 lab=OUT}
 C {devices/lab_pin.sym} 1220 150 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1220 180 0 1 {name=l32 lab=VSS}
-T {W 0.5 L 0.15} 1240 170 0 0 0.2 0.2 {}
+T {W 1.0: half of M7} 1240 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 350 0 0 {name=MC1 W=3.2 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 350 0 0 {name=l5001 lab=S1}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l5002 lab=VSS}
