@@ -188,6 +188,7 @@ save v(clk) v(vdd) v(q) v(wl0) v(sae) v(pre_n) v(rsel_n1)
 save v(xbit.xslice.rdl) v(xbit.xslice.rdlb)
 save v(xbit.xcol1.xc0.q) v(xbit.xcol1.xc0.qb)
 save v(xbit.bl1) v(xbit.blb1) v(xbit.xslice.xsa_iso) v(xbit.xslice.xsa_sl) v(xbit.xslice.xsa_slb)
+save v(wsel1) v(wden) v(xtiming.dwl) v(xtiming.rwbl) v(xtiming.wrdy)
 run
 rusage all
 write read.raw

@@ -62,6 +62,35 @@ def read_cycles(run: Path, first_cycle: int = 5, cycles: int = 2) -> None:
            "rw_read_tt.png", 3)
 
 
+def weak_cell(run: Path) -> None:
+    """The read testbench's write of the weak cell (edge 1) and its read of 0 (edge 2)."""
+    plot = spice_raw.read_plot(run / "read.raw")
+    time = plot.vector("time") * 1e9
+    period = float(time[-1]) / 14
+    for edge, name, title in ((2, "read_weak_tt.png", "read of the weak cell"),
+                              (1, "write_weak_tt.png", "write of the weak cell")):
+        start = edge * period - 0.2
+        shown = (time >= start) & (time <= start + 3.0)
+        figure, axes = plt.subplots(3, 1, figsize=(7, 7), sharex=True)
+        for node, label in (("v(clk)", "CLK"), ("v(wl0)", "WL0"), ("v(sae)", "SAE"), ("v(pre_n)", "PRE_N")):
+            axes[0].plot(time[shown], plot.vector(node)[shown], label=label)
+        if edge == 1:
+            for node, label in (("v(wden)", "WDEN"), ("v(xtiming.wrdy)", "WRDY"), ("v(xtiming.dwl)", "dummy WL")):
+                axes[0].plot(time[shown], plot.vector(node)[shown], label=label)
+        for node, label in (("v(xbit.bl1)", "BL1"), ("v(xbit.blb1)", "BLB1")):
+            axes[1].plot(time[shown], plot.vector(node)[shown], label=label)
+        if edge == 1:
+            axes[1].plot(time[shown], plot.vector("v(xtiming.rwbl)")[shown], label="replica bitline")
+            for node, label in (("v(xbit.xcol1.xc0.q)", "cell Q"), ("v(xbit.xcol1.xc0.qb)", "cell QB")):
+                axes[2].plot(time[shown], plot.vector(node)[shown], label=label)
+        else:
+            for node, label in (("v(xbit.xslice.rdl)", "RDL"), ("v(xbit.xslice.rdlb)", "RDLB"),
+                                ("v(xbit.xslice.xsa_sl)", "SL"), ("v(xbit.xslice.xsa_slb)", "SLB")):
+                axes[2].plot(time[shown], plot.vector(node)[shown], label=label)
+        finish(figure, axes, "time (ns)", f"read testbench, {title}, tt_025C_1v80, extracted slice",
+               name, 4)
+
+
 def wake_up(run: Path) -> None:
     plot = spice_raw.read_plot(run / "wake.raw")
     time = plot.vector("time") * 1e9
@@ -156,6 +185,7 @@ def main(argv: list[str]) -> int:
         return 2
     spec = Path(argv[1]) / "spec"
     read_cycles(spec / "rw" / "tt_025C_1v80_tclk_ns_5.0")
+    weak_cell(spec / "read" / "tt_025C_1v80_tclk_ns_5.0")
     wake_up(spec / "wake" / "tt_025C_1v80_tclk_ns_5.0")
     butterfly(spec / "snm" / "sf_100C_1v62")
     offset_histogram(spec)

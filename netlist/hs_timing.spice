@@ -22,8 +22,9 @@ xwlen CLK PK RH WRDY BUSY TRIG_N WLEN_N VDDP VSS hs_wlen
 xdwl VSS VSS WLEN_N VSS DWL VDDP VSS hs_wldrv
 * 32 access gates of a row
 xmdwl VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=32
-* 64 um of wordline
-cdwl DWL VSS 20f
+* 64 um of wordline, twice over, so the dummy falls behind the real wordline and precharge waits for
+* it at every corner (with one row's wire it came back 30 ps early at ff_100C_1v98)
+cdwl DWL VSS 40f
 xdwdet DWL DWL_LOW DWL_HIGH VDDP VSS hs_lowdet
 
 * replica write path

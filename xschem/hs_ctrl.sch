@@ -47,23 +47,23 @@ C {devices/opin.sym} -500 670 0 0 {name=p30 lab=DL0}
 C {devices/iopin.sym} -500 700 0 0 {name=p31 lab=VDDP}
 C {devices/iopin.sym} -500 730 0 0 {name=p32 lab=VSS}
 T {input latches, closed while CLK is high or a cycle runs} 0 -150 0 0 0.3 0.3 {}
-C {sky130_stdcells/or2_2.sym} 100 0 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/or2_4.sym} 100 0 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 40 -20 0 0 {name=l1 lab=CLK}
 C {devices/lab_pin.sym} 40 20 0 0 {name=l2 lab=BUSY}
 C {devices/lab_pin.sym} 160 0 0 1 {name=l3 lab=LCK}
-C {sky130_stdcells/dlxtn_1.sym} 100 200 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_2.sym} 100 200 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 10 190 0 0 {name=l4 lab=EN_D}
 C {devices/lab_pin.sym} 10 210 0 0 {name=l5 lab=LCK}
 C {devices/lab_pin.sym} 190 190 0 1 {name=l6 lab=EN_L}
-C {sky130_stdcells/dlxtn_1.sym} 100 400 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_2.sym} 100 400 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 10 390 0 0 {name=l7 lab=WE_D}
 C {devices/lab_pin.sym} 10 410 0 0 {name=l8 lab=LCK}
 C {devices/lab_pin.sym} 190 390 0 1 {name=l9 lab=WE_L}
-C {sky130_stdcells/dlxtn_1.sym} 100 600 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_2.sym} 100 600 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 10 590 0 0 {name=l10 lab=A1_D}
 C {devices/lab_pin.sym} 10 610 0 0 {name=l11 lab=LCK}
 C {devices/lab_pin.sym} 190 590 0 1 {name=l12 lab=A1_L}
-C {sky130_stdcells/dlxtn_1.sym} 100 800 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_2.sym} 100 800 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 10 790 0 0 {name=l13 lab=A0_D}
 C {devices/lab_pin.sym} 10 810 0 0 {name=l14 lab=LCK}
 C {devices/lab_pin.sym} 190 790 0 1 {name=l15 lab=A0_L}
@@ -197,18 +197,18 @@ C {devices/lab_pin.sym} 3240 600 0 1 {name=l115 lab=CD2}
 C {sky130_stdcells/dlygate4sd1_1.sym} 3400 600 0 0 {name=x37 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3360 600 0 0 {name=l116 lab=CD2}
 C {devices/lab_pin.sym} 3440 600 0 1 {name=l117 lab=CD3}
-T {a buffer and two delay gates keep OLE open until the output latches have flipped at the slow corner} 3000 640 0 0 0.2 0.2 {}
+T {a buffer and two delay gates: CD3 ends a read whose latch has not resolved} 3000 640 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_1.sym} 3600 400 0 0 {name=x61 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3560 400 0 0 {name=l324 lab=DWL}
 C {devices/lab_pin.sym} 3640 400 0 1 {name=l325 lab=WD1}
 T {WD1: a buffer on the dummy wordline, so a write's wordline lasts the buffer and the trigger path after it rises through half the supply} 3560 320 0 0 0.2 0.2 {}
-C {sky130_stdcells/a22oi_1.sym} 3000 800 0 0 {name=x62 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/a2bb2oi_1.sym} 3000 800 0 0 {name=x62 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2920 740 0 0 {name=l326 lab=WE_L}
-C {devices/lab_pin.sym} 2920 780 0 0 {name=l4203 lab=WD1}
-C {devices/lab_pin.sym} 2920 820 0 0 {name=l4204 lab=WE_LN}
-C {devices/lab_pin.sym} 2920 860 0 0 {name=l118 lab=CD3}
+C {devices/lab_pin.sym} 2920 780 0 0 {name=l4203 lab=RDONE_N}
+C {devices/lab_pin.sym} 2920 820 0 0 {name=l4204 lab=WE_L}
+C {devices/lab_pin.sym} 2920 860 0 0 {name=l118 lab=WD1}
 C {devices/lab_pin.sym} 3080 800 0 1 {name=l328 lab=END_N}
-T {A write ends one delay gate after its dummy wordline rises, not from the read chain: WD1 ends the wordline through TRIG_N and BUSY through END_N at once. Both let go as the dummy wordline falls, when BUSY is already low.} 2700 900 0 0 0.2 0.2 {}
+T {A write ends one buffer after its dummy wordline rises, not from the read chain: WD1 ends the wordline through TRIG_N and BUSY through END_N at once, and both let go as the dummy wordline falls, when BUSY is already low. A read ends once bit 0's latch has resolved (RDONE_N low, A1_N and A2_N both low), so the input latches open about 0.75 ns sooner at ss_000C_1v62 than at the chain's CD3, which a write after a read at 250 MHz needs to reach WE_L before its edge. OLE still falls five gates after RDONE_N, after the output latches have flipped.} 2700 900 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2b_1.sym} 3300 800 0 0 {name=x38 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3240 780 0 0 {name=l329 lab=END_N}
 C {devices/lab_pin.sym} 3240 820 0 0 {name=l119 lab=BUSY}
@@ -253,11 +253,12 @@ C {devices/lab_pin.sym} 840 1200 0 0 {name=l2002 lab=WE_LN}
 C {devices/lab_pin.sym} 840 1240 0 0 {name=l2003 lab=CLAMP_L}
 C {devices/lab_pin.sym} 960 1200 0 1 {name=l2004 lab=RD_L}
 T {RD_L: a read is latched and the clamps are off; set while CLK is low, off the access path} 900 1260 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 900 1400 0 0 {name=x71 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 840 1380 0 0 {name=l2005 lab=RSO}
-C {devices/lab_pin.sym} 840 1420 0 0 {name=l2006 lab=RSOB}
+C {sky130_stdcells/nor3_1.sym} 900 1400 0 0 {name=x71 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 840 1360 0 0 {name=l2005 lab=RSO}
+C {devices/lab_pin.sym} 840 1400 0 0 {name=l2006 lab=RSOB}
+C {devices/lab_pin.sym} 840 1440 0 0 {name=l4321 lab=CD3}
 C {devices/lab_pin.sym} 960 1400 0 1 {name=l2007 lab=RDONE_N}
-T {RDONE_N falls once bit 0's latch has resolved either way; the amplifier's outputs stay low until then} 900 1440 0 0 0.2 0.2 {}
+T {RDONE_N falls once bit 0's latch has resolved either way, the amplifier's outputs staying low until then, or at the chain's CD3 in a cycle whose latch does not resolve} 900 1440 0 0 0.2 0.2 {}
 C {sky130_stdcells/and3_2.sym} 900 1600 0 0 {name=x72 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 840 1560 0 0 {name=l4004 lab=BUSY_I}
 C {devices/lab_pin.sym} 840 1600 0 0 {name=l4005 lab=RD_L}
