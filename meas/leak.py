@@ -51,6 +51,16 @@ def check_power_down(log_text: str, vdd: float) -> None:
         raise LeakError("READY rose during the measurement")
 
 
+SHARES = ("i_header_ua", "i_out_ua", "i_pdctl_ua", "i_seq_ua", "i_array_ua", "i_other_ua")
+
+
+def shares(log_text: str, vdd: float) -> dict[str, float]:
+    """Always-on blocks' currents; the copies must have stayed in the macro's state."""
+    if printed_value(log_text, "copy_stray_v") > 0.01 * vdd:
+        raise LeakError("a block's copy left the macro's power-down state")
+    return {name: printed_value(log_text, name) for name in SHARES}
+
+
 def main() -> int:
     try:
         folder = os.environ.get("SIGNOFF_DIR")
@@ -63,10 +73,13 @@ def main() -> int:
         check_sequencer_cells((Path(folder) / "run.sp").read_text())
         check_power_down(log_text, vdd)
         current = printed_value(log_text, "i_macro_ua")
+        blocks = shares(log_text, vdd)
     except (LeakError, ngspice_log.LogError, OSError, ValueError) as error:
         print(f"leak.py: {error}", file=sys.stderr)
         return 1
     print(f"i_pd_ua = {current:.4f}")
+    for name, value in blocks.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 
