@@ -41,12 +41,17 @@ xload_ready ready clk vddb 0 bench_load
 
 .include $ROOT/benches/pd_state.inc
 
-* copies of the always-on blocks
+* copies of the always-on blocks, whose every input is a copy too, so no net of the macro or
+* the bench carries more load than before
 vdd_header vdd_header 0 {vdd}
 vdd_pdctl vdd_pdctl 0 {vdd}
 vdd_seq vdd_seq 0 {vdd}
 vdd_out vdd_out 0 {vdd}
 
+ecopy_clk copy_clk 0 clk 0 1
+ecopy_pd copy_pd 0 pd 0 1
+ecopy_rst_n copy_rst_n 0 rst_n 0 1
+ecopy_low copy_low 0 low 0 1
 ecopy_vddp copy_vddp 0 xdut.vddp 0 1
 ecopy_hdr_g copy_hdr_g 0 xdut.hdr_g 0 1
 ecopy_sclk copy_sclk 0 xdut.sclk 0 1
@@ -62,18 +67,18 @@ ecopy_so3 copy_so3 0 xdut.so3 0 1
 ecopy_sob3 copy_sob3 0 xdut.sob3 0 1
 
 xcopy_header copy_hdr_g copy_vddp vdd_header hs_header
-xcopy_pdctl clk pd copy_vddp copy_hdr_g_out copy_clamp copy_clamp_n_out copy_hold_n copy_sclk_out
+xcopy_pdctl copy_clk copy_pd copy_vddp copy_hdr_g_out copy_clamp copy_clamp_n_out copy_hold_n copy_sclk_out
 + vdd_pdctl 0 hs_pdctl
-xcopy_seq copy_sclk pd rst_n low low copy_ready vdd_seq 0 hs_wake_seq
+xcopy_seq copy_sclk copy_pd copy_rst_n copy_low copy_low copy_ready vdd_seq 0 hs_wake_seq
 xcopy_out0 copy_so0 copy_sob0 copy_ole copy_clamp_n copy_q0 vdd_out 0 hs_out
 xcopy_out1 copy_so1 copy_sob1 copy_ole copy_clamp_n copy_q1 vdd_out 0 hs_out
 xcopy_out2 copy_so2 copy_sob2 copy_ole copy_clamp_n copy_q2 vdd_out 0 hs_out
 xcopy_out3 copy_so3 copy_sob3 copy_ole copy_clamp_n copy_q3 vdd_out 0 hs_out
-xcopy_load_q3 copy_q3 clk vddb 0 bench_load
-xcopy_load_q2 copy_q2 clk vddb 0 bench_load
-xcopy_load_q1 copy_q1 clk vddb 0 bench_load
-xcopy_load_q0 copy_q0 clk vddb 0 bench_load
-xcopy_load_ready copy_ready clk vddb 0 bench_load
+ccopy_q3 copy_q3 0 10f
+ccopy_q2 copy_q2 0 10f
+ccopy_q1 copy_q1 0 10f
+ccopy_q0 copy_q0 0 10f
+ccopy_ready copy_ready 0 10f
 
 * copies start in the macro's power-down state (benches/pd_state.inc)
 xpreset_copy_pds xcopy_pdctl.pds vddb bench_preset
