@@ -55,7 +55,9 @@ build/rtl/hs_wake_seq.vvp: rtl/hs_wake_seq.sv
 flow:
 	tclsh flow/run.tcl
 
+# test inputs, written into tests/cases/ and committed with their generators
 stimulus:
+	@mkdir -p tests/cases
 	$(PYTHON) meas/rw_pattern.py
 	$(PYTHON) meas/wake_pattern.py
 	$(PYTHON) meas/pending_pattern.py

@@ -34,7 +34,7 @@ xload_q1 q1 clk vddb 0 bench_load
 xload_q0 q0 clk vddb 0 bench_load
 xload_ready ready clk vddb 0 bench_load
 
-.include $ROOT/benches/pd_state.inc
+.include $ROOT/tests/cases/pd_state.inc
 
 .tran 100p {11*tclk_ns*1n} 0 200p
 * KLU and gmin stepping from the start, as in rw (design notes, cost of the testbenches)

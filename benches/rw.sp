@@ -19,7 +19,7 @@ vddb vddb 0 {vdd}
 
 * clock and inputs, 100 ps edges
 vs_clk s_clk 0 pulse(0 {vdd} {tclk_ns*1n} 100p 100p {clk_duty*tclk_ns*1n-100p} {tclk_ns*1n})
-.include $ROOT/benches/rw_stimulus.inc
+.include $ROOT/tests/cases/rw_stimulus.inc
 vs_pd s_pd 0 0
 vs_rst_n s_rst_n 0 {vdd}
 vs_wk1 s_wk1 0 0

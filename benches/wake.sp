@@ -23,7 +23,7 @@ vddb vddb 0 {vdd}
 * the idle periods before would cost most of this run's time points for nothing.
 .param clock_start={e_wake-4}
 vs_clk s_clk 0 pulse(0 {vdd} {clock_start*tclk_ns*1n} 100p 100p {clk_duty*tclk_ns*1n-100p} {tclk_ns*1n})
-.include $ROOT/benches/wake_stimulus.inc
+.include $ROOT/tests/cases/wake_stimulus.inc
 vs_rst_n s_rst_n 0 {vdd}
 vs_wk1 s_wk1 0 {vdd*floor(wk/2)}
 vs_wk0 s_wk0 0 {vdd*(wk-2*floor(wk/2))}
@@ -54,7 +54,7 @@ xload_q1 q1 clk vddb 0 bench_load
 xload_q0 q0 clk vddb 0 bench_load
 xload_ready ready clk vddb 0 bench_load
 
-.include $ROOT/benches/pd_state.inc
+.include $ROOT/tests/cases/pd_state.inc
 
 * A largest step of 5 ns lets the microsecond of power-down go in 200 points. Against 1 ns it
 * took 8 % of the iterations off and moved the wake time and the clamp release by 2 ps or less

@@ -13,7 +13,7 @@ from meas import rw_pattern as rw
 from meas.rw_pattern import BITS, COLUMNS, ROWS, Cycle
 
 GENERATOR = "meas/march_pattern.py"
-INCLUDE = Path(__file__).resolve().parents[1] / "benches" / "march_stimulus.inc"
+INCLUDE = Path(__file__).resolve().parents[1] / "tests" / "cases" / "march_stimulus.inc"
 BACKGROUNDS = ("solid", "checker")
 WORDS = ROWS * COLUMNS
 

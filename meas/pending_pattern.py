@@ -22,7 +22,7 @@ from meas import rw_pattern as rw
 from meas.rw_pattern import BITS, COLUMNS, ROWS, Cycle
 
 GENERATOR = "meas/pending_pattern.py"
-INCLUDE = Path(__file__).resolve().parents[1] / "benches" / "pending_stimulus.inc"
+INCLUDE = Path(__file__).resolve().parents[1] / "tests" / "cases" / "pending_stimulus.inc"
 
 # the write held in hs_ctrl at wake-up: the complement of the preset, so a write that fires shows
 PENDING_ROW = 5

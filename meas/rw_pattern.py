@@ -28,7 +28,7 @@ LAUNCH_FLOP = "xflop"
 SEQUENCE_SUMMARY = "column-major, write a then read a-4"
 
 GENERATOR = "meas/rw_pattern.py"
-INCLUDE = Path(__file__).resolve().parents[1] / "benches" / "rw_stimulus.inc"
+INCLUDE = Path(__file__).resolve().parents[1] / "tests" / "cases" / "rw_stimulus.inc"
 
 # bench nodes
 CLOCK = "clk"

@@ -14,9 +14,9 @@ from meas import rw_pattern as names
 from meas.rw_pattern import BITS, COLUMNS, ROWS
 
 GENERATOR = "meas/wake_pattern.py"
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
-STATE_INCLUDE = BENCHES / "pd_state.inc"
-STIMULUS_INCLUDE = BENCHES / "wake_stimulus.inc"
+CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
+STATE_INCLUDE = CASES / "pd_state.inc"
+STIMULUS_INCLUDE = CASES / "wake_stimulus.inc"
 
 # (start, end) of a source's ramp after the edge before the one that launches it: as CLK falls,
 # as in rw_pattern, PD's too
@@ -248,6 +248,7 @@ def render_state() -> str:
 def main() -> int:
     STATE_INCLUDE.write_text(render_state())
     STIMULUS_INCLUDE.write_text(render_stimulus())
+    print(f"wrote {STATE_INCLUDE} and {STIMULUS_INCLUDE}")
     return 0
 
 

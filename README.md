@@ -299,8 +299,9 @@ this 23 GB machine.
 | `model/` | the real-number SystemVerilog model of the macro and its short run |
 | `tb/` | the sequencer's testbench around the model (Verilator) and the reset test (Icarus) |
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints, and the generator of its kit-cell netlist |
-| `benches/` | ngspice testbenches, whose `*.inc` files are written by the scripts in `meas/` |
+| `benches/` | ngspice testbenches and the bench drivers they share |
 | `meas/` | measurement scripts and pattern generators in Python, with their tests in `meas/tests/` |
 | `signoff/` | sign-off configurations of the macro and the slice, the locked limits, the open items, and `long/` for the runs kept out of CI |
+| `tests/cases/` | the testbenches' stimulus and initial state, written by the pattern scripts in `meas/` (`make stimulus`), each naming its script on its first line |
 | `tests/faults/` | the planted faults, each a patch that `signoff run` applies to a copy |
 | `doc/` | datasheet, design review table, design notes and plots |
