@@ -69,7 +69,9 @@ xload_ready ready clk vddb 0 bench_load
 .control
 set num_threads=1
 save v(clk) v(vdd) i(vdd) v(q0) v(q1) v(q2) v(q3)
-save v(xdut.vddp) v(xdut.sae) v(xdut.pre_n)
+save v(xdut.vddp) v(xdut.sae) v(xdut.pre_n) v(xdut.busy) v(xdut.xtiming.chain)
+save i(v.xdut.vctrl) i(v.xdut.vpredec) i(v.xdut.vwl)
+save i(v.xdut.vbit0) i(v.xdut.vbit1) i(v.xdut.vbit2) i(v.xdut.vbit3)
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xdut.wl$row)
 end
