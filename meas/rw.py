@@ -45,6 +45,11 @@ FIGURES = (
     ("wr_wl_up_max_ns", "{:.4f}"),
     ("wr_wl_low_max_ns", "{:.4f}"),
     ("wr_pre_max_ns", "{:.4f}"),
+    ("rd_ubl_sae_min_v", "{:.4f}"),
+    ("wr_chain_busy_max_v", "{:.4f}"),
+    ("e_cycle_pj", "{:.4f}"),
+    *((f"e_{branch}_pj", "{:.4f}") for branch in pattern.SUPPLY_BRANCHES),
+    ("e_vdd_pj", "{:.4f}"),
 )
 
 
@@ -63,6 +68,9 @@ class Waveforms:
     periphery_supply: np.ndarray
     sense_enable: np.ndarray
     precharge_n: np.ndarray
+    busy: np.ndarray
+    chain: np.ndarray
+    branch_currents: dict[str, np.ndarray]
     outputs: list[np.ndarray]
     data_lines: list[tuple[np.ndarray, np.ndarray]]
     wordlines: list[np.ndarray]
@@ -77,6 +85,10 @@ class Waveforms:
         yield "periphery supply", self.periphery_supply
         yield "sense enable", self.sense_enable
         yield "precharge", self.precharge_n
+        yield "busy", self.busy
+        yield "chain", self.chain
+        for branch, values in self.branch_currents.items():
+            yield f"{branch} supply current", values
         for bit, values in enumerate(self.outputs):
             yield f"q{bit}", values
         for bit, (rdl, rdlb) in enumerate(self.data_lines):
@@ -103,6 +115,8 @@ class Waveforms:
             raise MeasurementError("time does not increase at every point")
         if len(self.outputs) != BITS or len(self.data_lines) != BITS or len(self.wordlines) != ROWS:
             raise MeasurementError("the waveforms do not match the macro's bits and rows")
+        if list(self.branch_currents) != list(pattern.SUPPLY_BRANCHES):
+            raise MeasurementError("the supply currents do not match the macro's VDDP branches")
 
 
 class VectorReader:
@@ -140,6 +154,9 @@ def load_waveforms(plot: spice_raw.RawPlot) -> Waveforms:
         periphery_supply=get(pattern.PERIPHERY_SUPPLY),
         sense_enable=get(pattern.SENSE_ENABLE),
         precharge_n=get(pattern.PRECHARGE_N),
+        busy=get(pattern.BUSY),
+        chain=get(pattern.CHAIN),
+        branch_currents={branch: get(f"i({source})") for branch, source in pattern.SUPPLY_BRANCHES.items()},
         outputs=[get(pattern.output_node(bit)) for bit in range(BITS)],
         data_lines=[pair(pattern.data_line_nodes(bit)) for bit in range(BITS)],
         wordlines=[get(pattern.wordline_node(row)) for row in range(ROWS)],
@@ -291,29 +308,90 @@ def access_time(results: list[ReadBit]) -> float:
     return max(delays)
 
 
+def power_window(sequence, tclk_ns) -> tuple[float, float]:
+    """From the first access's edge to the last idle edge, so the preset start is left out."""
+    return 2 * tclk_ns, len(sequence) * tclk_ns
+
+
+def window_mean(time, values, start, end) -> float:
+    inside = (time > start) & (time < end)
+    times = np.concatenate(([start], time[inside], [end]))
+    samples = window_values(time, values, start, end)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(times)) / 2 / (end - start))
+
+
 def active_power(wave, sequence, tclk_ns, vdd) -> float:
-    start, end = 2 * tclk_ns, len(sequence) * tclk_ns
-    inside = (wave.time > start) & (wave.time < end)
-    time = np.concatenate(([start], wave.time[inside], [end]))
-    current = np.concatenate(([value_at(wave.time, wave.supply_current, start)],
-                              wave.supply_current[inside],
-                              [value_at(wave.time, wave.supply_current, end)]))
-    mean = float(np.sum((current[1:] + current[:-1]) * np.diff(time)) / 2 / (end - start))
-    return -vdd * mean * 1e3
+    start, end = power_window(sequence, tclk_ns)
+    return -vdd * window_mean(wave.time, wave.supply_current, start, end) * 1e3
+
+
+def branch_energies(wave, sequence, tclk_ns, vdd) -> dict[str, float]:
+    """Energy a cycle drawn from VDD by the whole macro and by each VDDP branch, in pJ, over the
+    window of active_power. A branch's charge is counted at VDD, so the header's drop falls on
+    the branch that draws the current. The VDD side (array, output latches and always-on
+    control) is what the VDDP branches leave of the total."""
+    start, end = power_window(sequence, tclk_ns)
+    total = active_power(wave, sequence, tclk_ns, vdd) * tclk_ns
+    energies = {"e_cycle_pj": total}
+    for branch, current in wave.branch_currents.items():
+        energies[f"e_{branch}_pj"] = vdd * window_mean(wave.time, current, start, end) * 1e3 * tclk_ns
+    energies["e_vdd_pj"] = total - sum(energies[f"e_{branch}_pj"] for branch in wave.branch_currents)
+    return energies
+
+
+def sense_enable_rise(wave, edges, vdd, k) -> float:
+    rises = crossings(wave.time, wave.sense_enable, vdd / 2, "rise", edges[k], edges[k + 1])
+    if not len(rises):
+        raise MeasurementError(f"SAE does not rise in the read of cycle {k}")
+    return float(rises[0])
 
 
 def data_line_difference(wave, sequence, edges, vdd) -> float:
     reads, _ = expected_memory(sequence)
     least = math.inf
     for k, word in reads.items():
-        rises = crossings(wave.time, wave.sense_enable, vdd / 2, "rise", edges[k], edges[k + 1])
-        if not len(rises):
-            raise MeasurementError(f"SAE does not rise in the read of cycle {k}")
+        sense = sense_enable_rise(wave, edges, vdd, k)
         for bit in range(BITS):
             rdl, rdlb = wave.data_lines[bit]
-            difference = value_at(wave.time, rdl, rises[0]) - value_at(wave.time, rdlb, rises[0])
+            difference = value_at(wave.time, rdl, sense) - value_at(wave.time, rdlb, sense)
             least = min(least, difference * (1 if word[bit] else -1) * 1e3)
     return least
+
+
+def unselected_bitline_low(wave, sequence, edges, vdd) -> float:
+    """Lowest bitline of the unselected columns when SAE rises, over every read and bit."""
+    lowest = math.inf
+    for k, cycle in enumerate(sequence):
+        if cycle.kind != "read":
+            continue
+        sense = sense_enable_rise(wave, edges, vdd, k)
+        for (bit, column), pair in wave.bitlines.items():
+            if column != cycle.column:
+                lowest = min(lowest, *(value_at(wave.time, values, sense) for values in pair))
+    if lowest == math.inf:
+        raise MeasurementError("the sequence holds no read of a column with others beside it")
+    return lowest
+
+
+def chain_after_writes(wave, sequence, edges, vdd) -> float:
+    """Highest CHAIN level at the first BUSY rise after each write's own BUSY falls. A write
+    that no access follows is left out."""
+    highest = -math.inf
+    for k, cycle in enumerate(sequence):
+        if cycle.kind != "write":
+            continue
+        own = crossings(wave.time, wave.busy, vdd / 2, "rise", edges[k], edges[k + 1])
+        if not len(own):
+            raise MeasurementError(f"BUSY does not rise in the write of cycle {k}")
+        ends = crossings(wave.time, wave.busy, vdd / 2, "fall", own[0])
+        if not len(ends):
+            raise MeasurementError(f"BUSY does not fall after the write of cycle {k}")
+        later = crossings(wave.time, wave.busy, vdd / 2, "rise", ends[0])
+        if len(later):
+            highest = max(highest, value_at(wave.time, wave.chain, later[0]))
+    if highest == -math.inf:
+        raise MeasurementError("no write is followed by a rise of BUSY")
+    return highest
 
 
 @dataclass
@@ -458,6 +536,9 @@ def measure(wave: Waveforms, sequence: list[Cycle], tclk_ns: float | None = None
         "wr_wl_up_max_ns": write_up,
         "wr_wl_low_max_ns": write_low,
         "wr_pre_max_ns": write_precharge,
+        "rd_ubl_sae_min_v": unselected_bitline_low(wave, sequence, edges, vdd),
+        "wr_chain_busy_max_v": chain_after_writes(wave, sequence, edges, vdd),
+        **branch_energies(wave, sequence, tclk_ns, vdd),
     }
     for name, value in figures.items():
         if not math.isfinite(value):

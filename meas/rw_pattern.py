@@ -40,6 +40,19 @@ PERIPHERY_SUPPLY = "xdut.vddp"
 SENSE_ENABLE = "xdut.sae"
 PRECHARGE_N = "xdut.pre_n"
 CYCLE_LATCH = "xdut.xtiming.xctrl.busy_i"
+BUSY = "xdut.busy"
+CHAIN = "xdut.xtiming.chain"
+
+# VDDP branches, each behind its zero-volt source in holdsense.spice
+SUPPLY_BRANCHES = {
+    "ctrl": "v.xdut.vctrl",
+    "predec": "v.xdut.vpredec",
+    "wldrv": "v.xdut.vwl",
+    "bit0": "v.xdut.vbit0",
+    "bit1": "v.xdut.vbit1",
+    "bit2": "v.xdut.vbit2",
+    "bit3": "v.xdut.vbit3",
+}
 
 
 def output_node(bit: int) -> str:

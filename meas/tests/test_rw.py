@@ -61,6 +61,10 @@ class Bench:
         self.no_sae = set()
         self.unwritten = set()
         self.extra_high = []
+        self.unselected_dip = {}
+        self.chain_tail = {}
+        self.branch_current = {branch: 0.1e-3 for branch in pattern.SUPPLY_BRANCHES}
+        self.branch_current.update(ctrl=0.2e-3, predec=0.05e-3)
         self.q_start = (0,) * BITS
         self.spike = None
         self.step = 0.05
@@ -80,6 +84,8 @@ class Bench:
         outputs = [Trace(vdd * value) for value in self.q_start]
         sense = Trace(0.0)
         precharge = Trace(0.0)
+        busy = Trace(0.0)
+        chain = Trace(0.0)
         data_lines = [(Trace(vdd), Trace(vdd)) for _ in range(BITS)]
         wordlines = [Trace(0.0) for _ in range(ROWS)]
         bitlines = {(b, c): (Trace(vdd), Trace(vdd)) for b in range(BITS) for c in range(COLUMNS)}
@@ -96,6 +102,8 @@ class Bench:
             wordlines[cycle.row].go(wordline_off, 0.0, fraction=0.9)
             precharge.go(edge + 0.3, vdd)
             precharge.go(wordline_off + self.gap.get(k, 0.2), 0.0, fraction=0.3)
+            busy.go(edge + 0.2, vdd)
+            busy.go(edge + 2.2, 0.0)
 
             if cycle.kind == "read":
                 word = memory[(cycle.row, cycle.column)]
@@ -110,11 +118,18 @@ class Bench:
                     discharged = blb if word[b] else bl
                     discharged.go(edge + 1.0, vdd - self.read_dip.get((k, b), 0.1))
                     discharged.go(edge + 3.0, vdd)
+                    for c in range(COLUMNS):
+                        if (k, b, c) in self.unselected_dip:
+                            unselected = bitlines[(b, c)][0]
+                            unselected.go(edge + 1.0, self.unselected_dip[(k, b, c)])
+                            unselected.go(edge + 3.0, vdd)
                     shown = word[b] ^ ((k, b) in self.wrong)
                     outputs[b].go(edge + self.delay.get((k, b), 1.2), vdd * shown)
                 if k not in self.no_sae:
                     sense.go(edge + 1.5, vdd)
                     sense.go(edge + 2.6, 0.0)
+                chain.go(edge + 1.2, vdd)
+                chain.go(edge + 2.8, 0.0)
             else:
                 memory[(cycle.row, cycle.column)] = cycle.data
                 for b in range(BITS):
@@ -127,6 +142,10 @@ class Bench:
                     pulled.go(edge + 2.8, vdd)
                     if (b, cycle.row, cycle.column) not in self.unwritten:
                         cells[(b, cycle.row, cycle.column)].go(edge + 1.5, vdd * cycle.data[b])
+                # CHAIN still at this level when the next access's BUSY rises
+                if k in self.chain_tail:
+                    chain.go(edge + 3.0, self.chain_tail[k])
+                    chain.go(self.edge(k + 1) + 0.5, 0.0)
 
         current = Trace(-5e-3)
         current.go(2 * period - 0.1, -1e-3)
@@ -134,11 +153,12 @@ class Bench:
             current.go(self.spike, -11e-3)
             current.go(self.spike + RAMP, -1e-3)
         current.go(len(self.sequence) * period + 0.1, -5e-3)
-        return clock, outputs, sense, precharge, data_lines, wordlines, bitlines, cells, current
+        return clock, outputs, sense, precharge, busy, chain, data_lines, wordlines, bitlines, cells, current
 
     def waveforms(self):
-        clock, outputs, sense, precharge, data_lines, wordlines, bitlines, cells, current = self.traces()
-        every = [clock, *outputs, sense, precharge, *wordlines, current,
+        (clock, outputs, sense, precharge, busy, chain, data_lines, wordlines, bitlines, cells,
+         current) = self.traces()
+        every = [clock, *outputs, sense, precharge, busy, chain, *wordlines, current,
                  *[t for pair in data_lines for t in pair], *[t for pair in bitlines.values() for t in pair],
                  *cells.values()]
         grid = np.unique(np.round(np.concatenate([np.arange(0.0, self.end, self.step), [self.end],
@@ -156,6 +176,9 @@ class Bench:
             periphery_supply=flat,
             sense_enable=sense.sample(grid),
             precharge_n=precharge.sample(grid),
+            busy=busy.sample(grid),
+            chain=chain.sample(grid),
+            branch_currents={branch: np.full_like(grid, value) for branch, value in self.branch_current.items()},
             outputs=[trace.sample(grid) for trace in outputs],
             data_lines=[(a.sample(grid), b.sample(grid)) for a, b in data_lines],
             wordlines=lines,
@@ -171,7 +194,10 @@ def vectors(wave: rw.Waveforms) -> dict:
     out = {"time": wave.time * 1e-9, f"v({pattern.CLOCK})": wave.clock, f"v({pattern.SUPPLY})": wave.supply,
            f"i({pattern.SUPPLY_SOURCE})": wave.supply_current,
            f"v({pattern.PERIPHERY_SUPPLY})": wave.periphery_supply,
-           f"v({pattern.SENSE_ENABLE})": wave.sense_enable, f"v({pattern.PRECHARGE_N})": wave.precharge_n}
+           f"v({pattern.SENSE_ENABLE})": wave.sense_enable, f"v({pattern.PRECHARGE_N})": wave.precharge_n,
+           f"v({pattern.BUSY})": wave.busy, f"v({pattern.CHAIN})": wave.chain}
+    for branch, source in pattern.SUPPLY_BRANCHES.items():
+        out[f"i({source})"] = wave.branch_currents[branch]
     for b in range(BITS):
         out[f"v({pattern.output_node(b)})"] = wave.outputs[b]
         for name, values in zip(pattern.data_line_nodes(b), wave.data_lines[b]):
@@ -210,6 +236,14 @@ def test_clean_run():
     assert figures["wr_wl_up_max_ns"] == pytest.approx(0.5, abs=1e-6)
     assert figures["wr_wl_low_max_ns"] == pytest.approx(2.5, abs=1e-6)
     assert figures["wr_pre_max_ns"] == pytest.approx(2.7, abs=1e-6)
+    assert figures["rd_ubl_sae_min_v"] == pytest.approx(1.8, abs=1e-6)
+    assert figures["wr_chain_busy_max_v"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["e_cycle_pj"] == pytest.approx(9.0, abs=1e-6)
+    assert figures["e_ctrl_pj"] == pytest.approx(1.8, abs=1e-6)
+    assert figures["e_predec_pj"] == pytest.approx(0.45, abs=1e-6)
+    for branch in ("wldrv", "bit0", "bit1", "bit2", "bit3"):
+        assert figures[f"e_{branch}_pj"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["e_vdd_pj"] == pytest.approx(9.0 - 1.8 - 0.45 - 5 * 0.9, abs=1e-6)
 
 
 def test_parameters_from_waveforms():
@@ -293,6 +327,107 @@ def test_read_data_line_lowest(first, second):
     bench = Bench(tiny())
     bench.difference = {(2, 1): first, (4, 0): second}
     assert bench.measure()["rd_dl_min_v"] == pytest.approx(1.8 - 0.3 - 0.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.7, 0.5), (0.5, 0.7)])
+def test_unselected_bitline_lowest_at_sense_enable(first, second):
+    bench = Bench(tiny())
+    bench.unselected_dip = {(2, 1, 3): first, (4, 2, 1): second}
+    assert bench.measure()["rd_ubl_sae_min_v"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_unselected_bitline_counts_at_sense_enable_only():
+    bench = Bench(tiny())
+    wave = bench.waveforms()
+    sense = bench.edge(2) + 1.5
+
+    # the selected column's dip and an unselected dip away from SAE do not count
+    wave.bitlines[(1, 0)][0][(wave.time > sense - 0.3) & (wave.time < sense + 0.3)] = 0.2
+    wave.bitlines[(1, 2)][0][(wave.time > sense + 0.3) & (wave.time < sense + 0.6)] = 0.2
+    assert rw.measure(wave, tiny())["rd_ubl_sae_min_v"] == pytest.approx(1.8, abs=1e-6)
+    wave.bitlines[(3, 1)][1][(wave.time > sense - 0.3) & (wave.time < sense + 0.3)] = 0.4
+    assert rw.measure(wave, tiny())["rd_ubl_sae_min_v"] == pytest.approx(0.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 1.1), (1.1, 0.3)])
+def test_chain_after_writes_highest(first, second):
+    bench = Bench(tiny())
+    bench.chain_tail = {1: first, 3: second}
+    assert bench.measure()["wr_chain_busy_max_v"] == pytest.approx(1.1, abs=1e-6)
+
+
+def test_chain_counts_after_writes_only():
+    bench = Bench(tiny())
+    bench.chain_tail = {2: 1.5}
+    assert bench.measure()["wr_chain_busy_max_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_chain_waits_for_the_write_to_end():
+    # a write whose BUSY stays high past the next edge: the next rise is the read's own
+    bench = Bench(tiny())
+    wave = bench.waveforms()
+    late = (wave.time > bench.edge(1) + 2.0) & (wave.time < bench.edge(2) + 0.5)
+    wave.busy[late] = VDD
+    wave.chain[(wave.time > bench.edge(2)) & (wave.time < bench.edge(2) + 0.3)] = 0.9
+    edges = rw.clock_edges(wave, tiny(), PERIOD, VDD)
+    assert rw.chain_after_writes(wave, tiny(), edges, VDD) == pytest.approx(0.0, abs=1e-6)
+    wave.chain[(wave.time > bench.edge(4) + 0.1) & (wave.time < bench.edge(4) + 0.3)] = 0.7
+    assert rw.chain_after_writes(wave, tiny(), edges, VDD) == pytest.approx(0.7, abs=1e-6)
+
+
+def test_chain_without_busy_fails():
+    bench = Bench(tiny())
+    wave = bench.waveforms()
+    edges = rw.clock_edges(wave, tiny(), PERIOD, VDD)
+    stuck = wave.busy.copy()
+    stuck[wave.time > bench.edge(3) + 1.0] = VDD
+    wave.busy = stuck
+    with pytest.raises(rw.MeasurementError, match="BUSY does not fall after the write of cycle 3"):
+        rw.chain_after_writes(wave, tiny(), edges, VDD)
+    wave.busy = np.zeros_like(stuck)
+    with pytest.raises(rw.MeasurementError, match="BUSY does not rise in the write of cycle 1"):
+        rw.chain_after_writes(wave, tiny(), edges, VDD)
+    only_write = tiny()[:2] + [Cycle("idle")] * 4
+    wave.busy = Bench(only_write).waveforms().busy
+    with pytest.raises(rw.MeasurementError, match="no write is followed"):
+        rw.chain_after_writes(wave, only_write, edges, VDD)
+
+
+def test_branch_energy_counts_the_power_window_only():
+    bench = Bench(tiny())
+    wave = bench.waveforms()
+    start, end = rw.power_window(tiny(), PERIOD)
+    wave.branch_currents["bit2"] = np.where((wave.time < start) | (wave.time > end), 5e-3, 0.3e-3)
+    figures = rw.measure(wave, tiny())
+    assert figures["e_bit2_pj"] == pytest.approx(1.8 * 0.3 * PERIOD, abs=1e-3)
+    assert figures["e_vdd_pj"] == pytest.approx(9.0 - 1.8 - 0.45 - 4 * 0.9 - 2.7, abs=1e-3)
+
+
+def test_branch_energy_counts_a_spike_once():
+    bench = Bench(tiny())
+    wave = bench.waveforms()
+    spike = np.interp(wave.time, [12.0, 12.1, 12.2], [0.0, 10e-3, 0.0])
+    wave.branch_currents["wldrv"] = wave.branch_currents["wldrv"] + spike
+    figures = rw.measure(wave, tiny())
+    window = (len(tiny()) - 2) * PERIOD
+    # 1 pC over the window at 1.8 V, a cycle's share of it
+    assert figures["e_wldrv_pj"] == pytest.approx(0.9 + 1.8 * 1.0 / window * PERIOD, abs=1e-6)
+    assert figures["e_cycle_pj"] == pytest.approx(9.0, abs=1e-6)
+
+
+def test_branch_energy_at_another_period_and_supply():
+    bench = Bench(tiny(), period=4.0, vdd=1.62)
+    bench.delay = {(4, b): 0.9 for b in range(BITS)}
+    figures = bench.measure(tclk_ns=4.0, vdd=1.62)
+    assert figures["e_cycle_pj"] == pytest.approx(1.62 * 4.0, abs=1e-6)
+    assert figures["e_ctrl_pj"] == pytest.approx(1.62 * 0.2 * 4.0, abs=1e-6)
+
+
+def test_branch_currents_must_match_the_macro():
+    wave = Bench(tiny()).waveforms()
+    del wave.branch_currents["bit3"]
+    with pytest.raises(rw.MeasurementError, match="VDDP branches"):
+        rw.measure(wave, tiny())
 
 
 def test_read_lows_count_the_selected_column_inside_reads_only():
@@ -500,6 +635,8 @@ def test_command_line_full_sequence(full_raw):
     assert float(figures["p_active_mw"]) == pytest.approx(1.8, abs=1e-4)
     assert float(figures["dl_diff_min_mv"]) == pytest.approx(200.0, abs=0.01)
     assert figures["wl_high_max"] == "1" and figures["wl_high_idle"] == "0"
+    assert float(figures["e_ctrl_pj"]) == pytest.approx(1.8, abs=1e-4)
+    assert float(figures["wr_chain_busy_max_v"]) == pytest.approx(0.0, abs=1e-4)
 
 
 def test_command_line_fails_on_transient_operating_point(full_raw, tmp_path):
@@ -534,6 +671,15 @@ def test_command_line_missing_vector(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0 and "=" not in result.stdout
     assert "xdut.xbit3.xcol2.xc9.q" in result.stderr
+
+
+def test_command_line_missing_branch_current(tmp_path):
+    data = vectors(Bench(tiny()).waveforms())
+    del data[f"i({pattern.SUPPLY_BRANCHES['predec']})"]
+    write_raw(tmp_path / "rw.raw", data)
+    result = run_script(tmp_path)
+    assert result.returncode != 0 and "=" not in result.stdout
+    assert "v.xdut.vpredec" in result.stderr
 
 
 def test_command_line_garbled_file(tmp_path):
