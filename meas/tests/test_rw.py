@@ -393,6 +393,34 @@ def test_chain_without_busy_fails():
         rw.chain_after_writes(wave, only_write, edges, VDD)
 
 
+def test_power_window_spans_the_accesses():
+    assert rw.power_window(tiny(), PERIOD) == (2 * PERIOD, len(tiny()) * PERIOD)
+
+
+def test_window_mean_interpolates_both_ends():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    values = np.array([0.0, 1.0, 3.0, 0.0])
+    # a ramp from 0.5 to 3, then down to 1.5 at 3.5: trapezoids over 3 ns
+    assert rw.window_mean(time, values, 0.5, 3.5) == pytest.approx((0.5 * 2.5 * 3.5 + 0.5 * 4.5 * 0.5) / 3.0)
+
+
+def test_sense_enable_rise_of_each_read():
+    bench = Bench(tiny())
+    wave = bench.waveforms()
+    edges = rw.clock_edges(wave, tiny(), PERIOD, VDD)
+    assert rw.sense_enable_rise(wave, edges, VDD, 2) == pytest.approx(bench.edge(2) + 1.5, abs=1e-6)
+    with pytest.raises(rw.MeasurementError, match="SAE does not rise in the read of cycle 1"):
+        rw.sense_enable_rise(wave, edges, VDD, 1)
+
+
+def test_unselected_bitline_without_reads_fails():
+    wave = Bench(tiny()).waveforms()
+    edges = rw.clock_edges(wave, tiny(), PERIOD, VDD)
+    writes = [cycle if cycle.kind != "read" else Cycle("idle") for cycle in tiny()]
+    with pytest.raises(rw.MeasurementError, match="no read"):
+        rw.unselected_bitline_low(wave, writes, edges, VDD)
+
+
 def test_branch_energy_counts_the_power_window_only():
     bench = Bench(tiny())
     wave = bench.waveforms()
