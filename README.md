@@ -299,7 +299,7 @@ this 23 GB machine.
 | `model/` | the real-number SystemVerilog model of the macro and its short run |
 | `tb/` | the sequencer's testbench around the model (Verilator) and the reset test (Icarus) |
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints, and the generator of its kit-cell netlist |
-| `benches/` | ngspice testbenches and the bench drivers they share |
+| `benches/` | ngspice testbenches, the pin drivers and loads they share, and the read testbench's weak-cell copies |
 | `meas/` | measurement scripts and pattern generators in Python, with their tests in `meas/tests/` |
 | `signoff/` | sign-off configurations of the macro and the slice, the locked limits, the open items, and `long/` for the runs kept out of CI |
 | `tests/cases/` | the testbenches' stimulus and initial state, written by the pattern scripts in `meas/` (`make stimulus`), each naming its script on its first line |
