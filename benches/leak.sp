@@ -39,7 +39,7 @@ xload_q1 q1 clk vddb 0 bench_load
 xload_q0 q0 clk vddb 0 bench_load
 xload_ready ready clk vddb 0 bench_load
 
-.include $ROOT/benches/pd_state.inc
+.include $ROOT/tests/cases/pd_state.inc
 
 * copies of the always-on blocks, whose every input is a copy too, so no net of the macro or
 * the bench carries more load than before
