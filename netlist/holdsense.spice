@@ -60,6 +60,8 @@ xout2 SO2 SOB2 OLE CLAMP_N Q2 VDD VSS hs_out
 xout3 SO3 SOB3 OLE CLAMP_N Q3 VDD VSS hs_out
 
 * estimated wire loads
+* clock: 50 um of met2 to the control, the power-down control and the sequencer
+cclk CLK VSS 10f
 * predecoded lines: 4 drivers on 46 um of met2 at 0.2 fF/um
 cpa0 PA0_N VSS 9f
 cpa1 PA1_N VSS 9f
