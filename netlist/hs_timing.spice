@@ -22,15 +22,14 @@ xwlen CLK PK RH WRDY BUSY TRIG_N WLEN_N VDDP VSS hs_wlen
 xdwl VSS VSS WLEN_N VSS DWL VDDP VSS hs_wldrv
 * 32 access gates of a row
 xmdwl VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=32
-* 64 um of wordline, twice over, so the dummy falls behind the real wordline and precharge waits for
-* it at every corner (with one row's wire it came back 30 ps early at ff_100C_1v98)
-cdwl DWL VSS 40f
-xdwdet DWL DWL_LOW DWL_HIGH VDDP VSS hs_lowdet
+* 64 um of wordline
+cdwl DWL VSS 20f
+xdwdet DWL DWL_LOW VDDP VSS hs_lowdet
 
 * replica write path
 * A copy of the write driver pulls a replica data line through a write pass device into a bitline
-* load. The wordline of a write rises once that bitline is detected low (WRDY), so it follows the
-* data path at every corner.
+* load. The wordline of a write rises once that bitline is below half the supply (WRDY), so it
+* follows the data path at every corner.
 xwrep RWDL RWDLB VDDP WDEN VDDP VSS hs_wd
 * three unselected pass devices and the slice's data-line wire
 cwrep RWDLB VSS 8f
@@ -40,5 +39,6 @@ xmwpass RWBL WSA RWDLB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 m=1
 xmwpre RWBL PRE_N VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 m=1
 * column 1's bitline wire and 16 access drains
 cwbl RWBL VSS 20f
-xwdet RWBL WRDY RWBL_HIGH VDDP VSS hs_lowdet
+* WRDY once the replica bitline is below the inverter's threshold, about half the supply
+xwdinv RWBL VSS VSS VDDP VDDP WRDY sky130_fd_sc_hd__inv_2
 .ends
