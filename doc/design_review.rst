@@ -7,7 +7,9 @@ fixed for every one of them, and the last column names the testbench, row or run
 in this project. A second reading of the plan added four cases (R-1 to R-4). The first cut was
 then reviewed from its netlists, its plots and a CI run, which added RV-1 to RV-12 at the end,
 the signed-off macro's cost of sign-off added RV-13, RV-15 and RV-18, and its speed against a
-voltage-sensing peer added RV-14, RV-16, RV-17, RV-19 and RV-20.
+voltage-sensing peer added RV-14, RV-16, RV-17, RV-19 and RV-20. The second read path's review
+added RV-21 to RV-36, which the third revision answers; RV-32 and RV-33 belong to the
+replica-bitline sense timer, which is not built yet.
 
 Rows named in the last column are in ``signoff/holdsense.toml``. Where a case is not covered
 yet, the column says so, and the part is listed in ``signoff/pending``.
@@ -347,6 +349,119 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        0.8 mW aimed at, listed in ``signoff/pending`` after three recorded attempts (design
        notes, power by supply branch). The offset rows on the extracted slice: systematic -0.35
        to 4.98 mV, sigma in the README.
+   * - RV-21
+     - high
+     - A read was not ended at the decision: its wordline fell 1.0 ns after SAE at tt_025C_1v80
+       through RDONE_N, RH, WHOLD and an ``a31oi_4``, and the start pulse held it too.
+     - ``hs_wlen`` replaces the ``a31oi_4``: TRIG_N, from its own ``a32oi_2`` on CHAIN, cuts
+       the foot of every branch that pulls WLEN_N low and raises WLEN_N through its own 4 um
+       PMOS, two gates from the chain. The read select still ends at the resolved latch.
+     - Rows ``sae_to_wordline_low`` (0.50 ns) and ``sae_to_wordline_low_typical`` (0.30 ns) on
+       the read testbench's ``t_sae_wl_ns``, which also prints ``t_pre_back_ns`` and
+       ``bl_min_v``; rw prints ``rd_bl_min_v`` and ``rd_dl_min_v``.
+   * - RV-22
+     - high
+     - A write filled the period at ss_000C_1v62: wordline up 2.33 to 2.41 ns after CLK, precharge
+       back 4.79 to 4.91 ns after it, and rw at 250 MHz failed at the three 1.62 V corners.
+     - A write ends one buffer after its dummy wordline rises, and precharge returns once the
+       dummy wordline is detected low (design notes, third revision).
+     - Row ``write_cycle_end`` (``wr_pre_max_ns`` at most 3.5 ns at 200 MHz, every corner); rw
+       prints ``wr_wl_up_max_ns``, ``wr_wl_low_max_ns`` and ``wr_pre_max_ns``; the stretch row
+       ``write_read_250mhz_stretch``.
+   * - RV-23
+     - high
+     - The systematic offset at ff_100C_1v98 was 4.975 mV of 5, about 20 mV for each fF between
+       the latch nodes' wiring.
+     - Column 0's bitlines are drawn as a shielded matched pair, ISO's vertical is a pitch further
+       from RDLB, and the offset testbench ends the read select from the resolved latch as the
+       macro does. The latch nodes' neighbours are not yet mirrored (``signoff/pending``).
+     - ``sa_offset_systematic`` at every corner; the offset testbench prints ``shift_1ff_mv``.
+   * - RV-24
+     - medium
+     - The offset sigma rose to 12.35 mV with the latch pair at W/L 4.0/0.15; hs_sa's comment
+       still gave 2.0/0.3.
+     - Runs that froze one device group's mismatch at a time put the spread in the latch NMOS
+       pair (0.62 mV without it), so the pair went to W/L 8.0/0.15; every size comment in
+       ``hs_sa`` was read against its device.
+     - ``sa_offset_sigma`` and ``sa_offset_sigma_extracted``.
+   * - RV-25
+     - medium
+     - Power-down current at ff_100C_1v98 was 4.47 uA of 5.
+     - The header is an HVT PMOS (W 102 in 34 fingers of 3 um), whose off current at VDDP = 0 V
+       is 1.5 nA against 4.45 uA; the leak testbench prints each always-on block's share.
+     - ``pd_leakage`` at every corner, with ``i_header_ua``, ``i_out_ua``, ``i_pdctl_ua``,
+       ``i_seq_ua`` and ``i_array_ua``.
+   * - RV-26
+     - medium
+     - CI took 72.4 minutes and 480 CPU-minutes, and blocks joined without being timed.
+     - Each change was timed in rw side by side over the first 24 cycles before it joined (design
+       notes, third revision).
+     - ``.ci/run`` on a clean clone, the README's run-time table; ``ci-time`` in
+       ``signoff/pending`` while it misses.
+   * - RV-27
+     - medium
+     - The hold testbench's CLK carried less load than the macro's.
+     - Its CLK carries ``hs_pdctl``, the sequencer's clock tree and 10 fF of wire, and the macro
+       netlist has the same 10 fF.
+     - ``hold_margin`` at every corner, with hold and set-up printed per input.
+   * - RV-28
+     - low
+     - CLK to WL was 0.44 ns at tt (budget 0.35) and 0.65 ns at ss (0.60).
+     - Not met: the wordline driver's three stages from WLEN_N take 0.28 ns of it at tt, and
+       resizing them gained about 10 % on paper.
+     - The read testbench's ``t_wl_ns``; ``clk-to-wordline`` in ``signoff/pending``.
+   * - RV-29
+     - low
+     - The stimulus that the scripts write sat in ``benches/`` among the hand-written decks.
+     - Written into ``tests/cases/`` by their generators, each naming its generator on its first
+       line.
+     - ``meas/tests/test_cases.py``.
+   * - RV-30
+     - high
+     - A write could not end 1.5 ns before the edge at ss while its wordline rose 2.3 ns after
+       CLK, and the chain ran in writes.
+     - The start pulse releases precharge and opens the write selects and drivers; the wordline
+       rises once the replica write path's bitline is below half the supply; precharge returns
+       on the dummy wordline; the chain runs in reads only.
+     - ``write_cycle_end``; ``unwritten_bitline_droop`` at ff_100C_1v98; rw prints
+       ``wr_chain_busy_max_v`` (CHAIN's level as the next BUSY rises); the read testbench's
+       weak-cell write at fs_000C_1v62.
+   * - RV-31
+     - medium
+     - Ending reads early cannot bring active power to 0.8 mW; the growth was in the periphery.
+     - rw prints each supply branch's energy a cycle. No cut was made in this revision
+       (``active-power`` in ``signoff/pending``).
+     - rw's ``e_ctrl_pj``, ``e_predec_pj``, ``e_wldrv_pj``, ``e_bit0_pj`` to ``e_bit3_pj``,
+       ``e_vdd_pj`` and ``rd_ubl_sae_min_v``.
+   * - RV-32
+     - medium
+     - The replica timer's detector mismatch is not averaged by its cells.
+     - Not built yet: part of the replica-bitline sense timer.
+     - ``hs_rbl`` in ``signoff/pending``.
+   * - RV-33
+     - medium
+     - The planned TSEL coverage tied mode to data.
+     - Not built yet: part of the replica-bitline sense timer.
+     - ``hs_rbl`` in ``signoff/pending``.
+   * - RV-34
+     - medium
+     - A trigger that ended the read select too would starve the joined latch of cell current.
+     - The trigger ends only the wordline; the read select ends at the resolved latch (RH).
+     - The read testbench prints ``t_rsel_iso_ns``, the read select's turn-off after ISO.
+   * - RV-35
+     - medium
+     - BL0 and BLB0 carried 18.8 and 31.3 fF of wiring.
+     - Drawn as a matched pair with VSS shields between and beside them; BLB0 takes the nearer
+       track in the precharge channel.
+     - ``make layout`` prints the pairs' wiring (``layout/bitline_caps.py``); the offset
+       testbench's ``bitline_offset_mv``.
+   * - RV-36
+     - medium
+     - Set-up of EN, WE, A[1:0] and D was 0.66 ns at tt and 1.10 ns at ss, and the README compared
+       access alone with the peer, whose inputs go through flops.
+     - Not met yet: the input path is unchanged apart from faster latches. The README and
+       datasheet give set-up beside access.
+     - The hold testbench's set-up per input; ``setup`` in ``signoff/pending``.
 
 Model and logic
 ---------------

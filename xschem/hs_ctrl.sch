@@ -46,11 +46,12 @@ C {devices/opin.sym} -500 640 0 0 {name=p29 lab=DL1}
 C {devices/opin.sym} -500 670 0 0 {name=p30 lab=DL0}
 C {devices/iopin.sym} -500 700 0 0 {name=p31 lab=VDDP}
 C {devices/iopin.sym} -500 730 0 0 {name=p32 lab=VSS}
-T {input latches, closed while CLK is high or a cycle runs} 0 -150 0 0 0.3 0.3 {}
-C {sky130_stdcells/or2_4.sym} 100 0 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 40 -20 0 0 {name=l1 lab=CLK}
-C {devices/lab_pin.sym} 40 20 0 0 {name=l2 lab=BUSY}
-C {devices/lab_pin.sym} 160 0 0 1 {name=l3 lab=LCK}
+T {input latches, closed while CLK is high or a cycle runs until its end fires (END_N), not until BUSY has fallen through its latch and buffer: at 250 MHz and ss_000C_1v62 the next cycle's WE needs the 0.6 ns to reach RD_L before its edge. By then the write drivers and the read select are off, and the wordline is falling} 0 -150 0 0 0.3 0.3 {}
+C {sky130_stdcells/a21o_4.sym} 100 0 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 20 40 0 0 {name=l1 lab=CLK}
+C {devices/lab_pin.sym} 20 -40 0 0 {name=l2 lab=BUSY}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4322 lab=END_N}
+C {devices/lab_pin.sym} 180 0 0 1 {name=l3 lab=LCK}
 C {sky130_stdcells/dlxtn_2.sym} 100 200 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 10 190 0 0 {name=l4 lab=EN_D}
 C {devices/lab_pin.sym} 10 210 0 0 {name=l5 lab=LCK}
@@ -247,12 +248,12 @@ C {devices/lab_pin.sym} 510 270 0 0 {name=l343 lab=CLAMP_N}
 C {devices/lab_pin.sym} 690 230 0 1 {name=l342 lab=CLAMP_L}
 T {The clamp release is latched while CLK is low, so a release that comes while CLK is high starts nothing before the next edge (DR-10). CLAMP_N alone let a release inside the start pulse begin a write with the bitlines still low. CLAMP_N also resets the latch, which comes up with VDDP in any state.} 450 300 0 0 0.2 0.2 {}
 T {read start: a read latched while CLK is low (RD_L) lets the start pulse open the wordline, release precharge and the data lines' idle level and turn on the read select, each in one gate from CLK, on its own branch; the cycle latch holds each branch after the pulse, the wordline until SAE fires and the read select until the resolved latch of bit 0 (RSO or RSOB high) takes it away (RV-16, RV-17, RV-20)} 800 1000 0 0 0.3 0.3 {}
-C {sky130_stdcells/and3_1.sym} 900 1200 0 0 {name=x70 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 840 1160 0 0 {name=l2001 lab=EN_L}
-C {devices/lab_pin.sym} 840 1200 0 0 {name=l2002 lab=WE_LN}
+C {sky130_stdcells/and3b_1.sym} 900 1200 0 0 {name=x70 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 840 1160 0 0 {name=l2001 lab=WE_L}
+C {devices/lab_pin.sym} 840 1200 0 0 {name=l2002 lab=EN_L}
 C {devices/lab_pin.sym} 840 1240 0 0 {name=l2003 lab=CLAMP_L}
 C {devices/lab_pin.sym} 960 1200 0 1 {name=l2004 lab=RD_L}
-T {RD_L: a read is latched and the clamps are off; set while CLK is low, off the access path} 900 1260 0 0 0.2 0.2 {}
+T {RD_L: a read is latched and the clamps are off; set while CLK is low, off the access path; and3b straight from WE_L, so it does not wait for WE_LN's inverter} 900 1260 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor3_1.sym} 900 1400 0 0 {name=x71 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 840 1360 0 0 {name=l2005 lab=RSO}
 C {devices/lab_pin.sym} 840 1400 0 0 {name=l2006 lab=RSOB}

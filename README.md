@@ -6,7 +6,9 @@ sensing: the selected column's PMOS pass pair and a PMOS isolation pair feed the
 into an equalized cross-coupled latch, SAE from a chain that follows the cell current fires the
 latch while it is still joined to the data lines, and the isolation pair then lets it finish on
 its own nodes. A read is started by the clock edge itself: the wordline, the release of
-precharge and the read select are each one gate from CLK. A pfet header gates the periphery in power-down, while the
+precharge and the read select are each one gate from CLK, and the event that fires SAE ends the
+wordline. A write starts the same way, and a dummy wordline and a replica of the write path time
+the rest of its cycle. A pfet header gates the periphery in power-down, while the
 array, the wordline clamps and the output latches stay on VDD, and a wake-up sequencer raises
 READY a pin-set number of clock edges after PD falls.
 
@@ -29,15 +31,20 @@ lines so that edges couple into both alike.
             CLK EN WE A[1:0] D[3:0]          A[5:4]     A[3:2]
                      |                         |          |
      +---------------v--------------+    +-----v----+ +---v------+
-     | hs_ctrl: input latches, read |LCK | hs_predec| | hs_predec|
-     | start from the CLK pulse,    |--->| PA_N[3:0]| | PB_N[3:0]|
-     | cycle latch (BUSY), RSEL_N,  |    +-----+----+ +----+-----+
-     | WSEL, WDEN, PRE_N, SAE, OLE  |<-- SO0, SOB0    |           |
-     +--+-----------+---------------+    +-----v-----------v-----+
-        | CST       ^ CHAIN    WLEN_N --> | 16 x hs_wldrv, clamp  |--- WL[15:0]
-     +--v-----------+--+                  +-----------------------+      |
-     |  hs_saechain    |                                                 v
-     +-----------------+   +---------------------------------------------------+
+     | hs_ctrl: input latches, start|LCK | hs_predec| | hs_predec|
+     | pulse, cycle latch (BUSY),   |--->| PA_N[3:0]| | PB_N[3:0]|
+     | RSEL_N, WSEL, WDEN, PRE_N,   |    +-----+----+ +----+-----+
+     | SAE, OLE, TRIG_N             |<-- SO0, SOB0    |           |
+     +--+------+-------+--------^---+    +-----v-----------v-----+
+   CST  |      ^ CHAIN |TRIG_N  |        | 16 x hs_wldrv, clamp  |--- WL[15:0]
+     +--v------+--+ +--v------+ |        +-----------^-----------+      |
+     | hs_saechain| | hs_wlen |-+---- WLEN_N --------+                  |
+     +------------+ +--^------+ |DWL, DWL_LOW                           |
+                       | WRDY   +-- dummy wordline: hs_wldrv, a row's   |
+                       |            load, hs_lowdet                     |
+          replica write path: hs_wd, pass device, bitline load          |
+                                                                        v
+                           +---------------------------------------------------+
                            | 4 x hs_bit: hs_slice (column 0, 4 x hs_colmux,   |
       PD ----+             |   hs_sa, hs_wd) + 3 x hs_column (16 hs_cell,     |
              v             |   hs_colfe)                                       |
@@ -157,31 +164,34 @@ macro's CLK, so no input gets more hold than such a flop gives.
 A read starts at the rising edge of CLK with EN high and WE low, both latched while CLK was low,
 so the read is known and the address decoded before the edge. The start pulse (CLK high until the
 delayed CLK falls) drives three branches in `hs_ctrl`, each one gate from CLK: the wordline
-enable, the release of precharge and of the data lines' idle level, and the read select. The
-cycle latch (BUSY) holds each branch once the pulse ends. The cell pulls current from one
-bitline, and through the selected column's PMOS pass pair and the PMOS isolation pair in `hs_sa`
-less current reaches that side of the equalized latch. The start pulse also runs down
-`hs_saechain`, whose two slow stages discharge gate capacitors through short NMOS as a cell
-does, so the window before SAE grows and shrinks with the cell current over corners. SAE turns on
-the latch's tail with the latch still joined to the data lines, and two inverter delays later the
+enable (`hs_wlen`), the release of precharge and of the data lines' idle level, and the read
+select. The cycle latch (BUSY) holds each branch once the pulse ends. The cell pulls current from
+one bitline, and through the selected column's PMOS pass pair and the PMOS isolation pair in
+`hs_sa` less current reaches that side of the equalized latch. The start pulse also runs down
+`hs_saechain`, whose two slow stages discharge gate capacitors through short NMOS as a cell does,
+so the window before SAE grows and shrinks with the cell current over corners. SAE turns on the
+latch's tail with the latch still joined to the data lines, and two inverter delays later the
 isolation pair opens and the latch finishes on its own nodes. Its two outputs set or reset the
-latch in `hs_out`, which drives Q. The gate that fires SAE also ends the wordline's hold, so the
-cell stops pulling its bitline about 0.6 ns after SAE at tt_025C_1v80, while the read select
-stays on until the outputs of bit 0 show that the latch has resolved. Three buffers after the
-chain, DONE_N clears BUSY and SAE falls. Precharge comes back on two delay gates after the
-wordline enable is released, once the wordline is low.
+latch in `hs_out`, which drives Q.
 
-Writes keep the path through BUSY: a write's wordline waits for its write select (WSA and a delay
-gate), so the written bitline is low before the cell opens. The sense chain runs in reads only.
-A write ends two delay gates after its wordline hold rises, which keeps the wordline up for
-1.14 ns at fs_000C_1v62, five times the 0.23 ns the weak cell of the read testbench takes to flip.
+The chain's output also drives TRIG_N, which ends the read's wordline in `hs_wlen` two gates
+after the chain: it cuts every branch that holds WLEN_N low and raises WLEN_N through its own
+PMOS, so the wordline falls about 0.2 ns after SAE at tt_025C_1v80 and the selected bitline stays
+above 1 V in the read testbench. The read select stays on until bit 0's outputs show that the
+latch has resolved, so the joined latch takes the cell current through its decision. The same
+resolved outputs end the cycle: the input latches open again, BUSY falls, OLE closes the output
+latches and SAE falls. Precharge comes back once a dummy wordline, a copy of the wordline driver
+into a row's load, is detected low.
 
-A write opens only the NMOS write pass pair of the selected column. `hs_wd` pulls WDL or WDLB low
-for the write pulse and holds the other line high, and the cross-coupled keeper in `hs_colfe`
-holds the unwritten bitline at VDDP. The wordline rises about 0.4 to 0.5 ns after the write
-select, once the written bitline is low, and the cell flips against the weak hold PMOS. WDL and WDLB are
-restored high by PMOS when the pulse ends, while the write pass pair is still open, so the
-bitline comes back up before the column closes. SAE stays low during writes.
+A write starts as a read does. The start pulse, with a write latched, releases precharge and opens
+the write select of the column and the write drivers at once. `hs_wd` pulls WDL or WDLB low and
+holds the other line high, and the cross-coupled keeper in `hs_colfe` holds the unwritten bitline
+at VDDP. A replica of that path (a write driver, a pass device and a bitline's load) falls with
+the written bitline, and once it is below half the supply the wordline rises, so the written
+bitline is low before the cell opens at every corner. The write ends a buffer after the dummy
+wordline rises: the wordline falls, the write drivers let go with BUSY, WDL and WDLB are restored
+high and precharge comes back once the dummy wordline is low. The sense chain runs in reads only,
+and SAE stays low during writes.
 
 For power-down, PD is raised 0.5 ns after a rising edge and EN must be low at the next edge. That
 next edge sets the power-down flop in `hs_pdctl`, so the access launched with PD finishes first.
