@@ -27,13 +27,24 @@ isolation pair opens and the latch finishes on its own small nodes. It no longer
 line to 0 V: the lowest data line in any read stays at 0.83 to 0.96 V. The latch's outputs set
 or reset the output latch that drives Q, and those of bit 0 end the read select.
 
-The gate that fires SAE also ends the wordline's hold, so the wordline falls 0.56 ns after SAE at
-tt_025C_1v80, 0.39 ns at ff_100C_1v98 and 0.84 ns at ss_000C_1v62, and the open cells discharge
-their bitlines until then. The selected bitline falls to 0.06 to 0.21 V in a read, so the
-bitlines are not kept high (rw, CI run of commit 917d1e6, and for the wordline scratch runs of
-commit 8df8d4c with the same circuits). The decision does not wait for that fall, since it is
-taken on the current difference when SAE fires, and precharge restores the bitlines after each
-read.
+The chain's output also ends the wordline: TRIG_N, from its own gate beside the one that fires
+SAE, cuts every branch of the wordline enable and raises it through its own PMOS. The wordline
+falls 0.22 ns after SAE at tt_025C_1v80, 0.18 ns at ff_100C_1v98 and 0.28 ns at ss_000C_1v62, so
+the selected bitline of the read testbench stays at 0.93 V or more and in rw at 0.43 V or more
+(CI run of commit 71c5c25, as is every figure of this section). The read select stays on until
+bit 0's outputs show that the latch has resolved, 0.35 to 0.74 ns after the isolation pair has opened, and those outputs also end the
+cycle. Precharge comes back once a dummy wordline, a copy of the wordline driver into a row's
+load, is below about 42 % of the supply, 1.1 ns after CLK at ff_100C_1v98 and 2.0 ns at
+ss_000C_1v62 after a read.
+
+A write is started by the same pulse, which releases precharge and opens the write select and the
+write drivers at once. A replica of the write path (a write driver, a pass device and a bitline's
+load) falls with the written bitline, and once it is below half the supply the wordline rises.
+The wordline falls a buffer and the trigger path after the dummy wordline has risen. In the read
+testbench it lasts 0.69 ns at fs_000C_1v62, where the weak cell's node crosses half the supply
+0.18 ns after the wordline rises, and 0.44 ns at ff_100C_1v98, where it crosses in 0.13 ns. In rw
+at 200 MHz the latest write has precharge back 3.22 ns after CLK at ss_000C_1v62, 1.78 ns before
+the next edge, and at 250 MHz every corner reads and writes every word.
 
 Operating conditions
 --------------------
@@ -121,67 +132,77 @@ the (WK+1)-th edge, and the first access may be launched at the edge after that.
                       <tA>                                 ...        <------ t_wake ------->
 
 Inputs are held by transparent-low latches that close at the rising edge of CLK and reopen once
-CLK is low and the internal cycle has ended. Each input passes a delay gate ahead of its latch,
-so the macro needs less hold than a kit ``dfxtp_1`` clocked by the same edge gives. The
+CLK is low and the internal cycle's end has fired. Each input passes a delay gate ahead of its
+latch, so the macro needs less hold than a kit ``dfxtp_1`` clocked by the same edge gives. The
 testbenches launch every input from such a flop on the macro's CLK. The table gives the set-up
-and hold that the hold testbench measured (CI run of commit 6e5d0c0, schematic), found by
-moving one group of inputs against the edge until the access goes wrong. The set-up of EN, WE and
-A[1:0] about doubled with the second read path, because a read is started by the edge itself and
-needs them decoded into the read start and the read select before it. A negative hold means the input may
-change before the edge. Note that the hold testbench's CLK carries less load than the CLK of a
-whole macro with its launch flops, and a slower CLK edge needs more hold: inputs changed 0.075 ns
-after CLK at ss_000C_1v62 in a whole-macro trial lost a read. A kit flop gives 0.28 ns there,
-and rw and wake launch every input from one at that corner with no error, but the true margin is
-less than the table's.
+and hold that the hold testbench measured with the macro's whole clock load on CLK (CI run of
+commit 71c5c25, schematic), found by moving one input against the edge until the access goes
+wrong. EN, WE and A[1:0] need the most set-up, because a read is started by the edge itself and
+needs them decoded into the read start and the read select before it. A negative hold means the
+input may change before the edge.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - set-up, A[5:2] (ns)
-     - set-up, EN, WE, A[1:0], D (ns)
+     - set-up, EN and WE (ns)
+     - set-up, A[1:0] (ns)
+     - set-up, D (ns)
      - hold (ns)
      - kit flop CLK to Q (ns)
      - hold margin (ns)
    * - tt_025C_1v80
-     - 0.340
-     - 0.658
-     - 0.039
-     - 0.189
-     - 0.151
+     - 0.306
+     - 0.614
+     - 0.502
+     - 0.079
+     - -0.002
+     - 0.206
+     - 0.208
    * - ss_000C_1v62
-     - 0.553
-     - 1.099
-     - 0.084
-     - 0.320
-     - 0.236
-   * - ff_100C_1v98
-     - 0.236
-     - 0.516
+     - 0.499
+     - 1.026
+     - 0.783
+     - 0.125
      - 0.026
-     - 0.140
-     - 0.114
+     - 0.369
+     - 0.343
+   * - ff_100C_1v98
+     - 0.208
+     - 0.465
+     - 0.389
+     - 0.069
+     - -0.015
+     - 0.146
+     - 0.161
    * - sf_100C_1v62
-     - 0.441
-     - 0.827
-     - 0.047
-     - 0.213
-     - 0.166
-   * - fs_000C_1v62
-     - 0.399
-     - 0.814
-     - 0.034
-     - 0.254
+     - 0.385
+     - 0.773
+     - 0.446
+     - 0.138
+     - 0.007
+     - 0.226
      - 0.220
+   * - fs_000C_1v62
+     - 0.369
+     - 0.759
+     - 0.395
+     - 0.075
+     - -0.011
+     - 0.289
+     - 0.300
 
 The access time t\ :sub:`A` (CLK at 50 % to Q at 50 %, whole macro with the extracted slice) is
-1.25 ns at tt_025C_1v80 and 1.92 ns at the slowest corner, ss_000C_1v62, against 4.0 ns (rw, CI
-run of commit 917d1e6, as is every figure of the table). The table splits the slower read of the read testbench (one bit, with the
-periphery on VDD and no header) into its stages, in ns from CLK, beside rw's access time and the
-access time of the open generator SRAM22's 64x4 macro with the same 4:1 mux, simulated on this
-kit's models as a schematic with no wire loads. The window is SAE less the latest of the
-wordline, the precharge release and the read select. rw is slower than the read testbench by
-0.05 to 0.15 ns, mostly from the header's droop on VDDP (up to 0.15 V at ff_100C_1v98).
+1.26 ns at tt_025C_1v80 and 1.90 ns at the slowest corner, ss_000C_1v62, against 4.0 ns (rw, CI
+run of commit 71c5c25, as is every figure of the table). The table splits the slower read of the
+read testbench (one bit, with the periphery on VDD and no header) into its stages, in ns from CLK,
+beside rw's access time and the access time of the open generator SRAM22's 64x4 macro with the
+same 4:1 mux, simulated on this kit's models as a schematic with no wire loads. The window is SAE
+less the latest of the wordline, the precharge release and the read select. rw is slower than the
+read testbench by 0.05 to 0.21 ns, mostly from the header's droop on VDDP. CLK to WL is over its
+budget of 0.35 ns at tt and 0.60 ns at ss, where the wordline driver's three stages take 0.28 and
+0.42 ns (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -193,67 +214,80 @@ wordline, the precharge release and the read select. rw is slower than the read 
      - CLK to SAE
      - window before SAE
      - SAE to Q
+     - SAE to WL low
+     - CLK to precharge back
      - read testbench access
      - rw access
      - SRAM22 peer
    * - tt_025C_1v80
-     - 0.44
-     - 0.37
-     - 0.39
-     - 0.85
+     - 0.45
+     - 0.30
      - 0.40
+     - 0.84
+     - 0.38
      - 0.32
+     - 0.22
+     - 1.44
      - 1.16
-     - 1.25
+     - 1.26
      - 1.31
    * - ss_000C_1v62
-     - 0.65
-     - 0.56
-     - 0.58
-     - 1.21
-     - 0.55
+     - 0.66
      - 0.48
+     - 0.60
+     - 1.20
+     - 0.54
+     - 0.49
+     - 0.28
+     - 2.00
      - 1.69
-     - 1.92
+     - 1.90
      - 2.56
    * - ff_100C_1v98
-     - 0.35
-     - 0.30
+     - 0.36
+     - 0.25
      - 0.33
      - 0.67
-     - 0.32
+     - 0.31
      - 0.25
-     - 0.92
+     - 0.18
+     - 1.14
+     - 0.93
      - 0.98
      - 0.89
    * - sf_100C_1v62
-     - 0.51
-     - 0.45
-     - 0.47
-     - 1.00
-     - 0.49
+     - 0.54
+     - 0.38
+     - 0.48
+     - 0.99
+     - 0.46
      - 0.39
+     - 0.23
+     - 1.69
      - 1.39
-     - 1.49
+     - 1.51
      - 1.80
    * - fs_000C_1v62
-     - 0.56
-     - 0.44
-     - 0.51
+     - 0.55
+     - 0.36
+     - 0.52
      - 1.01
-     - 0.45
+     - 0.46
      - 0.40
+     - 0.28
+     - 1.71
      - 1.41
-     - 1.55
+     - 1.57
      - 1.68
 
 The macro reads faster than the peer at four corners. At ff_100C_1v98 it takes 0.98 ns against
 0.89 ns: SAE to Q (0.25 ns) and the header's droop set it there, and the chain still leaves more
-time before SAE than the cell needs at that corner (128 mV of weak-cell margin against the
+time before SAE than the cell needs at that corner (104 mV of weak-cell margin against the
 80 mV asked). The peer registers its inputs in flops, whose set-up the kit's Liberty gives as
-about 0.05 ns at tt and 0.12 ns at ss, while the set-up of EN, WE, A[1:0] and D here is 0.66 ns
-at tt and 1.10 ns at ss (set-up table above), so set-up plus access is 1.91 ns at tt and 3.02 ns at ss
-here against about 1.36 and 2.68 ns for the peer. Every corner of rw is also in the table of rows below and in the plot at the end.
+about 0.05 ns at tt and 0.12 ns at ss, while EN and WE need 0.61 ns at tt and 1.03 ns at ss here
+(set-up table above), so set-up plus access is 1.88 ns at tt and 2.92 ns at ss here against
+about 1.36 and 2.68 ns for the peer. Every corner of rw is also in the table of rows below and in
+the plot at the end.
 
 Power-down and wake-up
 ----------------------
@@ -289,7 +323,9 @@ edge, so the least WK is the smallest one with (WK+1) periods of 3.3 ns or more:
      - outside the rated clock range
 
 The wake testbench measured these times after PD falls, with WK = 0 and a 5 ns period (CI run
-of commit 917d1e6, extracted slice):
+of commit 71c5c25, extracted slice). VDDP comes up more slowly than with the standard-VT header
+of earlier revisions (1.61 ns at ss_000C_1v62 in the CI run of commit 917d1e6), and the clamps
+still release within the 3.3 ns that the table above allows:
 
 .. list-table::
    :header-rows: 1
@@ -299,25 +335,25 @@ of commit 917d1e6, extracted slice):
      - clamp released (ns)
      - first correct Q (ns)
    * - tt_025C_1v80
-     - 1.32
-     - 1.90
-     - 11.04
+     - 1.40
+     - 1.94
+     - 11.06
    * - ss_000C_1v62
-     - 1.61
-     - 2.51
-     - 11.37
+     - 2.24
+     - 2.60
+     - 11.48
    * - ff_100C_1v98
-     - 0.79
-     - 1.35
-     - 10.83
+     - 1.09
+     - 1.44
+     - 10.84
    * - sf_100C_1v62
-     - 1.63
-     - 2.52
-     - 11.30
+     - 1.75
+     - 2.58
+     - 11.35
    * - fs_000C_1v62
-     - 1.61
-     - 2.18
-     - 11.19
+     - 1.66
+     - 2.24
+     - 11.20
 
 The wake time is (WK+2) periods less 0.5 ns plus t\ :sub:`A`. At 200 MHz WK = 1 gives 16.0 ns at
 tt_025C_1v80 (wake testbench), so WK of 2 or 3 exceeds the 20 ns of the specification and serves
@@ -326,10 +362,10 @@ only where a longer wake is wanted.
 Power
 -----
 
-Active power at 200 MHz and tt_025C_1v80 is 1.25 mW on the rw sequence of alternating writes and
-reads (rw testbench, CI run of commit 917d1e6), against 2.5 mW and an aim of 0.8 mW. The table
-splits it by supply branch, from a scratch copy of rw with the same circuits (commit 8df8d4c,
-its first 41 cycles) and a 0 V source in series with each branch's supply pin:
+Active power at 200 MHz and tt_025C_1v80 is 1.30 mW on the rw sequence of alternating writes and
+reads (rw testbench, CI run of commit 71c5c25, as is every figure of this section), against
+2.5 mW and an aim of 0.8 mW. rw splits it by supply branch through a 0 V source on each VDDP
+branch of the macro netlist, and the VDD side is the total less those branches:
 
 .. list-table::
    :header-rows: 1
@@ -337,40 +373,39 @@ its first 41 cycles) and a 0 V source in series with each branch's supply pin:
    * - supply branch
      - energy a cycle (pJ)
      - power at 200 MHz (mW)
-   * - column periphery and amplifiers (precharge, hold, keepers, amplifiers, write drivers)
-     - 2.99
-     - 0.598
-   * - control (``hs_ctrl``)
-     - 2.42
-     - 0.484
+   * - column periphery and amplifiers, four bits (precharge, hold, keepers, amplifiers, write drivers)
+     - 2.66
+     - 0.531
+   * - control with the sense chain, the dummy wordline and the replica write path
+     - 3.13
+     - 0.627
    * - wordline drivers
-     - 0.18
-     - 0.036
-   * - predecoders
      - 0.17
      - 0.035
-   * - sense chain
-     - 0.16
-     - 0.031
+   * - predecoders
+     - 0.17
+     - 0.034
    * - blocks on VDD (output latches, always-on control, sequencer, array)
      - 0.34
-     - 0.067
+     - 0.068
    * - whole macro
-     - 6.26
-     - 1.251
+     - 6.48
+     - 1.295
 
-Every access opens a whole row, so each of the 16 columns recharges one bitline from near 0 V
-after it, about 1.9 pJ a cycle of the column branch. In the control the precharge driver takes
-0.53 pJ and no other cell more than 0.18 pJ. The model bench gives 6.96 pJ a read, 5.01 pJ a
-write and 0.36 pJ an idle cycle at tt (CI run of commit 917d1e6). Power-down current at
-ff_100C_1v98 with CLK still running at 200 MHz is 4.47 uA against 5 uA (leak testbench, with the
-sequencer as its routed kit cells in transistors, same CI run).
+Every access opens a whole row, so each of the 16 columns recharges one bitline after it. The
+model bench gives 7.21 pJ a read, 5.33 pJ a write and 0.37 pJ an idle cycle at tt.
+
+Power-down current at ff_100C_1v98 with CLK still running at 200 MHz is 1.56 uA against 5 uA
+(leak testbench, with the sequencer as its routed kit cells in transistors). The leak testbench
+prints each always-on block's share from copies beside the macro: the four output latches take
+1.51 uA, the power-down control 0.011, the sequencer 0.009, the array's retention 0.010 and the
+header's off current 0.003 uA.
 
 Area
 ----
 
-The drawn column slice is 53.39 um by 126.17 um, 6,736 um2 (``signoff run
-signoff/hs_slice.toml``). Its 16 cells fill one column 5.0 um wide at the top, and the other
+The drawn column slice is 7,202 um2 (``signoff run signoff/hs_slice.toml``, CI run of commit
+71c5c25). Its 16 cells fill one column 5.0 um wide at the top, and the other
 three columns of a bit fit in the free width beside it. We estimate the macro at about
 29,000 um2 (0.029 mm2): four slices (26,944 um2) and 1,740 um2 of row drivers, control, output
 latches, header and sequencer, counted from the kit cells' Liberty areas and from each drawn
@@ -500,14 +535,20 @@ Plots
 -----
 
 ``make plots RUN=<signoff run folder>`` makes the plots from the run folders of one ``signoff
-run signoff/holdsense.toml``. Those below are from the CI run of commit 917d1e6: rw and wake at
-tt_025C_1v80 with the extracted slice, snm at sf_100C_1v62 (the corner of the least read SNM),
-the 40 offset seeds at tt_025C_1v80, and rw's access time at every corner beside the peer's, less
-the runs with bit errors (rw at 4 ns at ss_000C_1v62 and sf_100C_1v62). The
-read waveform shows a write and then a read, with bit 0's bitlines and data lines. The layout picture is
-made from the GDS that ``make layout`` writes.
+run signoff/holdsense.toml``. Those below are from the CI run of commit 71c5c25: rw, the read
+testbench and wake at tt_025C_1v80 with the extracted slice, snm at sf_100C_1v62 (the corner of
+the least read SNM), the 40 offset seeds at tt_025C_1v80, and rw's access time at every corner
+beside the peer's. The rw waveform shows a write and then a read, with bit 0's bitlines and data
+lines. The read testbench's plots show its weak cell read (bitlines, data lines, the latch's
+nodes SL and SLB, WL and SAE) and written (WDEN, the replica's WRDY and bitline, the dummy
+wordline and the cell's nodes). The layout picture is made from the GDS that ``make layout``
+writes.
 
 .. image:: rw_read_tt.png
+
+.. image:: read_weak_tt.png
+
+.. image:: write_weak_tt.png
 
 .. image:: wake_tt.png
 

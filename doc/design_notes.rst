@@ -1090,6 +1090,17 @@ column branch, 2.42 pJ for the control and 0.16 pJ for the chain, 6.26 pJ in all
 by wordlines that open only the selected column's cells, which changes the array's architecture.
 The figure stays listed in ``signoff/pending``.
 
+rw now prints these figures itself (``e_ctrl_pj``, ``e_predec_pj``, ``e_wldrv_pj``,
+``e_bit0_pj`` to ``e_bit3_pj`` and ``e_vdd_pj``): seven 0 V sources in ``netlist/holdsense.spice``
+sit between VDDP and the supply pins of the control, the two predecoders, the wordline drivers
+and each bit, and the VDD side is the total less their sum. Each branch's charge is counted at
+VDD, so the header's drop falls to the branch that draws the current. Over the first 24 cycles at
+tt_025C_1v80 the sources cost 2.5 % more Newton iterations and 4.5 % more time; one source for
+all four bits cost more (326 iterations in the operating point against 129), so each bit has its
+own. In the CI run of commit b3272b3 a cycle at tt_025C_1v80 took 6.44 pJ: the control with the
+chain and the replicas 3.10 pJ, the predecoders 0.17, the wordline drivers 0.17, each bit 0.66 to
+0.67 and the VDD side 0.34.
+
 Write ended by its own delay
 ----------------------------
 
@@ -1183,6 +1194,106 @@ the bitline recovered in the last 0.1 ns, which a few ps of step pattern move. T
 wordline rises 2.50 ns after CLK at that corner, behind the write select and its delay gate, so
 a write started by the start pulse as a read is would move the whole write cycle earlier. The
 case is listed in ``signoff/pending``.
+
+Third revision: each cycle ended by its own timing
+--------------------------------------------------
+
+The second read path ended a read's wordline through RDONE_N, RH, WHOLD and an ``a31oi_4``, so the
+wordline fell 1.0 ns after SAE at tt_025C_1v80, and a write waited for its write select and a
+``dlygate4sd3_1`` before its wordline rose 2.3 to 2.5 ns after CLK at ss_000C_1v62. We rebuilt
+both ends of the cycle around timing sources that follow the array:
+
+* ``hs_wlen`` is the wordline enable, one hand-sized complex gate in place of the ``a31oi_4``.
+  Three branches pull WLEN_N low: the read's start pulse (CLK and PK, the pulse without CLK),
+  the read's hold RH, and a write's WRDY with BUSY. All three share one foot device driven by
+  TRIG_N, and TRIG_N also drives a 4 um PMOS straight onto WLEN_N. TRIG_N is the event that ends
+  the wordline: the chain in a read, through its own ``a32oi_2`` beside the NAND that fires SAE,
+  and the write's end delay in a write. From the chain to WLEN_N is thus two gates, and the
+  read select still ends from the resolved latch through RH (RV-34).
+* A dummy wordline (a copy of ``hs_wldrv``, always selected, into 32 access gates and a row's
+  wire) rises and falls with every wordline. ``hs_lowdet``, one inverter skewed to trip at 40 to
+  44 % of the supply, tells the precharge NAND when it is low, and a buffer on it starts a
+  write's end delay, so a write's wordline lasts the buffer and the trigger path after it is up.
+* A replica write path (a copy of ``hs_wd`` into 8 fF of data line, a write pass device on any
+  write select and 20 fF of bitline with its own precharge) falls with the written bitline, and
+  a kit inverter raises WRDY once it is below half the supply. The write's wordline starts from
+  WRDY through ``hs_wlen``.
+
+A write now starts as a read does. The start pulse of either access (PKA with CLK) releases
+precharge through an ``a22oi_4`` and the ``nand2_8``, and ACT, the NAND's small copy, opens the
+write selects (``nand4_2``) and the write drivers at once, where they used to wait for BUSY and
+PRE_N's 85 fF. The write drivers end with the cycle latch (BUSY_I), so they hold the written
+bitline through the wordline's fall. A read ends once bit 0's latch has resolved, or at the
+chain's CD3 if it never does, and OLE still falls five gates after RDONE_N, after the output
+latches have flipped. The input latches reopen as the cycle's end fires (LCK is an ``a21o_4`` of
+CLK and BUSY with END_N), not once BUSY has fallen through its latch and buffer.
+
+Side by side on the first 24 cycles of rw at tt_025C_1v80 (scratch copies of one run folder each,
+run at the same time), the netlist of commit 1d87f73 took 16,185 Newton iterations in 332.5 s
+against 16,642 iterations in 334.5 s for commit 5f7d5ac before it: 2.7 % fewer iterations and
+2 % more time an iteration. The supply probes that rw's energy figures need cost 2.5 % more
+iterations over the same cycles.
+
+Failures met on the way, each in a scratch run named by its commit:
+
+* The trigger's gate first hung on OLE_N, the NAND that fires SAE, and its 9 um of gate put SAE
+  40 ps later in the read testbench at tt_025C_1v80. It got its own ``a32oi_2`` on CHAIN, which
+  still put SAE 35 ps later in rw at tt_025C_1v80 (0.939 against 0.904 ns after CLK, commit
+  1d87f73 against 5f7d5ac). The chain's output stage went from W 1.0/0.5 to 2.0/1.0, and SAE came
+  to 0.82 ns in the read testbench, 24 ps ahead of the second read path (commit 7838a53).
+* Precharge first came back through the ``a311oi_2`` (later ``_4``) that had held it, with the
+  dummy wordline on C1. Its three series PMOS took ACT_N 0.38 ns to rise at ss_000C_1v62, and
+  BUSY, through its latch and ``buf_4``, was later still. The access term (start pulse, then BUSY
+  until END_N) is now an ``a22oi_4``, and the dummy wordline's detector enters only the
+  ``nand2_8``, whose two NMOS in series pull PRE_N down one gate after the detector.
+* The write drivers first ended with ACT, as precharge returned. rw at 250 MHz and
+  ss_000C_1v62 then gave 308 errors (commit 1d87f73): once BUSY fell the input latches opened,
+  the next cycle's address and data reached the write selects while ACT was still high, and the
+  drivers wrote them into another column under the falling wordline. They now end with BUSY_I.
+* With that fixed, rw at 250 MHz and ss_000C_1v62 still gave 240 errors (commits 7838a53 and
+  3a9e1a9). A read ended at CD3, 2.8 ns after CLK, the input latches opened 0.4 ns later behind
+  LCK's gate, the latch took 0.7 ns more to pass WE, and RD_L fell only after the next edge, so
+  a write after a read started as a read, with its wordline up before the data. A short run of
+  the first eight cycles showed each step. A read now ends at its resolved latch, the latches
+  reopen at END_N, RD_L is an ``and3b_1`` straight from WE_L, and the EN, WE and address latches
+  are ``dlxtn_2``. In the same short run at commit b3272b3's control, RD_L settles 0.27 ns before
+  the edge that follows a write, the closest case.
+* The first ``hs_lowdet`` was sized the wrong way round: a strong PMOS over a weak long NMOS put
+  its trip at 0.96 V at tt_025C_1v80 and 1.22 V at ff_100C_1v98 (DC sweeps), not near the
+  threshold as meant, and precharge came back 30 to 51 ps before the wordline was below 10 % at
+  ff_100C_1v98 in rw (commits 7838a53 and 3a9e1a9; twice the dummy's wire made it worse, since
+  it also delayed the write's end). A trip at the NMOS threshold (0.6 V, a weak long PMOS over a
+  strong NMOS) then took precharge 0.3 ns after the wordline there and to 3.31 ns after CLK in a
+  write at ss_000C_1v62, because the output rose slowly out of a falling input. The detector is
+  now one inverter of W 2.0 over 4.0, tripping at 0.71 to 0.79 V: in the read testbench a write's
+  precharge comes back 0.19 ns after its wordline is below 10 % at ff_100C_1v98 and 3.10 ns after
+  CLK at ss_000C_1v62 (scratch runs of commit b3272b3).
+
+The slice's offset work landed in the same revision. Runs that froze one device group's mismatch
+at a time (40 seeds on the extracted slice, mult raised to 1e6 for that group) left 12.34 mV of
+sigma without the loads' draw, 12.38 mV without the isolation pair's and 0.62 mV without the
+latch NMOS pair's, so the pair went from W/L 4.0/0.15 to 8.0/0.15 (1.2 um2). Column 0's bitlines
+are now a matched pair with VSS shields between and beside them, and BLB0 takes the nearer track
+in the precharge channel, since BL0 had the track nearest each row and BLB0 nine longer stubs.
+The first matched pair raised the BL0 to BLB0 coupling from 1.90 to 4.75 fF, which the shields
+took back to 1.64 to 1.68 fF. Three tries at symmetry near the latch made the offset worse and
+were reverted: ISO's vertical between SL and SLB (-16.6 to -18.8 mV), a spacer beside the
+isolation inverters (-3.5 to -6.6 mV, and a DRC error) and those inverters moved to the row's
+start (-4.4 to -7.2 mV). Moving ISO's vertical one pitch further from RDLB moved the offset by
++2.2 to +2.7 mV at every corner and was taken. The edges of ISO, ISO_N and SAE weigh about 15 to
+20 mV for each fF of difference on the latch nodes. An isolation pair of W/L 4.0/0.25 met the
+bitline-referred offset (-1.10 to 3.00 mV) but cost 15 mV of weak-cell margin and was dropped.
+The matched pair, the wider latch and the new stubs cost the read testbench 13 to 18 mV of
+weak-cell margin and 7 to 12 ps of access (scratch runs before the control's changes).
+
+The power-down current fell from 4.47 to 1.56 uA at ff_100C_1v98 with an HVT header (W 102 in 34
+fingers of 3 um), whose off current at VDDP = 0 V is 1.5 nA against 4.45 uA for the standard-VT
+80 um header. Its on-resistance near VDDP = 0.1 V is equal or lower at all five corners (scratch
+DC runs), and the kit's HVT model at ff drives less in 5 um fingers than in 3 um ones (72.6
+against 79.1 uA a device), so the fingers are 3 um. The output latches now carry 97 % of what is
+left at that corner, and an HVT or longer pull-up there slowed Q by 7 to 62 ps in a one-latch
+deck. The leak testbench keeps copies of the always-on blocks beside the macro, each on its own
+supply with copies of the macro's node voltages on its inputs, and prints their shares.
 
 Runs kept out of CI
 -------------------

@@ -21,7 +21,7 @@ schematics carrying wire loads taken from that extraction.
 ![Drawn column slice](doc/hs_slice_layout.png)
 
 The picture is made by `layout/plot_slice.py` from the GDS that `make layout` writes. The slice
-is 53.39 um by 126.17 um, 6,736 um2 (commit 8b1bdfe). The sense amplifier's latch sits behind a
+is 7,202 um2 (CI run of commit 71c5c25). The sense amplifier's latch sits behind a
 PMOS isolation pair drawn ABBA around its load pair, and the latch's nodes run between their data
 lines so that edges couple into both alike.
 
@@ -57,71 +57,77 @@ lines so that edges couple into both alike.
 
 ## Results
 
-The table gives the worst figure at each corner, all from the CI run of commit 917d1e6
+The table gives the worst figure at each corner, all from the CI run of commit 71c5c25
 (`.ci/run` on a clean clone with an empty HOME, 8 cores; run time below). Every whole-macro
 testbench (rw, wake, leak, read, offset, model) simulates the drawn slice as extracted by Magic:
 each run's `cells.spice` holds `hs_slice, extracted by Magic`, although signoff's `values.csv`
 names the netlist "schematic" for every row. The sense-amplifier offset sigma is also measured
 on the extracted slice alone by `signoff/hs_slice.toml`. snm, hold and seq simulate only
 schematic blocks, and the model rows compare the real-number model with transistors. The
-datasheet gives every row with its margin (`doc/datasheet.rst`).
+set-up rows are the project's hold testbench and, for the peer, the kit's Liberty of its input
+flops (`dfxtp_1`, fast data edge). The datasheet gives every row with its margin
+(`doc/datasheet.rst`).
 
 | row | limit | tt_025C_1v80 | ss_000C_1v62 | ff_100C_1v98 | sf_100C_1v62 | fs_000C_1v62 |
 |---|---|---|---|---|---|---|
 | bit errors, rw at 200 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
-| access time, CLK to Q (ns) | 4.0 | 1.25 | 1.92 | 0.98 | 1.49 | 1.55 |
+| access time, CLK to Q (ns) | 4.0 | 1.26 | 1.90 | 0.98 | 1.51 | 1.57 |
 | SRAM22 64x4 peer, schematic (ns) | | 1.31 | 2.56 | 0.89 | 1.80 | 1.68 |
-| active power at 200 MHz (mW) | 2.5 | 1.25 |  |  |  |  |
-| SA offset sigma, 40 seeds (mV) | 15 | 12.35 |  |  |  |  |
+| set-up of EN and WE (ns) |  | 0.61 | 1.03 | 0.46 | 0.77 | 0.76 |
+| set-up of the peer's input flops, kit Liberty (ns) | | 0.05 | 0.12 |  |  |  |
+| active power at 200 MHz (mW) | 2.5 | 1.295 |  |  |  |  |
+| SA offset sigma, 40 seeds (mV) | 15 | 6.27 |  |  |  |  |
 | read SNM (mV) | 150 min | 357 | 375 | 282 | 241 | 402 |
-| wake-up, PD to first correct read (ns) | 20 | 11.0 | 11.4 | 10.8 | 11.3 | 11.2 |
+| wake-up, PD to first correct read (ns) | 20 | 11.1 | 11.5 | 10.8 | 11.3 | 11.2 |
 | retention, bit errors after 1 us at 100 C | 0 | 0 | 0 | 0 | 0 | 0 |
-| power-down current at 200 MHz CLK (uA) | 5 |  |  | 4.47 |  |  |
-| model access time against the transistors (%) | 15 | 1.63 |  |  |  |  |
+| power-down current at 200 MHz CLK (uA) | 5 |  |  | 1.56 |  |  |
+| model access time against the transistors (%) | 15 | 1.80 |  |  |  |  |
 | logic testbench failures, reset unknowns | 0, 0 | 0, 0 |  |  |  |  |
 | flow: violations, setup and hold slack (ns) | 0, 0 min, 0 min | 0, 1.782, 0.068 |  |  |  |  |
-| sense margin at SAE (mV) | 80 min | 210.1 | 83.3 | 261.7 | 206.0 | 164.7 |
-| wordline low to precharge (ns) | 0 min | 0.346 | 0.692 | 0.227 | 0.500 | 0.418 |
+| sense margin at SAE (mV) | 80 min | 188.6 | 151.3 | 218.8 | 172.1 | 149.7 |
+| wordline low to precharge (ns) | 0 min | 0.196 | 0.291 | 0.147 | 0.229 | 0.250 |
 | wordlines high at once, accesses and idle | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
-| unwritten bitline droop (mV) | 100 | 78.1 | 73.7 | 75.1 | 65.9 | 69.0 |
+| unwritten bitline droop (mV) | 100 | 87.1 | 79.9 | 96.7 | 75.4 | 84.5 |
+| latest write's precharge back after CLK (ns) | 3.5 | 2.09 | 3.22 | 1.64 | 2.52 | 2.61 |
 | wake errors at the corner's own temperature | 0 | 0 | 0 | 0 | 0 | 0 |
-| wake-up and errors with WK = 1 (ns, bits) | 20, 0 | 16.0, 0 |  |  |  |  |
-| systematic SA offset (mV) | -5 to 5 | 2.353 | -0.351 | 4.975 | 2.787 | 1.477 |
-| weak-cell sense margin (mV) | 80 min | 131.0 | 125.1 | 128.3 | 111.6 | 111.4 |
-| read disturb, lowest high node (% of VDD) | 70 min | 97.5 | 97.8 | 97.2 | 97.3 | 97.7 |
-| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 120.3 |  |  |  |  |
-| hold margin, kit flop CLK to Q less hold (ns) | 0 min | 0.151 | 0.236 | 0.114 | 0.166 | 0.220 |
+| wake-up and errors with WK = 1 (ns, bits) | 20, 0 | 16.1, 0 |  |  |  |  |
+| systematic SA offset (mV) | -5 to 5 | 0.151 | -1.009 | 2.244 | 0.902 | 0.032 |
+| weak-cell sense margin (mV) | 80 min | 108.4 | 106.8 | 104.2 | 87.8 | 99.9 |
+| read disturb, lowest high node (% of VDD) | 70 min | 97.4 | 97.5 | 97.1 | 97.1 | 97.6 |
+| SAE to wordline low, read testbench (ns) | 0.30 at tt, 0.50 | 0.22 | 0.28 | 0.18 | 0.23 | 0.28 |
+| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 96.6 |  |  |  |  |
+| hold margin, kit flop CLK to Q less hold (ns) | 0 min | 0.208 | 0.343 | 0.161 | 0.220 | 0.300 |
 | READY edge errors of the sequencer in d_cosim | 0 | 0 | 0 |  |  |  |
-| model access time at typical (ns) | 1.143 to 1.397 | 1.233 |  |  |  |  |
-| stretch: access time (ns) | 3.0 | 1.25 | 1.92 | 0.98 | 1.49 | 1.55 |
-| stretch: bit errors, rw at 250 MHz | 0 | 0 | 236 | 0 | 128 | 0 |
+| model access time at typical (ns) | 1.143 to 1.397 | 1.235 |  |  |  |  |
+| stretch: access time (ns) | 3.0 | 1.26 | 1.90 | 0.98 | 1.51 | 1.57 |
+| stretch: bit errors, rw at 250 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
 
-`signoff run signoff/holdsense.toml` ended in SIGNOFF PASS: all 31 rows were met and its three
+`signoff run signoff/holdsense.toml` ended in SIGNOFF PASS: all 34 rows were met and its three
 planted faults were caught, the chain's capacitors cut off
 (`tests/faults/chain_capacitors_open.patch`) by `weak_cell_margin`, READY one edge early
 (`tests/faults/ready_one_edge_early.patch`) by `logic_bench`, and the chain's capacitors drawn
 2.5 times too wide (`tests/faults/chain_capacitors_large.patch`) by `model_access_tt`. `signoff
 run signoff/hs_slice.toml` ended in SIGNOFF PASS: DRC in KLayout and Magic, LVS with netgen,
-extraction, its offset row and its planted fault (a via left off the write data line) caught by
-lvs. The two stretch rows gate nothing: rw at 4.0 ns fails at ss_000C_1v62 and sf_100C_1v62, where
-a write's cycle runs past the next edge (design notes). At 5 ns the same long write cycle sets the
-sense margin at ss_000C_1v62: the one read that follows the latest write starts with its written
-bitline at 0.76 V and keeps 83.3 mV, 3.3 mV above the row, where every other read keeps 150 mV
-or more. The items still open are in `signoff/pending`.
+extraction, its offset row (sigma 7.03 mV) and its planted fault (a via left off the write data
+line) caught by lvs. The two stretch rows gate nothing, and both are met at every corner. The
+items still open are in `signoff/pending`.
 
-The read path was rebuilt for speed against the voltage-sensing peer (design notes, second read
-path). The macro reads faster than the peer at four corners and is 0.09 ns slower at
-ff_100C_1v98. Against the signed-off macro (CI run of commit 506a6f1) the access time fell from
-1.74 to 1.25 ns at tt_025C_1v80 and from 2.78 to 1.92 ns at ss_000C_1v62. The weak-cell margin at
-fs_000C_1v62 rose from 82.9 to 111.4 mV, and every one of 20 seeds there holds 80 mV
-(`make read-seeds-fs`, commit 917d1e6: 100.6 to 125.2 mV). A read's wordline now ends as SAE
-fires, and the sense chain runs in reads only while a write ends on its own delay, which took
-active power from 1.32 to 1.25 mW (design notes, power by supply branch) and rw's time points
-by about 10 %. The price
-of the new read path is active power (1.25 against 1.11 mW), the offset sigma (12.35 against
-7.94 mV, still under 15), the power-down current (4.47 against 4.12 uA), the stretch rows at
-ss_000C_1v62 and sf_100C_1v62 and the run time of CI, all listed in `signoff/pending` where they
-miss a goal.
+The third revision ends every cycle by its own timing (design notes, third revision). A read's
+wordline falls 0.18 to 0.28 ns after SAE, a write starts from the clock edge as a read does and
+its wordline rises once a replica of the write path shows the written bitline low, and precharge
+comes back once a dummy wordline is low. The latest write at ss_000C_1v62 now has precharge back
+3.22 ns after CLK, 1.78 ns before the next edge at 200 MHz (4.90 ns before), so rw at 250 MHz
+passes at every corner again, and the read after it, which set the sense margin at that corner
+to 83.3 mV, now keeps 151 mV. The macro still reads faster than the voltage-sensing peer at four
+corners and is 0.09 ns slower at ff_100C_1v98, and its inputs still need more set-up than the
+peer's flops (0.61 ns at tt and 1.03 ns at ss for EN and WE), so set-up plus access is 1.88 ns at
+tt and 2.92 ns at ss here against about 1.36 and 2.68 ns for the peer. The slice was redrawn with
+a matched pair of bitlines in column 0 and a latch pair of W/L 8.0/0.15, which took the offset
+sigma from 12.35 to 6.27 mV and the systematic offset to -1.01 to 2.24 mV, and an HVT header took
+the power-down current from 4.47 to 1.56 uA. The weak-cell margin fell from 111.4 to 87.9 mV at
+its worst corner (now sf_100C_1v62), from the slice's new wiring and a faster chain, the
+unwritten bitline droop at ff_100C_1v98 rose from 75.1 to 96.7 mV of 100, and active power rose
+from 1.25 to 1.30 mW with the replicas and the wider control gates.
 
 ## Pins
 
@@ -140,21 +146,21 @@ miss a goal.
 | VDD, VSS | supply | one supply of 1.62 to 1.98 V |
 
 Address, data and control are latched by transparent-low latches, which close at the rising
-edge of CLK and open again only when CLK is low and the internal cycle has finished. Each input
-passes a delay gate ahead of its latch, so a kit `dfxtp_1` on the same clock edge can drive it
-directly. The hold testbench measured these set-up and hold times (CI run of commit 6e5d0c0,
-schematic of the control). The set-up of EN, WE and A[1:0] about doubled with the second read
-path, since a read is started by the edge itself and needs them decoded before it. The hold
-testbench's CLK carries less load than the macro's in the other testbenches, so its hold at
-ss_000C_1v62 is short (design notes):
+edge of CLK and open again only when CLK is low and the internal cycle's end has fired. Each
+input passes a delay gate ahead of its latch, so a kit `dfxtp_1` on the same clock edge can
+drive it directly. The hold testbench measured these set-up and hold times with the macro's
+whole clock load on CLK (CI run of commit 71c5c25, schematic of the control). EN, WE and A[1:0]
+need the most set-up, since a read is started by the edge itself and needs them decoded into the
+read start and the read select before it. A negative hold means the input may change before the
+edge, and the hold margin is the kit flop's CLK to Q less the largest hold:
 
-| corner | set-up A[5:2] (ns) | set-up EN, WE, A[1:0], D (ns) | hold (ns) | kit flop CLK to Q (ns) | hold margin (ns) |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.340 | 0.658 | 0.039 | 0.189 | 0.151 |
-| ss_000C_1v62 | 0.553 | 1.099 | 0.084 | 0.320 | 0.236 |
-| ff_100C_1v98 | 0.236 | 0.516 | 0.026 | 0.140 | 0.114 |
-| sf_100C_1v62 | 0.441 | 0.827 | 0.047 | 0.213 | 0.166 |
-| fs_000C_1v62 | 0.399 | 0.814 | 0.034 | 0.254 | 0.220 |
+| corner | set-up A[5:2] (ns) | set-up EN, WE (ns) | set-up A[1:0] (ns) | set-up D (ns) | hold (ns) | kit flop CLK to Q (ns) | hold margin (ns) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.306 | 0.614 | 0.502 | 0.079 | -0.002 | 0.206 | 0.208 |
+| ss_000C_1v62 | 0.499 | 1.026 | 0.783 | 0.125 | 0.026 | 0.369 | 0.343 |
+| ff_100C_1v98 | 0.208 | 0.465 | 0.389 | 0.069 | -0.015 | 0.146 | 0.161 |
+| sf_100C_1v62 | 0.385 | 0.773 | 0.446 | 0.138 | 0.007 | 0.226 | 0.220 |
+| fs_000C_1v62 | 0.369 | 0.759 | 0.395 | 0.075 | -0.011 | 0.289 | 0.300 |
 
 Every whole-macro testbench launches EN, WE, A, D and PD from kit `dfxtp_1` flops on the
 macro's CLK, so no input gets more hold than such a flop gives.
@@ -256,18 +262,15 @@ failed is on the list of open items in `signoff/pending`.
 
 ### Run time
 
-The CI run of commit 7cc2516 (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff
-run -j 7`) ended in SIGNOFF PASS for both configurations with every figure equal to that of
-commit 917d1e6, and took 33.8 minutes of wall time and 225 CPU-minutes (user and system time of
-`.ci/run` and its children, from `/usr/bin/time -v`), within the 45 minutes and 240 CPU-minutes
-that CI must keep to. The same work took 42.1 minutes and 276 CPU-minutes in the CI run of commit
-917d1e6 an hour earlier, and 52.6 minutes and 345 CPU-minutes in that of commit 1fed14a (same
-iterations), so the machine's speed at the time decides whether the budget holds, and the run
-time stays listed in `signoff/pending` with rw's and hold's budgets a run. The CI run of commit
-6e5d0c0, with the second read path as first built, had taken 72.4 minutes and 480 CPU-minutes,
-and the signed-off macro's CI run of commit 506a6f1 35.0 minutes and 231 CPU-minutes. Running the
-sense chain in reads only took about 10 % of rw's time points away (design notes, cost of the
-read path changes).
+The CI run of commit 71c5c25 (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff
+run -j 7`) ended in SIGNOFF PASS for both configurations and took 29.3 minutes of wall time and
+186 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time -v`),
+within the 45 minutes and 240 CPU-minutes that CI must keep to. Earlier runs of the second read
+path took 33.8 to 52.6 minutes for the same work as the machine's speed changed, so the margin
+matters. The third revision's control took 2.7 % fewer Newton iterations than the second's over
+the first 24 cycles of rw at tt_025C_1v80, and the supply probes for rw's energy figures 2.5 %
+more (design notes, third revision). The hold testbench costs more than before, since its CLK now
+carries the macro's whole clock load.
 
 Every whole-macro testbench runs the KLU solver and starts from presets of its cells, latches and
 launch flops that cost nothing in the operating point, which took rw's operating point from
@@ -278,25 +281,23 @@ and the Makefile gives the simulators' heaps transparent huge pages (`GLIBC_TUNA
 design notes ("Cost of the testbenches") give what was tried, the figures before and after at tt
 and ss, and the trials that were not taken because they moved the figures or cost more.
 
-The table is from ngspice's `rusage all` in each run's log of the CI run of commit 917d1e6 (in
-that of commit 7cc2516 every testbench took 15 to 30 % less a run): the
+The table is from ngspice's `rusage all` in each run's log of the CI run of commit 71c5c25: the
 analysis time beside up to six other runs (operating point and transient) and the time points.
 It counts the runs of the spec check, not those of the planted faults.
 
 | testbench | runs | budget a run | time a run | points accepted, rejected |
 |---|---|---|---|---|
-| rw, 5 ns period | 5 | 12 min | 18.6 to 20.3 min | 11,610 to 12,614, 3,359 to 3,945 |
-| rw, 4 ns period (stretch row) | 5 | 12 min | 15.2 to 17.8 min | 10,323 to 12,227, 3,007 to 4,043 |
-| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 4 min | 3.3 to 4.6 min | 2,692 to 3,151, 598 to 787 |
-| hold | 5 | 2 min | 194 to 260 s | 14,140 to 14,216, 0 to 69 |
-| read, 5 corners and 20 seeds | 25 | 0.5 min | 26 to 42 s | 1,615 to 1,642, 4 to 38 |
-| offset, 40 seeds and 5 corners | 45 | 0.2 min | 4 to 8 s | 1,440 to 1,500, 0 to 48 |
+| rw, 5 ns period | 5 | 12 min | 10.2 to 12.4 min | 11,115 to 12,561, 3,324 to 4,017 |
+| rw, 4 ns period (stretch row) | 5 | 12 min | 9.8 to 11.3 min | 10,352 to 11,774, 3,311 to 3,881 |
+| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 4 min | 2.2 to 2.8 min | 2,705 to 3,288, 649 to 916 |
+| hold | 5 | 2 min | 215 to 231 s | 14,398 to 14,512, 0 to 63 |
+| read, 5 corners and 20 seeds | 25 | 0.5 min | 15 to 24 s | 1,615 to 1,642, 7 to 31 |
+| offset, 40 seeds and 5 corners | 45 | 0.2 min | 3 to 12 s | 1,440 to 2,752, 0 to 66 |
 
-The spec check of `signoff/holdsense.toml` took 39.7 minutes. The five rw runs at 5 ns start
+The spec check of `signoff/holdsense.toml` took 27.4 minutes. The five rw runs at 5 ns start
 first and the wake runs take the two other slots; the five rw runs at 4 ns of the stretch row
-start as those end, about 20 minutes in, and the hold runs, which get their slots only after
-them, set the end. The whole-macro runs use 2.6 GB each, so no more than seven run at once on
-this 23 GB machine.
+start as those end, and the hold runs, which get their slots only after them, set the end. The
+whole-macro runs use 2.6 GB each, so no more than seven run at once on this 23 GB machine.
 
 ## Files
 
