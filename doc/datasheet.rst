@@ -439,45 +439,44 @@ it runs the model and compares its access time with that whole-macro read.
      - tt_025C_1v80
      - ss_000C_1v62
    * - T_CLK_WL_NS
-     - 0.465
-     - 0.699
+     - 0.479
+     - 0.715
    * - T_WL_SAE_NS
-     - 0.412
-     - 0.570
+     - 0.406
+     - 0.565
    * - T_RESOLVE_NS
-     - 0.216
-     - 0.324
+     - 0.214
+     - 0.334
    * - T_OUT_RISE_NS, T_OUT_FALL_NS
-     - 0.123, 0.140
-     - 0.186, 0.234
+     - 0.115, 0.136
+     - 0.178, 0.217
    * - T_RAMP_NS
-     - 1.318
-     - 2.227
+     - 1.382
+     - 2.255
    * - E_READ_PJ, E_WRITE_PJ, E_IDLE_PJ
-     - 6.96, 5.01, 0.36
-     - 5.53, 3.45, 0.59
+     - 7.21, 5.33, 0.37
+     - 5.63, 4.35, 0.29
    * - I_PD_UA
-     - 0.020
-     - 0.355
+     - 0.009
+     - 0.353
    * - model access time (ns)
-     - 1.233
-     - 1.826
+     - 1.235
+     - 1.832
    * - transistor access time, same read (ns)
-     - 1.253
-     - 1.877
+     - 1.258
+     - 1.886
    * - error (%)
-     - 1.63
-     - 2.72
+     - 1.8
+     - 2.84
 
-The tt column is from the CI run of commit 917d1e6, and ``make model`` at commit a9732d5 (whose
-circuits differ only in the chain's hold input) gave it to the last digit together with the ss
-column. That target names both corners,
-so signoff also holds ``model_access_tt`` at ss_000C_1v62 there and reports it missed (1.826 ns),
-which the row does not ask. SAE is timed from the start pulse, not from the wordline, so
-T_WL_SAE_NS is SAE less the wordline and the sum still gives the access time. For chip-level
-timing the model's access time at typical is stated as 1.27 ns, from the model bench at commit
-8085d8d (1.268 ns). The row ``model_access_tt`` holds it between 1.143 and 1.397 ns, 10 % about
-that figure, so a change that moves it is seen in CI. The CI run of commit 917d1e6 gave 1.233 ns.
+The tt column is from the CI run of commit 71c5c25, and the ss column from the model bench at
+ss_000C_1v62 on the same commit (``signoff sim signoff/holdsense.toml model``, which reports
+``model_access_tt`` missed there at 1.832 ns, a row that holds only the typical corner). SAE is
+timed from the start pulse, not from the wordline, so T_WL_SAE_NS is SAE less the wordline and
+the sum still gives the access time. For chip-level timing the model's access time at typical is
+stated as 1.27 ns, from the model bench at commit 8085d8d (1.268 ns). The row ``model_access_tt``
+holds it between 1.143 and 1.397 ns, 10 % about that figure, so a change that moves it is seen in
+CI. The CI run of commit 71c5c25 gave 1.235 ns.
 
 Cell
 ----

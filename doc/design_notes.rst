@@ -1322,6 +1322,8 @@ the extracted slice unless it says otherwise.
   With the chain in reads only and the read's wordline ended as SAE fires: on commit 1fed14a
   seed 10 stalled with no SAE (see "A cycle that could not end"); on commit 917d1e6 no errors
   and 100.6 to 125.2 mV in the 20 seeds.
+  With the third revision and the redrawn slice (circuits of commit 71c5c25, run on commit
+  19a7ac3): no errors, and 89.4 to 109.6 mV in the 20 seeds against 99.9 mV with no mismatch.
 * ``make crossings``, at ss_000C_1v98, ff_100C_1v62, ss_000C_1v62 with low res and cap,
   ff_100C_1v98 with high res and cap, sf_000C_1v62 and fs_100C_1v62:
 
