@@ -1269,6 +1269,18 @@ Failures met on the way, each in a scratch run named by its commit:
   precharge comes back 0.19 ns after its wordline is below 10 % at ff_100C_1v98 and 3.10 ns after
   CLK at ss_000C_1v62 (scratch runs of commit b3272b3).
 
+In the CI run of commit 71c5c25 every row of both configurations was met and rw at 250 MHz read
+and wrote every word at the five corners. A read's wordline falls 0.18 to 0.28 ns after SAE in
+the read testbench, the latest write's precharge is back 3.22 ns after CLK at ss_000C_1v62
+(4.90 ns in the CI run of commit 917d1e6), and the sense margin there, which the read after that
+write had set to 83.3 mV, is 151 mV. The price is in three figures: the unwritten bitline droop
+at ff_100C_1v98 rose from 75.1 to 96.7 mV of 100, since the write's wordline now rises once the
+replica's bitline is at half the supply rather than after a fixed delay gate, the weak-cell
+margin fell from 111.4 to 87.9 mV at its worst corner (now sf_100C_1v62) with the faster chain
+and the slice's new wiring, and active power rose from 1.25 to 1.30 mW. A replica detected lower
+would give the droop back at the cost of the write cycle at ss_000C_1v62, which has 0.28 ns left
+against the 3.5 ns row.
+
 The slice's offset work landed in the same revision. Runs that froze one device group's mismatch
 at a time (40 seeds on the extracted slice, mult raised to 1e6 for that group) left 12.34 mV of
 sigma without the loads' draw, 12.38 mV without the isolation pair's and 0.62 mV without the

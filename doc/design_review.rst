@@ -358,7 +358,8 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        PMOS, two gates from the chain. The read select still ends at the resolved latch.
      - Rows ``sae_to_wordline_low`` (0.50 ns) and ``sae_to_wordline_low_typical`` (0.30 ns) on
        the read testbench's ``t_sae_wl_ns``, which also prints ``t_pre_back_ns`` and
-       ``bl_min_v``; rw prints ``rd_bl_min_v`` and ``rd_dl_min_v``.
+       ``bl_min_v``; rw prints ``rd_bl_min_v`` and ``rd_dl_min_v``. In the CI run of commit 71c5c25
+       SAE to WL low was 0.18 to 0.28 ns.
    * - RV-22
      - high
      - A write filled the period at ss_000C_1v62: wordline up 2.33 to 2.41 ns after CLK, precharge
@@ -367,7 +368,9 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        dummy wordline is detected low (design notes, third revision).
      - Row ``write_cycle_end`` (``wr_pre_max_ns`` at most 3.5 ns at 200 MHz, every corner); rw
        prints ``wr_wl_up_max_ns``, ``wr_wl_low_max_ns`` and ``wr_pre_max_ns``; the stretch row
-       ``write_read_250mhz_stretch``.
+       ``write_read_250mhz_stretch``. In the CI run of commit 71c5c25 the latest write's
+       precharge was back 3.22 ns after CLK at ss_000C_1v62, and rw at 250 MHz had no error at
+       any corner.
    * - RV-23
      - high
      - The systematic offset at ff_100C_1v98 was 4.975 mV of 5, about 20 mV for each fF between
