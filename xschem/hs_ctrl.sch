@@ -53,19 +53,19 @@ C {devices/lab_pin.sym} 20 -40 0 0 {name=l2 lab=BUSY}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4322 lab=END_N}
 C {devices/lab_pin.sym} 180 0 0 1 {name=l3 lab=LCK}
 C {sky130_stdcells/dlxtn_2.sym} 100 200 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 10 190 0 0 {name=l4 lab=EN_D}
+C {devices/lab_pin.sym} 10 190 0 0 {name=l4 lab=EN}
 C {devices/lab_pin.sym} 10 210 0 0 {name=l5 lab=LCK}
 C {devices/lab_pin.sym} 190 190 0 1 {name=l6 lab=EN_L}
 C {sky130_stdcells/dlxtn_2.sym} 100 400 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 10 390 0 0 {name=l7 lab=WE_D}
+C {devices/lab_pin.sym} 10 390 0 0 {name=l7 lab=WE}
 C {devices/lab_pin.sym} 10 410 0 0 {name=l8 lab=LCK}
 C {devices/lab_pin.sym} 190 390 0 1 {name=l9 lab=WE_L}
 C {sky130_stdcells/dlxtn_2.sym} 100 600 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 10 590 0 0 {name=l10 lab=A1_D}
+C {devices/lab_pin.sym} 10 590 0 0 {name=l10 lab=A1}
 C {devices/lab_pin.sym} 10 610 0 0 {name=l11 lab=LCK}
 C {devices/lab_pin.sym} 190 590 0 1 {name=l12 lab=A1_L}
 C {sky130_stdcells/dlxtn_2.sym} 100 800 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 10 790 0 0 {name=l13 lab=A0_D}
+C {devices/lab_pin.sym} 10 790 0 0 {name=l13 lab=A0}
 C {devices/lab_pin.sym} 10 810 0 0 {name=l14 lab=LCK}
 C {devices/lab_pin.sym} 190 790 0 1 {name=l15 lab=A0_L}
 C {sky130_stdcells/dlxtn_1.sym} 100 1000 0 0 {name=x6 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
@@ -215,19 +215,7 @@ C {devices/lab_pin.sym} 3240 780 0 0 {name=l329 lab=END_N}
 C {devices/lab_pin.sym} 3240 820 0 0 {name=l119 lab=BUSY}
 C {devices/lab_pin.sym} 3360 800 0 1 {name=l120 lab=DONE_N}
 T {DONE_N ends the cycle and releases itself as BUSY falls} 3300 840 0 0 0.2 0.2 {}
-T {input delay gates, so every latch closes before a change launched by a kit flop on the same edge arrives} -300 -100 0 0 0.3 0.3 {}
-C {sky130_stdcells/dlygate4sd1_1.sym} -200 190 0 0 {name=x50 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -240 190 0 0 {name=l300 lab=EN}
-C {devices/lab_pin.sym} -160 190 0 1 {name=l301 lab=EN_D}
-C {sky130_stdcells/dlygate4sd1_1.sym} -200 390 0 0 {name=x51 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -240 390 0 0 {name=l302 lab=WE}
-C {devices/lab_pin.sym} -160 390 0 1 {name=l303 lab=WE_D}
-C {sky130_stdcells/dlygate4sd1_1.sym} -200 590 0 0 {name=x52 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -240 590 0 0 {name=l304 lab=A1}
-C {devices/lab_pin.sym} -160 590 0 1 {name=l305 lab=A1_D}
-C {sky130_stdcells/dlygate4sd1_1.sym} -200 790 0 0 {name=x53 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -240 790 0 0 {name=l306 lab=A0}
-C {devices/lab_pin.sym} -160 790 0 1 {name=l307 lab=A0_D}
+T {input delay gates on D only, so its latch closes before a change launched by a kit flop on the same edge arrives. EN, WE and A[1:0] go straight to their latches: they must be decoded into the read start and read select before the edge, and a delay gate there cost them 0.2 ns of set-up at ss_000C_1v62, while their hold stays within a kit flop's CLK to Q at every corner (hold testbench)} -300 -100 0 0 0.3 0.3 {}
 C {sky130_stdcells/dlygate4sd1_1.sym} -200 990 0 0 {name=x54 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -240 990 0 0 {name=l308 lab=D0}
 C {devices/lab_pin.sym} -160 990 0 1 {name=l309 lab=D0_D}
