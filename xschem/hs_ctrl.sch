@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 960 650 0 1 {name=l51 lab=BUSYB}
 C {sky130_stdcells/buf_4.sym} 1200 450 0 0 {name=x39 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1160 450 0 0 {name=l121 lab=BUSY_I}
 C {devices/lab_pin.sym} 1240 450 0 1 {name=l122 lab=BUSY}
-T {size 4: BUSY drives fourteen inputs, the latch itself stays small} 1100 490 0 0 0.2 0.2 {}
+T {size 4: BUSY drives six inputs here and hs_wlen's write branch (4.6 um of gate), the latch itself stays small} 1100 490 0 0 0.2 0.2 {}
 T {the clamp clears a cycle that VDDP came up in} 1000 670 0 0 0.2 0.2 {}
 T {wordline enable and precharge} 1500 -150 0 0 0.3 0.3 {}
 C {sky130_stdcells/nand4_1.sym} 1400 -100 0 0 {name=x60 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
