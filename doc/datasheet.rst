@@ -31,7 +31,7 @@ The chain's output also ends the wordline: TRIG_N, from its own gate beside the 
 SAE, cuts every branch of the wordline enable and raises it through its own PMOS. The wordline
 falls 0.22 ns after SAE at tt_025C_1v80, 0.18 ns at ff_100C_1v98 and 0.28 ns at ss_000C_1v62, so
 the selected bitline of the read testbench stays at 0.93 V or more and in rw at 0.43 V or more
-(CI run of commit 71c5c25, as is every figure of this section). The read select stays on until
+(CI run of commit ee045c7, as is every figure of this section). The read select stays on until
 bit 0's outputs show that the latch has resolved, 0.35 to 0.74 ns after the isolation pair has opened, and those outputs also end the
 cycle. Precharge comes back once a dummy wordline, a copy of the wordline driver into a row's
 load, is below about 42 % of the supply, 1.1 ns after CLK at ff_100C_1v98 and 2.0 ns at
@@ -132,13 +132,15 @@ the (WK+1)-th edge, and the first access may be launched at the edge after that.
                       <tA>                                 ...        <------ t_wake ------->
 
 Inputs are held by transparent-low latches that close at the rising edge of CLK and reopen once
-CLK is low and the internal cycle's end has fired. Each input passes a delay gate ahead of its
-latch, so the macro needs less hold than a kit ``dfxtp_1`` clocked by the same edge gives. The
+CLK is low and the internal cycle's end has fired. The macro needs less hold than a kit ``dfxtp_1``
+clocked by the same edge gives. The
 testbenches launch every input from such a flop on the macro's CLK. The table gives the set-up
 and hold that the hold testbench measured with the macro's whole clock load on CLK (CI run of
-commit 71c5c25, schematic), found by moving one input against the edge until the access goes
+commit ee045c7, schematic), found by moving one input against the edge until the access goes
 wrong. EN, WE and A[1:0] need the most set-up, because a read is started by the edge itself and
-needs them decoded into the read start and the read select before it. A negative hold means the
+needs them decoded into the read start and the read select before it, so only D keeps its delay
+gate (1.03 ns of set-up at ss_000C_1v62 for EN and WE with delay gates, CI run of commit
+71c5c25). A negative hold means the
 input may change before the edge.
 
 .. list-table::
@@ -154,48 +156,48 @@ input may change before the edge.
      - hold margin (ns)
    * - tt_025C_1v80
      - 0.306
-     - 0.614
-     - 0.502
+     - 0.476
+     - 0.277
      - 0.079
-     - -0.002
+     - 0.059
      - 0.206
-     - 0.208
+     - 0.147
    * - ss_000C_1v62
      - 0.499
-     - 1.026
-     - 0.783
-     - 0.125
-     - 0.026
-     - 0.369
+     - 0.792
      - 0.343
+     - 0.125
+     - 0.113
+     - 0.365
+     - 0.251
    * - ff_100C_1v98
      - 0.208
-     - 0.465
-     - 0.389
+     - 0.367
+     - 0.275
      - 0.069
-     - -0.015
+     - 0.040
      - 0.146
-     - 0.161
+     - 0.107
    * - sf_100C_1v62
      - 0.385
-     - 0.773
-     - 0.446
-     - 0.138
-     - 0.007
-     - 0.226
-     - 0.220
+     - 0.590
+     - 0.306
+     - 0.134
+     - 0.073
+     - 0.225
+     - 0.152
    * - fs_000C_1v62
      - 0.369
-     - 0.759
-     - 0.395
+     - 0.604
+     - 0.286
      - 0.075
-     - -0.011
+     - 0.096
      - 0.289
-     - 0.300
+     - 0.193
 
 The access time t\ :sub:`A` (CLK at 50 % to Q at 50 %, whole macro with the extracted slice) is
 1.26 ns at tt_025C_1v80 and 1.90 ns at the slowest corner, ss_000C_1v62, against 4.0 ns (rw, CI
-run of commit 71c5c25, as is every figure of the table). The table splits the slower read of the
+run of commit ee045c7, as is every figure of the table). The table splits the slower read of the
 read testbench (one bit, with the periphery on VDD and no header) into its stages, in ns from CLK,
 beside rw's access time and the access time of the open generator SRAM22's 64x4 macro with the
 same 4:1 mux, simulated on this kit's models as a schematic with no wire loads. The window is SAE
@@ -259,11 +261,11 @@ budget of 0.35 ns at tt and 0.60 ns at ss, where the wordline driver's three sta
      - 0.54
      - 0.38
      - 0.48
-     - 0.99
+     - 1.00
      - 0.46
      - 0.39
      - 0.23
-     - 1.69
+     - 1.70
      - 1.39
      - 1.51
      - 1.80
@@ -284,8 +286,8 @@ The macro reads faster than the peer at four corners. At ff_100C_1v98 it takes 0
 0.89 ns: SAE to Q (0.25 ns) and the header's droop set it there, and the chain still leaves more
 time before SAE than the cell needs at that corner (104 mV of weak-cell margin against the
 80 mV asked). The peer registers its inputs in flops, whose set-up the kit's Liberty gives as
-about 0.05 ns at tt and 0.12 ns at ss, while EN and WE need 0.61 ns at tt and 1.03 ns at ss here
-(set-up table above), so set-up plus access is 1.88 ns at tt and 2.92 ns at ss here against
+about 0.05 ns at tt and 0.12 ns at ss, while EN and WE need 0.48 ns at tt and 0.79 ns at ss here
+(set-up table above), so set-up plus access is 1.74 ns at tt and 2.69 ns at ss here against
 about 1.36 and 2.68 ns for the peer. Every corner of rw is also in the table of rows below and in
 the plot at the end.
 
@@ -323,7 +325,7 @@ edge, so the least WK is the smallest one with (WK+1) periods of 3.3 ns or more:
      - outside the rated clock range
 
 The wake testbench measured these times after PD falls, with WK = 0 and a 5 ns period (CI run
-of commit 71c5c25, extracted slice). VDDP comes up more slowly than with the standard-VT header
+of commit ee045c7, extracted slice). VDDP comes up more slowly than with the standard-VT header
 of earlier revisions (1.61 ns at ss_000C_1v62 in the CI run of commit 917d1e6), and the clamps
 still release within the 3.3 ns that the table above allows:
 
@@ -341,15 +343,15 @@ still release within the 3.3 ns that the table above allows:
    * - ss_000C_1v62
      - 2.24
      - 2.60
-     - 11.48
+     - 11.47
    * - ff_100C_1v98
      - 1.09
      - 1.44
-     - 10.84
+     - 10.85
    * - sf_100C_1v62
-     - 1.75
+     - 1.74
      - 2.58
-     - 11.35
+     - 11.34
    * - fs_000C_1v62
      - 1.66
      - 2.24
@@ -362,8 +364,8 @@ only where a longer wake is wanted.
 Power
 -----
 
-Active power at 200 MHz and tt_025C_1v80 is 1.30 mW on the rw sequence of alternating writes and
-reads (rw testbench, CI run of commit 71c5c25, as is every figure of this section), against
+Active power at 200 MHz and tt_025C_1v80 is 1.29 mW on the rw sequence of alternating writes and
+reads (rw testbench, CI run of commit ee045c7, as is every figure of this section), against
 2.5 mW and an aim of 0.8 mW. rw splits it by supply branch through a 0 V source on each VDDP
 branch of the macro netlist, and the VDD side is the total less those branches:
 
@@ -377,8 +379,8 @@ branch of the macro netlist, and the VDD side is the total less those branches:
      - 2.66
      - 0.531
    * - control with the sense chain, the dummy wordline and the replica write path
-     - 3.13
-     - 0.627
+     - 3.12
+     - 0.624
    * - wordline drivers
      - 0.17
      - 0.035
@@ -389,11 +391,11 @@ branch of the macro netlist, and the VDD side is the total less those branches:
      - 0.34
      - 0.068
    * - whole macro
-     - 6.48
-     - 1.295
+     - 6.46
+     - 1.293
 
 Every access opens a whole row, so each of the 16 columns recharges one bitline after it. The
-model bench gives 7.21 pJ a read, 5.33 pJ a write and 0.37 pJ an idle cycle at tt.
+model bench gives 7.20 pJ a read, 5.31 pJ a write and 0.37 pJ an idle cycle at tt.
 
 Power-down current at ff_100C_1v98 with CLK still running at 200 MHz is 1.56 uA against 5 uA
 (leak testbench, with the sequencer as its routed kit cells in transistors). The leak testbench
@@ -405,7 +407,7 @@ Area
 ----
 
 The drawn column slice is 7,202 um2 (``signoff run signoff/hs_slice.toml``, CI run of commit
-71c5c25). Its 16 cells fill one column 5.0 um wide at the top, and the other
+ee045c7). Its 16 cells fill one column 5.0 um wide at the top, and the other
 three columns of a bit fit in the free width beside it. We estimate the macro at about
 29,000 um2 (0.029 mm2): four slices (26,944 um2) and 1,740 um2 of row drivers, control, output
 latches, header and sequencer, counted from the kit cells' Liberty areas and from each drawn
@@ -439,44 +441,45 @@ it runs the model and compares its access time with that whole-macro read.
      - tt_025C_1v80
      - ss_000C_1v62
    * - T_CLK_WL_NS
-     - 0.479
+     - 0.480
      - 0.715
    * - T_WL_SAE_NS
      - 0.406
      - 0.565
    * - T_RESOLVE_NS
-     - 0.214
+     - 0.220
      - 0.334
    * - T_OUT_RISE_NS, T_OUT_FALL_NS
-     - 0.115, 0.136
+     - 0.120, 0.136
      - 0.178, 0.217
    * - T_RAMP_NS
-     - 1.382
+     - 1.379
      - 2.255
    * - E_READ_PJ, E_WRITE_PJ, E_IDLE_PJ
-     - 7.21, 5.33, 0.37
+     - 7.20, 5.31, 0.37
      - 5.63, 4.35, 0.29
    * - I_PD_UA
      - 0.009
      - 0.353
    * - model access time (ns)
-     - 1.235
+     - 1.241
      - 1.832
    * - transistor access time, same read (ns)
-     - 1.258
+     - 1.257
      - 1.886
    * - error (%)
-     - 1.8
+     - 1.25
      - 2.84
 
-The tt column is from the CI run of commit 71c5c25, and the ss column from the model bench at
-ss_000C_1v62 on the same commit (``signoff sim signoff/holdsense.toml model``, which reports
-``model_access_tt`` missed there at 1.832 ns, a row that holds only the typical corner). SAE is
+The tt column is from the CI run of commit ee045c7, and the ss column from the model bench at
+ss_000C_1v62 on commit 19a7ac3, whose circuits are those of commit 71c5c25 with the input delay
+gates still in (``signoff sim signoff/holdsense.toml model``, which reports ``model_access_tt``
+missed there at 1.832 ns, a row that holds only the typical corner). SAE is
 timed from the start pulse, not from the wordline, so T_WL_SAE_NS is SAE less the wordline and
 the sum still gives the access time. For chip-level timing the model's access time at typical is
 stated as 1.27 ns, from the model bench at commit 8085d8d (1.268 ns). The row ``model_access_tt``
 holds it between 1.143 and 1.397 ns, 10 % about that figure, so a change that moves it is seen in
-CI. The CI run of commit 71c5c25 gave 1.235 ns.
+CI. The CI run of commit ee045c7 gave 1.241 ns.
 
 Cell
 ----
@@ -534,7 +537,7 @@ Plots
 -----
 
 ``make plots RUN=<signoff run folder>`` makes the plots from the run folders of one ``signoff
-run signoff/holdsense.toml``. Those below are from the CI run of commit 71c5c25: rw, the read
+run signoff/holdsense.toml``. Those below are from the CI run of commit ee045c7: rw, the read
 testbench and wake at tt_025C_1v80 with the extracted slice, snm at sf_100C_1v62 (the corner of
 the least read SNM), the 40 offset seeds at tt_025C_1v80, and rw's access time at every corner
 beside the peer's. The rw waveform shows a write and then a read, with bit 0's bitlines and data

@@ -1269,17 +1269,27 @@ Failures met on the way, each in a scratch run named by its commit:
   precharge comes back 0.19 ns after its wordline is below 10 % at ff_100C_1v98 and 3.10 ns after
   CLK at ss_000C_1v62 (scratch runs of commit b3272b3).
 
-In the CI run of commit 71c5c25 every row of both configurations was met and rw at 250 MHz read
+In the CI run of commit ee045c7 every row of both configurations was met and rw at 250 MHz read
 and wrote every word at the five corners. A read's wordline falls 0.18 to 0.28 ns after SAE in
 the read testbench, the latest write's precharge is back 3.22 ns after CLK at ss_000C_1v62
 (4.90 ns in the CI run of commit 917d1e6), and the sense margin there, which the read after that
 write had set to 83.3 mV, is 151 mV. The price is in three figures: the unwritten bitline droop
-at ff_100C_1v98 rose from 75.1 to 96.7 mV of 100, since the write's wordline now rises once the
+at ff_100C_1v98 rose from 75.1 to 96.9 mV of 100, since the write's wordline now rises once the
 replica's bitline is at half the supply rather than after a fixed delay gate, the weak-cell
-margin fell from 111.4 to 87.9 mV at its worst corner (now sf_100C_1v62) with the faster chain
-and the slice's new wiring, and active power rose from 1.25 to 1.30 mW. A replica detected lower
+margin fell from 111.4 to 88.0 mV at its worst corner (now sf_100C_1v62) with the faster chain
+and the slice's new wiring, and active power rose from 1.25 to 1.29 mW. A replica detected lower
 would give the droop back at the cost of the write cycle at ss_000C_1v62, which has 0.28 ns left
 against the 3.5 ns row.
+
+The set-up of EN and WE was 1.03 ns at ss_000C_1v62 in the CI run of commit 71c5c25, behind each
+input's ``dlygate4sd1_1`` and latch, where their hold was -0.05 to -0.12 ns against a kit flop's
+CLK to Q of 0.15 to 0.37 ns. The delay gate takes 0.21 to 0.27 ns at ss_000C_1v62 and 0.10 to
+0.12 ns at ff_100C_1v98 into a light load (scratch DC and transient runs of the kit cells), so EN,
+WE and A[1:0] now reach their latches directly, and D, whose set-up is 0.13 ns at most, keeps its
+gate. The hold testbench at the five corners then gave 0.79 ns of set-up at ss_000C_1v62 and a
+hold margin of 0.107 ns at ff_100C_1v98, the least (0.161 ns before), and the CI run of commit
+ee045c7 gave the same.
+
 
 The slice's offset work landed in the same revision. Runs that froze one device group's mismatch
 at a time (40 seeds on the extracted slice, mult raised to 1e6 for that group) left 12.34 mV of

@@ -358,7 +358,7 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        PMOS, two gates from the chain. The read select still ends at the resolved latch.
      - Rows ``sae_to_wordline_low`` (0.50 ns) and ``sae_to_wordline_low_typical`` (0.30 ns) on
        the read testbench's ``t_sae_wl_ns``, which also prints ``t_pre_back_ns`` and
-       ``bl_min_v``; rw prints ``rd_bl_min_v`` and ``rd_dl_min_v``. In the CI run of commit 71c5c25
+       ``bl_min_v``; rw prints ``rd_bl_min_v`` and ``rd_dl_min_v``. In the CI run of commit ee045c7
        SAE to WL low was 0.18 to 0.28 ns.
    * - RV-22
      - high
@@ -368,7 +368,7 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        dummy wordline is detected low (design notes, third revision).
      - Row ``write_cycle_end`` (``wr_pre_max_ns`` at most 3.5 ns at 200 MHz, every corner); rw
        prints ``wr_wl_up_max_ns``, ``wr_wl_low_max_ns`` and ``wr_pre_max_ns``; the stretch row
-       ``write_read_250mhz_stretch``. In the CI run of commit 71c5c25 the latest write's
+       ``write_read_250mhz_stretch``. In the CI run of commit ee045c7 the latest write's
        precharge was back 3.22 ns after CLK at ss_000C_1v62, and rw at 250 MHz had no error at
        any corner.
    * - RV-23
@@ -462,9 +462,11 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - medium
      - Set-up of EN, WE, A[1:0] and D was 0.66 ns at tt and 1.10 ns at ss, and the README compared
        access alone with the peer, whose inputs go through flops.
-     - Not met yet: the input path is unchanged apart from faster latches. The README and
-       datasheet give set-up beside access.
-     - The hold testbench's set-up per input; ``setup`` in ``signoff/pending``.
+     - EN, WE and A[1:0] reach their latches without delay gates, RD_L comes straight from
+       WE_L, and the latches reopen as a cycle's end fires. The README and datasheet give set-up
+       beside access.
+     - The hold testbench's set-up per input and ``hold_margin``: in the CI run of commit
+       ee045c7, 0.79 ns for EN and WE at ss_000C_1v62 and a hold margin of 0.107 ns or more.
 
 Model and logic
 ---------------

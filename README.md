@@ -21,7 +21,7 @@ schematics carrying wire loads taken from that extraction.
 ![Drawn column slice](doc/hs_slice_layout.png)
 
 The picture is made by `layout/plot_slice.py` from the GDS that `make layout` writes. The slice
-is 7,202 um2 (CI run of commit 71c5c25). The sense amplifier's latch sits behind a
+is 7,202 um2 (CI run of commit ee045c7). The sense amplifier's latch sits behind a
 PMOS isolation pair drawn ABBA around its load pair, and the latch's nodes run between their data
 lines so that edges couple into both alike.
 
@@ -57,7 +57,7 @@ lines so that edges couple into both alike.
 
 ## Results
 
-The table gives the worst figure at each corner, all from the CI run of commit 71c5c25
+The table gives the worst figure at each corner, all from the CI run of commit ee045c7
 (`.ci/run` on a clean clone with an empty HOME, 8 cores; run time below). Every whole-macro
 testbench (rw, wake, leak, read, offset, model) simulates the drawn slice as extracted by Magic:
 each run's `cells.spice` holds `hs_slice, extracted by Magic`, although signoff's `values.csv`
@@ -73,32 +73,32 @@ flops (`dfxtp_1`, fast data edge). The datasheet gives every row with its margin
 | bit errors, rw at 200 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
 | access time, CLK to Q (ns) | 4.0 | 1.26 | 1.90 | 0.98 | 1.51 | 1.57 |
 | SRAM22 64x4 peer, schematic (ns) | | 1.31 | 2.56 | 0.89 | 1.80 | 1.68 |
-| set-up of EN and WE (ns) |  | 0.61 | 1.03 | 0.46 | 0.77 | 0.76 |
+| set-up of EN and WE (ns) |  | 0.48 | 0.79 | 0.37 | 0.59 | 0.60 |
 | set-up of the peer's input flops, kit Liberty (ns) | | 0.05 | 0.12 |  |  |  |
-| active power at 200 MHz (mW) | 2.5 | 1.295 |  |  |  |  |
+| active power at 200 MHz (mW) | 2.5 | 1.293 |  |  |  |  |
 | SA offset sigma, 40 seeds (mV) | 15 | 6.27 |  |  |  |  |
 | read SNM (mV) | 150 min | 357 | 375 | 282 | 241 | 402 |
 | wake-up, PD to first correct read (ns) | 20 | 11.1 | 11.5 | 10.8 | 11.3 | 11.2 |
 | retention, bit errors after 1 us at 100 C | 0 | 0 | 0 | 0 | 0 | 0 |
 | power-down current at 200 MHz CLK (uA) | 5 |  |  | 1.56 |  |  |
-| model access time against the transistors (%) | 15 | 1.80 |  |  |  |  |
+| model access time against the transistors (%) | 15 | 1.25 |  |  |  |  |
 | logic testbench failures, reset unknowns | 0, 0 | 0, 0 |  |  |  |  |
 | flow: violations, setup and hold slack (ns) | 0, 0 min, 0 min | 0, 1.782, 0.068 |  |  |  |  |
-| sense margin at SAE (mV) | 80 min | 188.6 | 151.3 | 218.8 | 172.1 | 149.7 |
-| wordline low to precharge (ns) | 0 min | 0.196 | 0.291 | 0.147 | 0.229 | 0.250 |
+| sense margin at SAE (mV) | 80 min | 188.6 | 150.9 | 217.3 | 172.2 | 150.0 |
+| wordline low to precharge (ns) | 0 min | 0.196 | 0.289 | 0.147 | 0.228 | 0.251 |
 | wordlines high at once, accesses and idle | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
-| unwritten bitline droop (mV) | 100 | 87.1 | 79.9 | 96.7 | 75.4 | 84.5 |
-| latest write's precharge back after CLK (ns) | 3.5 | 2.09 | 3.22 | 1.64 | 2.52 | 2.61 |
+| unwritten bitline droop (mV) | 100 | 87.1 | 80.8 | 96.9 | 75.4 | 84.8 |
+| latest write's precharge back after CLK (ns) | 3.5 | 2.09 | 3.22 | 1.64 | 2.52 | 2.60 |
 | wake errors at the corner's own temperature | 0 | 0 | 0 | 0 | 0 | 0 |
 | wake-up and errors with WK = 1 (ns, bits) | 20, 0 | 16.1, 0 |  |  |  |  |
 | systematic SA offset (mV) | -5 to 5 | 0.151 | -1.009 | 2.244 | 0.902 | 0.032 |
-| weak-cell sense margin (mV) | 80 min | 108.4 | 106.8 | 104.2 | 87.8 | 99.9 |
+| weak-cell sense margin (mV) | 80 min | 108.4 | 106.8 | 103.3 | 88.0 | 99.9 |
 | read disturb, lowest high node (% of VDD) | 70 min | 97.4 | 97.5 | 97.1 | 97.1 | 97.6 |
 | SAE to wordline low, read testbench (ns) | 0.30 at tt, 0.50 | 0.22 | 0.28 | 0.18 | 0.23 | 0.28 |
-| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 96.6 |  |  |  |  |
-| hold margin, kit flop CLK to Q less hold (ns) | 0 min | 0.208 | 0.343 | 0.161 | 0.220 | 0.300 |
+| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 100.4 |  |  |  |  |
+| hold margin, kit flop CLK to Q less hold (ns) | 0 min | 0.147 | 0.251 | 0.107 | 0.152 | 0.193 |
 | READY edge errors of the sequencer in d_cosim | 0 | 0 | 0 |  |  |  |
-| model access time at typical (ns) | 1.143 to 1.397 | 1.235 |  |  |  |  |
+| model access time at typical (ns) | 1.143 to 1.397 | 1.241 |  |  |  |  |
 | stretch: access time (ns) | 3.0 | 1.26 | 1.90 | 0.98 | 1.51 | 1.57 |
 | stretch: bit errors, rw at 250 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
 
@@ -120,14 +120,15 @@ comes back once a dummy wordline is low. The latest write at ss_000C_1v62 now ha
 passes at every corner again, and the read after it, which set the sense margin at that corner
 to 83.3 mV, now keeps 151 mV. The macro still reads faster than the voltage-sensing peer at four
 corners and is 0.09 ns slower at ff_100C_1v98, and its inputs still need more set-up than the
-peer's flops (0.61 ns at tt and 1.03 ns at ss for EN and WE), so set-up plus access is 1.88 ns at
-tt and 2.92 ns at ss here against about 1.36 and 2.68 ns for the peer. The slice was redrawn with
+peer's flops (0.48 ns at tt and 0.79 ns at ss for EN and WE, since they now reach their latches without
+delay gates), so set-up plus access is 1.74 ns at tt and 2.69 ns at ss here against about 1.36
+and 2.68 ns for the peer. The slice was redrawn with
 a matched pair of bitlines in column 0 and a latch pair of W/L 8.0/0.15, which took the offset
 sigma from 12.35 to 6.27 mV and the systematic offset to -1.01 to 2.24 mV, and an HVT header took
-the power-down current from 4.47 to 1.56 uA. The weak-cell margin fell from 111.4 to 87.9 mV at
+the power-down current from 4.47 to 1.56 uA. The weak-cell margin fell from 111.4 to 88.0 mV at
 its worst corner (now sf_100C_1v62), from the slice's new wiring and a faster chain, the
-unwritten bitline droop at ff_100C_1v98 rose from 75.1 to 96.7 mV of 100, and active power rose
-from 1.25 to 1.30 mW with the replicas and the wider control gates.
+unwritten bitline droop at ff_100C_1v98 rose from 75.1 to 96.9 mV of 100, and active power rose
+from 1.25 to 1.29 mW with the replicas and the wider control gates.
 
 ## Pins
 
@@ -146,21 +147,22 @@ from 1.25 to 1.30 mW with the replicas and the wider control gates.
 | VDD, VSS | supply | one supply of 1.62 to 1.98 V |
 
 Address, data and control are latched by transparent-low latches, which close at the rising
-edge of CLK and open again only when CLK is low and the internal cycle's end has fired. Each
-input passes a delay gate ahead of its latch, so a kit `dfxtp_1` on the same clock edge can
-drive it directly. The hold testbench measured these set-up and hold times with the macro's
-whole clock load on CLK (CI run of commit 71c5c25, schematic of the control). EN, WE and A[1:0]
+edge of CLK and open again only when CLK is low and the internal cycle's end has fired. D passes a
+delay gate ahead of its latch, and every input can be driven directly by a kit `dfxtp_1` on the
+same clock edge. The hold testbench measured these set-up and hold times with the macro's
+whole clock load on CLK (CI run of commit ee045c7, schematic of the control). EN, WE and A[1:0]
 need the most set-up, since a read is started by the edge itself and needs them decoded into the
-read start and the read select before it. A negative hold means the input may change before the
+read start and the read select before it, so they reach their latches without delay gates; D
+keeps one. A negative hold means the input may change before the
 edge, and the hold margin is the kit flop's CLK to Q less the largest hold:
 
 | corner | set-up A[5:2] (ns) | set-up EN, WE (ns) | set-up A[1:0] (ns) | set-up D (ns) | hold (ns) | kit flop CLK to Q (ns) | hold margin (ns) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.306 | 0.614 | 0.502 | 0.079 | -0.002 | 0.206 | 0.208 |
-| ss_000C_1v62 | 0.499 | 1.026 | 0.783 | 0.125 | 0.026 | 0.369 | 0.343 |
-| ff_100C_1v98 | 0.208 | 0.465 | 0.389 | 0.069 | -0.015 | 0.146 | 0.161 |
-| sf_100C_1v62 | 0.385 | 0.773 | 0.446 | 0.138 | 0.007 | 0.226 | 0.220 |
-| fs_000C_1v62 | 0.369 | 0.759 | 0.395 | 0.075 | -0.011 | 0.289 | 0.300 |
+| tt_025C_1v80 | 0.306 | 0.476 | 0.277 | 0.079 | 0.059 | 0.206 | 0.147 |
+| ss_000C_1v62 | 0.499 | 0.792 | 0.343 | 0.125 | 0.113 | 0.365 | 0.251 |
+| ff_100C_1v98 | 0.208 | 0.367 | 0.275 | 0.069 | 0.040 | 0.146 | 0.107 |
+| sf_100C_1v62 | 0.385 | 0.590 | 0.306 | 0.134 | 0.073 | 0.225 | 0.152 |
+| fs_000C_1v62 | 0.369 | 0.604 | 0.286 | 0.075 | 0.096 | 0.289 | 0.193 |
 
 Every whole-macro testbench launches EN, WE, A, D and PD from kit `dfxtp_1` flops on the
 macro's CLK, so no input gets more hold than such a flop gives.
@@ -262,12 +264,13 @@ failed is on the list of open items in `signoff/pending`.
 
 ### Run time
 
-The CI run of commit 71c5c25 (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff
-run -j 7`) ended in SIGNOFF PASS for both configurations and took 29.3 minutes of wall time and
-186 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time -v`),
+The CI run of commit ee045c7 (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff
+run -j 7`) ended in SIGNOFF PASS for both configurations and took 30.0 minutes of wall time and
+192 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time -v`),
 within the 45 minutes and 240 CPU-minutes that CI must keep to. Earlier runs of the second read
 path took 33.8 to 52.6 minutes for the same work as the machine's speed changed, so the margin
-matters. The third revision's control took 2.7 % fewer Newton iterations than the second's over
+matters. The run of commit 71c5c25 an hour earlier, before the input delay gates came off, took
+29.3 minutes and 186 CPU-minutes. The third revision's control took 2.7 % fewer Newton iterations than the second's over
 the first 24 cycles of rw at tt_025C_1v80, and the supply probes for rw's energy figures 2.5 %
 more (design notes, third revision). The hold testbench costs more than before, since its CLK now
 carries the macro's whole clock load.
@@ -281,20 +284,20 @@ and the Makefile gives the simulators' heaps transparent huge pages (`GLIBC_TUNA
 design notes ("Cost of the testbenches") give what was tried, the figures before and after at tt
 and ss, and the trials that were not taken because they moved the figures or cost more.
 
-The table is from ngspice's `rusage all` in each run's log of the CI run of commit 71c5c25: the
+The table is from ngspice's `rusage all` in each run's log of the CI run of commit ee045c7: the
 analysis time beside up to six other runs (operating point and transient) and the time points.
 It counts the runs of the spec check, not those of the planted faults.
 
 | testbench | runs | budget a run | time a run | points accepted, rejected |
 |---|---|---|---|---|
-| rw, 5 ns period | 5 | 12 min | 10.2 to 12.4 min | 11,115 to 12,561, 3,324 to 4,017 |
-| rw, 4 ns period (stretch row) | 5 | 12 min | 9.8 to 11.3 min | 10,352 to 11,774, 3,311 to 3,881 |
-| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 4 min | 2.2 to 2.8 min | 2,705 to 3,288, 649 to 916 |
-| hold | 5 | 2 min | 215 to 231 s | 14,398 to 14,512, 0 to 63 |
-| read, 5 corners and 20 seeds | 25 | 0.5 min | 15 to 24 s | 1,615 to 1,642, 7 to 31 |
-| offset, 40 seeds and 5 corners | 45 | 0.2 min | 3 to 12 s | 1,440 to 2,752, 0 to 66 |
+| rw, 5 ns period | 5 | 12 min | 10.8 to 13.1 min | 11,101 to 12,539, 3,308 to 4,041 |
+| rw, 4 ns period (stretch row) | 5 | 12 min | 10.4 to 11.9 min | 10,359 to 11,777, 3,306 to 3,878 |
+| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 4 min | 2.3 to 2.9 min | 2,705 to 3,300, 651 to 912 |
+| hold | 5 | 2 min | 208 to 233 s | 14,460 to 14,534, 0 to 68 |
+| read, 5 corners and 20 seeds | 25 | 0.5 min | 14 to 22 s | 1,615 to 1,641, 7 to 32 |
+| offset, 40 seeds and 5 corners | 45 | 0.2 min | 4 to 12 s | 1,440 to 2,752, 0 to 66 |
 
-The spec check of `signoff/holdsense.toml` took 27.4 minutes. The five rw runs at 5 ns start
+The spec check of `signoff/holdsense.toml` took 28.1 minutes. The five rw runs at 5 ns start
 first and the wake runs take the two other slots; the five rw runs at 4 ns of the stretch row
 start as those end, and the hold runs, which get their slots only after them, set the end. The
 whole-macro runs use 2.6 GB each, so no more than seven run at once on this 23 GB machine.
