@@ -692,22 +692,17 @@ def test_command_line_short_sequence_fails(tmp_path):
     assert "sequence" in result.stderr
 
 
-def test_command_line_missing_vector(tmp_path):
+@pytest.mark.parametrize("vector, named", [
+    (f"v({pattern.cell_nodes(3, 9, 2)[0]})", "xdut.xbit3.xcol2.xc9.q"),
+    (f"i({pattern.SUPPLY_BRANCHES['predec']})", "v.xdut.vpredec"),
+])
+def test_command_line_missing_vector(tmp_path, vector, named):
     data = vectors(Bench(tiny()).waveforms())
-    del data[f"v({pattern.cell_nodes(3, 9, 2)[0]})"]
+    del data[vector]
     write_raw(tmp_path / "rw.raw", data)
     result = run_script(tmp_path)
     assert result.returncode != 0 and "=" not in result.stdout
-    assert "xdut.xbit3.xcol2.xc9.q" in result.stderr
-
-
-def test_command_line_missing_branch_current(tmp_path):
-    data = vectors(Bench(tiny()).waveforms())
-    del data[f"i({pattern.SUPPLY_BRANCHES['predec']})"]
-    write_raw(tmp_path / "rw.raw", data)
-    result = run_script(tmp_path)
-    assert result.returncode != 0 and "=" not in result.stdout
-    assert "v.xdut.vpredec" in result.stderr
+    assert named in result.stderr
 
 
 def test_command_line_garbled_file(tmp_path):
