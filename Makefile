@@ -62,6 +62,7 @@ flow:
 stimulus:
 	@mkdir -p tests/cases
 	$(PYTHON) meas/rw_pattern.py
+	$(PYTHON) meas/rr_pattern.py
 	$(PYTHON) meas/wake_pattern.py
 	$(PYTHON) meas/pending_pattern.py
 	$(PYTHON) meas/march_pattern.py

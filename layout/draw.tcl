@@ -72,23 +72,27 @@ proc li_m2 {x y} {
 }
 
 
-# substrate and well taps: contact, li and the tap diffusion stretched along x
-proc ptap {x y {length 0.41}} {
+# substrate and well taps: the tap diffusion and its li stretched along x, with a contact every
+# 12 um at most, so no diffusion of a long row is 15 um from one (LU.2, LU.3)
+proc tap {diffusion contact x y length} {
     centred_box $x $y $length 0.29
-    paint psd
+    paint $diffusion
     centred_box $x $y [expr {$length - 0.08}] 0.17
     paint li
-    centred_box $x $y 0.17 0.17
-    paint psc
+    set count [expr {int(ceil($length / 12.0))}]
+    for {set i 0} {$i < $count} {incr i} {
+        set xc [expr {$x - $length / 2.0 + ($i + 0.5) * $length / $count}]
+        centred_box $xc $y 0.17 0.17
+        paint $contact
+    }
+}
+
+proc ptap {x y {length 0.41}} {
+    tap psd psc $x $y $length
 }
 
 proc ntap {x y {length 0.41}} {
-    centred_box $x $y $length 0.29
-    paint nsd
-    centred_box $x $y [expr {$length - 0.08}] 0.17
-    paint li
-    centred_box $x $y 0.17 0.17
-    paint nsc
+    tap nsd nsc $x $y $length
 }
 
 # a wire of one layer along x or y between two centre points, square ends as in a path

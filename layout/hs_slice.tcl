@@ -84,9 +84,11 @@ set pmos {
     {sa_m7 pfet_01v8 2.0 0.15 VDDP SLB SO}
     {sa_mi3 pfet_01v8 0.84 0.15 ISO_N SAE VDDP}
     {sa_mi5 pfet_01v8 3 0.15 VDDP ISO_N ISO}
+    {sa_mr1 pfet_01v8 0.84 0.15 SL PRE_N VDDP}
     {sa_m11 pfet_01v8 0.84 0.15 VDDP PRE_N RDL}
     {sa_m6 pfet_01v8 0.42 0.3 RDL SAE RDLB}
     {sa_m12 pfet_01v8 0.84 0.15 RDLB PRE_N VDDP}
+    {sa_mr2 pfet_01v8 0.84 0.15 VDDP PRE_N SLB}
     {spacer 1.5}
     {wd_m1 pfet_01v8 0.84 0.15 DN D VDDP}
     {wd_m7 pfet_01v8 1.0 0.15 WDL WDEN VDDP}

@@ -550,7 +550,7 @@ def format_figures(figures: dict[str, float]) -> list[str]:
     return [f"{name} = {style.format(figures[name])}" for name, style in FIGURES]
 
 
-def _environment_number(name: str) -> float | None:
+def environment_number(name: str) -> float | None:
     text = os.environ.get(name, "").strip()
     if not text:
         return None
@@ -570,8 +570,8 @@ def main(argv: list[str]) -> int:
             raise MeasurementError("give the raw file, or set SIGNOFF_DIR to the run folder")
         plot = spice_raw.read_plot(raw)
         wave = load_waveforms(plot)
-        figures = measure(wave, pattern.cycles(), _environment_number("SIGNOFF_TCLK_NS"),
-                          _environment_number("SIGNOFF_VDD"))
+        figures = measure(wave, pattern.cycles(), environment_number("SIGNOFF_TCLK_NS"),
+                          environment_number("SIGNOFF_VDD"))
         ngspice_log.read_operating_point(raw.parent)
     except (MeasurementError, ngspice_log.LogError, spice_raw.RawFormatError,
             spice_raw.MissingVectorError, OSError) as error:

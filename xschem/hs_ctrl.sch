@@ -242,12 +242,13 @@ C {devices/lab_pin.sym} 840 1200 0 0 {name=l2002 lab=EN_L}
 C {devices/lab_pin.sym} 840 1240 0 0 {name=l2003 lab=CLAMP_L}
 C {devices/lab_pin.sym} 960 1200 0 1 {name=l2004 lab=RD_L}
 T {RD_L: a read is latched and the clamps are off; set while CLK is low, off the access path; and3b straight from WE_L, so it does not wait for WE_LN's inverter} 900 1260 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor3_1.sym} 900 1400 0 0 {name=x71 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 840 1360 0 0 {name=l2005 lab=RSO}
-C {devices/lab_pin.sym} 840 1400 0 0 {name=l2006 lab=RSOB}
-C {devices/lab_pin.sym} 840 1440 0 0 {name=l4321 lab=CD3}
-C {devices/lab_pin.sym} 960 1400 0 1 {name=l2007 lab=RDONE_N}
-T {RDONE_N falls once bit 0's latch has resolved either way, the amplifier's outputs staying low until then, or at the chain's CD3 in a cycle whose latch does not resolve} 900 1440 0 0 0.2 0.2 {}
+C {sky130_stdcells/o31ai_1.sym} 900 1400 0 0 {name=x71 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 820 1340 0 0 {name=l2005 lab=RSO}
+C {devices/lab_pin.sym} 820 1380 0 0 {name=l2006 lab=RSOB}
+C {devices/lab_pin.sym} 820 1420 0 0 {name=l4321 lab=CD3}
+C {devices/lab_pin.sym} 820 1460 0 0 {name=l4322 lab=SAE}
+C {devices/lab_pin.sym} 980 1400 0 1 {name=l2007 lab=RDONE_N}
+T {RDONE_N falls once bit 0's latch has resolved either way, or at the chain's CD3 in a cycle whose latch does not resolve, and only while this read's SAE is on. An amplifier or chain still resetting from the read before therefore cannot end the next read, and RDONE_N is high again one gate after SAE falls.} 900 1480 0 0 0.2 0.2 {}
 C {sky130_stdcells/and3_2.sym} 900 1600 0 0 {name=x72 VGND=VSS VNB=VSS VPB=VDDP VPWR=VDDP prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 840 1560 0 0 {name=l4004 lab=BUSY_I}
 C {devices/lab_pin.sym} 840 1600 0 0 {name=l4005 lab=RD_L}

@@ -144,3 +144,16 @@ C {devices/lab_pin.sym} 1220 770 0 1 {name=l1022 lab=ISO}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l1023 lab=VSS}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l1024 lab=VSS}
 T {W 0.84: ISO falls as SAE falls, so the latch rejoins the data lines for the idle level} 1240 820 0 0 0.2 0.2 {}
+T {reset: each latch node has its own precharge to VDDP, as the data lines have, so the latch is idle before the next edge after a read; it acts only once PRE_N is low, after the latch has resolved} -100 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MR1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l2001 lab=PRE_N}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l2002 lab=VDDP}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l2003 lab=VDDP}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l2004 lab=SL}
+T {W 0.84: as M11; pulls SL up even while the isolation pair is off, and holds the low node near 0.2 V against the tail until SAE falls} 40 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MR2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l2005 lab=PRE_N}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l2006 lab=VDDP}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l2007 lab=VDDP}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l2008 lab=SLB}
+T {W 0.84: matches MR1} 440 -280 0 0 0.2 0.2 {}

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from meas import march_pattern, pending_pattern, rw_pattern, wake_pattern
+from meas import march_pattern, pending_pattern, rr_pattern, rw_pattern, wake_pattern
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -11,6 +11,7 @@ CASES = ROOT / "tests" / "cases"
 # every file in tests/cases/, its generator and the text the generator writes
 WRITTEN = {
     "rw_stimulus.inc": (rw_pattern, rw_pattern.render_include),
+    "rr_stimulus.inc": (rr_pattern, rr_pattern.render_include),
     "march_stimulus.inc": (march_pattern, march_pattern.render_include),
     "pending_stimulus.inc": (pending_pattern, pending_pattern.render_include),
     "wake_stimulus.inc": (wake_pattern, wake_pattern.render_stimulus),
@@ -37,7 +38,7 @@ def test_committed_case_matches_its_generator(name):
 
 
 def test_generators_write_into_tests_cases():
-    for path in (rw_pattern.INCLUDE, march_pattern.INCLUDE, pending_pattern.INCLUDE,
+    for path in (rw_pattern.INCLUDE, rr_pattern.INCLUDE, march_pattern.INCLUDE, pending_pattern.INCLUDE,
                  wake_pattern.STIMULUS_INCLUDE, wake_pattern.STATE_INCLUDE):
         assert path.parent == CASES
 
