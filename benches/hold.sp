@@ -2,6 +2,7 @@ hold: input latches and predecode with their loads, hold and setup by bisection,
 * Group R is the row address into one hs_predec (A5, A4), group C the inputs latched in hs_ctrl
 * (EN, WE, A1, A0, D). Each input changes at its own offset from both rising edges, 00 to 11 after
 * edge 1 and back after edge 2. A kit flop on the same CLK net drives A3 of the other hs_predec.
+* A last search takes WE rising ahead of a write at edge 2 that follows a read at edge 1.
 * CLK carries every gate and wire that holdsense hangs on it: hs_ctrl, hs_pdctl, and through
 * SCLK the sequencer's clock tree.
 
@@ -128,6 +129,7 @@ cwl14 wl14 0 45f
 .csparam edge2 = {t_edge2}
 .csparam never = {t_never}
 .csparam finish = {t_edge2+1.6n}
+.csparam finish_write = {t_edge2+2.8n}
 
 * The kit flop's slave latch has no defined operating point either, so Q starts low by .ic.
 .ic v(xflop.a_1059_315#)={vdd} v(xflop.a_891_413#)=0
@@ -179,6 +181,9 @@ let low = 0
 let high = 0
 let middle = 0
 let setup_row = 0
+let setup_write = 0
+let reference_write = 0
+let late_write = 0
 let clk_q = 0
 let flop_glitch = 0
 let points = 0
@@ -608,6 +613,66 @@ while step < 9
   let step = step + 1
 end
 
+* setup of WE for a write after a read: EN stays high, WE is low at edge 1, a read, and rises
+* ahead of edge 2, a write. A WE_L that has not risen at edge 2 lets the edge start a read's
+* wordline and read select ahead of the write. The write must raise its row within 50 ps of its
+* time with 1.5 ns of setup, open no read select, and have WE_L high 1 ns after the edge.
+let points = falling + never * shift
+alter @vs_en[pwl] = [ $&points ]
+let points = rising + never * shift
+alter @vs_a1[pwl] = [ $&points ]
+alter @vs_a0[pwl] = [ $&points ]
+alter @vs_d[pwl] = [ $&points ]
+let low = -1.5e-9
+let high = 0.3e-9
+let step = -1
+while step < 8
+  if step < 0
+    let middle = low
+  else
+    let middle = (low + high) / 2
+  end
+  let t_from = edge2 + middle
+  let t_to = t_from + 0.1e-9
+  compose points values 0 0 $&t_from 0 $&t_to $&supply $&finish_write $&supply
+  alter @vs_we[pwl] = [ $&points ]
+  tran 10p $&finish_write 0 20p
+  if step < 0
+    meas tran wl2_ref when v(wl2)=$&half rise=1 from=$&edge2
+    let reference_write = wl2_ref
+  end
+  let late_write = 0
+  if step > -1
+    meas tran wl2_top max v(wl2) from=$&edge2 to=$&finish_write
+    if wl2_top < half
+      let late_write = 1
+    else
+      meas tran wl2_at when v(wl2)=$&half rise=1 from=$&edge2
+      if abs(wl2_at - reference_write) > 50e-12
+        let late_write = 1
+      end
+    end
+    meas tran select_low min v(rsel_n0) from=$&edge2 to=$&finish_write
+    if select_low < (1 - fraction) * supply
+      let late_write = 1
+    end
+    let t_check = edge2 + 1e-9
+    meas tran settled find v(xtiming.xctrl.we_l) at=$&t_check
+    if settled < half
+      let late_write = 1
+    end
+  end
+  if late_write > 0
+    let high = middle
+  else
+    let low = middle
+    meas tran clk2 when v(clk)=$&half rise=2
+    meas tran we_rise when v(we)=$&half rise=1
+    let setup_write = clk2 - we_rise
+  end
+  let step = step + 1
+end
+
 let hold_row_ns = 1e9 * hold_pin[0]
 let hold_en_ns = 1e9 * hold_pin[1]
 let hold_we_ns = 1e9 * hold_pin[2]
@@ -622,7 +687,11 @@ let setup_row_ns = 1e9 * setup_row
 let setup_en_we_ns = 1e9 * setup_pin[1]
 let setup_a_ns = 1e9 * setup_pin[2]
 let setup_d_ns = 1e9 * setup_pin[3]
+let setup_we_write_ns = 1e9 * setup_write
 let setup_ctrl_ns = 1e9 * vecmax(setup_pin[1,3])
+if setup_we_write_ns > setup_ctrl_ns
+  let setup_ctrl_ns = setup_we_write_ns
+end
 let setup_ns = setup_row_ns
 if setup_ctrl_ns > setup_ns
   let setup_ns = setup_ctrl_ns
@@ -640,6 +709,7 @@ echo "flop_clk_q_ns = $&flop_clk_q_ns"
 echo "hold_margin_ns = $&hold_margin_ns"
 echo "setup_row_ns = $&setup_row_ns"
 echo "setup_en_we_ns = $&setup_en_we_ns"
+echo "setup_we_write_ns = $&setup_we_write_ns"
 echo "setup_a_ns = $&setup_a_ns"
 echo "setup_d_ns = $&setup_d_ns"
 echo "setup_ctrl_ns = $&setup_ctrl_ns"
