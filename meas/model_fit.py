@@ -423,23 +423,26 @@ def parse_model_output(text: str) -> dict[str, float]:
     return figures
 
 
-def run_model(parameters: dict[str, float], folder: Path, model_folder: Path) -> dict[str, float]:
-    sources = [model_folder / name for name in MODEL_SOURCES] + [SEQUENCER_SOURCE]
+def run_model(parameters: dict[str, float], folder: Path, model_folder: Path,
+              name: str = "model") -> dict[str, float]:
+    """Compile and run hs_model_run with these parameters; its files in folder start with name."""
+    sources = [model_folder / source for source in MODEL_SOURCES] + [SEQUENCER_SOURCE]
     missing = [str(source) for source in sources if not source.exists()]
     if missing:
         raise ModelBenchError(f"model source missing: {', '.join(missing)}")
-    program = folder / "hs_model_run.vvp"
+    program = folder / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-o", str(program), "-s", "hs_model_run"]
-    command += [f"-Phs_model_run.{name}={value:.6g}" for name, value in parameters.items()]
+    command += [f"-Phs_model_run.{parameter}={value:.6g}" for parameter, value in parameters.items()]
     command += [str(source) for source in sources]
-    (folder / "model.cmd").write_text(" ".join(command) + "\n")
+    (folder / f"{name}.cmd").write_text(" ".join(command) + "\n")
     compiled = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise ModelBenchError(f"iverilog failed: {compiled.stderr.strip()}")
     result = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True)
-    (folder / "model.log").write_text(result.stdout + result.stderr)
+    log = folder / f"{name}.log"
+    log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise ModelBenchError(f"the model run exited with {result.returncode}, see {folder / 'model.log'}")
+        raise ModelBenchError(f"the model run exited with {result.returncode}, see {log}")
     return parse_model_output(result.stdout)
 
 
@@ -499,6 +502,8 @@ def main(argv: list[str]) -> int:
                   "e_read_pj": macro["e_read_pj"], "e_write_pj": macro["e_write_pj"],
                   "e_idle_pj": macro["e_idle_pj"], "i_pd_ua": power_down["i_pd_ua"]}
         model = run_model({name: fitted[key] for name, key in PARAMETERS}, folder, model_folder)
+        # the view as a chip team instantiates it, with no parameter passed
+        shipped = run_model({"AS_SHIPPED": 1}, folder, model_folder, "model_as_shipped")
     except (ModelBenchError, rw.MeasurementError, spice_raw.RawFormatError,
             spice_raw.MissingVectorError, OSError, ValueError) as error:
         print(f"model_fit.py: {error}", file=sys.stderr)
@@ -519,6 +524,8 @@ def main(argv: list[str]) -> int:
         print(f"{key} = {value:.4f}")
     print(f"t_access_ns = {macro['t_access_ns']:.4f}")
     print(f"access_error_pct = {access_error_pct(model['model_access_ns'], macro['t_access_ns']):.2f}")
+    print(f"shipped_access_ns = {shipped['model_access_ns']:.4f}")
+    print(f"shipped_access_error_pct = {access_error_pct(shipped['model_access_ns'], macro['t_access_ns']):.2f}")
     for run in runs.values():
         print(f"* {run.name}: {run.points} time points, {run.wall_s:.0f} s, {run.memory_mb:.0f} MB")
     return 0

@@ -3,6 +3,9 @@
 `timescale 1ns / 1ps
 
 module hs_model_run #(
+    // 1: the model as a chip team instantiates it, with its own defaults; the parameters below
+    // then only set this run's supply for the power-down current
+    parameter bit  AS_SHIPPED    = 1'b0,
     parameter real VDD_V         = 1.80,
     parameter real T_CLK_WL_NS   = 0.45,
     parameter real T_WL_SAE_NS   = 0.79,
@@ -32,19 +35,23 @@ module hs_model_run #(
     logic [3:0] Q;
     logic       READY;
 
-    holdsense #(
-        .VDD_V        (VDD_V),
-        .T_CLK_WL_NS  (T_CLK_WL_NS),
-        .T_WL_SAE_NS  (T_WL_SAE_NS),
-        .T_RESOLVE_NS (T_RESOLVE_NS),
-        .T_OUT_RISE_NS(T_OUT_RISE_NS),
-        .T_OUT_FALL_NS(T_OUT_FALL_NS),
-        .T_RAMP_NS    (T_RAMP_NS),
-        .E_READ_PJ    (E_READ_PJ),
-        .E_WRITE_PJ   (E_WRITE_PJ),
-        .E_IDLE_PJ    (E_IDLE_PJ),
-        .I_PD_UA      (I_PD_UA)
-    ) dut (.*);
+    if (AS_SHIPPED) begin : model
+        holdsense dut (.*);
+    end else begin : model
+        holdsense #(
+            .VDD_V        (VDD_V),
+            .T_CLK_WL_NS  (T_CLK_WL_NS),
+            .T_WL_SAE_NS  (T_WL_SAE_NS),
+            .T_RESOLVE_NS (T_RESOLVE_NS),
+            .T_OUT_RISE_NS(T_OUT_RISE_NS),
+            .T_OUT_FALL_NS(T_OUT_FALL_NS),
+            .T_RAMP_NS    (T_RAMP_NS),
+            .E_READ_PJ    (E_READ_PJ),
+            .E_WRITE_PJ   (E_WRITE_PJ),
+            .E_IDLE_PJ    (E_IDLE_PJ),
+            .I_PD_UA      (I_PD_UA)
+        ) dut (.*);
+    end
 
     always #(PERIOD_NS / 2.0) CLK = ~CLK;
 
@@ -126,22 +133,22 @@ module hs_model_run #(
             cycle(1'b0, 1'b0, 6'd0, 4'd0);
 
         // writes and reads
-        dut.clear_energy();
+        model.dut.clear_energy();
         for (int word = 0; word < 4; word++)
             cycle(1'b1, 1'b1, 6'(word * 17), pattern(word));
         for (int word = 0; word < 4; word++)
             read(6'(word * 17), pattern(word));
         read(6'd0, pattern(0));
-        power_mw = dut.average_power_mw();
+        power_mw = model.dut.average_power_mw();
 
         // power-down
         cycle(1'b0, 1'b0, 6'd0, 4'd0);
         PD = 1'b1;
         repeat (2) cycle(1'b0, 1'b0, 6'd0, 4'd0);
-        energy_start_pj = dut.energy_pj();
+        energy_start_pj = model.dut.energy_pj();
         pd_start_ns = $realtime;
         repeat (20) cycle(1'b0, 1'b0, 6'd0, 4'd0);
-        pd_current_ua = (dut.energy_pj() - energy_start_pj) / ($realtime - pd_start_ns)
+        pd_current_ua = (model.dut.energy_pj() - energy_start_pj) / ($realtime - pd_start_ns)
                         / VDD_V * 1.0e3;
 
         // wake-up with WK = 0, first read at the edge after READY rises
@@ -166,8 +173,8 @@ module hs_model_run #(
         $display("model_errors = %0d", errors);
 
         if (errors != 0 || checked_reads != 10 || access_ns <= 0.0 || wake_ns <= 0.0
-            || power_mw <= 0.0 || pd_current_ua < 0.0 || dut.blocked_accesses != 0
-            || dut.corrupted_accesses != 0)
+            || power_mw <= 0.0 || pd_current_ua < 0.0 || model.dut.blocked_accesses != 0
+            || model.dut.corrupted_accesses != 0)
             $fatal(1, "model run failed");
         $finish(0);
     end

@@ -198,3 +198,24 @@ def test_slice_wire_loads_are_summed_per_line():
 def test_missing_or_garbled_slice_fails(text):
     with pytest.raises(model_fit.ModelBenchError):
         model_fit.slice_wire_loads(text)
+
+
+# the model itself, in Icarus
+
+STAGES = {"T_CLK_WL_NS": 0.3, "T_WL_SAE_NS": 0.4, "T_RESOLVE_NS": 0.2, "T_OUT_RISE_NS": 0.1,
+          "T_OUT_FALL_NS": 0.15}
+
+
+def test_fitted_model_reads_in_the_sum_of_its_stages(tmp_path):
+    model = model_fit.run_model(STAGES, tmp_path, model_fit.ROOT / "model")
+    assert model["model_access_ns"] == pytest.approx(1.05, abs=1e-4)
+    assert (tmp_path / "model.log").exists()
+
+
+def test_model_as_shipped_takes_no_parameter(tmp_path):
+    shipped = model_fit.run_model({"AS_SHIPPED": 1}, tmp_path, model_fit.ROOT / "model", "shipped")
+    ignored = model_fit.run_model({"AS_SHIPPED": 1, **STAGES, "T_CLK_WL_NS": 3.0}, tmp_path,
+                                  model_fit.ROOT / "model", "ignored")
+    assert shipped["model_access_ns"] == ignored["model_access_ns"]
+    assert shipped["model_access_ns"] < 3.0
+    assert (tmp_path / "shipped.log").exists() and (tmp_path / "ignored.log").exists()
