@@ -501,9 +501,10 @@ def main(argv: list[str]) -> int:
         fitted = {"vdd_v": vdd, **path, "t_ramp_ns": power_down["t_ramp_ns"],
                   "e_read_pj": macro["e_read_pj"], "e_write_pj": macro["e_write_pj"],
                   "e_idle_pj": macro["e_idle_pj"], "i_pd_ua": power_down["i_pd_ua"]}
-        model = run_model({name: fitted[key] for name, key in PARAMETERS}, folder, model_folder)
+        model = run_model({"AS_SHIPPED": 0, **{name: fitted[key] for name, key in PARAMETERS}},
+                          folder, model_folder)
         # the view as a chip team instantiates it, with no parameter passed
-        shipped = run_model({"AS_SHIPPED": 1}, folder, model_folder, "model_as_shipped")
+        shipped = run_model({}, folder, model_folder, "model_as_shipped")
     except (ModelBenchError, rw.MeasurementError, spice_raw.RawFormatError,
             spice_raw.MissingVectorError, OSError, ValueError) as error:
         print(f"model_fit.py: {error}", file=sys.stderr)

@@ -6,24 +6,20 @@
 `timescale 1ns / 1ps
 
 module holdsense #(
-    // Defaults are the tt_025C_1v80 figures of the CI run of commit 0c57c0c until the model
-    // bench fits them from block runs. That run measured only the whole access (1.72 ns, rw),
-    // so it is split here in the proportions of the architecture's slow-corner budget.
+    // Defaults are the model bench's fit at tt_025C_1v80, typed from its output (signoff sim of
+    // the bench model on commit ac74981); the datasheet's model table gives the same figures.
     parameter real VDD_V         = 1.80,
-    parameter real T_CLK_WL_NS   = 0.45,
-    parameter real T_WL_SAE_NS   = 0.79,
-    parameter real T_RESOLVE_NS  = 0.20,
-    parameter real T_OUT_RISE_NS = 0.28,
-    parameter real T_OUT_FALL_NS = 0.28,
-    // PD falling to VDDP at 95 %, wake testbench
-    parameter real T_RAMP_NS     = 1.05,
-    // 1.10 mW at 200 MHz in rw, which mixes reads and writes, so both get 5.5 pJ a cycle. That
-    // run gave no idle figure.
-    parameter real E_READ_PJ     = 5.5,
-    parameter real E_WRITE_PJ    = 5.5,
-    parameter real E_IDLE_PJ     = 0.0,
-    // leak testbench at ff_100C_1v98, the only power-down run of that CI run
-    parameter real I_PD_UA       = 4.23
+    parameter real T_CLK_WL_NS   = 0.4802,
+    parameter real T_WL_SAE_NS   = 0.4058,
+    parameter real T_RESOLVE_NS  = 0.2219,
+    parameter real T_OUT_RISE_NS = 0.1177,
+    parameter real T_OUT_FALL_NS = 0.1277,
+    // PD falling to VDDP at 95 %
+    parameter real T_RAMP_NS     = 1.3816,
+    parameter real E_READ_PJ     = 7.3975,
+    parameter real E_WRITE_PJ    = 5.3610,
+    parameter real E_IDLE_PJ     = 0.3647,
+    parameter real I_PD_UA       = 0.0086
 ) (
     input  logic       CLK,
     input  logic       EN,

@@ -3,20 +3,21 @@
 `timescale 1ns / 1ps
 
 module hs_model_run #(
-    // 1: the model as a chip team instantiates it, with its own defaults; the parameters below
-    // then only set this run's supply for the power-down current
-    parameter bit  AS_SHIPPED    = 1'b0,
+    // 1: the model as a chip team instantiates it, with its own defaults. The model bench runs it
+    // so, and again with 0 and every stage, energy and current below fitted at its corner.
+    parameter bit  AS_SHIPPED    = 1'b1,
+    // supply of this run's power-down current, and the model's in the fitted run
     parameter real VDD_V         = 1.80,
-    parameter real T_CLK_WL_NS   = 0.45,
-    parameter real T_WL_SAE_NS   = 0.79,
-    parameter real T_RESOLVE_NS  = 0.20,
-    parameter real T_OUT_RISE_NS = 0.28,
-    parameter real T_OUT_FALL_NS = 0.28,
-    parameter real T_RAMP_NS     = 1.05,
-    parameter real E_READ_PJ     = 5.5,
-    parameter real E_WRITE_PJ    = 5.5,
+    parameter real T_CLK_WL_NS   = 0.0,
+    parameter real T_WL_SAE_NS   = 0.0,
+    parameter real T_RESOLVE_NS  = 0.0,
+    parameter real T_OUT_RISE_NS = 0.0,
+    parameter real T_OUT_FALL_NS = 0.0,
+    parameter real T_RAMP_NS     = 0.0,
+    parameter real E_READ_PJ     = 0.0,
+    parameter real E_WRITE_PJ    = 0.0,
     parameter real E_IDLE_PJ     = 0.0,
-    parameter real I_PD_UA       = 4.23
+    parameter real I_PD_UA       = 0.0
 );
 
     localparam real PERIOD_NS = 5.0;

@@ -204,17 +204,21 @@ def test_missing_or_garbled_slice_fails(text):
 
 STAGES = {"T_CLK_WL_NS": 0.3, "T_WL_SAE_NS": 0.4, "T_RESOLVE_NS": 0.2, "T_OUT_RISE_NS": 0.1,
           "T_OUT_FALL_NS": 0.15}
+# every parameter that the model bench passes, as it passes them
+FITTED = {"VDD_V": 1.8, **STAGES, "T_RAMP_NS": 1.5, "E_READ_PJ": 7.0, "E_WRITE_PJ": 5.0,
+          "E_IDLE_PJ": 0.5, "I_PD_UA": 0.01}
 
 
 def test_fitted_model_reads_in_the_sum_of_its_stages(tmp_path):
-    model = model_fit.run_model(STAGES, tmp_path, model_fit.ROOT / "model")
+    assert sorted(FITTED) == sorted(name for name, _ in model_fit.PARAMETERS)
+    model = model_fit.run_model({"AS_SHIPPED": 0, **FITTED}, tmp_path, model_fit.ROOT / "model")
     assert model["model_access_ns"] == pytest.approx(1.05, abs=1e-4)
     assert (tmp_path / "model.log").exists()
 
 
 def test_model_as_shipped_takes_no_parameter(tmp_path):
-    shipped = model_fit.run_model({"AS_SHIPPED": 1}, tmp_path, model_fit.ROOT / "model", "shipped")
-    ignored = model_fit.run_model({"AS_SHIPPED": 1, **STAGES, "T_CLK_WL_NS": 3.0}, tmp_path,
+    shipped = model_fit.run_model({}, tmp_path, model_fit.ROOT / "model", "shipped")
+    ignored = model_fit.run_model({"AS_SHIPPED": 1, **FITTED, "T_CLK_WL_NS": 3.0}, tmp_path,
                                   model_fit.ROOT / "model", "ignored")
     assert shipped["model_access_ns"] == ignored["model_access_ns"]
     assert shipped["model_access_ns"] < 3.0
