@@ -79,16 +79,7 @@ class Waveforms:
             yield f"cell bit {bit} row {row} column {column}", values
 
     def validate(self) -> None:
-        points = len(self.time)
-        if points < 2:
-            raise MeasurementError(f"the run holds {points} time points")
-        for name, values in self.arrays():
-            if values.shape != (points,):
-                raise MeasurementError(f"{name} has {values.size} points, time has {points}")
-            if not np.all(np.isfinite(values)):
-                raise MeasurementError(f"{name} holds values that are not finite")
-        if np.any(np.diff(self.time) <= 0):
-            raise MeasurementError("time does not increase at every point")
+        rw.check_arrays(self.time, self.arrays())
         if not len(self.outputs) == len(self.sense_outputs) == len(self.data_lines) == BITS:
             raise MeasurementError("the waveforms do not match the macro's bits")
 

@@ -103,20 +103,25 @@ class Waveforms:
             yield f"cell bit {bit} row {row} column {column}", values
 
     def validate(self) -> None:
-        points = len(self.time)
-        if points < 2:
-            raise MeasurementError(f"the run holds {points} time points")
-        for name, values in self.arrays():
-            if values.shape != (points,):
-                raise MeasurementError(f"{name} has {values.size} points, time has {points}")
-            if not np.all(np.isfinite(values)):
-                raise MeasurementError(f"{name} holds values that are not finite")
-        if np.any(np.diff(self.time) <= 0):
-            raise MeasurementError("time does not increase at every point")
+        check_arrays(self.time, self.arrays())
         if len(self.outputs) != BITS or len(self.data_lines) != BITS or len(self.wordlines) != ROWS:
             raise MeasurementError("the waveforms do not match the macro's bits and rows")
         if list(self.branch_currents) != list(pattern.SUPPLY_BRANCHES):
             raise MeasurementError("the supply currents do not match the macro's VDDP branches")
+
+
+def check_arrays(time: np.ndarray, arrays) -> None:
+    """Every (name, values) of a run has one finite value at each time point, and time rises."""
+    points = len(time)
+    if points < 2:
+        raise MeasurementError(f"the run holds {points} time points")
+    for name, values in arrays:
+        if values.shape != (points,):
+            raise MeasurementError(f"{name} has {values.size} points, time has {points}")
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{name} holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase at every point")
 
 
 class VectorReader:
