@@ -1,8 +1,3 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -10,10 +5,10 @@ from meas import rr
 from meas import rr_pattern
 from meas import rw_pattern as pattern
 from meas.rw_pattern import BITS, COLUMNS, ROWS, Cycle
+from meas.tests import test_rw
 from meas.tests.test_rw import Trace
 from meas.tests.test_spice_raw import write_raw
 
-ROOT = Path(__file__).resolve().parents[2]
 VDD = 1.8
 PERIOD = 5.0
 CLOCK_DELAY = 0.15
@@ -264,10 +259,7 @@ def vectors(wave: rr.Waveforms) -> dict:
 
 
 def run_script(folder, **environment):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env.update(SIGNOFF_DIR=str(folder), **environment)
-    return subprocess.run([sys.executable, "meas/rr.py"], cwd=ROOT, env=env, capture_output=True,
-                          text=True, timeout=300)
+    return test_rw.run_script(folder, "meas/rr.py", **environment)
 
 
 @pytest.fixture(scope="module")

@@ -635,10 +635,10 @@ def test_non_finite_fails():
 
 # command line on raw files
 
-def run_script(folder, **environment):
+def run_script(folder, script="meas/rw.py", **environment):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env.update(SIGNOFF_DIR=str(folder), **environment)
-    return subprocess.run([sys.executable, "meas/rw.py"], cwd=ROOT, env=env, capture_output=True,
+    return subprocess.run([sys.executable, script], cwd=ROOT, env=env, capture_output=True,
                           text=True, timeout=300)
 
 
