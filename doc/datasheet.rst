@@ -24,27 +24,39 @@ the time it leaves before SAE grows and shrinks with the cell current over corne
 on the latch's tail while the latch is still joined to the data lines, so the decision is taken
 on their current difference. Two inverter delays later (about 0.1 ns at tt_025C_1v80) the
 isolation pair opens and the latch finishes on its own small nodes. It no longer pulls a data
-line to 0 V: the lowest data line in any read stays at 0.83 to 0.96 V. The latch's outputs set
+line to 0 V: the lowest data line in any read stays at 0.89 to 0.98 V. The latch's outputs set
 or reset the output latch that drives Q, and those of bit 0 end the read select.
 
 The chain's output also ends the wordline: TRIG_N, from its own gate beside the one that fires
 SAE, cuts every branch of the wordline enable and raises it through its own PMOS. The wordline
 falls 0.22 ns after SAE at tt_025C_1v80, 0.18 ns at ff_100C_1v98 and 0.28 ns at ss_000C_1v62, so
-the selected bitline of the read testbench stays at 0.93 V or more and in rw at 0.43 V or more
-(CI run of commit ee045c7, as is every figure of this section). The read select stays on until
-bit 0's outputs show that the latch has resolved, 0.35 to 0.74 ns after the isolation pair has opened, and those outputs also end the
-cycle. Precharge comes back once a dummy wordline, a copy of the wordline driver into a row's
-load, is below about 42 % of the supply, 1.1 ns after CLK at ff_100C_1v98 and 2.0 ns at
-ss_000C_1v62 after a read.
+the selected bitline of the read testbench stays at 0.94 V or more and in rw at 0.43 V or more
+(CI run of commit a8842fb, as is every figure of this section but the write's in the read
+testbench). The read select stays on until bit 0's outputs show that the latch has resolved,
+0.38 to 0.77 ns after the isolation pair has opened, and those outputs also end the cycle, but
+only while SAE is on. Precharge comes back once a dummy wordline, a copy of the wordline driver
+into a row's load, is below about 42 % of the supply, 1.2 ns after CLK at ff_100C_1v98 and 2.0 ns
+at ss_000C_1v62 after a read.
+
+Precharge also returns the amplifier to idle. Two PMOS in ``hs_sa`` pull the latch's own nodes to
+VDDP while PRE_N is low, as two others do the data lines, so once SAE falls the latch's low node
+comes straight back rather than through the isolation pair and the data lines. Until SAE falls
+they hold that node near 0.2 V against the tail, which the output inverter reads as low. A read
+that follows a read therefore starts from an idle latch: in the rr testbench, reads back to back
+of opposite words, every amplifier's outputs and data lines and the chain are idle 0.24 ns or
+more before the next edge at 200 MHz (at ss_000C_1v62; 1.27 ns or more at the other corners),
+and the data lines are within 0.33 mV of each other at that edge.
 
 A write is started by the same pulse, which releases precharge and opens the write select and the
 write drivers at once. A replica of the write path (a write driver, a pass device and a bitline's
 load) falls with the written bitline, and once it is below half the supply the wordline rises.
 The wordline falls a buffer and the trigger path after the dummy wordline has risen. In the read
 testbench it lasts 0.69 ns at fs_000C_1v62, where the weak cell's node crosses half the supply
-0.18 ns after the wordline rises, and 0.44 ns at ff_100C_1v98, where it crosses in 0.13 ns. In rw
-at 200 MHz the latest write has precharge back 3.22 ns after CLK at ss_000C_1v62, 1.78 ns before
-the next edge, and at 250 MHz every corner reads and writes every word.
+0.18 ns after the wordline rises, and 0.44 ns at ff_100C_1v98, where it crosses in 0.13 ns (CI run
+of commit ee045c7, whose write path is the same). In rw at 200 MHz the latest write has precharge
+back 3.24 ns after CLK at ss_000C_1v62, 1.76 ns before the next edge. rw alternates writes and
+reads, and at 250 MHz it reads and writes every word at every corner with each read following a
+write. Reads back to back were run at 200 MHz only.
 
 Operating conditions
 --------------------
@@ -136,12 +148,14 @@ CLK is low and the internal cycle's end has fired. The macro needs less hold tha
 clocked by the same edge gives. The
 testbenches launch every input from such a flop on the macro's CLK. The table gives the set-up
 and hold that the hold testbench measured with the macro's whole clock load on CLK (CI run of
-commit ee045c7, schematic), found by moving one input against the edge until the access goes
+commit a8842fb, schematic), found by moving one input against the edge until the access goes
 wrong. EN, WE and A[1:0] need the most set-up, because a read is started by the edge itself and
 needs them decoded into the read start and the read select before it, so only D keeps its delay
-gate (1.03 ns of set-up at ss_000C_1v62 for EN and WE with delay gates, CI run of commit
-71c5c25). A negative hold means the
-input may change before the edge.
+gate. The set-up of EN and WE is the larger of a read after an idle cycle (EN rising, WE falling)
+and a write after a read, where WE rising must take the latched read request low before the edge,
+or the edge starts a read's wordline ahead of the write. The second needs 0.406, 0.699, 0.281,
+0.557 and 0.428 ns at the five corners in the table's order, so the first sets the column. A
+negative hold means the input may change before the edge.
 
 .. list-table::
    :header-rows: 1
@@ -196,8 +210,8 @@ input may change before the edge.
      - 0.193
 
 The access time t\ :sub:`A` (CLK at 50 % to Q at 50 %, whole macro with the extracted slice) is
-1.26 ns at tt_025C_1v80 and 1.90 ns at the slowest corner, ss_000C_1v62, against 4.0 ns (rw, CI
-run of commit ee045c7, as is every figure of the table). The table splits the slower read of the
+1.27 ns at tt_025C_1v80 and 1.91 ns at the slowest corner, ss_000C_1v62, against 4.0 ns (rw, CI
+run of commit a8842fb, as is every figure of the table). The table splits the slower read of the
 read testbench (one bit, with the periphery on VDD and no header) into its stages, in ns from CLK,
 beside rw's access time and the access time of the open generator SRAM22's 64x4 macro with the
 same 4:1 mux, simulated on this kit's models as a schematic with no wire loads. The window is SAE
@@ -223,38 +237,38 @@ budget of 0.35 ns at tt and 0.60 ns at ss, where the wordline driver's three sta
      - SRAM22 peer
    * - tt_025C_1v80
      - 0.45
-     - 0.30
+     - 0.31
      - 0.40
      - 0.84
      - 0.38
-     - 0.32
+     - 0.33
      - 0.22
-     - 1.44
-     - 1.16
-     - 1.26
+     - 1.46
+     - 1.17
+     - 1.27
      - 1.31
    * - ss_000C_1v62
      - 0.66
-     - 0.48
+     - 0.49
      - 0.60
      - 1.20
      - 0.54
-     - 0.49
+     - 0.50
      - 0.28
-     - 2.00
-     - 1.69
-     - 1.90
+     - 2.04
+     - 1.70
+     - 1.91
      - 2.56
    * - ff_100C_1v98
      - 0.36
      - 0.25
      - 0.33
-     - 0.67
+     - 0.68
      - 0.31
-     - 0.25
+     - 0.26
      - 0.18
-     - 1.14
-     - 0.93
+     - 1.16
+     - 0.94
      - 0.98
      - 0.89
    * - sf_100C_1v62
@@ -263,31 +277,31 @@ budget of 0.35 ns at tt and 0.60 ns at ss, where the wordline driver's three sta
      - 0.48
      - 1.00
      - 0.46
-     - 0.39
+     - 0.40
      - 0.23
-     - 1.70
-     - 1.39
+     - 1.72
+     - 1.40
      - 1.51
      - 1.80
    * - fs_000C_1v62
      - 0.55
      - 0.36
      - 0.52
-     - 1.01
-     - 0.46
-     - 0.40
+     - 1.02
+     - 0.47
+     - 0.41
      - 0.28
-     - 1.71
-     - 1.41
-     - 1.57
+     - 1.73
+     - 1.42
+     - 1.58
      - 1.68
 
 The macro reads faster than the peer at four corners. At ff_100C_1v98 it takes 0.98 ns against
-0.89 ns: SAE to Q (0.25 ns) and the header's droop set it there, and the chain still leaves more
-time before SAE than the cell needs at that corner (104 mV of weak-cell margin against the
+0.89 ns: SAE to Q (0.26 ns) and the header's droop set it there, and the chain still leaves more
+time before SAE than the cell needs at that corner (103 mV of weak-cell margin against the
 80 mV asked). The peer registers its inputs in flops, whose set-up the kit's Liberty gives as
 about 0.05 ns at tt and 0.12 ns at ss, while EN and WE need 0.48 ns at tt and 0.79 ns at ss here
-(set-up table above), so set-up plus access is 1.74 ns at tt and 2.69 ns at ss here against
+(set-up table above), so set-up plus access is 1.75 ns at tt and 2.70 ns at ss here against
 about 1.36 and 2.68 ns for the peer. Every corner of rw is also in the table of rows below and in
 the plot at the end.
 
@@ -325,7 +339,7 @@ edge, so the least WK is the smallest one with (WK+1) periods of 3.3 ns or more:
      - outside the rated clock range
 
 The wake testbench measured these times after PD falls, with WK = 0 and a 5 ns period (CI run
-of commit ee045c7, extracted slice). VDDP comes up more slowly than with the standard-VT header
+of commit a8842fb, extracted slice). VDDP comes up more slowly than with the standard-VT header
 of earlier revisions (1.61 ns at ss_000C_1v62 in the CI run of commit 917d1e6), and the clamps
 still release within the 3.3 ns that the table above allows:
 
@@ -339,23 +353,23 @@ still release within the 3.3 ns that the table above allows:
    * - tt_025C_1v80
      - 1.40
      - 1.94
-     - 11.06
+     - 11.07
    * - ss_000C_1v62
-     - 2.24
-     - 2.60
-     - 11.47
+     - 2.21
+     - 2.61
+     - 11.50
    * - ff_100C_1v98
-     - 1.09
+     - 1.07
      - 1.44
      - 10.85
    * - sf_100C_1v62
-     - 1.74
-     - 2.58
-     - 11.34
+     - 1.73
+     - 2.59
+     - 11.35
    * - fs_000C_1v62
      - 1.66
      - 2.24
-     - 11.20
+     - 11.21
 
 The wake time is (WK+2) periods less 0.5 ns plus t\ :sub:`A`. At 200 MHz WK = 1 gives 16.0 ns at
 tt_025C_1v80 (wake testbench), so WK of 2 or 3 exceeds the 20 ns of the specification and serves
@@ -364,8 +378,8 @@ only where a longer wake is wanted.
 Power
 -----
 
-Active power at 200 MHz and tt_025C_1v80 is 1.29 mW on the rw sequence of alternating writes and
-reads (rw testbench, CI run of commit ee045c7, as is every figure of this section), against
+Active power at 200 MHz and tt_025C_1v80 is 1.32 mW on the rw sequence of alternating writes and
+reads (rw testbench, CI run of commit a8842fb, as is every figure of this section), against
 2.5 mW and an aim of 0.8 mW. rw splits it by supply branch through a 0 V source on each VDDP
 branch of the macro netlist, and the VDD side is the total less those branches:
 
@@ -376,11 +390,11 @@ branch of the macro netlist, and the VDD side is the total less those branches:
      - energy a cycle (pJ)
      - power at 200 MHz (mW)
    * - column periphery and amplifiers, four bits (precharge, hold, keepers, amplifiers, write drivers)
-     - 2.66
-     - 0.531
+     - 2.74
+     - 0.548
    * - control with the sense chain, the dummy wordline and the replica write path
-     - 3.12
-     - 0.624
+     - 3.17
+     - 0.634
    * - wordline drivers
      - 0.17
      - 0.035
@@ -391,11 +405,13 @@ branch of the macro netlist, and the VDD side is the total less those branches:
      - 0.34
      - 0.068
    * - whole macro
-     - 6.46
-     - 1.293
+     - 6.59
+     - 1.319
 
 Every access opens a whole row, so each of the 16 columns recharges one bitline after it. The
-model bench gives 7.20 pJ a read, 5.31 pJ a write and 0.37 pJ an idle cycle at tt.
+model bench gives 7.40 pJ a read, 5.36 pJ a write and 0.36 pJ an idle cycle at tt. The
+amplifiers' latch precharge costs about 0.02 pJ a cycle in each bit's branch in rw, from its fight with the tail
+until SAE falls.
 
 Power-down current at ff_100C_1v98 with CLK still running at 200 MHz is 1.56 uA against 5 uA
 (leak testbench, with the sequencer as its routed kit cells in transistors). The leak testbench
@@ -406,8 +422,8 @@ header's off current 0.003 uA.
 Area
 ----
 
-The drawn column slice is 7,202 um2 (``signoff run signoff/hs_slice.toml``, CI run of commit
-ee045c7). Its 16 cells fill one column 5.0 um wide at the top, and the other
+The drawn column slice is 7,498 um2 (``signoff run signoff/hs_slice.toml``, CI run of commit
+a8842fb). Its 16 cells fill one column 5.0 um wide at the top, and the other
 three columns of a bit fit in the free width beside it. We estimate the macro at about
 29,000 um2 (0.029 mm2): four slices (26,944 um2) and 1,740 um2 of row drivers, control, output
 latches, header and sequencer, counted from the kit cells' Liberty areas and from each drawn
@@ -441,45 +457,47 @@ it runs the model and compares its access time with that whole-macro read.
      - tt_025C_1v80
      - ss_000C_1v62
    * - T_CLK_WL_NS
-     - 0.480
-     - 0.715
+     - 0.4802
+     - 0.7145
    * - T_WL_SAE_NS
-     - 0.406
-     - 0.565
+     - 0.4058
+     - 0.5669
    * - T_RESOLVE_NS
-     - 0.220
-     - 0.334
+     - 0.2219
+     - 0.3413
    * - T_OUT_RISE_NS, T_OUT_FALL_NS
-     - 0.120, 0.136
-     - 0.178, 0.217
+     - 0.1177, 0.1277
+     - 0.1865, 0.2111
    * - T_RAMP_NS
-     - 1.379
-     - 2.255
+     - 1.3816
+     - 2.2298
    * - E_READ_PJ, E_WRITE_PJ, E_IDLE_PJ
-     - 7.20, 5.31, 0.37
-     - 5.63, 4.35, 0.29
+     - 7.3975, 5.3610, 0.3647
+     - 5.8752, 4.3170, 0.2886
    * - I_PD_UA
-     - 0.009
-     - 0.353
+     - 0.0086
+     - 0.3528
    * - model access time (ns)
-     - 1.241
-     - 1.832
+     - 1.236
+     - 1.834
    * - transistor access time, same read (ns)
-     - 1.257
-     - 1.886
+     - 1.266
+     - 1.903
    * - error (%)
-     - 1.25
-     - 2.84
+     - 2.37
+     - 3.62
 
-The tt column is from the CI run of commit ee045c7, and the ss column from the model bench at
-ss_000C_1v62 on commit 19a7ac3, whose circuits are those of commit 71c5c25 with the input delay
-gates still in (``signoff sim signoff/holdsense.toml model``, which reports ``model_access_tt``
-missed there at 1.832 ns, a row that holds only the typical corner). SAE is
-timed from the start pulse, not from the wordline, so T_WL_SAE_NS is SAE less the wordline and
-the sum still gives the access time. For chip-level timing the model's access time at typical is
-stated as 1.27 ns, from the model bench at commit 8085d8d (1.268 ns). The row ``model_access_tt``
-holds it between 1.143 and 1.397 ns, 10 % about that figure, so a change that moves it is seen in
-CI. The CI run of commit ee045c7 gave 1.241 ns.
+The tt column is from the CI run of commit a8842fb, and its figures are the model's defaults, so
+the model instantiated with no parameter is the typical macro (row ``model_as_shipped``, 2.37 %
+in that run). The ss column is from the model bench at ss_000C_1v62 on commit ac74981, whose
+circuits are those of commit a8842fb (``signoff sim signoff/holdsense.toml model``, which reports
+``model_access_tt`` missed there at 1.834 ns, a row that holds only the typical corner). For the
+slow corner a chip team passes the ss column as parameters. SAE is timed from the start pulse,
+not from the wordline, so T_WL_SAE_NS is SAE less the wordline and the sum still gives the access
+time. For chip-level timing the model's access time at typical is stated as 1.27 ns, from the
+model bench at commit 8085d8d (1.268 ns). The row ``model_access_tt`` holds it between 1.143 and
+1.397 ns, 10 % about that figure, so a change that moves it is seen in CI. The CI run of commit
+a8842fb gave 1.236 ns.
 
 Cell
 ----
@@ -537,7 +555,7 @@ Plots
 -----
 
 ``make plots RUN=<signoff run folder>`` makes the plots from the run folders of one ``signoff
-run signoff/holdsense.toml``. Those below are from the CI run of commit ee045c7: rw, the read
+run signoff/holdsense.toml``. Those below are from the CI run of commit a8842fb: rw, the read
 testbench and wake at tt_025C_1v80 with the extracted slice, snm at sf_100C_1v62 (the corner of
 the least read SNM), the 40 offset seeds at tt_025C_1v80, and rw's access time at every corner
 beside the peer's. The rw waveform shows a write and then a read, with bit 0's bitlines and data

@@ -1317,6 +1317,103 @@ left at that corner, and an HVT or longer pull-up there slowed Q by 7 to 62 ps i
 deck. The leak testbench keeps copies of the always-on blocks beside the macro, each on its own
 supply with copies of the macro's node voltages on its inputs, and prints their shares.
 
+Reads back to back at the slow corner
+-------------------------------------
+
+Reads of opposite words back to back at 200 MHz returned the previous word at ss_000C_1v62 in a
+whole-macro run outside the project's testbenches (CLK through a kit ``clkbuf_8``, inputs from kit
+flops, the extracted slice). Its control ran about a third slower than in the project's runs at
+the same corner, which has not been traced. Every testbench of the project ran a read after a
+write or an idle cycle, never after a read: rw alternates writes and reads, the hold and read
+testbenches start each read from idle, and the March C- runs predate the third revision.
+
+The cause is the read's own reset. Bit 0's decision ends the cycle through RDONE_N, END_N,
+DONE_N, BUSY_I and BUSY, and SAE falls two gates after BUSY. The latch's low node then has no
+pull-up but the isolation pair, so it recovers only once ISO has fallen, from a data line that the
+latch's tail node and its W 8.0 pair pull down as they join it. The rr testbench (reads back to
+back, each of the opposite word, alternately in the same column and the next) showed this on the
+circuits of commit af7e20a at ss_000C_1v62 (scratch copies of its runs with more nodes saved):
+SAE fell 2.80 ns after CLK, ISO 3.28 ns, bit 0's SO only 4.82 ns, and RDONE_N, a NOR of SO, SOB and
+CD3, was still low at the next edge and rose 0.17 ns after it. END_N of the next read rose 0.10 ns
+before its BUSY did, so the next read kept its full length by 0.1 ns. SLB stood at 0.84 V and the
+data lines 178 mV apart at that edge, and the reads after reads kept 124 mV of sense margin
+against 157 mV or more after a write. The rr testbench read every word right at the five corners,
+but its row ``read_reset_before_edge`` gave -2.95 ns at ss_000C_1v62.
+
+The fix has two parts:
+
+* ``hs_sa`` precharges its latch nodes. MR1 and MR2 (W/L 0.84/0.15, as M11 and M12) pull SL and
+  SLB to VDDP while PRE_N is low, the data lines' own precharge, as the improved hybrid
+  current-mode amplifier precharges its latch nodes (Mishra, Chopra and Dhandapani, section
+  "Improved Hybrid Current Mode Sense Amplifier"). PRE_N comes back once the dummy wordline is
+  low, about 0.5 ns after the decision at ss_000C_1v62 and before SAE falls, so the reset holds
+  the low node near 0.2 V against the tail for that time, and pulls it up at once when SAE falls.
+* RDONE_N is an ``o31ai_1``: SO, SOB or CD3, and SAE. The end detection therefore sees a decision
+  only while this read's SAE is on, and is high again one gate after SAE falls.
+
+In the rr testbench at ss_000C_1v62 SAE then fell 2.84 ns after CLK and SO 3.69 ns (4.82 ns
+before), the data lines were 0.33 mV apart at the next edge, and the sense margin of reads after
+reads was 157 mV (signoff sim on commit d04d775). The chain's copy CD3, back below a tenth of the
+supply 0.24 ns before the next edge, is now the last node to reset, and the end detection no
+longer reads it once SAE is low. Two other tries were dropped:
+
+* A reset of two PMOS in series on each node, on SAE and PRE_N, which had no fight with the tail.
+  Its gates on SAE slowed SAE's edge in the offset testbench enough that the decision was no
+  longer monotonic in the input at tt_025C_1v80 (the bisection gave -2.13 mV and a 1 fF shift of
+  +1.1 mV where every other corner gave -4.5 to -6.8 mV), and it added 14 to 38 ps of access.
+* Wider return devices in the chain (M1 and M5 W 2.0, M4 W 0.84) brought CHAIN back 0.6 ns sooner
+  at ss_000C_1v62 but put SAE 70 ps later, since M4's gate sits on the slow node S1; M4 alone
+  cost 11 ps of access at tt_025C_1v80. CHAIN is back 0.8 ns before the next edge without them.
+
+The slice's PMOS row grew by the two devices, which put its ends more than 15 um from the single
+contact of its N-tap (LU.3 in Magic's rules); every tap now has a contact every 12 um at most. The
+slice grew from 7,202 to 7,498 um2. On the extracted slice the systematic offset is -1.35 to
+0.82 mV over the five corners (-1.01 to 2.24 before), the bitline-referred offset at
+ff_100C_1v98 3.15 mV (5.93 before, now within the 5 mV aimed at), and the sigma over 40 seeds
+7.38 mV (6.27 mV), within what a new draw of the seeds moves it (signoff sim on commit d04d775;
+7.49 mV on the slice's own configuration in the CI run of commit a8842fb). Side by side on the first 24
+cycles of rw at tt_025C_1v80 (scratch copies of one run folder each), the new netlist took 1.6 %
+fewer Newton iterations than that of commit af7e20a and 3.6 % more time an iteration. In rw at
+5 ns the access time is 1.27, 1.91, 0.98, 1.51 and 1.58 ns at tt, ss, ff, sf and fs (CI run of
+commit a8842fb) against 1.26, 1.90, 0.98, 1.51 and 1.57 ns (CI run of commit ee045c7), and
+active power at tt_025C_1v80 is 1.319 mW against 1.293 mW: the reset's fight with the tail and
+the latch nodes charged from VDDP directly cost about 0.02 pJ a cycle in each bit's branch. The
+CI run of commit a8842fb gave the same rr, offset and read figures as the runs above.
+
+Write after a read: set-up of WE
+--------------------------------
+
+A write that followed a read was lost at ss_000C_1v62 with WE 1.03 ns ahead of CLK in a run
+outside the project's testbenches, the same run whose control was slower than the project's.
+WE_L had not risen at the edge, so RD_L, an ``and3b_1`` of WE_L, was still high and the edge
+started a read's wordline ahead of the write select; the cell kept its data. The hold testbench
+measured the set-up of EN and WE on a read after an idle cycle, with WE falling only.
+
+The hold testbench now also searches the set-up of WE rising for a write at its second edge after
+a read at its first (``setup_we_write_ns``): the write must raise its row within 50 ps of its time
+with 1.5 ns of set-up, open no read select, and hold WE_L high 1 ns after the edge, and the
+figure enters ``setup_ctrl_ns``. It gave 0.406, 0.699, 0.281, 0.557 and 0.428 ns at tt, ss, ff,
+sf and fs, each within the 0.476, 0.792, 0.367, 0.590 and 0.604 ns that the read after an idle
+cycle needs (CI run of commit a8842fb). The case costs the hold testbench about a minute a run.
+Scratch whole-macro runs at ss_000C_1v62 (circuits of commit d04d775, WE from a ``buf_2`` behind
+100 ohm, the other inputs from kit flops) agreed: the write held with WE 0.71 ns ahead of the CLK
+pin and failed with it 0.64 ns ahead, where WLEN_N fell 0.32 ns after CLK and a read-timed
+wordline came up at 0.93 ns before the write's own. The loss at 1.03 ns was not reproduced in the project's runs, and no circuit was
+changed for it. The set-up table gives the larger of the two searches for EN and WE.
+
+Model defaults of an old circuit
+--------------------------------
+
+``model/holdsense.sv`` kept the first cut's figures as its defaults (CI run of commit 0c57c0c):
+1.72 ns of access at tt_025C_1v80, 5.5 pJ for reads and writes, no idle energy and 4.23 uA in
+power-down. The model bench passes its fitted figures as parameters, so CI never ran the
+defaults, and the logic testbench checks function only. Against the model bench's whole-macro
+read of 1.266 ns, the view as shipped was 35.9 % off at tt_025C_1v80 (signoff sim of the model
+bench on commit ac74981). ``hs_model_run`` now runs the model as shipped unless told otherwise,
+the model bench runs it so beside the fitted run, and the row ``model_as_shipped`` holds its
+access time to the transistors' within 15 % at tt. The defaults are the model bench's
+tt_025C_1v80 fit from that run, typed in, and the view as shipped now reads in 1.236 ns (2.37 %).
+
 Runs kept out of CI
 -------------------
 

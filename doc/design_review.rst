@@ -9,7 +9,8 @@ then reviewed from its netlists, its plots and a CI run, which added RV-1 to RV-
 the signed-off macro's cost of sign-off added RV-13, RV-15 and RV-18, and its speed against a
 voltage-sensing peer added RV-14, RV-16, RV-17, RV-19 and RV-20. The second read path's review
 added RV-21 to RV-36, which the third revision answers; RV-32 and RV-33 belong to the
-replica-bitline sense timer, which is not built yet.
+replica-bitline sense timer, which is not built yet. Reads back to back and writes after reads
+added RV-37 and RV-38.
 
 Rows named in the last column are in ``signoff/holdsense.toml``. Where a case is not covered
 yet, the column says so, and the part is listed in ``signoff/pending``.
@@ -467,6 +468,16 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        beside access.
      - The hold testbench's set-up per input and ``hold_margin``: in the CI run of commit
        ee045c7, 0.79 ns for EN and WE at ss_000C_1v62 and a hold margin of 0.107 ns or more.
+   * - RV-37
+     - high
+     - At ss a read's reset ran to the next edge, so a read after a read could end early.
+     - PRE_N precharges the latch nodes; RDONE_N reads them only while SAE is on.
+     - rr: ``read_after_read_200mhz``, ``read_reset_before_edge``, ``sense_margin_after_read``.
+   * - RV-38
+     - medium
+     - A write after a read needs WE_L high before the edge, and WE rising was never timed.
+     - Measured; within the EN and WE set-up at every corner.
+     - The hold testbench's ``setup_we_write_ns``, counted in ``setup_ctrl_ns``.
 
 Model and logic
 ---------------
@@ -541,4 +552,9 @@ its flow were built. Each is covered by the row or run in the last column.
        transistor netlist for a dfrtp_1 held in reset at ff and 100 C.
      - The leak testbench simulates the routed sequencer in transistors.
      - ``pd_leakage`` at ff_100C_1v98.
+   * - MD-3
+     - medium
+     - The model's defaults were the first cut's, 1.72 ns of access at tt against 1.27 ns.
+     - Defaults typed from the model bench's tt fit.
+     - ``model_as_shipped`` (15 % at tt), the model with no parameter passed.
 

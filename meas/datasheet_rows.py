@@ -14,6 +14,7 @@ CONFIG = ROOT / "signoff" / "holdsense.toml"
 # where each bench's figure comes from
 SOURCES = {
     "rw": "transistors, slice extracted",
+    "rr": "transistors, slice extracted",
     "wake": "transistors, slice extracted",
     "leak": "transistors, slice extracted",
     "read": "transistors, slice extracted",

@@ -5,7 +5,8 @@ flow-lookup and descriptor tables of a network switch chip. It reads with hybrid
 sensing: the selected column's PMOS pass pair and a PMOS isolation pair feed the cell current
 into an equalized cross-coupled latch, SAE from a chain that follows the cell current fires the
 latch while it is still joined to the data lines, and the isolation pair then lets it finish on
-its own nodes. A read is started by the clock edge itself: the wordline, the release of
+its own nodes. Precharge returns the latch's own nodes to VDDP with the data lines, so every read,
+a read right after a read too, starts from an idle amplifier. A read is started by the clock edge itself: the wordline, the release of
 precharge and the read select are each one gate from CLK, and the event that fires SAE ends the
 wordline. A write starts the same way, and a dummy wordline and a replica of the write path time
 the rest of its cycle. A pfet header gates the periphery in power-down, while the
@@ -21,7 +22,7 @@ schematics carrying wire loads taken from that extraction.
 ![Drawn column slice](doc/hs_slice_layout.png)
 
 The picture is made by `layout/plot_slice.py` from the GDS that `make layout` writes. The slice
-is 7,202 um2 (CI run of commit ee045c7). The sense amplifier's latch sits behind a
+is 7,498 um2 (CI run of commit a8842fb). The sense amplifier's latch sits behind a
 PMOS isolation pair drawn ABBA around its load pair, and the latch's nodes run between their data
 lines so that edges couple into both alike.
 
@@ -57,9 +58,9 @@ lines so that edges couple into both alike.
 
 ## Results
 
-The table gives the worst figure at each corner, all from the CI run of commit ee045c7
+The table gives the worst figure at each corner, all from the CI run of commit a8842fb
 (`.ci/run` on a clean clone with an empty HOME, 8 cores; run time below). Every whole-macro
-testbench (rw, wake, leak, read, offset, model) simulates the drawn slice as extracted by Magic:
+testbench (rw, rr, wake, leak, read, offset, model) simulates the drawn slice as extracted by Magic:
 each run's `cells.spice` holds `hs_slice, extracted by Magic`, although signoff's `values.csv`
 names the netlist "schematic" for every row. The sense-amplifier offset sigma is also measured
 on the extracted slice alone by `signoff/hs_slice.toml`. snm, hold and seq simulate only
@@ -70,65 +71,72 @@ flops (`dfxtp_1`, fast data edge). The datasheet gives every row with its margin
 
 | row | limit | tt_025C_1v80 | ss_000C_1v62 | ff_100C_1v98 | sf_100C_1v62 | fs_000C_1v62 |
 |---|---|---|---|---|---|---|
-| bit errors, rw at 200 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
-| access time, CLK to Q (ns) | 4.0 | 1.26 | 1.90 | 0.98 | 1.51 | 1.57 |
+| bit errors, rw at 200 MHz (each read after a write) | 0 | 0 | 0 | 0 | 0 | 0 |
+| bit errors, rr at 200 MHz (reads back to back) | 0 | 0 | 0 | 0 | 0 | 0 |
+| access time, CLK to Q (ns) | 4.0 | 1.27 | 1.91 | 0.98 | 1.51 | 1.58 |
 | SRAM22 64x4 peer, schematic (ns) | | 1.31 | 2.56 | 0.89 | 1.80 | 1.68 |
 | set-up of EN and WE (ns) |  | 0.48 | 0.79 | 0.37 | 0.59 | 0.60 |
 | set-up of the peer's input flops, kit Liberty (ns) | | 0.05 | 0.12 |  |  |  |
-| active power at 200 MHz (mW) | 2.5 | 1.293 |  |  |  |  |
-| SA offset sigma, 40 seeds (mV) | 15 | 6.27 |  |  |  |  |
+| active power at 200 MHz (mW) | 2.5 | 1.319 |  |  |  |  |
+| SA offset sigma, 40 seeds (mV) | 15 | 7.38 |  |  |  |  |
 | read SNM (mV) | 150 min | 357 | 375 | 282 | 241 | 402 |
-| wake-up, PD to first correct read (ns) | 20 | 11.1 | 11.5 | 10.8 | 11.3 | 11.2 |
+| wake-up, PD to first correct read (ns) | 20 | 11.1 | 11.5 | 10.9 | 11.4 | 11.2 |
 | retention, bit errors after 1 us at 100 C | 0 | 0 | 0 | 0 | 0 | 0 |
 | power-down current at 200 MHz CLK (uA) | 5 |  |  | 1.56 |  |  |
-| model access time against the transistors (%) | 15 | 1.25 |  |  |  |  |
+| model access time against the transistors (%) | 15 | 2.37 |  |  |  |  |
+| model as shipped, no parameter passed, against the transistors (%) | 15 | 2.37 |  |  |  |  |
 | logic testbench failures, reset unknowns | 0, 0 | 0, 0 |  |  |  |  |
 | flow: violations, setup and hold slack (ns) | 0, 0 min, 0 min | 0, 1.782, 0.068 |  |  |  |  |
-| sense margin at SAE (mV) | 80 min | 188.6 | 150.9 | 217.3 | 172.2 | 150.0 |
-| wordline low to precharge (ns) | 0 min | 0.196 | 0.289 | 0.147 | 0.228 | 0.251 |
+| sense margin at SAE (mV) | 80 min | 188.2 | 150.7 | 213.1 | 172.4 | 149.6 |
+| sense margin at SAE, reads back to back (mV) | 80 min | 195.6 | 157.3 | 226.0 | 179.0 | 161.4 |
+| amplifiers and chain idle before the next edge, reads back to back (ns) | 0 min | 1.95 | 0.24 | 2.65 | 1.29 | 1.27 |
+| wordline low to precharge (ns) | 0 min | 0.200 | 0.296 | 0.151 | 0.234 | 0.257 |
 | wordlines high at once, accesses and idle | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
-| unwritten bitline droop (mV) | 100 | 87.1 | 80.8 | 96.9 | 75.4 | 84.8 |
-| latest write's precharge back after CLK (ns) | 3.5 | 2.09 | 3.22 | 1.64 | 2.52 | 2.60 |
+| unwritten bitline droop (mV) | 100 | 86.9 | 79.6 | 96.8 | 75.3 | 83.9 |
+| latest write's precharge back after CLK (ns) | 3.5 | 2.10 | 3.24 | 1.65 | 2.53 | 2.61 |
 | wake errors at the corner's own temperature | 0 | 0 | 0 | 0 | 0 | 0 |
 | wake-up and errors with WK = 1 (ns, bits) | 20, 0 | 16.1, 0 |  |  |  |  |
-| systematic SA offset (mV) | -5 to 5 | 0.151 | -1.009 | 2.244 | 0.902 | 0.032 |
-| weak-cell sense margin (mV) | 80 min | 108.4 | 106.8 | 103.3 | 88.0 | 99.9 |
+| systematic SA offset (mV) | -5 to 5 | -0.487 | -1.351 | 0.815 | -0.073 | -0.754 |
+| weak-cell sense margin (mV) | 80 min | 107.8 | 106.6 | 102.6 | 87.6 | 99.3 |
 | read disturb, lowest high node (% of VDD) | 70 min | 97.4 | 97.5 | 97.1 | 97.1 | 97.6 |
 | SAE to wordline low, read testbench (ns) | 0.30 at tt, 0.50 | 0.22 | 0.28 | 0.18 | 0.23 | 0.28 |
-| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 100.4 |  |  |  |  |
+| read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 96.7 |  |  |  |  |
 | hold margin, kit flop CLK to Q less hold (ns) | 0 min | 0.147 | 0.251 | 0.107 | 0.152 | 0.193 |
 | READY edge errors of the sequencer in d_cosim | 0 | 0 | 0 |  |  |  |
-| model access time at typical (ns) | 1.143 to 1.397 | 1.241 |  |  |  |  |
-| stretch: access time (ns) | 3.0 | 1.26 | 1.90 | 0.98 | 1.51 | 1.57 |
-| stretch: bit errors, rw at 250 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
+| model access time at typical (ns) | 1.143 to 1.397 | 1.236 |  |  |  |  |
+| stretch: access time (ns) | 3.0 | 1.27 | 1.91 | 0.98 | 1.51 | 1.58 |
+| stretch: bit errors, rw at 250 MHz (each read after a write) | 0 | 0 | 0 | 0 | 0 | 0 |
 
-`signoff run signoff/holdsense.toml` ended in SIGNOFF PASS: all 34 rows were met and its three
+`signoff run signoff/holdsense.toml` ended in SIGNOFF PASS: all 38 rows were met and its three
 planted faults were caught, the chain's capacitors cut off
 (`tests/faults/chain_capacitors_open.patch`) by `weak_cell_margin`, READY one edge early
 (`tests/faults/ready_one_edge_early.patch`) by `logic_bench`, and the chain's capacitors drawn
 2.5 times too wide (`tests/faults/chain_capacitors_large.patch`) by `model_access_tt`. `signoff
 run signoff/hs_slice.toml` ended in SIGNOFF PASS: DRC in KLayout and Magic, LVS with netgen,
-extraction, its offset row (sigma 7.03 mV) and its planted fault (a via left off the write data
+extraction, its offset row (sigma 7.49 mV) and its planted fault (a via left off the write data
 line) caught by lvs. The two stretch rows gate nothing, and both are met at every corner. The
 items still open are in `signoff/pending`.
 
-The third revision ends every cycle by its own timing (design notes, third revision). A read's
-wordline falls 0.18 to 0.28 ns after SAE, a write starts from the clock edge as a read does and
-its wordline rises once a replica of the write path shows the written bitline low, and precharge
-comes back once a dummy wordline is low. The latest write at ss_000C_1v62 now has precharge back
-3.22 ns after CLK, 1.78 ns before the next edge at 200 MHz (4.90 ns before), so rw at 250 MHz
-passes at every corner again, and the read after it, which set the sense margin at that corner
-to 83.3 mV, now keeps 151 mV. The macro still reads faster than the voltage-sensing peer at four
-corners and is 0.09 ns slower at ff_100C_1v98, and its inputs still need more set-up than the
-peer's flops (0.48 ns at tt and 0.79 ns at ss for EN and WE, since they now reach their latches without
-delay gates), so set-up plus access is 1.74 ns at tt and 2.69 ns at ss here against about 1.36
-and 2.68 ns for the peer. The slice was redrawn with
-a matched pair of bitlines in column 0 and a latch pair of W/L 8.0/0.15, which took the offset
-sigma from 12.35 to 6.27 mV and the systematic offset to -1.01 to 2.24 mV, and an HVT header took
-the power-down current from 4.47 to 1.56 uA. The weak-cell margin fell from 111.4 to 88.0 mV at
-its worst corner (now sf_100C_1v62), from the slice's new wiring and a faster chain, the
-unwritten bitline droop at ff_100C_1v98 rose from 75.1 to 96.9 mV of 100, and active power rose
-from 1.25 to 1.29 mW with the replicas and the wider control gates.
+Every cycle ends by its own timing (design notes, third revision). A read's wordline falls 0.18
+to 0.28 ns after SAE, a write starts from the clock edge as a read does and its wordline rises
+once a replica of the write path shows the written bitline low, and precharge comes back once a
+dummy wordline is low. The latest write at ss_000C_1v62 has precharge back 3.24 ns after CLK,
+1.76 ns before the next edge at 200 MHz. rw alternates writes and reads, so its rows at 200 and
+250 MHz show reads that follow writes. rr reads back to back at 200 MHz, each read of the word
+opposite to the one before, in the same column or the next: at every corner the amplifiers,
+their data lines and the chain are idle before the next edge (0.24 ns before it at
+ss_000C_1v62, where the chain's delayed copy is the last), and reads after reads keep 157 mV of
+sense margin or more. Reads back to back at 250 MHz have not been run. The amplifier's latch
+nodes are precharged with its data lines, and bit 0's outputs end a read only while its SAE is
+on (design notes, reads back to back at the slow corner).
+
+The macro reads faster than the voltage-sensing peer at four corners and is 0.09 ns slower at
+ff_100C_1v98, and its inputs need more set-up than the peer's flops (0.48 ns at tt and 0.79 ns at
+ss for EN and WE, the larger of a read after an idle cycle and a write after a read), so set-up
+plus access is 1.75 ns at tt and 2.70 ns at ss here against about 1.36 and 2.68 ns for the peer.
+The weak-cell margin is least at sf_100C_1v62 (87.6 mV), the unwritten bitline droop at
+ff_100C_1v98 is 96.8 mV of 100, and active power is 1.319 mW, of which the latch's precharge
+costs about 0.026 mW.
 
 ## Pins
 
@@ -150,10 +158,13 @@ Address, data and control are latched by transparent-low latches, which close at
 edge of CLK and open again only when CLK is low and the internal cycle's end has fired. D passes a
 delay gate ahead of its latch, and every input can be driven directly by a kit `dfxtp_1` on the
 same clock edge. The hold testbench measured these set-up and hold times with the macro's
-whole clock load on CLK (CI run of commit ee045c7, schematic of the control). EN, WE and A[1:0]
+whole clock load on CLK (CI run of commit a8842fb, schematic of the control). EN, WE and A[1:0]
 need the most set-up, since a read is started by the edge itself and needs them decoded into the
 read start and the read select before it, so they reach their latches without delay gates; D
-keeps one. A negative hold means the input may change before the
+keeps one. The set-up of EN and WE is the larger of two cases: a read after an idle cycle, with
+EN rising and WE falling, and a write after a read, with WE rising, which must take RD_L low
+before the edge or the edge starts a read's wordline (0.406, 0.699, 0.281, 0.557 and 0.428 ns at
+the five corners in the table's order). A negative hold means the input may change before the
 edge, and the hold margin is the kit flop's CLK to Q less the largest hold:
 
 | corner | set-up A[5:2] (ns) | set-up EN, WE (ns) | set-up A[1:0] (ns) | set-up D (ns) | hold (ns) | kit flop CLK to Q (ns) | hold margin (ns) |
@@ -180,7 +191,8 @@ one bitline, and through the selected column's PMOS pass pair and the PMOS isola
 so the window before SAE grows and shrinks with the cell current over corners. SAE turns on the
 latch's tail with the latch still joined to the data lines, and two inverter delays later the
 isolation pair opens and the latch finishes on its own nodes. Its two outputs set or reset the
-latch in `hs_out`, which drives Q.
+latch in `hs_out`, which drives Q. Bit 0's outputs end the read only while SAE is on, so an
+amplifier still resetting from the read before cannot end the next one.
 
 The chain's output also drives TRIG_N, which ends the read's wordline in `hs_wlen` two gates
 after the chain: it cuts every branch that holds WLEN_N low and raises WLEN_N through its own
@@ -189,7 +201,8 @@ above 1 V in the read testbench. The read select stays on until bit 0's outputs 
 latch has resolved, so the joined latch takes the cell current through its decision. The same
 resolved outputs end the cycle: the input latches open again, BUSY falls, OLE closes the output
 latches and SAE falls. Precharge comes back once a dummy wordline, a copy of the wordline driver
-into a row's load, is detected low.
+into a row's load, is detected low, and it pulls the amplifier's latch nodes to VDDP with its
+data lines, so the latch is idle again well before the next edge.
 
 A write starts as a read does. The start pulse, with a write latched, releases precharge and opens
 the write select of the column and the write drivers at once. `hs_wd` pulls WDL or WDLB low and
@@ -220,7 +233,9 @@ named real parameter, and its power comes from energy per read, write and idle c
 power-down current. The model bench (`meas/model_fit.py`, bench `model`) fits those parameters at
 its corner from block runs through the extracted slice, runs the model, and compares its access
 time with a short whole-macro read in the same command (row `model_access_tt` and the locked
-`model_agreement`). The datasheet lists the fitted parameters.
+`model_agreement`). The model's defaults are the fit at tt_025C_1v80, so a chip team that passes
+no parameter gets the typical macro, and the model bench runs it so too (row `model_as_shipped`).
+The datasheet lists the fitted parameters at tt and ss.
 
 The wake-up sequencer (`rtl/hs_wake_seq.sv`) runs inside the model in the logic testbench
 (`tb/hs_logic_tb.sv`, Verilator), which checks READY's edge for WK = 0 to 3 at 5 ns and 4 ns,
@@ -264,16 +279,15 @@ failed is on the list of open items in `signoff/pending`.
 
 ### Run time
 
-The CI run of commit ee045c7 (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff
-run -j 7`) ended in SIGNOFF PASS for both configurations and took 30.0 minutes of wall time and
-192 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time -v`),
+The CI run of commit a8842fb (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff
+run -j 7`) ended in SIGNOFF PASS for both configurations and took 30.5 minutes of wall time and
+198 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time -v`),
 within the 45 minutes and 240 CPU-minutes that CI must keep to. Earlier runs of the second read
 path took 33.8 to 52.6 minutes for the same work as the machine's speed changed, so the margin
-matters. The run of commit 71c5c25 an hour earlier, before the input delay gates came off, took
-29.3 minutes and 186 CPU-minutes. The third revision's control took 2.7 % fewer Newton iterations than the second's over
-the first 24 cycles of rw at tt_025C_1v80, and the supply probes for rw's energy figures 2.5 %
-more (design notes, third revision). The hold testbench costs more than before, since its CLK now
-carries the macro's whole clock load.
+matters. The rr testbench added about 8 CPU-minutes and the hold testbench's search of a write
+after a read about 5 (CI run of commit ee045c7 before them: 30.0 minutes and 192 CPU-minutes).
+The latch's precharge took 1.6 % fewer Newton iterations and 3.6 % more time an iteration over
+the first 24 cycles of rw at tt_025C_1v80 (design notes, reads back to back at the slow corner).
 
 Every whole-macro testbench runs the KLU solver and starts from presets of its cells, latches and
 launch flops that cost nothing in the operating point, which took rw's operating point from
@@ -284,20 +298,21 @@ and the Makefile gives the simulators' heaps transparent huge pages (`GLIBC_TUNA
 design notes ("Cost of the testbenches") give what was tried, the figures before and after at tt
 and ss, and the trials that were not taken because they moved the figures or cost more.
 
-The table is from ngspice's `rusage all` in each run's log of the CI run of commit ee045c7: the
+The table is from ngspice's `rusage all` in each run's log of the CI run of commit a8842fb: the
 analysis time beside up to six other runs (operating point and transient) and the time points.
 It counts the runs of the spec check, not those of the planted faults.
 
 | testbench | runs | budget a run | time a run | points accepted, rejected |
 |---|---|---|---|---|
-| rw, 5 ns period | 5 | 12 min | 10.8 to 13.1 min | 11,101 to 12,539, 3,308 to 4,041 |
-| rw, 4 ns period (stretch row) | 5 | 12 min | 10.4 to 11.9 min | 10,359 to 11,777, 3,306 to 3,878 |
-| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 4 min | 2.3 to 2.9 min | 2,705 to 3,300, 651 to 912 |
-| hold | 5 | 2 min | 208 to 233 s | 14,460 to 14,534, 0 to 68 |
-| read, 5 corners and 20 seeds | 25 | 0.5 min | 14 to 22 s | 1,615 to 1,641, 7 to 32 |
-| offset, 40 seeds and 5 corners | 45 | 0.2 min | 4 to 12 s | 1,440 to 2,752, 0 to 66 |
+| rw, 5 ns period | 5 | 12 min | 10.5 to 12.7 min | 11,331 to 12,491, 3,542 to 4,101 |
+| rw, 4 ns period (stretch row) | 5 | 12 min | 9.9 to 11.3 min | 10,638 to 11,974, 3,503 to 4,168 |
+| rr, reads back to back | 5 | none planned | 1.5 to 1.8 min | 1,627 to 1,747, 461 to 547 |
+| wake, WK = 0 at each corner, at 100 C, and WK = 1 at tt | 11 | 4 min | 2.1 to 2.8 min | 2,721 to 3,258, 631 to 882 |
+| hold | 5 | 2 min | 275 to 282 s | 19,193 to 19,285, 0 to 101 |
+| read, 5 corners and 20 seeds | 25 | 0.5 min | 14 to 22 s | 1,618 to 1,642, 8 to 32 |
+| offset, 40 seeds and 5 corners | 45 | 0.2 min | 6 to 11 s | 1,440 to 2,752, 0 to 44 |
 
-The spec check of `signoff/holdsense.toml` took 28.1 minutes. The five rw runs at 5 ns start
+The spec check of `signoff/holdsense.toml` took 28.7 minutes. The five rw runs at 5 ns start
 first and the wake runs take the two other slots; the five rw runs at 4 ns of the stretch row
 start as those end, and the hold runs, which get their slots only after them, set the end. The
 whole-macro runs use 2.6 GB each, so no more than seven run at once on this 23 GB machine.
