@@ -41,7 +41,7 @@ at ss_000C_1v62 after a read.
 Precharge also returns the amplifier to idle. Two PMOS in ``hs_sa`` pull the latch's own nodes to
 VDDP while PRE_N is low, as two others do the data lines, so once SAE falls the latch's low node
 comes straight back rather than through the isolation pair and the data lines. Until SAE falls
-they hold that node near 0.2 V against the tail, which the output inverter reads as low. A read
+they hold that node below 0.15 V against the tail, which the output inverter reads as low. A read
 that follows a read therefore starts from an idle latch: in the rr testbench, reads back to back
 of opposite words, every amplifier's outputs and data lines and the chain are idle 0.24 ns or
 more before the next edge at 200 MHz (at ss_000C_1v62; 1.27 ns or more at the other corners),

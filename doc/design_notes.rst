@@ -1346,8 +1346,9 @@ The fix has two parts:
   SLB to VDDP while PRE_N is low, the data lines' own precharge, as the improved hybrid
   current-mode amplifier precharges its latch nodes (Mishra, Chopra and Dhandapani, section
   "Improved Hybrid Current Mode Sense Amplifier"). PRE_N comes back once the dummy wordline is
-  low, about 0.5 ns after the decision at ss_000C_1v62 and before SAE falls, so the reset holds
-  the low node near 0.2 V against the tail for that time, and pulls it up at once when SAE falls.
+  low, before SAE falls, so the reset holds the low node at 0.02 to 0.14 V against the tail for
+  0.21 to 0.50 ns (read testbench, CI run of commit a8842fb), and pulls it up at once when SAE
+  falls.
 * RDONE_N is an ``o31ai_1``: SO, SOB or CD3, and SAE. The end detection therefore sees a decision
   only while this read's SAE is on, and is high again one gate after SAE falls.
 

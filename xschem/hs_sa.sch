@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l2001 lab=PRE_N}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l2002 lab=VDDP}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l2003 lab=VDDP}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l2004 lab=SL}
-T {W 0.84: as M11; pulls SL up even while the isolation pair is off, and holds the low node near 0.2 V against the tail until SAE falls} 40 -280 0 0 0.2 0.2 {}
+T {W 0.84: as M11; pulls SL up even while the isolation pair is off, and holds the low node below 0.15 V against the tail until SAE falls} 40 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MR2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l2005 lab=PRE_N}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l2006 lab=VDDP}
