@@ -4,7 +4,6 @@
 from __future__ import annotations
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +13,6 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from meas import ngspice_log
 from meas import rr_pattern
 from meas import rw
 from meas import rw_pattern as pattern
@@ -179,24 +177,7 @@ def format_figures(figures: dict[str, float]) -> list[str]:
 
 
 def main(argv: list[str]) -> int:
-    try:
-        if len(argv) > 1:
-            raw = Path(argv[1])
-        elif os.environ.get("SIGNOFF_DIR"):
-            raw = Path(os.environ["SIGNOFF_DIR"]) / RAW_NAME
-        else:
-            raise MeasurementError("give the raw file, or set SIGNOFF_DIR to the run folder")
-        plot = spice_raw.read_plot(raw)
-        wave = load_waveforms(plot)
-        figures = measure(wave, rr_pattern.cycles(), rw.environment_number("SIGNOFF_TCLK_NS"),
-                          rw.environment_number("SIGNOFF_VDD"))
-        ngspice_log.read_operating_point(raw.parent)
-    except (MeasurementError, ngspice_log.LogError, spice_raw.RawFormatError,
-            spice_raw.MissingVectorError, OSError) as error:
-        print(f"rr.py: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(format_figures(figures)))
-    return 0
+    return rw.run(argv, "rr.py", RAW_NAME, load_waveforms, rr_pattern.cycles(), measure, format_figures)
 
 
 if __name__ == "__main__":

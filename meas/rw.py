@@ -565,25 +565,32 @@ def environment_number(name: str) -> float | None:
         raise MeasurementError(f"{name} is '{text}', not a number") from None
 
 
-def main(argv: list[str]) -> int:
+def run(argv: list[str], script: str, raw_name: str, load, sequence: list[Cycle], figures_of,
+        lines_of) -> int:
+    """Command line of a whole-macro testbench's figures: the raw file named or in SIGNOFF_DIR,
+    measured at SIGNOFF_TCLK_NS and SIGNOFF_VDD where they are set, printed as 'name = number'."""
     try:
         if len(argv) > 1:
             raw = Path(argv[1])
         elif os.environ.get("SIGNOFF_DIR"):
-            raw = Path(os.environ["SIGNOFF_DIR"]) / RAW_NAME
+            raw = Path(os.environ["SIGNOFF_DIR"]) / raw_name
         else:
             raise MeasurementError("give the raw file, or set SIGNOFF_DIR to the run folder")
         plot = spice_raw.read_plot(raw)
-        wave = load_waveforms(plot)
-        figures = measure(wave, pattern.cycles(), environment_number("SIGNOFF_TCLK_NS"),
-                          environment_number("SIGNOFF_VDD"))
+        wave = load(plot)
+        figures = figures_of(wave, sequence, environment_number("SIGNOFF_TCLK_NS"),
+                             environment_number("SIGNOFF_VDD"))
         ngspice_log.read_operating_point(raw.parent)
     except (MeasurementError, ngspice_log.LogError, spice_raw.RawFormatError,
             spice_raw.MissingVectorError, OSError) as error:
-        print(f"rw.py: {error}", file=sys.stderr)
+        print(f"{script}: {error}", file=sys.stderr)
         return 1
-    print("\n".join(format_figures(figures)))
+    print("\n".join(lines_of(figures)))
     return 0
+
+
+def main(argv: list[str]) -> int:
+    return run(argv, "rw.py", RAW_NAME, load_waveforms, pattern.cycles(), measure, format_figures)
 
 
 if __name__ == "__main__":
