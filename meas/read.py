@@ -15,7 +15,8 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from meas import spice_raw
-from meas.rw import MeasurementError, VectorReader, crossings, value_at, window_values
+from meas.rw import (MeasurementError, VectorReader, crossings, environment_number, value_at,
+                     window_values)
 
 RAW_NAME = "read.raw"
 STROBE_BEFORE_EDGE_NS = 0.1
@@ -257,16 +258,6 @@ def format_figures(figures: dict) -> list[str]:
     return lines
 
 
-def _environment_number(name: str) -> float | None:
-    text = os.environ.get(name, "").strip()
-    if not text:
-        return None
-    try:
-        return float(text)
-    except ValueError:
-        raise MeasurementError(f"{name} is '{text}', not a number") from None
-
-
 def main(argv: list[str]) -> int:
     try:
         if len(argv) > 1:
@@ -276,7 +267,7 @@ def main(argv: list[str]) -> int:
         else:
             raise MeasurementError("give the raw file, or set SIGNOFF_DIR to the run folder")
         wave = load_waveforms(spice_raw.read_plot(raw))
-        figures = measure(wave, _environment_number("SIGNOFF_TCLK_NS"), _environment_number("SIGNOFF_VDD"))
+        figures = measure(wave, environment_number("SIGNOFF_TCLK_NS"), environment_number("SIGNOFF_VDD"))
     except (MeasurementError, spice_raw.RawFormatError, spice_raw.MissingVectorError, OSError) as error:
         print(f"read.py: {error}", file=sys.stderr)
         return 1
