@@ -15,10 +15,10 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; se
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl layout flow stimulus rw duty45 read model read-seeds-fs march pending-write crossings plots logic check test signoff clean
+.PHONY: all netlist kitcells rtl layout flow stimulus rw duty45 read model read-seeds-fs march pending-write crossings plots logic check test signoff clean
 .NOTPARALLEL:
 
-all: netlist rtl layout read
+all: netlist kitcells rtl layout read
 
 netlist: $(NETLISTS)
 
@@ -47,6 +47,15 @@ build/layout/hs_slice.gds: $(wildcard layout/*.tcl)
 build/layout/hs_slice_lvs.spice: $(SLICE_LEAVES) netlist/hs_column.spice netlist/hs_slice.spice
 	@mkdir -p build/layout
 	cat $^ > $@
+
+# the kit's standard cells that the project names, extracted from the kit's layout with their
+# junction areas and wiring, for the testbenches that simulate them so (layout/kit_cells.tcl)
+kitcells: build/kit_cells/sky130_fd_sc_hd.spice
+
+build/kit_cells/sky130_fd_sc_hd.spice: layout/kit_cells.tcl $(NETLISTS) $(wildcard netlist/*.spice benches/*.sp benches/*.spice)
+	@mkdir -p build/kit_cells
+	cd build/kit_cells && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/kit_cells.tcl < /dev/null > kit_cells.log 2>&1 || { tail -5 kit_cells.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no kit cells, see build/kit_cells/kit_cells.log"; exit 1; }
 
 rtl: build/rtl/hs_wake_seq.vvp
 

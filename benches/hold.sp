@@ -2,7 +2,11 @@ hold: input latches and predecode with their loads, hold and setup by bisection,
 * Group R is the row address into one hs_predec (A5, A4), group C the inputs latched in hs_ctrl
 * (EN, WE, A1, A0, D). Each input changes at its own offset from both rising edges, 00 to 11 after
 * edge 1 and back after edge 2. A kit flop on the same CLK net drives A3 of the other hs_predec.
-* A last search takes WE rising ahead of a write at edge 2 that follows a read at edge 1.
+* A last search takes WE rising ahead of a write at edge 2 that follows a read at edge 1, and a
+* last run puts WE there at the datasheet's set-up of EN and WE for the corner (setup_table_ns,
+* which tests/cases/setup_table.txt gives through benches/kit_layout_run.tcl).
+* The kit's cells are simulated as extracted from the kit's layout, with their junction areas and
+* wiring (benches/kit_layout_run.tcl); the kit's SPICE netlists carry neither.
 * CLK carries every gate and wire that holdsense hangs on it: hs_ctrl, hs_pdctl, and through
 * SCLK the sequencer's clock tree.
 
@@ -11,6 +15,8 @@ hold: input latches and predecode with their loads, hold and setup by bisection,
 .param t_never=100n
 .param offset_r=100n
 .param offset_c=100n
+* the datasheet's set-up of EN and WE at the corner, in ns; 0 where it gives none
+.param setup_table_ns=0
 
 .include $ROOT/netlist/hs_timing.spice
 .include $ROOT/netlist/hs_wake_seq_cells.spice
@@ -130,6 +136,7 @@ cwl14 wl14 0 45f
 .csparam never = {t_never}
 .csparam finish = {t_edge2+1.6n}
 .csparam finish_write = {t_edge2+2.8n}
+.csparam setup_table = {setup_table_ns*1e-9}
 
 * The kit flop's slave latch has no defined operating point either, so Q starts low by .ic.
 .ic v(xflop.a_1059_315#)={vdd} v(xflop.a_891_413#)=0
@@ -184,6 +191,10 @@ let setup_row = 0
 let setup_write = 0
 let reference_write = 0
 let late_write = 0
+let we_delay = 0
+let clk_reference = 0
+let table_fails = 0
+let table_setup = 0
 let clk_q = 0
 let flop_glitch = 0
 let points = 0
@@ -616,14 +627,16 @@ end
 * setup of WE for a write after a read: EN stays high, WE is low at edge 1, a read, and rises
 * ahead of edge 2, a write. A WE_L that has not risen at edge 2 lets the edge start a read's
 * wordline and read select ahead of the write. The write must raise its row within 50 ps of its
-* time with 1.5 ns of setup, open no read select, and have WE_L high 1 ns after the edge.
+* time with 2.5 ns of setup, open no read select, and have WE_L high 1 ns after the edge. With the
+* kit's cells from their layout it needs up to about 1.5 ns at ss_000C_1v62, so the search starts
+* from 2.5 ns, still after the read at edge 1 has latched WE low.
 let points = falling + never * shift
 alter @vs_en[pwl] = [ $&points ]
 let points = rising + never * shift
 alter @vs_a1[pwl] = [ $&points ]
 alter @vs_a0[pwl] = [ $&points ]
 alter @vs_d[pwl] = [ $&points ]
-let low = -1.5e-9
+let low = -2.5e-9
 let high = 0.3e-9
 let step = -1
 while step < 8
@@ -640,6 +653,12 @@ while step < 8
   if step < 0
     meas tran wl2_ref when v(wl2)=$&half rise=1 from=$&edge2
     let reference_write = wl2_ref
+    * WE's driver delay from its source's mid-point, and CLK's edge at the pin, so that the table's
+    * run below can put WE's pin edge at a given set-up
+    meas tran we_ref when v(we)=$&half rise=1
+    meas tran clk_ref when v(clk)=$&half rise=2
+    let we_delay = we_ref - (t_from + 0.05e-9)
+    let clk_reference = clk_ref
   end
   let late_write = 0
   if step > -1
@@ -673,6 +692,36 @@ while step < 8
   let step = step + 1
 end
 
+* the same write after a read with WE at the datasheet's set-up of EN and WE, judged as above
+if setup_table > 0
+  let t_from = clk_reference - setup_table - we_delay - 0.05e-9
+  let t_to = t_from + 0.1e-9
+  compose points values 0 0 $&t_from 0 $&t_to $&supply $&finish_write $&supply
+  alter @vs_we[pwl] = [ $&points ]
+  tran 10p $&finish_write 0 20p
+  meas tran clk2 when v(clk)=$&half rise=2
+  meas tran we_rise when v(we)=$&half rise=1
+  let table_setup = clk2 - we_rise
+  meas tran wl2_top max v(wl2) from=$&edge2 to=$&finish_write
+  if wl2_top < half
+    let table_fails = 1
+  else
+    meas tran wl2_at when v(wl2)=$&half rise=1 from=$&edge2
+    if abs(wl2_at - reference_write) > 50e-12
+      let table_fails = 1
+    end
+  end
+  meas tran select_low min v(rsel_n0) from=$&edge2 to=$&finish_write
+  if select_low < (1 - fraction) * supply
+    let table_fails = 1
+  end
+  let t_check = edge2 + 1e-9
+  meas tran settled find v(xtiming.xctrl.we_l) at=$&t_check
+  if settled < half
+    let table_fails = 1
+  end
+end
+
 let hold_row_ns = 1e9 * hold_pin[0]
 let hold_en_ns = 1e9 * hold_pin[1]
 let hold_we_ns = 1e9 * hold_pin[2]
@@ -697,6 +746,7 @@ if setup_ctrl_ns > setup_ns
   let setup_ns = setup_ctrl_ns
 end
 let flop_glitch_mv = 1000 * flop_glitch
+let table_we_write_setup_ns = 1e9 * table_setup
 echo "hold_row_ns = $&hold_row_ns"
 echo "hold_en_ns = $&hold_en_ns"
 echo "hold_we_ns = $&hold_we_ns"
@@ -715,6 +765,12 @@ echo "setup_d_ns = $&setup_d_ns"
 echo "setup_ctrl_ns = $&setup_ctrl_ns"
 echo "setup_ns = $&setup_ns"
 echo "flop_glitch_mv = $&flop_glitch_mv"
+if setup_table > 0
+  echo "table_we_write_setup_ns = $&table_we_write_setup_ns"
+  echo "table_we_write_fails = $&table_fails"
+else
+  echo "no set-up in the datasheet at this corner: the write after a read at the table's set-up was not run"
+end
 rusage all
 .endc
 .end
