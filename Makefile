@@ -109,7 +109,7 @@ pending-write: netlist rtl layout
 	signoff sim -j 5 $(LONG) pending --corner tt_025C_1v80,ss_000C_1v62,ff_100C_1v98,sf_100C_1v62,fs_000C_1v62
 
 # each block's shortest testbench at the crossings of the supply, temperature and passives ranges
-crossings: netlist rtl layout
+crossings: netlist kitcells rtl layout
 	signoff sim $(LONG) snm --corner $(CROSSINGS)
 	signoff sim $(LONG) offset --corner $(CROSSINGS) --samples 0
 	signoff sim $(LONG) hold --corner $(CROSSINGS)
@@ -131,7 +131,7 @@ logic:
 test:
 	$(PYTHON) -m pytest -q meas/tests
 
-signoff: netlist rtl layout
+signoff: netlist kitcells rtl layout
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run -j 7 $$config || exit 1; done
 

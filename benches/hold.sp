@@ -692,9 +692,11 @@ while step < 8
   let step = step + 1
 end
 
-* the same write after a read with WE at the datasheet's set-up of EN and WE, judged as above
+* the same write after a read with WE at the datasheet's set-up of EN and WE, judged as above;
+* aimed 10 ps short of it, since WE's driver delay differs by up to 5 ps from the reference run's,
+* so that WE's pin edge comes no earlier than the table's set-up (table_we_write_setup_ns)
 if setup_table > 0
-  let t_from = clk_reference - setup_table - we_delay - 0.05e-9
+  let t_from = clk_reference - setup_table - we_delay - 0.05e-9 + 10e-12
   let t_to = t_from + 0.1e-9
   compose points values 0 0 $&t_from 0 $&t_to $&supply $&finish_write $&supply
   alter @vs_we[pwl] = [ $&points ]

@@ -147,15 +147,20 @@ Inputs are held by transparent-low latches that close at the rising edge of CLK 
 CLK is low and the internal cycle's end has fired. The macro needs less hold than a kit ``dfxtp_1``
 clocked by the same edge gives. The
 testbenches launch every input from such a flop on the macro's CLK. The table gives the set-up
-and hold that the hold testbench measured with the macro's whole clock load on CLK (CI run of
-commit a8842fb, schematic), found by moving one input against the edge until the access goes
-wrong. EN, WE and A[1:0] need the most set-up, because a read is started by the edge itself and
+and hold that the hold testbench measured with the macro's whole clock load on CLK, found by
+moving one input against the edge until the access goes wrong (signoff sim of commit a351214).
+The control is its schematic, and the kit's cells in it, in the pin drivers and in the launch
+flop are simulated as extracted from the kit's layout, with their junction areas and wiring
+(``make kitcells``); the kit's SPICE netlists of those cells carry neither, and take 17 to 27 %
+less delay (design notes, the kit's cells with junction areas). EN, WE and A[1:0] need the most set-up, because a read is started by the edge itself and
 needs them decoded into the read start and the read select before it, so only D keeps its delay
 gate. The set-up of EN and WE is the larger of a read after an idle cycle (EN rising, WE falling)
 and a write after a read, where WE rising must take the latched read request low before the edge,
-or the edge starts a read's wordline ahead of the write. The second needs 0.406, 0.699, 0.281,
-0.557 and 0.428 ns at the five corners in the table's order, so the first sets the column. A
-negative hold means the input may change before the edge.
+or the edge starts a read's wordline ahead of the write. The second needs 0.634, 1.110, 0.434,
+0.848 and 0.702 ns at the five corners in the table's order, so the first sets the column. The
+testbench also runs the write after a read with WE at the column's figure for the corner, and the
+row ``setup_table_write_after_read`` fails if that write is lost. A negative hold means the
+input may change before the edge.
 
 .. list-table::
    :header-rows: 1
@@ -169,45 +174,45 @@ negative hold means the input may change before the edge.
      - kit flop CLK to Q (ns)
      - hold margin (ns)
    * - tt_025C_1v80
-     - 0.306
-     - 0.476
-     - 0.277
-     - 0.079
-     - 0.059
-     - 0.206
-     - 0.147
+     - 0.388
+     - 0.705
+     - 0.513
+     - 0.178
+     - 0.060
+     - 0.374
+     - 0.314
    * - ss_000C_1v62
-     - 0.499
-     - 0.792
-     - 0.343
-     - 0.125
-     - 0.113
-     - 0.365
-     - 0.251
-   * - ff_100C_1v98
-     - 0.208
-     - 0.367
-     - 0.275
-     - 0.069
-     - 0.040
-     - 0.146
-     - 0.107
-   * - sf_100C_1v62
-     - 0.385
-     - 0.590
-     - 0.306
-     - 0.134
-     - 0.073
-     - 0.225
-     - 0.152
-   * - fs_000C_1v62
-     - 0.369
-     - 0.604
-     - 0.286
-     - 0.075
+     - 0.658
+     - 1.197
+     - 0.793
+     - 0.327
      - 0.096
+     - 0.666
+     - 0.570
+   * - ff_100C_1v98
+     - 0.260
+     - 0.527
      - 0.289
-     - 0.193
+     - 0.124
+     - 0.041
+     - 0.254
+     - 0.213
+   * - sf_100C_1v62
+     - 0.499
+     - 0.866
+     - 0.353
+     - 0.245
+     - 0.077
+     - 0.420
+     - 0.343
+   * - fs_000C_1v62
+     - 0.463
+     - 0.903
+     - 0.328
+     - 0.198
+     - 0.117
+     - 0.477
+     - 0.359
 
 The access time t\ :sub:`A` (CLK at 50 % to Q at 50 %, whole macro with the extracted slice) is
 1.27 ns at tt_025C_1v80 and 1.91 ns at the slowest corner, ss_000C_1v62, against 4.0 ns (rw, CI
@@ -300,10 +305,11 @@ The macro reads faster than the peer at four corners. At ff_100C_1v98 it takes 0
 0.89 ns: SAE to Q (0.26 ns) and the header's droop set it there, and the chain still leaves more
 time before SAE than the cell needs at that corner (103 mV of weak-cell margin against the
 80 mV asked). The peer registers its inputs in flops, whose set-up the kit's Liberty gives as
-about 0.05 ns at tt and 0.12 ns at ss, while EN and WE need 0.48 ns at tt and 0.79 ns at ss here
-(set-up table above), so set-up plus access is 1.75 ns at tt and 2.70 ns at ss here against
-about 1.36 and 2.68 ns for the peer. Every corner of rw is also in the table of rows below and in
-the plot at the end.
+about 0.05 ns at tt and 0.12 ns at ss, while EN and WE need 0.705 ns at tt and 1.197 ns at ss
+here (set-up table above), so set-up plus access is 1.98 ns at tt and 3.11 ns at ss here against
+about 1.36 and 2.68 ns for the peer. The access times in that sum come from rw, which takes the
+kit's plain cell netlists; the set-up from the kit's cells as extracted from their layout. Every
+corner of rw is also in the table of rows below and in the plot at the end.
 
 Power-down and wake-up
 ----------------------

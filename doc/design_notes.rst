@@ -1323,7 +1323,9 @@ Reads back to back at the slow corner
 Reads of opposite words back to back at 200 MHz returned the previous word at ss_000C_1v62 in a
 whole-macro run outside the project's testbenches (CLK through a kit ``clkbuf_8``, inputs from kit
 flops, the extracted slice). Its control ran about a third slower than in the project's runs at
-the same corner, which has not been traced. Every testbench of the project ran a read after a
+the same corner, because it simulated the kit's cells as extracted from their layout, where the
+project's testbenches took the kit's plain netlists (the kit's cells with junction areas, below).
+Every testbench of the project ran a read after a
 write or an idle cycle, never after a read: rw alternates writes and reads, the hold and read
 testbenches start each read from idle, and the March C- runs predate the third revision.
 
@@ -1399,8 +1401,69 @@ cycle needs (CI run of commit a8842fb). The case costs the hold testbench about 
 Scratch whole-macro runs at ss_000C_1v62 (circuits of commit d04d775, WE from a ``buf_2`` behind
 100 ohm, the other inputs from kit flops) agreed: the write held with WE 0.71 ns ahead of the CLK
 pin and failed with it 0.64 ns ahead, where WLEN_N fell 0.32 ns after CLK and a read-timed
-wordline came up at 0.93 ns before the write's own. The loss at 1.03 ns was not reproduced in the project's runs, and no circuit was
-changed for it. The set-up table gives the larger of the two searches for EN and WE.
+wordline came up at 0.93 ns before the write's own. The loss at 1.03 ns was not reproduced with
+the kit's plain cell netlists, and no circuit was changed for it. With the kit's cells from their
+layout the write needs 1.110 ns at that corner (the kit's cells with junction areas, below). The
+set-up table gives the larger of the two searches for EN and WE.
+
+The kit's cells with junction areas
+-----------------------------------
+
+A write after a read was lost at ss_000C_1v62 with WE 1.26 ns ahead of the CLK pin in a
+whole-macro run outside the project's testbenches, where the datasheet gave 0.792 ns of set-up
+for EN and WE. That run simulated the kit's standard cells in ``hs_ctrl`` and the periphery as
+extracted from the kit's layout. The project's testbenches took them from the kit's SPICE
+netlists, which give no junction areas (ad, as, pd, ps) and no wiring, although the
+specification asks that schematics be simulated with junction areas and estimated wire loads.
+
+Those netlists are fast. In a scratch deck at tt_025C_1v80 (each cell driven by a kit ``buf_1``,
+5 fF of load, 20 fF on ``buf_4``, the mean of the rising and falling delays), the plain netlists
+gave 47, 56, 121 and 124 ps for ``inv_1``, ``nand2_1``, ``buf_4`` and ``and3b_1``, and the same
+cells extracted by Magic from the kit's layout 57, 69, 146 and 171 ps: 20 to 38 % more.
+``hs_ctrl`` is made of such cells, so its input latches and read request settle later than the
+hold testbench showed: WE reaches WE_L later, RD_L (an ``and3b_1`` of WE_L) is still high at the
+edge, and the edge starts a read's wordline ahead of the write select, as in the write-after-read
+note above.
+
+Fix, in the testbench and the documents; no circuit was changed:
+
+* ``make kitcells`` extracts the 48 kit cells that the project names from the kit's layout
+  (``layout/kit_cells.tcl``, Magic, junction areas and every coupling capacitance). It checks each
+  cell's ports, device count and total width a model against the kit netlist and keeps the kit
+  netlist's port order.
+* The hold testbench runs through ``benches/kit_layout_run.tcl``, which takes the bench's cells
+  from signoff, drops the kit's netlists of kit cells and includes the extraction, so the control's
+  cells, the pin drivers' ``buf_2`` and the launch flop are the extracted ones.
+* The search of WE for a write after a read starts from 2.5 ns of set-up (1.5 ns before), and a
+  last run puts WE at the datasheet's set-up of EN and WE for the corner, aimed 10 ps short of it
+  since WE's driver delay differs by up to 5 ps from the reference run's
+  (``tests/cases/setup_table.txt``, which a unit test holds equal to the README's and the
+  datasheet's tables). Row ``setup_table_write_after_read`` fails if that write is lost.
+
+With the table as it stood, that run lost the write at all five corners (signoff sim on commit
+a351214): WE was 0.478, 0.794, 0.371, 0.594 and 0.605 ns ahead at tt, ss, ff, sf and fs. The
+testbench gave EN and WE 0.705, 1.197, 0.527, 0.866 and 0.903 ns of set-up for a read after an
+idle cycle, and 0.634, 1.110, 0.434, 0.848 and 0.702 ns for a write after a read; the table now
+gives the first (the larger) at each corner. Aimed at the new table without the 10 ps, the last
+run held the write at every corner with WE 1.4 to 4.8 ps more than the table's figure ahead
+(signoff sim on the commit after a351214, before the aim was moved). Set-up of A[5:2], A[1:0] and D grew alike (0.658,
+0.793 and 0.327 ns at ss). The hold moved by -17 to +21 ps (0.117 ns at fs_000C_1v62), and the
+extracted ``dfxtp_1`` takes 0.254 to 0.666 ns from CLK to Q, so the hold margin with a kit flop
+on the same edge rose to 0.213 ns or more (0.107 ns before).
+
+The set-up of the third revision was planned at no more than the second's 0.66 ns at tt and
+0.8 ns at ss; it is now 0.705 and 1.197 ns, and is listed in ``signoff/pending``. So is every
+other testbench, which still takes the kit's plain netlists, so that its control is faster than
+the extraction would make it. In the run outside the project's testbenches, rr's chain copy CD3
+was still high 0.87 ns after the next edge at ss_000C_1v62, where the rr testbench gives it
+0.24 ns before it; the project's other testbenches have not been run with the extraction.
+
+Cost: a single transient of the hold testbench at ss_000C_1v62 run alone took the same time an
+iteration with either set of cells (14.4 s for 1,795 iterations extracted, 15.4 s for 1,933 plain,
+scratch copies of one run folder), but beside five other runs the extracted deck took 10.3 ms an
+iteration against 7.4 ms plain (806 s and 619 s for the whole testbench). The whole hold testbench
+took 807 to 847 s a run at the five corners (signoff sim on commit a351214, five runs at once, on
+a machine that ran the read testbench in 34 s against 14 to 22 s in the CI run of commit a8842fb).
 
 Model defaults of an old circuit
 --------------------------------

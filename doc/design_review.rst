@@ -10,7 +10,7 @@ the signed-off macro's cost of sign-off added RV-13, RV-15 and RV-18, and its sp
 voltage-sensing peer added RV-14, RV-16, RV-17, RV-19 and RV-20. The second read path's review
 added RV-21 to RV-36, which the third revision answers; RV-32 and RV-33 belong to the
 replica-bitline sense timer, which is not built yet. Reads back to back and writes after reads
-added RV-37 and RV-38.
+added RV-37 and RV-38, and the kit's cells with junction areas RV-39.
 
 Rows named in the last column are in ``signoff/holdsense.toml``. Where a case is not covered
 yet, the column says so, and the part is listed in ``signoff/pending``.
@@ -478,6 +478,12 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
      - A write after a read needs WE_L high before the edge, and WE rising was never timed.
      - Measured; within the EN and WE set-up at every corner.
      - The hold testbench's ``setup_we_write_ns``, counted in ``setup_ctrl_ns``.
+   * - RV-39
+     - high
+     - Kit cell netlists lack junction areas and wiring; the set-up table ran short, and a write
+       after a read was lost at it.
+     - hold simulates the kit's cells extracted from their layout; the table is taken from it.
+     - ``setup_table_write_after_read``
 
 Model and logic
 ---------------

@@ -20,7 +20,7 @@ SOURCES = {
     "read": "transistors, slice extracted",
     "offset": "transistors, slice extracted",
     "snm": "transistors, schematic",
-    "hold": "transistors, schematic",
+    "hold": "transistors, schematic, kit cells extracted from their layout",
     "seq": "transistors and RTL, schematic",
     "model": "model against transistors",
     "logic": "RTL and model",

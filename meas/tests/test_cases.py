@@ -18,9 +18,48 @@ WRITTEN = {
     "pd_state.inc": (wake_pattern, wake_pattern.render_state),
 }
 
+# hand-written cases: the datasheet's set-up of EN and WE, which signoff/holdsense.toml hands to
+# the hold testbench through benches/kit_layout_run.tcl
+HAND_WRITTEN = {"setup_table.txt"}
+CORNERS = ["tt_025C_1v80", "ss_000C_1v62", "ff_100C_1v98", "sf_100C_1v62", "fs_000C_1v62"]
+
 
 def test_every_case_has_a_generator():
-    assert sorted(path.name for path in CASES.iterdir()) == sorted(WRITTEN)
+    assert sorted(path.name for path in CASES.iterdir()) == sorted(set(WRITTEN) | HAND_WRITTEN)
+
+
+def setup_table():
+    """{corner: set-up of EN and WE as text} from tests/cases/setup_table.txt."""
+    found = {}
+    for line in (CASES / "setup_table.txt").read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            corner, name, value = line.split()
+            assert name == "setup_table_ns"
+            found[corner] = value
+    return found
+
+
+def test_setup_table_covers_every_corner_once():
+    assert sorted(setup_table()) == sorted(CORNERS)
+
+
+def test_setup_table_is_the_readme_table():
+    rows = {}
+    for line in (ROOT / "README.md").read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 8 and cells[0] in CORNERS:
+            rows[cells[0]] = cells[2]
+    assert rows == setup_table()
+
+
+def test_setup_table_is_the_datasheet_table():
+    text = (ROOT / "doc" / "datasheet.rst").read_text()
+    rows = {}
+    for corner in CORNERS:
+        match = re.search(rf"^   \* - {corner}\n     - \S+\n     - (\S+)\n", text, re.M)
+        assert match, corner
+        rows[corner] = match[1]
+    assert rows == setup_table()
 
 
 @pytest.mark.parametrize("name", sorted(WRITTEN))
@@ -52,4 +91,5 @@ def test_decks_include_cases_from_tests_cases_only():
                 assert path.startswith("tests/cases/"), (deck.name, path)
                 included.add(Path(path).name)
     assert included == set(WRITTEN)
+    assert "tests/cases/setup_table.txt" in (ROOT / "signoff" / "holdsense.toml").read_text()
     assert not list((ROOT / "benches").glob("*.inc"))

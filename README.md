@@ -64,9 +64,12 @@ testbench (rw, rr, wake, leak, read, offset, model) simulates the drawn slice as
 each run's `cells.spice` holds `hs_slice, extracted by Magic`, although signoff's `values.csv`
 names the netlist "schematic" for every row. The sense-amplifier offset sigma is also measured
 on the extracted slice alone by `signoff/hs_slice.toml`. snm, hold and seq simulate only
-schematic blocks, and the model rows compare the real-number model with transistors. The
-set-up rows are the project's hold testbench and, for the peer, the kit's Liberty of its input
-flops (`dfxtp_1`, fast data edge). The datasheet gives every row with its margin
+schematic blocks, and the model rows compare the real-number model with transistors. The hold
+testbench simulates the kit's standard cells as extracted from the kit's layout, with their
+junction areas and wiring (`make kitcells`); every other testbench takes the kit's SPICE
+netlists of them, which carry neither, and is listed in `signoff/pending` for it. The set-up
+rows are the project's hold testbench (signoff sim of commit a351214) and, for the peer, the kit's
+Liberty of its input flops (`dfxtp_1`, fast data edge). The datasheet gives every row with its margin
 (`doc/datasheet.rst`).
 
 | row | limit | tt_025C_1v80 | ss_000C_1v62 | ff_100C_1v98 | sf_100C_1v62 | fs_000C_1v62 |
@@ -75,7 +78,8 @@ flops (`dfxtp_1`, fast data edge). The datasheet gives every row with its margin
 | bit errors, rr at 200 MHz (reads back to back) | 0 | 0 | 0 | 0 | 0 | 0 |
 | access time, CLK to Q (ns) | 4.0 | 1.27 | 1.91 | 0.98 | 1.51 | 1.58 |
 | SRAM22 64x4 peer, schematic (ns) | | 1.31 | 2.56 | 0.89 | 1.80 | 1.68 |
-| set-up of EN and WE (ns) |  | 0.48 | 0.79 | 0.37 | 0.59 | 0.60 |
+| set-up of EN and WE, kit cells from their layout (ns) |  | 0.70 | 1.20 | 0.53 | 0.87 | 0.90 |
+| write after a read at the datasheet's set-up of EN and WE (fails) | 0 | 0 | 0 | 0 | 0 | 0 |
 | set-up of the peer's input flops, kit Liberty (ns) | | 0.05 | 0.12 |  |  |  |
 | active power at 200 MHz (mW) | 2.5 | 1.319 |  |  |  |  |
 | SA offset sigma, 40 seeds (mV) | 15 | 7.38 |  |  |  |  |
@@ -101,7 +105,7 @@ flops (`dfxtp_1`, fast data edge). The datasheet gives every row with its margin
 | read disturb, lowest high node (% of VDD) | 70 min | 97.4 | 97.5 | 97.1 | 97.1 | 97.6 |
 | SAE to wordline low, read testbench (ns) | 0.30 at tt, 0.50 | 0.22 | 0.28 | 0.18 | 0.23 | 0.28 |
 | read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 96.7 |  |  |  |  |
-| hold margin, kit flop CLK to Q less hold (ns) | 0 min | 0.147 | 0.251 | 0.107 | 0.152 | 0.193 |
+| hold margin, kit flop CLK to Q less hold, kit cells from their layout (ns) | 0 min | 0.314 | 0.570 | 0.213 | 0.343 | 0.359 |
 | READY edge errors of the sequencer in d_cosim | 0 | 0 | 0 |  |  |  |
 | model access time at typical (ns) | 1.143 to 1.397 | 1.236 |  |  |  |  |
 | stretch: access time (ns) | 3.0 | 1.27 | 1.91 | 0.98 | 1.51 | 1.58 |
@@ -131,9 +135,11 @@ nodes are precharged with its data lines, and bit 0's outputs end a read only wh
 on (design notes, reads back to back at the slow corner).
 
 The macro reads faster than the voltage-sensing peer at four corners and is 0.09 ns slower at
-ff_100C_1v98, and its inputs need more set-up than the peer's flops (0.48 ns at tt and 0.79 ns at
-ss for EN and WE, the larger of a read after an idle cycle and a write after a read), so set-up
-plus access is 1.75 ns at tt and 2.70 ns at ss here against about 1.36 and 2.68 ns for the peer.
+ff_100C_1v98, but its inputs need more set-up than the peer's flops (0.70 ns at tt and 1.20 ns at
+ss for EN and WE, the larger of a read after an idle cycle and a write after a read, with the
+kit's cells from their layout), so set-up plus access is 1.98 ns at tt and 3.11 ns at ss here
+against about 1.36 and 2.68 ns for the peer. The access times in that sum come from rw, which
+takes the kit's plain cell netlists.
 The weak-cell margin is least at sf_100C_1v62 (87.6 mV), the unwritten bitline droop at
 ff_100C_1v98 is 96.8 mV of 100, and active power is 1.319 mW, of which the latch's precharge
 costs about 0.026 mW.
@@ -158,22 +164,26 @@ Address, data and control are latched by transparent-low latches, which close at
 edge of CLK and open again only when CLK is low and the internal cycle's end has fired. D passes a
 delay gate ahead of its latch, and every input can be driven directly by a kit `dfxtp_1` on the
 same clock edge. The hold testbench measured these set-up and hold times with the macro's
-whole clock load on CLK (CI run of commit a8842fb, schematic of the control). EN, WE and A[1:0]
-need the most set-up, since a read is started by the edge itself and needs them decoded into the
-read start and the read select before it, so they reach their latches without delay gates; D
-keeps one. The set-up of EN and WE is the larger of two cases: a read after an idle cycle, with
-EN rising and WE falling, and a write after a read, with WE rising, which must take RD_L low
-before the edge or the edge starts a read's wordline (0.406, 0.699, 0.281, 0.557 and 0.428 ns at
-the five corners in the table's order). A negative hold means the input may change before the
-edge, and the hold margin is the kit flop's CLK to Q less the largest hold:
+whole clock load on CLK, the control's schematic and the kit's cells (those of the control, the
+pin drivers and the launch flop) as extracted from the kit's layout, with their junction areas
+and wiring (signoff sim of commit a351214). EN, WE and A[1:0] need the most set-up, since a
+read is started by the edge itself and needs them decoded into the read start and the read
+select before it, so they reach their latches without delay gates; D keeps one. The set-up of
+EN and WE is the larger of two cases: a read after an idle cycle, with EN rising and WE falling,
+and a write after a read, with WE rising, which must take RD_L low before the edge or the edge
+starts a read's wordline (0.634, 1.110, 0.434, 0.848 and 0.702 ns at the five corners in the
+table's order). The testbench also runs that write after a read with WE at the table's set-up of
+EN and WE (`tests/cases/setup_table.txt`), and the row `setup_table_write_after_read` fails if
+the write is lost. A negative hold means the input may change before the edge, and the hold
+margin is the kit flop's CLK to Q less the largest hold:
 
 | corner | set-up A[5:2] (ns) | set-up EN, WE (ns) | set-up A[1:0] (ns) | set-up D (ns) | hold (ns) | kit flop CLK to Q (ns) | hold margin (ns) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.306 | 0.476 | 0.277 | 0.079 | 0.059 | 0.206 | 0.147 |
-| ss_000C_1v62 | 0.499 | 0.792 | 0.343 | 0.125 | 0.113 | 0.365 | 0.251 |
-| ff_100C_1v98 | 0.208 | 0.367 | 0.275 | 0.069 | 0.040 | 0.146 | 0.107 |
-| sf_100C_1v62 | 0.385 | 0.590 | 0.306 | 0.134 | 0.073 | 0.225 | 0.152 |
-| fs_000C_1v62 | 0.369 | 0.604 | 0.286 | 0.075 | 0.096 | 0.289 | 0.193 |
+| tt_025C_1v80 | 0.388 | 0.705 | 0.513 | 0.178 | 0.060 | 0.374 | 0.314 |
+| ss_000C_1v62 | 0.658 | 1.197 | 0.793 | 0.327 | 0.096 | 0.666 | 0.570 |
+| ff_100C_1v98 | 0.260 | 0.527 | 0.289 | 0.124 | 0.041 | 0.254 | 0.213 |
+| sf_100C_1v62 | 0.499 | 0.866 | 0.353 | 0.245 | 0.077 | 0.420 | 0.343 |
+| fs_000C_1v62 | 0.463 | 0.903 | 0.328 | 0.198 | 0.117 | 0.477 | 0.359 |
 
 Every whole-macro testbench launches EN, WE, A, D and PD from kit `dfxtp_1` flops on the
 macro's CLK, so no input gets more hold than such a flop gives.
@@ -268,6 +278,7 @@ Longer runs are named targets:
 | `make pending-write` | DR-10: a write latched while the clamps hold at wake-up, 10 ns period, then every word read, at the five corners |
 | `make model` | the model bench at tt_025C_1v80 and ss_000C_1v62: block runs, the fitted model and a short whole-macro read |
 | `make logic` | the sequencer's testbench around the model in Verilator and the reset test in Icarus |
+| `make kitcells` | the kit's standard cells that the project names, extracted by Magic from the kit's layout into `build/kit_cells/` (the hold testbench's cells) |
 | `make flow` | the sequencer through the kit's OpenROAD flow at the slow and fast libraries, and its kit-cell netlist |
 | `make plots RUN=...` | the datasheet's plots from the run folders of one `signoff run signoff/holdsense.toml`, after installing numpy and matplotlib with pip |
 
@@ -323,14 +334,14 @@ whole-macro runs use 2.6 GB each, so no more than seven run at once on this 23 G
 |---|---|
 | `xschem/` | leaf schematics, one block a file, netlisted with the kit's xschemrc |
 | `netlist/` | SPICE of the levels above (hs_column, hs_slice, hs_bit, hs_timing, holdsense), the sequencer's d_cosim wrapper and its routed kit-cell netlist (generated by `flow/run.tcl`) |
-| `layout/` | the Magic script that draws hs_slice from the kit's device generators, and the picture's generator |
+| `layout/` | the Magic script that draws hs_slice from the kit's device generators, the one that extracts the kit's cells from the kit's layout (`kit_cells.tcl`), and the picture's generator |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `model/` | the real-number SystemVerilog model of the macro and its short run |
 | `tb/` | the sequencer's testbench around the model (Verilator) and the reset test (Icarus) |
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints, and the generator of its kit-cell netlist |
-| `benches/` | ngspice testbenches, the pin drivers and loads they share, and the read testbench's weak-cell copies |
+| `benches/` | ngspice testbenches, the pin drivers and loads they share, the read testbench's weak-cell copies, and `kit_layout_run.tcl`, which runs a testbench with the kit's cells from their layout |
 | `meas/` | measurement scripts and pattern generators in Python, with their tests in `meas/tests/` |
 | `signoff/` | sign-off configurations of the macro and the slice, the locked limits, the open items, and `long/` for the runs kept out of CI |
-| `tests/cases/` | the testbenches' stimulus and initial state, written by the pattern scripts in `meas/` (`make stimulus`), each naming its script on its first line |
+| `tests/cases/` | the testbenches' stimulus and initial state, written by the pattern scripts in `meas/` (`make stimulus`), each naming its script on its first line, and the datasheet's set-up of EN and WE for the hold testbench (`setup_table.txt`, hand-written) |
 | `tests/faults/` | the planted faults, each a patch that `signoff run` applies to a copy |
 | `doc/` | datasheet, design review table, design notes and plots |
