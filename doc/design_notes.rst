@@ -1446,7 +1446,7 @@ testbench gave EN and WE 0.705, 1.197, 0.527, 0.866 and 0.903 ns of set-up for a
 idle cycle, and 0.634, 1.110, 0.434, 0.848 and 0.702 ns for a write after a read; the table now
 gives the first (the larger) at each corner. Aimed at the new table without the 10 ps, the last
 run held the write at every corner with WE 1.4 to 4.8 ps more than the table's figure ahead
-(signoff sim on the commit after a351214, before the aim was moved). Set-up of A[5:2], A[1:0] and D grew alike (0.658,
+(signoff sim of commit 9e55b8a's files without its 10 ps aim; with it, the CI run of commit 9e55b8a held the write at every corner with WE 0.697 to 1.190 ns ahead, 5 to 9 ps inside the table). Set-up of A[5:2], A[1:0] and D grew alike (0.658,
 0.793 and 0.327 ns at ss). The hold moved by -17 to +21 ps (0.117 ns at fs_000C_1v62), and the
 extracted ``dfxtp_1`` takes 0.254 to 0.666 ns from CLK to Q, so the hold margin with a kit flop
 on the same edge rose to 0.213 ns or more (0.107 ns before).
