@@ -2,8 +2,8 @@
 # layout with their junction areas and wiring capacitance; run by Magic from build/kit_cells.
 #
 # The kit's SPICE netlists of these cells carry neither (no ad, as, pd or ps, and no wiring), and
-# switch 12 to 32 % faster than the kit's Liberty; extracted from the layout they come within 0 to
-# 17 % of it (design notes, the kit's cells with junction areas). Each subcircuit keeps the kit
+# in a scratch deck at tt_025C_1v80 took 17 to 27 % less delay than these extractions (design
+# notes, the kit's cells with junction areas). Each subcircuit keeps the kit
 # netlist's name and port order, and must hold the same devices of the same total width as the kit
 # netlist, or the script stops with an error and writes nothing.
 
