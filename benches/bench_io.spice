@@ -6,6 +6,13 @@ rsource source node 100
 xbuffer node vss vss vddb vddb pin sky130_fd_sc_hd__buf_2
 .ends
 
+* last stage of a chip's clock tree, a kit clkbuf_8, behind a 100 ohm source; it carries the
+* macro's whole CLK load with the sharp edge that a clock tree gives (the datasheet's CLK edge)
+.subckt bench_clock source pin vddb vss
+rsource source node 100
+xbuffer node vss vss vddb vddb pin sky130_fd_sc_hd__clkbuf_8
+.ends
+
 * clock buffer of a kit dfxtp_1 (its first two inverters, kit sizes), the load that a flop puts
 * on the bench clock
 .subckt bench_flop_clock clk vddb vss

@@ -3,8 +3,12 @@ hold: input latches and predecode with their loads, hold and setup by bisection,
 * (EN, WE, A1, A0, D). Each input changes at its own offset from both rising edges, 00 to 11 after
 * edge 1 and back after edge 2. A kit flop on the same CLK net drives A3 of the other hs_predec.
 * A last search takes WE rising ahead of a write at edge 2 that follows a read at edge 1, and a
-* last run puts WE there at the datasheet's set-up of EN and WE for the corner (setup_table_ns,
-* which tests/cases/setup_table.txt gives through benches/kit_layout_run.tcl).
+* last run puts WE there at the datasheet's set-up of EN and WE for the corner (setup_table_ns),
+* and D at its set-up ahead of both edges (setup_table_d_ns), as tests/cases/setup_table.txt
+* gives them through benches/kit_layout_run.tcl.
+* CLK comes from a kit clkbuf_8 (bench_clock), the sharp edge of a clock tree's last stage; the
+* input latches close when the internal clock gates switch, which on a slower edge comes later
+* after the pin's 50 % point and would make every set-up look shorter than a clock tree gives.
 * The kit's cells are simulated as extracted from the kit's layout, with their junction areas and
 * wiring (benches/kit_layout_run.tcl); the kit's SPICE netlists carry neither.
 * CLK carries every gate and wire that holdsense hangs on it: hs_ctrl, hs_pdctl, and through
@@ -15,8 +19,9 @@ hold: input latches and predecode with their loads, hold and setup by bisection,
 .param t_never=100n
 .param offset_r=100n
 .param offset_c=100n
-* the datasheet's set-up of EN and WE at the corner, in ns; 0 where it gives none
+* the datasheet's set-up of EN and WE, and of D, at the corner, in ns; 0 where it gives none
 .param setup_table_ns=0
+.param setup_table_d_ns=0
 
 .include $ROOT/netlist/hs_timing.spice
 .include $ROOT/netlist/hs_wake_seq_cells.spice
@@ -54,7 +59,7 @@ vs_low s_low 0 0
 vs_rst_n s_rst_n 0 pwl(0 0 {t_edge1-1.5n} 0 {t_edge1-1.4n} {vdd})
 
 * pin drivers
-xin_clk s_clk clk vddb 0 bench_driver
+xin_clk s_clk clk vddb 0 bench_clock
 xin_clamp_n s_clamp_n clamp_n vddb 0 bench_driver
 xin_a5 s_r a5 vddb 0 bench_driver
 xin_a4 s_r a4 vddb 0 bench_driver
@@ -137,6 +142,7 @@ cwl14 wl14 0 45f
 .csparam finish = {t_edge2+1.6n}
 .csparam finish_write = {t_edge2+2.8n}
 .csparam setup_table = {setup_table_ns*1e-9}
+.csparam setup_table_d = {setup_table_d_ns*1e-9}
 
 * The kit flop's slave latch has no defined operating point either, so Q starts low by .ic.
 .ic v(xflop.a_1059_315#)={vdd} v(xflop.a_891_413#)=0
@@ -195,6 +201,13 @@ let we_delay = 0
 let clk_reference = 0
 let table_fails = 0
 let table_setup = 0
+let table_d_fails = 0
+let table_d_setup = 0
+let d_delay_rise = 0
+let d_delay_fall = 0
+let clk_reference1 = 0
+let clk_edge = 0
+let t_end = 0
 let clk_q = 0
 let flop_glitch = 0
 let points = 0
@@ -376,6 +389,14 @@ alter @vs_d[pwl] = [ $&points ]
 tran 10p $&finish 0 20p
 meas tran clk1 when v(clk)=$&half rise=1
 meas tran clk2 when v(clk)=$&half rise=2
+* the CLK pin's edge from 10 % to 50 %, the slower of the two
+let t_check = fraction * supply
+meas tran clk1_start when v(clk)=$&t_check rise=1
+meas tran clk2_start when v(clk)=$&t_check rise=2
+let clk_edge = clk1 - clk1_start
+if clk2 - clk2_start > clk_edge
+  let clk_edge = clk2 - clk2_start
+end
 let index = 0
 foreach input a5 en we a1 a0 d0
   meas tran pin_rise when v($input)=$&half rise=1
@@ -519,6 +540,11 @@ while step < 9
     meas tran select_ref when v(rsel_n0)=$&half fall=1 from=$&edge2
     let reference2 = wl2_ref
     let reference_select = select_ref
+    * D's driver delay from its source's mid-point, rising and falling, for the table's run below
+    meas tran d_ref_rise when v(d0)=$&half rise=1
+    meas tran d_ref_fall when v(d0)=$&half fall=1
+    let d_delay_rise = d_ref_rise - (edge1 + middle_s[3] + 0.05e-9)
+    let d_delay_fall = d_ref_fall - (edge2 + middle_s[3] + 0.05e-9)
   end
   let late_en_we = 0
   let late_a = 0
@@ -657,8 +683,10 @@ while step < 8
     * run below can put WE's pin edge at a given set-up
     meas tran we_ref when v(we)=$&half rise=1
     meas tran clk_ref when v(clk)=$&half rise=2
+    meas tran clk_ref1 when v(clk)=$&half rise=1
     let we_delay = we_ref - (t_from + 0.05e-9)
     let clk_reference = clk_ref
+    let clk_reference1 = clk_ref1
   end
   let late_write = 0
   if step > -1
@@ -694,12 +722,23 @@ end
 
 * the same write after a read with WE at the datasheet's set-up of EN and WE, judged as above;
 * aimed 10 ps short of it, since WE's driver delay differs by up to 5 ps from the reference run's,
-* so that WE's pin edge comes no earlier than the table's set-up (table_we_write_setup_ns)
+* so that WE's pin edge comes no earlier than the table's set-up (table_we_write_setup_ns).
+* In the same run D rises ahead of edge 1 and falls ahead of the write at edge 2 at the table's
+* set-up of D, aimed the same way (table_d_setup_ns), and DL must hold each new level 1 ns after
+* its edge; D reaches only its own latches, so it leaves the write's judgement as it is.
 if setup_table > 0
   let t_from = clk_reference - setup_table - we_delay - 0.05e-9 + 10e-12
   let t_to = t_from + 0.1e-9
   compose points values 0 0 $&t_from 0 $&t_to $&supply $&finish_write $&supply
   alter @vs_we[pwl] = [ $&points ]
+  if setup_table_d > 0
+    let t_from = clk_reference1 - setup_table_d - d_delay_rise - 0.05e-9 + 10e-12
+    let t_to = t_from + 0.1e-9
+    let t_check = clk_reference - setup_table_d - d_delay_fall - 0.05e-9 + 10e-12
+    let t_end = t_check + 0.1e-9
+    compose points values 0 0 $&t_from 0 $&t_to $&supply $&t_check $&supply $&t_end 0
+    alter @vs_d[pwl] = [ $&points ]
+  end
   tran 10p $&finish_write 0 20p
   meas tran clk2 when v(clk)=$&half rise=2
   meas tran we_rise when v(we)=$&half rise=1
@@ -721,6 +760,24 @@ if setup_table > 0
   meas tran settled find v(xtiming.xctrl.we_l) at=$&t_check
   if settled < half
     let table_fails = 1
+  end
+  if setup_table_d > 0
+    meas tran clk1 when v(clk)=$&half rise=1
+    meas tran pin_rise when v(d0)=$&half rise=1
+    meas tran pin_fall when v(d0)=$&half fall=1
+    let table_d_setup = clk1 - pin_rise
+    if clk2 - pin_fall < table_d_setup
+      let table_d_setup = clk2 - pin_fall
+    end
+    foreach start $&edge1 $&edge2
+      let t_check = $start + 1e-9
+      foreach node $rising_d
+        meas tran settled find v($node) at=$&t_check
+        if (settled > half) ne ($start < edge2)
+          let table_d_fails = 1
+        end
+      end
+    end
   end
 end
 
@@ -749,6 +806,8 @@ if setup_ctrl_ns > setup_ns
 end
 let flop_glitch_mv = 1000 * flop_glitch
 let table_we_write_setup_ns = 1e9 * table_setup
+let table_d_setup_ns = 1e9 * table_d_setup
+let clk_edge_ns = 1e9 * clk_edge
 echo "hold_row_ns = $&hold_row_ns"
 echo "hold_en_ns = $&hold_en_ns"
 echo "hold_we_ns = $&hold_we_ns"
@@ -767,11 +826,24 @@ echo "setup_d_ns = $&setup_d_ns"
 echo "setup_ctrl_ns = $&setup_ctrl_ns"
 echo "setup_ns = $&setup_ns"
 echo "flop_glitch_mv = $&flop_glitch_mv"
+echo "clk_edge_ns = $&clk_edge_ns"
 if setup_table > 0
   echo "table_we_write_setup_ns = $&table_we_write_setup_ns"
   echo "table_we_write_fails = $&table_fails"
 else
   echo "no set-up in the datasheet at this corner: the write after a read at the table's set-up was not run"
+end
+let table_d_run = 0
+if setup_table > 0
+  if setup_table_d > 0
+    let table_d_run = 1
+  end
+end
+if table_d_run > 0
+  echo "table_d_setup_ns = $&table_d_setup_ns"
+  echo "table_d_fails = $&table_d_fails"
+else
+  echo "no set-up of D in the datasheet at this corner: D at the table's set-up was not run"
 end
 rusage all
 .endc

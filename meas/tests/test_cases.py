@@ -29,14 +29,16 @@ def test_every_case_has_a_generator():
 
 
 def setup_table():
-    """{corner: set-up of EN and WE as text} from tests/cases/setup_table.txt."""
-    found = {}
+    """{corner: (set-up of EN and WE, set-up of D) as text} from tests/cases/setup_table.txt."""
+    found = {"setup_table_ns": {}, "setup_table_d_ns": {}}
     for line in (CASES / "setup_table.txt").read_text().splitlines():
         if line.strip() and not line.lstrip().startswith("#"):
             corner, name, value = line.split()
-            assert name == "setup_table_ns"
-            found[corner] = value
-    return found
+            assert corner not in found[name], (corner, name)
+            found[name][corner] = value
+    assert sorted(found["setup_table_ns"]) == sorted(found["setup_table_d_ns"])
+    return {corner: (value, found["setup_table_d_ns"][corner])
+            for corner, value in found["setup_table_ns"].items()}
 
 
 def test_setup_table_covers_every_corner_once():
@@ -48,7 +50,7 @@ def test_setup_table_is_the_readme_table():
     for line in (ROOT / "README.md").read_text().splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) == 8 and cells[0] in CORNERS:
-            rows[cells[0]] = cells[2]
+            rows[cells[0]] = (cells[2], cells[4])
     assert rows == setup_table()
 
 
@@ -56,9 +58,9 @@ def test_setup_table_is_the_datasheet_table():
     text = (ROOT / "doc" / "datasheet.rst").read_text()
     rows = {}
     for corner in CORNERS:
-        match = re.search(rf"^   \* - {corner}\n     - \S+\n     - (\S+)\n", text, re.M)
+        match = re.search(rf"^   \* - {corner}\n     - \S+\n     - (\S+)\n     - \S+\n     - (\S+)\n", text, re.M)
         assert match, corner
-        rows[corner] = match[1]
+        rows[corner] = (match[1], match[2])
     assert rows == setup_table()
 
 
