@@ -437,7 +437,11 @@ foreach node $flop_nodes
 end
 
 * setup of group R: the new row rises no more than 50 ps later than with 1.5 ns of setup,
-* and the old row stays under 10 % of VDD; pin times are taken from the latest passing run
+* and the old row stays under 10 % of VDD; pin times are taken from the latest passing run.
+* One offset moves an input's rising edge before edge 1 and its falling edge before edge 2, whose
+* drivers differ by up to about 60 ps, and either edge may be the one that sets the boundary, so
+* each set-up is the largest of the input's edges at the passing offset: each edge passed there
+* with that much or less at the pin. (The hold, likewise, is the latest of its edges.)
 let points = rising + never * shift
 alter @vs_we[pwl] = [ $&points ]
 alter @vs_a1[pwl] = [ $&points ]
@@ -501,7 +505,7 @@ while step < 9
     meas tran a5_rise when v(a5)=$&half rise=1
     meas tran a5_fall when v(a5)=$&half fall=1
     let setup_row = clk1 - a5_rise
-    if clk2 - a5_fall < setup_row
+    if clk2 - a5_fall > setup_row
       let setup_row = clk2 - a5_fall
     end
   end
@@ -615,13 +619,13 @@ while step < 9
     meas tran en_fall when v(en)=$&half fall=1
     meas tran en_rise when v(en)=$&half rise=1
     let setup_pin[1] = clk1 - we_rise
-    if clk2 - we_fall < setup_pin[1]
+    if clk2 - we_fall > setup_pin[1]
       let setup_pin[1] = clk2 - we_fall
     end
-    if clk1 - en_fall < setup_pin[1]
+    if clk1 - en_fall > setup_pin[1]
       let setup_pin[1] = clk1 - en_fall
     end
-    if clk2 - en_rise < setup_pin[1]
+    if clk2 - en_rise > setup_pin[1]
       let setup_pin[1] = clk2 - en_rise
     end
   end
@@ -632,7 +636,7 @@ while step < 9
     meas tran pin_rise when v(a1)=$&half rise=1
     meas tran pin_fall when v(a1)=$&half fall=1
     let setup_pin[2] = clk1 - pin_rise
-    if clk2 - pin_fall < setup_pin[2]
+    if clk2 - pin_fall > setup_pin[2]
       let setup_pin[2] = clk2 - pin_fall
     end
   end
@@ -643,7 +647,7 @@ while step < 9
     meas tran pin_rise when v(d0)=$&half rise=1
     meas tran pin_fall when v(d0)=$&half fall=1
     let setup_pin[3] = clk1 - pin_rise
-    if clk2 - pin_fall < setup_pin[3]
+    if clk2 - pin_fall > setup_pin[3]
       let setup_pin[3] = clk2 - pin_fall
     end
   end
