@@ -72,6 +72,11 @@ Operating conditions
      - 0 to 100 C
    * - clock period
      - 5.0 ns (200 MHz) is the specified rate; 4.0 ns was run as a stretch goal
+   * - CLK edge
+     - from a clock tree's last stage, as a kit ``clkbuf_8`` carrying the macro's CLK gives: 0.048,
+       0.072, 0.044, 0.060 and 0.052 ns from 10 to 50 % at tt_025C_1v80, ss_000C_1v62,
+       ff_100C_1v98, sf_100C_1v62 and fs_000C_1v62 (hold testbench, signoff sim on commit
+       6104a22); the set-up and hold table is for this edge
    * - input edges
      - from a kit ``dfxtp_1`` on the macro's CLK (EN, WE, A, D, PD) or a kit ``buf_2``
    * - output load
@@ -145,22 +150,29 @@ the (WK+1)-th edge, and the first access may be launched at the edge after that.
 
 Inputs are held by transparent-low latches that close at the rising edge of CLK and reopen once
 CLK is low and the internal cycle's end has fired. The macro needs less hold than a kit ``dfxtp_1``
-clocked by the same edge gives. The
-testbenches launch every input from such a flop on the macro's CLK. The table gives the set-up
-and hold that the hold testbench measured with the macro's whole clock load on CLK, found by
-moving one input against the edge until the access goes wrong (signoff sim of commit a351214).
-The control is its schematic, and the kit's cells in it, in the pin drivers and in the launch
-flop are simulated as extracted from the kit's layout, with their junction areas and wiring
-(``make kitcells``); the kit's SPICE netlists of those cells carry neither, and take 17 to 27 %
-less delay (design notes, the kit's cells with junction areas). EN, WE and A[1:0] need the most set-up, because a read is started by the edge itself and
-needs them decoded into the read start and the read select before it, so only D keeps its delay
-gate. The set-up of EN and WE is the larger of a read after an idle cycle (EN rising, WE falling)
-and a write after a read, where WE rising must take the latched read request low before the edge,
-or the edge starts a read's wordline ahead of the write. The second needs 0.634, 1.110, 0.434,
-0.848 and 0.702 ns at the five corners in the table's order, so the first sets the column. The
-testbench also runs the write after a read with WE at the column's figure for the corner, and the
-row ``setup_table_write_after_read`` fails if that write is lost. A negative hold means the
-input may change before the edge.
+clocked by the same edge gives. The testbenches launch every input from such a flop on the
+macro's CLK. The table assumes CLK from a clock tree's last stage (operating conditions above):
+the latches close when the internal clock gates switch, which on a slower edge comes later after
+the pin's 50 % point: a sharp edge needs more set-up, and a slower one more hold. The
+hold testbench measured them with a kit ``clkbuf_8`` carrying the macro's whole clock load on
+CLK, found by moving one input against the edge until the access goes wrong (signoff sim on
+commit 6104a22). Each set-up is the larger of the input's rising and falling edges, whose
+drivers differ by up to about 60 ps. The control is its schematic, and the kit's cells in it, in the pin drivers, in
+the clock buffer and in the launch flop are simulated as extracted from the kit's layout, with
+their junction areas and wiring (``make kitcells``); the kit's SPICE netlists of those cells carry
+neither, and take 17 to 27 % less delay (design notes, the kit's cells with junction areas).
+Each set-up and hold is the testbench's figure plus 20 ps, rounded up to 10 ps (20 to 30 ps in
+all), which covers the searches' 3.5 ps steps and the 10 ps by which the table's own runs aim
+inside it. EN, WE and A[1:0] need the most set-up, because a read is started by the edge itself
+and needs them decoded into the read start and the read select before it, so only D keeps its
+delay gate. The set-up of EN and WE is the larger of a read after an idle cycle (EN rising, WE
+falling) and a write after a read, where WE rising must take the latched read request low before
+the edge, or the edge starts a read's wordline ahead of the write. Before the guard band the
+second needs 0.712, 1.238, 0.485, 0.933 and 0.799 ns at the five corners in the table's order,
+within the first at each. The testbench also runs the write after a read with WE, and
+D ahead of both edges, at the table's figures for the corner: the row
+``setup_table_write_after_read`` fails if that write is lost, and ``setup_table_d`` if a data
+latch misses D. The hold margin is the kit flop's CLK to Q less the table's hold.
 
 .. list-table::
    :header-rows: 1
@@ -174,45 +186,45 @@ input may change before the edge.
      - kit flop CLK to Q (ns)
      - hold margin (ns)
    * - tt_025C_1v80
-     - 0.388
-     - 0.705
-     - 0.513
-     - 0.178
-     - 0.060
-     - 0.374
-     - 0.314
+     - 0.52
+     - 0.79
+     - 0.39
+     - 0.28
+     - 0.04
+     - 0.313
+     - 0.273
    * - ss_000C_1v62
-     - 0.658
-     - 1.197
-     - 0.793
-     - 0.327
-     - 0.096
-     - 0.666
-     - 0.570
+     - 0.88
+     - 1.35
+     - 0.72
+     - 0.51
+     - 0.03
+     - 0.536
+     - 0.506
    * - ff_100C_1v98
-     - 0.260
-     - 0.527
-     - 0.289
-     - 0.124
-     - 0.041
-     - 0.254
-     - 0.213
+     - 0.35
+     - 0.59
+     - 0.46
+     - 0.19
+     - 0.05
+     - 0.222
+     - 0.172
    * - sf_100C_1v62
-     - 0.499
-     - 0.866
-     - 0.353
-     - 0.245
-     - 0.077
-     - 0.420
-     - 0.343
+     - 0.67
+     - 0.97
+     - 0.70
+     - 0.37
+     - 0.06
+     - 0.371
+     - 0.311
    * - fs_000C_1v62
-     - 0.463
-     - 0.903
-     - 0.328
-     - 0.198
-     - 0.117
-     - 0.477
-     - 0.359
+     - 0.61
+     - 1.00
+     - 0.70
+     - 0.32
+     - 0.07
+     - 0.378
+     - 0.308
 
 The access time t\ :sub:`A` (CLK at 50 % to Q at 50 %, whole macro with the extracted slice) is
 1.27 ns at tt_025C_1v80 and 1.91 ns at the slowest corner, ss_000C_1v62, against 4.0 ns (rw, CI
@@ -305,8 +317,8 @@ The macro reads faster than the peer at four corners. At ff_100C_1v98 it takes 0
 0.89 ns: SAE to Q (0.26 ns) and the header's droop set it there, and the chain still leaves more
 time before SAE than the cell needs at that corner (103 mV of weak-cell margin against the
 80 mV asked). The peer registers its inputs in flops, whose set-up the kit's Liberty gives as
-about 0.05 ns at tt and 0.12 ns at ss, while EN and WE need 0.705 ns at tt and 1.197 ns at ss
-here (set-up table above), so set-up plus access is 1.98 ns at tt and 3.11 ns at ss here against
+about 0.05 ns at tt and 0.12 ns at ss, while EN and WE need 0.79 ns at tt and 1.35 ns at ss
+here (set-up table above), so set-up plus access is 2.06 ns at tt and 3.26 ns at ss here against
 about 1.36 and 2.68 ns for the peer. The access times in that sum come from rw, which takes the
 kit's plain cell netlists; the set-up from the kit's cells as extracted from their layout. Every
 corner of rw is also in the table of rows below and in the plot at the end.

@@ -1465,6 +1465,74 @@ iteration against 7.4 ms plain (806 s and 619 s for the whole testbench). The wh
 took 807 to 847 s a run at the five corners (signoff sim on commit a351214, five runs at once, on
 a machine that ran the read testbench in 34 s against 14 to 22 s in the CI run of commit a8842fb).
 
+The set-up table on a clock tree's edge
+---------------------------------------
+
+A whole-macro run outside the project's testbenches, with CLK from a kit ``clkbuf_8`` that also
+clocked the flops launching the inputs, lost writes with D 1.16 times the table's set-up ahead at
+tt_025C_1v80 and 1.15 times at ss_000C_1v62: the data latches kept the old word. The hold
+testbench drove CLK from its ``bench_driver``, a kit ``buf_2`` carrying the macro's whole clock
+load, whose edge at ss took 0.21 ns from 10 to 50 % at the CLK pin. The latches close when the
+internal clock gates switch, which on that slow edge came later after the pin's 50 % point, so
+every set-up measured from it was short for the sharp edge that a clock tree gives; in that run
+LCK closed the latches 0.21 ns after the pin's 50 % point with the ``clkbuf_8`` and 0.32 ns after
+it with the ``buf_2``. No circuit was changed; the testbench and the documents were.
+
+* CLK comes from a kit ``clkbuf_8`` behind 100 ohm (``bench_clock`` in ``benches/bench_io.spice``),
+  extracted from the kit's layout as the other kit cells are. Its edge at the CLK pin takes 0.048,
+  0.072, 0.044, 0.060 and 0.052 ns from 10 to 50 % at tt, ss, ff, sf and fs (``clk_edge_ns``),
+  and the datasheet's operating conditions name it.
+* The last run of the write after a read also moves D at the datasheet's set-up of D ahead of both
+  edges (rising before the read, falling before the write), aimed 10 ps inside it as WE is, and row
+  ``setup_table_d`` fails if a data latch misses either level 1 ns after its edge.
+* Each set-up is now the largest of the input's edges at the passing offset, not the smallest
+  (below).
+
+With the table as it stood, that run failed on D at all five corners, with D 0.168, 0.317, 0.114,
+0.235 and 0.187 ns ahead, and lost the write after a read at tt, ss and sf, with WE 0.695, 1.187
+and 0.857 ns ahead (signoff sim on commit 5960e5a).
+
+A table taken from that run, plus a guard band, still failed on D at sf_100C_1v62 with D 0.300 ns
+ahead, where the search had given 0.285 ns (signoff sim on commit 90859db): D rising ahead of edge
+1 reached DL0 only at 4.35 ns, after the latch had opened again. One offset moves an input's
+rising edge before edge 1 and its falling edge before edge 2, and the kit ``buf_2`` drivers'
+delays differ (98 ps rising and 155 ps falling for D at sf), so at the passing offset one edge has
+up to about 60 ps more set-up at the pin than the other, and either edge may set the boundary.
+The searches reported the smallest of the edges, the falling one here, while the rising one set
+the boundary: single runs at sf left D rising 0.313 ns ahead unlatched and latched it 0.374 ns
+ahead, with edge 1 a read or idle alike (LCK 0.147 to 0.150 ns after CLK). Taking the largest of
+the edges, the testbench gives on the ``clkbuf_8`` edge (signoff sim on commit 6104a22) set-up of
+A[5:2] 0.496, 0.857, 0.327, 0.644 and 0.584 ns at tt, ss, ff, sf and fs, of EN and WE 0.770,
+1.326, 0.569, 0.948 and 0.973 ns (the write after a read needs 0.712, 1.238, 0.485, 0.933 and
+0.799 ns), of A[1:0] 0.370, 0.696, 0.430, 0.677 and 0.674 ns and of D 0.253, 0.484, 0.161, 0.340
+and 0.299 ns, and a largest hold of 0.018, 0.009, 0.022, 0.034 and 0.040 ns, against a kit
+``dfxtp_1`` CLK to Q of 0.313, 0.536, 0.222, 0.371 and 0.378 ns on the same edge (hold margin
+0.199 ns or more, against 0.213 ns on the ``buf_2`` edge).
+
+The table's runs aim 10 ps inside the table's figure, and the searches find each boundary in
+3.5 ps steps, so a table of the bare figures would fail its own runs where a figure is the
+boundary of the edge tested. The datasheet and the README give each set-up and hold as the
+testbench's figure plus 20 ps, rounded up to 10 ps (20 to 30 ps in all); set-up plus access is
+2.06 ns at tt and 3.26 ns at ss. With that table both rows held at every corner, with WE 0.780,
+1.340, 0.580, 0.961 and 0.990 ns and D 0.270, 0.500, 0.180, 0.360 and 0.310 ns ahead, 9 to 10 ps
+inside the table (signoff sim on commit 1ca2d55, 868 to 915 s a run with five at once).
+
+Two things seen while taking the table, neither changed here:
+
+* The group C search shares its runs between EN and WE, A[1:0] and D, so each input's judgement
+  also sees the others near their own boundaries. At fs_000C_1v62, single runs with EN, WE and D
+  1.5 ns ahead put the boundary of A[1:0] between 0.400 and 0.470 ns (the larger edge; read select
+  7.411 ns against the 7.373 ns allowed, and 7.357 ns), where the shared search gave 0.674 ns; the
+  table takes the search's larger figure (single runs on commit 90859db's files).
+* The hold search judges only each latched node's swing from 50 ps after the edge, with one
+  offset for an input's rising change after edge 1 and its falling change after edge 2. At ss its
+  passing offset for WE has WE falling 7 ps after edge 2 but rising 67 ps before edge 1, where the
+  read's latches take it in part: the cycle's end (LCK falling) came at 6.39 ns against 4.45 ns,
+  only 0.9 ns before the next edge, and the flop-launched A3's predecode was still 0.40 V from its
+  level 50 ps after edge 2 (``flop_glitch_mv`` 398, which no row bounds). With WE 24 ps later the
+  cycle ended at 4.45 ns. A hold judged on the access, edge by edge, is listed in
+  ``signoff/pending``.
+
 Model defaults of an old circuit
 --------------------------------
 

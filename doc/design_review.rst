@@ -10,7 +10,8 @@ the signed-off macro's cost of sign-off added RV-13, RV-15 and RV-18, and its sp
 voltage-sensing peer added RV-14, RV-16, RV-17, RV-19 and RV-20. The second read path's review
 added RV-21 to RV-36, which the third revision answers; RV-32 and RV-33 belong to the
 replica-bitline sense timer, which is not built yet. Reads back to back and writes after reads
-added RV-37 and RV-38, and the kit's cells with junction areas RV-39.
+added RV-37 and RV-38, the kit's cells with junction areas RV-39, and the clock edge that the
+set-up table assumes RV-40.
 
 Rows named in the last column are in ``signoff/holdsense.toml``. Where a case is not covered
 yet, the column says so, and the part is listed in ``signoff/pending``.
@@ -484,6 +485,12 @@ yet, the column says so, and the part is listed in ``signoff/pending``.
        after a read was lost at it.
      - hold simulates the kit's cells extracted from their layout; the table is taken from it.
      - ``setup_table_write_after_read``
+   * - RV-40
+     - high
+     - The set-up table was taken on a slow ``buf_2`` clock edge; on a clock tree's edge D at the
+       table was not latched.
+     - hold drives CLK from a kit ``clkbuf_8``; the table is retaken there, with a guard band.
+     - ``setup_table_d``, ``setup_table_write_after_read``
 
 Model and logic
 ---------------

@@ -68,8 +68,11 @@ schematic blocks, and the model rows compare the real-number model with transist
 testbench simulates the kit's standard cells as extracted from the kit's layout, with their
 junction areas and wiring (`make kitcells`); every other testbench takes the kit's SPICE
 netlists of them, which carry neither, and is listed in `signoff/pending` for it. The set-up
-rows are the project's hold testbench (signoff sim of commit a351214) and, for the peer, the kit's
-Liberty of its input flops (`dfxtp_1`, fast data edge). The datasheet gives every row with its margin
+and hold rows are the project's hold testbench with a kit `clkbuf_8` on CLK (signoff sim on
+commit 6104a22 for the set-up of EN and WE, given as the datasheet gives it, with its guard band,
+and for the hold margin, which is without it; signoff sim on commit 1ca2d55 for the two rows that
+run the datasheet's set-up) and, for the peer, the kit's Liberty of its input flops (`dfxtp_1`,
+fast data edge). The datasheet gives every row with its margin
 (`doc/datasheet.rst`).
 
 | row | limit | tt_025C_1v80 | ss_000C_1v62 | ff_100C_1v98 | sf_100C_1v62 | fs_000C_1v62 |
@@ -78,8 +81,9 @@ Liberty of its input flops (`dfxtp_1`, fast data edge). The datasheet gives ever
 | bit errors, rr at 200 MHz (reads back to back) | 0 | 0 | 0 | 0 | 0 | 0 |
 | access time, CLK to Q (ns) | 4.0 | 1.27 | 1.91 | 0.98 | 1.51 | 1.58 |
 | SRAM22 64x4 peer, schematic (ns) | | 1.31 | 2.56 | 0.89 | 1.80 | 1.68 |
-| set-up of EN and WE, kit cells from their layout (ns) |  | 0.70 | 1.20 | 0.53 | 0.87 | 0.90 |
+| set-up of EN and WE, kit cells from their layout, `clkbuf_8` on CLK (ns) |  | 0.79 | 1.35 | 0.59 | 0.97 | 1.00 |
 | write after a read at the datasheet's set-up of EN and WE (fails) | 0 | 0 | 0 | 0 | 0 | 0 |
+| D at the datasheet's set-up of D (fails) | 0 | 0 | 0 | 0 | 0 | 0 |
 | set-up of the peer's input flops, kit Liberty (ns) | | 0.05 | 0.12 |  |  |  |
 | active power at 200 MHz (mW) | 2.5 | 1.319 |  |  |  |  |
 | SA offset sigma, 40 seeds (mV) | 15 | 7.38 |  |  |  |  |
@@ -105,7 +109,7 @@ Liberty of its input flops (`dfxtp_1`, fast data edge). The datasheet gives ever
 | read disturb, lowest high node (% of VDD) | 70 min | 97.4 | 97.5 | 97.1 | 97.1 | 97.6 |
 | SAE to wordline low, read testbench (ns) | 0.30 at tt, 0.50 | 0.22 | 0.28 | 0.18 | 0.23 | 0.28 |
 | read testbench, 20 seeds: errors and least margin (mV) | 0, 80 min | 0, 96.7 |  |  |  |  |
-| hold margin, kit flop CLK to Q less hold, kit cells from their layout (ns) | 0 min | 0.314 | 0.570 | 0.213 | 0.343 | 0.359 |
+| hold margin, kit flop CLK to Q less hold, kit cells from their layout, `clkbuf_8` on CLK (ns) | 0 min | 0.295 | 0.528 | 0.199 | 0.337 | 0.337 |
 | READY edge errors of the sequencer in d_cosim | 0 | 0 | 0 |  |  |  |
 | model access time at typical (ns) | 1.143 to 1.397 | 1.236 |  |  |  |  |
 | stretch: access time (ns) | 3.0 | 1.27 | 1.91 | 0.98 | 1.51 | 1.58 |
@@ -135,10 +139,10 @@ nodes are precharged with its data lines, and bit 0's outputs end a read only wh
 on (design notes, reads back to back at the slow corner).
 
 The macro reads faster than the voltage-sensing peer at four corners and is 0.09 ns slower at
-ff_100C_1v98, but its inputs need more set-up than the peer's flops (0.70 ns at tt and 1.20 ns at
-ss for EN and WE, the larger of a read after an idle cycle and a write after a read, with the
-kit's cells from their layout), so set-up plus access is 1.98 ns at tt and 3.11 ns at ss here
-against about 1.36 and 2.68 ns for the peer. The access times in that sum come from rw, which
+ff_100C_1v98, but its inputs need more set-up than the peer's flops (0.79 ns at tt and 1.35 ns at
+ss for EN and WE on a clock tree's `clkbuf_8` edge, the larger of a read after an idle cycle and a
+write after a read, with the kit's cells from their layout), so set-up plus access is 2.06 ns at
+tt and 3.26 ns at ss here against about 1.36 and 2.68 ns for the peer. The access times in that sum come from rw, which
 takes the kit's plain cell netlists.
 The weak-cell margin is least at sf_100C_1v62 (87.6 mV), the unwritten bitline droop at
 ff_100C_1v98 is 96.8 mV of 100, and active power is 1.319 mW, of which the latch's precharge
@@ -163,27 +167,36 @@ costs about 0.026 mW.
 Address, data and control are latched by transparent-low latches, which close at the rising
 edge of CLK and open again only when CLK is low and the internal cycle's end has fired. D passes a
 delay gate ahead of its latch, and every input can be driven directly by a kit `dfxtp_1` on the
-same clock edge. The hold testbench measured these set-up and hold times with the macro's
-whole clock load on CLK, the control's schematic and the kit's cells (those of the control, the
-pin drivers and the launch flop) as extracted from the kit's layout, with their junction areas
-and wiring (signoff sim of commit a351214). EN, WE and A[1:0] need the most set-up, since a
-read is started by the edge itself and needs them decoded into the read start and the read
-select before it, so they reach their latches without delay gates; D keeps one. The set-up of
-EN and WE is the larger of two cases: a read after an idle cycle, with EN rising and WE falling,
-and a write after a read, with WE rising, which must take RD_L low before the edge or the edge
-starts a read's wordline (0.634, 1.110, 0.434, 0.848 and 0.702 ns at the five corners in the
-table's order). The testbench also runs that write after a read with WE at the table's set-up of
-EN and WE (`tests/cases/setup_table.txt`), and the row `setup_table_write_after_read` fails if
-the write is lost. A negative hold means the input may change before the edge, and the hold
-margin is the kit flop's CLK to Q less the largest hold:
+same clock edge. The set-up and hold below assume CLK from a clock tree's last stage, a kit
+`clkbuf_8` carrying the macro's whole clock load, whose edge at the CLK pin takes 0.048, 0.072,
+0.044, 0.060 and 0.052 ns from 10 to 50 % at the five corners in the table's order. The latches
+close when the internal clock gates switch, which on a slower edge comes later after the pin's
+50 % point: a sharp edge needs more set-up, and a slower one more hold. The hold
+testbench measured them with the control's schematic and the kit's cells (those of the control,
+the pin drivers, the clock buffer and the launch flop) as extracted from the kit's layout, with
+their junction areas and wiring (signoff sim on commit 6104a22). Each set-up is the larger of
+the input's rising and falling edges, whose drivers differ by up to about 60 ps, and each set-up
+and hold in the table is the testbench's figure plus 20 ps, rounded up to 10 ps (20 to 30 ps in
+all), which covers the searches' 3.5 ps steps and the 10 ps by which the table's own runs aim
+inside it.
+EN, WE and A[1:0] need the most set-up, since a read is started by the edge itself and needs
+them decoded into the read start and the read select before it, so they reach their latches
+without delay gates; D keeps one. The set-up of EN and WE is the larger of two cases: a read
+after an idle cycle, with EN rising and WE falling, and a write after a read, with WE rising,
+which must take RD_L low before the edge or the edge starts a read's wordline (0.712, 1.238,
+0.485, 0.933 and 0.799 ns at the five corners before the guard band, within the first case at
+each). The testbench also runs that write after a read with WE, and D ahead of
+both edges, at the table's set-up (`tests/cases/setup_table.txt`): the row
+`setup_table_write_after_read` fails if the write is lost, and `setup_table_d` if a data latch
+misses D. The hold margin is the kit flop's CLK to Q less the table's hold:
 
 | corner | set-up A[5:2] (ns) | set-up EN, WE (ns) | set-up A[1:0] (ns) | set-up D (ns) | hold (ns) | kit flop CLK to Q (ns) | hold margin (ns) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.388 | 0.705 | 0.513 | 0.178 | 0.060 | 0.374 | 0.314 |
-| ss_000C_1v62 | 0.658 | 1.197 | 0.793 | 0.327 | 0.096 | 0.666 | 0.570 |
-| ff_100C_1v98 | 0.260 | 0.527 | 0.289 | 0.124 | 0.041 | 0.254 | 0.213 |
-| sf_100C_1v62 | 0.499 | 0.866 | 0.353 | 0.245 | 0.077 | 0.420 | 0.343 |
-| fs_000C_1v62 | 0.463 | 0.903 | 0.328 | 0.198 | 0.117 | 0.477 | 0.359 |
+| tt_025C_1v80 | 0.52 | 0.79 | 0.39 | 0.28 | 0.04 | 0.313 | 0.273 |
+| ss_000C_1v62 | 0.88 | 1.35 | 0.72 | 0.51 | 0.03 | 0.536 | 0.506 |
+| ff_100C_1v98 | 0.35 | 0.59 | 0.46 | 0.19 | 0.05 | 0.222 | 0.172 |
+| sf_100C_1v62 | 0.67 | 0.97 | 0.70 | 0.37 | 0.06 | 0.371 | 0.311 |
+| fs_000C_1v62 | 0.61 | 1.00 | 0.70 | 0.32 | 0.07 | 0.378 | 0.308 |
 
 Every whole-macro testbench launches EN, WE, A, D and PD from kit `dfxtp_1` flops on the
 macro's CLK, so no input gets more hold than such a flop gives.
@@ -342,6 +355,6 @@ whole-macro runs use 2.6 GB each, so no more than seven run at once on this 23 G
 | `benches/` | ngspice testbenches, the pin drivers and loads they share, the read testbench's weak-cell copies, and `kit_layout_run.tcl`, which runs a testbench with the kit's cells from their layout |
 | `meas/` | measurement scripts and pattern generators in Python, with their tests in `meas/tests/` |
 | `signoff/` | sign-off configurations of the macro and the slice, the locked limits, the open items, and `long/` for the runs kept out of CI |
-| `tests/cases/` | the testbenches' stimulus and initial state, written by the pattern scripts in `meas/` (`make stimulus`), each naming its script on its first line, and the datasheet's set-up of EN and WE for the hold testbench (`setup_table.txt`, hand-written) |
+| `tests/cases/` | the testbenches' stimulus and initial state, written by the pattern scripts in `meas/` (`make stimulus`), each naming its script on its first line, and the datasheet's set-up of EN and WE and of D for the hold testbench (`setup_table.txt`, hand-written) |
 | `tests/faults/` | the planted faults, each a patch that `signoff run` applies to a copy |
 | `doc/` | datasheet, design review table, design notes and plots |
