@@ -1443,8 +1443,8 @@ Fix, in the testbench and the documents; no circuit was changed:
 With the table as it stood, that run lost the write at all five corners (signoff sim on commit
 a351214): WE was 0.478, 0.794, 0.371, 0.594 and 0.605 ns ahead at tt, ss, ff, sf and fs. The
 testbench gave EN and WE 0.705, 1.197, 0.527, 0.866 and 0.903 ns of set-up for a read after an
-idle cycle, and 0.634, 1.110, 0.434, 0.848 and 0.702 ns for a write after a read; the table now
-gives the first (the larger) at each corner. Aimed at the new table without the 10 ps, the last
+idle cycle, and 0.634, 1.110, 0.434, 0.848 and 0.702 ns for a write after a read, with CLK from a
+kit ``buf_2``; the table then gave the first (the larger) at each corner. Aimed at the new table without the 10 ps, the last
 run held the write at every corner with WE 1.4 to 4.8 ps more than the table's figure ahead
 (signoff sim of commit 9e55b8a's files without its 10 ps aim; with it, the CI run of commit 9e55b8a held the write at every corner with WE 0.697 to 1.190 ns ahead, 5 to 9 ps inside the table). Set-up of A[5:2], A[1:0] and D grew alike (0.658,
 0.793 and 0.327 ns at ss). The hold moved by -17 to +21 ps (0.117 ns at fs_000C_1v62), and the
@@ -1452,7 +1452,8 @@ extracted ``dfxtp_1`` takes 0.254 to 0.666 ns from CLK to Q, so the hold margin 
 on the same edge rose to 0.213 ns or more (0.107 ns before).
 
 The set-up of the third revision was planned at no more than the second's 0.66 ns at tt and
-0.8 ns at ss; it is now 0.705 and 1.197 ns, and is listed in ``signoff/pending``. So is every
+0.8 ns at ss; it came to 0.705 and 1.197 ns here, and to more on a clock tree's edge (below), and
+is listed in ``signoff/pending``. So is every
 other testbench, which still takes the kit's plain netlists, so that its control is faster than
 the extraction would make it. In the run outside the project's testbenches, rr's chain copy CD3
 was still high 0.87 ns after the next edge at ss_000C_1v62, where the rr testbench gives it
@@ -1515,7 +1516,8 @@ boundary of the edge tested. The datasheet and the README give each set-up and h
 testbench's figure plus 20 ps, rounded up to 10 ps (20 to 30 ps in all); set-up plus access is
 2.06 ns at tt and 3.26 ns at ss. With that table both rows held at every corner, with WE 0.780,
 1.340, 0.580, 0.961 and 0.990 ns and D 0.270, 0.500, 0.180, 0.360 and 0.310 ns ahead, 9 to 10 ps
-inside the table (signoff sim on commit 1ca2d55, 868 to 915 s a run with five at once).
+inside the table (signoff sim on commit 1ca2d55, 868 to 915 s a run with five at once; the CI run
+of commit 3efc8d8 gave the same figures, in 618 to 683 s a run).
 
 Two things seen while taking the table, neither changed here:
 

@@ -68,10 +68,9 @@ schematic blocks, and the model rows compare the real-number model with transist
 testbench simulates the kit's standard cells as extracted from the kit's layout, with their
 junction areas and wiring (`make kitcells`); every other testbench takes the kit's SPICE
 netlists of them, which carry neither, and is listed in `signoff/pending` for it. The set-up
-and hold rows are the project's hold testbench with a kit `clkbuf_8` on CLK (signoff sim on
-commit 6104a22 for the set-up of EN and WE, given as the datasheet gives it, with its guard band,
-and for the hold margin, which is without it; signoff sim on commit 1ca2d55 for the two rows that
-run the datasheet's set-up) and, for the peer, the kit's Liberty of its input flops (`dfxtp_1`,
+and hold rows are the project's hold testbench with a kit `clkbuf_8` on CLK, from the CI run of
+commit 3efc8d8 (the set-up of EN and WE given as the datasheet gives it, with its guard band, and
+the hold margin without it) and, for the peer, the kit's Liberty of its input flops (`dfxtp_1`,
 fast data edge). The datasheet gives every row with its margin
 (`doc/datasheet.rst`).
 
@@ -115,7 +114,8 @@ fast data edge). The datasheet gives every row with its margin
 | stretch: access time (ns) | 3.0 | 1.27 | 1.91 | 0.98 | 1.51 | 1.58 |
 | stretch: bit errors, rw at 250 MHz (each read after a write) | 0 | 0 | 0 | 0 | 0 | 0 |
 
-`signoff run signoff/holdsense.toml` ended in SIGNOFF PASS: all 38 rows were met and its three
+In the CI run of commit 3efc8d8, `signoff run signoff/holdsense.toml` ended in SIGNOFF PASS: all
+40 rows were met and its three
 planted faults were caught, the chain's capacitors cut off
 (`tests/faults/chain_capacitors_open.patch`) by `weak_cell_margin`, READY one edge early
 (`tests/faults/ready_one_edge_early.patch`) by `logic_bench`, and the chain's capacitors drawn
@@ -303,10 +303,14 @@ failed is on the list of open items in `signoff/pending`.
 
 ### Run time
 
-The CI run of commit a8842fb (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff
-run -j 7`) ended in SIGNOFF PASS for both configurations and took 30.5 minutes of wall time and
-198 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time -v`),
-within the 45 minutes and 240 CPU-minutes that CI must keep to. Earlier runs of the second read
+The CI run of commit 3efc8d8 (`.ci/run` on a clean clone, 8 cores, an empty HOME, `signoff
+run -j 7`) ended in SIGNOFF PASS for both configurations and took 50.0 minutes of wall time and
+319 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time -v`),
+over the 45 minutes and 240 CPU-minutes that CI must keep to, and listed in `signoff/pending`
+(ci-time). Its spec check took 47.6 minutes, and the hold testbench, with the kit's cells from
+their layout, 618 to 683 s a run, started after the rw runs. The CI run of commit a8842fb, before
+the hold testbench took the kit's cells from their layout, took 30.5 minutes and 198
+CPU-minutes. Earlier runs of the second read
 path took 33.8 to 52.6 minutes for the same work as the machine's speed changed, so the margin
 matters. The rr testbench added about 8 CPU-minutes and the hold testbench's search of a write
 after a read about 5 (CI run of commit ee045c7 before them: 30.0 minutes and 192 CPU-minutes).
