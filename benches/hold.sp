@@ -207,7 +207,10 @@ let d_delay_rise = 0
 let d_delay_fall = 0
 let clk_reference1 = 0
 let clk_edge = 0
-let t_end = 0
+let clk_start_level = 0
+let d_fall_from = 0
+let d_fall_to = 0
+let table_d_run = 0
 let clk_q = 0
 let flop_glitch = 0
 let points = 0
@@ -390,9 +393,9 @@ tran 10p $&finish 0 20p
 meas tran clk1 when v(clk)=$&half rise=1
 meas tran clk2 when v(clk)=$&half rise=2
 * the CLK pin's edge from 10 % to 50 %, the slower of the two
-let t_check = fraction * supply
-meas tran clk1_start when v(clk)=$&t_check rise=1
-meas tran clk2_start when v(clk)=$&t_check rise=2
+let clk_start_level = fraction * supply
+meas tran clk1_start when v(clk)=$&clk_start_level rise=1
+meas tran clk2_start when v(clk)=$&clk_start_level rise=2
 let clk_edge = clk1 - clk1_start
 if clk2 - clk2_start > clk_edge
   let clk_edge = clk2 - clk2_start
@@ -736,11 +739,12 @@ if setup_table > 0
   compose points values 0 0 $&t_from 0 $&t_to $&supply $&finish_write $&supply
   alter @vs_we[pwl] = [ $&points ]
   if setup_table_d > 0
+    let table_d_run = 1
     let t_from = clk_reference1 - setup_table_d - d_delay_rise - 0.05e-9 + 10e-12
     let t_to = t_from + 0.1e-9
-    let t_check = clk_reference - setup_table_d - d_delay_fall - 0.05e-9 + 10e-12
-    let t_end = t_check + 0.1e-9
-    compose points values 0 0 $&t_from 0 $&t_to $&supply $&t_check $&supply $&t_end 0
+    let d_fall_from = clk_reference - setup_table_d - d_delay_fall - 0.05e-9 + 10e-12
+    let d_fall_to = d_fall_from + 0.1e-9
+    compose points values 0 0 $&t_from 0 $&t_to $&supply $&d_fall_from $&supply $&d_fall_to 0
     alter @vs_d[pwl] = [ $&points ]
   end
   tran 10p $&finish_write 0 20p
@@ -765,7 +769,7 @@ if setup_table > 0
   if settled < half
     let table_fails = 1
   end
-  if setup_table_d > 0
+  if table_d_run > 0
     meas tran clk1 when v(clk)=$&half rise=1
     meas tran pin_rise when v(d0)=$&half rise=1
     meas tran pin_fall when v(d0)=$&half fall=1
@@ -836,12 +840,6 @@ if setup_table > 0
   echo "table_we_write_fails = $&table_fails"
 else
   echo "no set-up in the datasheet at this corner: the write after a read at the table's set-up was not run"
-end
-let table_d_run = 0
-if setup_table > 0
-  if setup_table_d > 0
-    let table_d_run = 1
-  end
 end
 if table_d_run > 0
   echo "table_d_setup_ns = $&table_d_setup_ns"
